@@ -1,0 +1,41 @@
+# BISMOD: build, main job and tests.
+#   make rtl    synthesise the wake-up control to kit standard cells and write its SPICE netlist
+#   make sim    the main job: the whole modulator at the typical corner on one DC input (VIN_FRAC)
+#   make test   build everything from source, then `signoff run` on each configuration in signoff/
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+VIN_FRAC ?= 0.3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+export TMPDIR := /tmp
+
+.PHONY: all rtl sim test clean
+
+all: rtl
+
+rtl: build/rtl/wake_ctrl.spice
+
+build/rtl/wake_ctrl.json: rtl/wake_ctrl.sv scripts/synth_wake_ctrl.tcl
+	@mkdir -p build/rtl
+	yosys -q -l build/rtl/synth.log -c scripts/synth_wake_ctrl.tcl
+
+build/rtl/wake_ctrl.spice: build/rtl/wake_ctrl.json scripts/netlist2spice.py
+	python3 scripts/netlist2spice.py $< wake_ctrl $(STDCELL_SPICE) \
+	  clk,en,rst_n,vbit,gclk,pd,hold,dout,valid > $@.tmp && mv $@.tmp $@
+
+sim: rtl
+	signoff sim signoff/bismod.toml loop_dc --corner tt --at vin_frac=$(VIN_FRAC)
+
+test: rtl
+	@set -o pipefail; status=0; \
+	for c in $(CONFIGS); do \
+	  echo "=== signoff run $$c"; \
+	  signoff run $$c || status=1; \
+	done; \
+	echo "=== signoff/pending (rows not met yet, and parts not built yet)"; \
+	cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,49 @@
+* comp: BISMOD's latched comparator, a StrongARM latch feeding a NOR SR latch through two inverters, q = 1 when V(inp) > V(inn).
+* clk low: the latch resets (o1, o2, x1, x2 precharged to AVDD, tail off); clk high: it regenerates and one of
+* o1, o2 falls. The core ties clk to p1b, so it decides as p1 falls. The SR latch holds q while both o1 and o2
+* are high (reset, s = r = 0), through phase 2 and the next phase 1, until the next decision.
+* No static current: with clk low the tail is off; once decided, the low side has its PMOS off and the high side
+* its NMOS off, so only the edges draw charge.
+* Inputs (integrator 2's outputs, vcm +/- 0.4 V): NMOS pair 2/0.5 um, about 5 fF of gate each (kickback small
+* against OTA2's output and C4's 600 fF); offset here is divided by the loop gain (architecture, offset budget).
+* Devices: sg13_hv, junctions drawn as W x 0.5 um diffusion.
+* Ports: avdd vss inp inn clk q qb
+.subckt comp avdd vss inp inn clk q qb
+* tail: clocked switch, 2 um, about twice the pair's current capability at the start of evaluation
+XMt t clk vss vss sg13_hv_nmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u
+* input pair, separate instances (they mismatch apart); L = 0.5 um for a little less offset than minimum
+XM1 x1 inp t vss sg13_hv_nmos w=2u l=0.5u as=1p ad=1p ps=5u pd=5u
+XM2 x2 inn t vss sg13_hv_nmos w=2u l=0.5u as=1p ad=1p ps=5u pd=5u
+* cross-coupled NMOS (1 um) and PMOS (1 um): regeneration; inp > inn pulls x1 and then o1 down
+XM3 o1 o2 x1 vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+XM4 o2 o1 x2 vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+XM5 o1 o2 avdd avdd sg13_hv_pmos w=1u l=0.4u as=0.5p ad=0.5p ps=3u pd=3u
+XM6 o2 o1 avdd avdd sg13_hv_pmos w=1u l=0.4u as=0.5p ad=0.5p ps=3u pd=3u
+* reset PMOS on o1, o2 and on x1, x2 (no memory of the last decision), minimum size
+XR1 o1 clk avdd avdd sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XR2 o2 clk avdd avdd sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XR3 x1 clk avdd avdd sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XR4 x2 clk avdd avdd sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+* o1, o2 each drive one identical inverter, so their loads are equal whatever the latch state (an SR gate
+* on o1/o2 directly loads them by its state and gives the last decision a head start: hysteresis of mV).
+XI1n s o1 vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XI1p s o1 avdd avdd sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XI2n r o2 vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XI2p r o2 avdd avdd sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+* NOR SR latch: s = 1 (o1 low, inp > inn) sets qi = 1; s = r = 0 in reset holds it.
+* qi = NOR(r, qbi), qbi = NOR(s, qi); series PMOS 1.2 um, NMOS 0.3 um
+XS1 qi_1 r avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XS2 qi qbi qi_1 avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XS3 qi r vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XS4 qi qbi vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XS5 qbi_1 s avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XS6 qbi qi qbi_1 avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XS7 qbi s vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XS8 qbi qi vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* output buffers: q = not qbi, qb = not qi; 1/2 um drive the DAC gates of int1_sc and int2_sc and the
+* dout shifter (about 20 fF) in well under 1 ns
+XB1n q qbi vss vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+XB1p q qbi avdd avdd sg13_hv_pmos w=2u l=0.4u as=1p ad=1p ps=5u pd=5u
+XB2n qb qi vss vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+XB2p qb qi avdd avdd sg13_hv_pmos w=2u l=0.4u as=1p ad=1p ps=5u pd=5u
+.ends comp

@@ -12,7 +12,7 @@ behind it is the architecture (sections "Loop, scaling and timing" and "Blocks a
 - Polarities: `pd` = 1 powers a block down; `hold` = 1 holds the integrators in reset; `en` of `clkgen` = 1 lets
   the phases run (0 holds all four phases low). Every signal's sleep state is the state that `lvlup` gives with
   dvdd absent: `out` = 1, `outb` = 0 (R8). So pd and hold are taken from `out`, and the clock generator's `en`
-  from the `outb` of a shifter whose input is the logic's `stop` (stop = 1 in sleep).
+  is the `outb` of the pd shifter: bias and clock start together.
 
 ## Clock phases (`clkgen`)
 
