@@ -65,7 +65,8 @@ def load(path):
 
 
 class Run:
-    def __init__(self, cols, vdd, t0):
+    def __init__(self, cols, vdd, t0, core="xdut.xcore."):
+        self.core = core      # hierarchical prefix of the analog core's nets
         self.c = cols
         self.t = cols["time"]
         self.vdd = vdd
@@ -83,7 +84,7 @@ class Run:
 
     def state(self, prefix, n, when="p1"):
         tt = self.end_phase1(n) if when == "p1" else self.end_phase2(n)
-        return (self.at(f"v(xdut.xcore.{prefix}p)", tt) - self.at(f"v(xdut.xcore.{prefix}n)", tt)) / (self.vdd / 2)
+        return (self.at(f"v({self.core}{prefix}p)", tt) - self.at(f"v({self.core}{prefix}n)", tt)) / (self.vdd / 2)
 
     def logic(self, name, times, level):
         return (self.at(name, times) > level / 2).astype(int)

@@ -1,23 +1,23 @@
-* offset: input-referred offset of the whole BISMOD on transistors under mismatch, no trim (row offset:
-* 20 fixed-seed samples at the typical corner, mean +/- 3 sigma within +/-15 mV). vin = vcm, both from the same
-* AVDD/2 through equal 1 kohm impedances. After the wake, the DC estimate over 64 cycles (bit density plus the
-* first integrator's residue, R5) gives the input that the modulator reads; benches/offset_post.py prints
-* offset_mv = u_est VDD/2 and the estimate's R5 self-checks.
-.param vin_frac=0.5
+* offset: input-referred offset of the BISMOD core on transistors under mismatch, no trim (row offset: 20
+* fixed-seed samples, mean +/- 3 sigma within +/-15 mV). vin = vcm, both from the same AVDD/2 source through
+* equal 1 kohm impedances. The supplies ramp up over the first 0.5 us and the bias runs from then on; the
+* integrators are held for the first 3 cycles (the precharged CMFB settles), then freed; after 8 free cycles,
+* the DC estimate over 32 cycles (bit density plus the first integrator's residue, R5) gives the input that
+* the modulator reads. benches/offset_post.py prints offset_mv = u_est VDD/2 and the estimate's R5
+* self-checks. The wake-up control is left out (benches/core_fixture.inc says why).
 .param tclk0=1u
-.param tstop=88u
-.include benches/fixture.inc
-Vrst rst_s 0 pwl(0 0 0.3u 0 0.302u {dvdd})
-Ven en_s 0 pwl(0 0 2.7u 0 2.702u {dvdd})
-Vvin vin_s 0 {vdd/2}
+.param trel=4u
+.param tstop=46u
+.include benches/core_fixture.inc
+Vhold hold_s 0 pwl(0 0 {tramp} {dvdd} {trel} {dvdd} {trel+2n} 0)
+Vvin vin_s 0 pwl(0 0 {tramp} {vdd/2})
 
-.save v(avdd) v(vcm) v(vin) v(dout) v(valid) v(xdut.v) v(xdut.pd)
-+ v(xdut.xcore.x1p) v(xdut.xcore.x1n) v(xdut.xcore.x2p) v(xdut.xcore.x2n)
-.tran 2n {tstop} 0 10n
+.save v(avdd) v(vcm) v(vin) v(v) v(hold) v(xcore.x1p) v(xcore.x1n) v(xcore.x2p) v(xcore.x2n)
+.tran 20n {tstop} uic
 .control
 run
 set wr_vecnames
 set wr_singlescale
-wrdata offset.dat v(avdd) v(vcm) v(vin) v(dout) v(valid) v(xdut.v) v(xdut.pd) v(xdut.xcore.x1p) v(xdut.xcore.x1n) v(xdut.xcore.x2p) v(xdut.xcore.x2n)
+wrdata offset.dat v(avdd) v(vcm) v(vin) v(v) v(hold) v(xcore.x1p) v(xcore.x1n) v(xcore.x2p) v(xcore.x2n)
 .endc
 .end

@@ -1,41 +1,43 @@
 #!/usr/bin/env python3
 """offset's figures from offset.dat (benches/offset.sp): the input-referred offset from the DC estimate.
 
-offset_mv      u_est VDD/2, with u_est = mean(v) + (x1(k+N) - x1(k))/(a1 N) over the N = 64 cycles after data-valid,
-               v taken from dout (dout in cycle n + 1 is v(n)) and x1 from integrator 1's outputs
+offset_mv      u_est VDD/2, with u_est = mean(v(k..k+N-1)) + (x1(k+N) - x1(k))/(a1 N) over N = 32 cycles from
+               the 8th free cycle, v from the comparator (read at the end of phase 2) and x1 from integrator 1's
+               outputs (end of phase 1)
 density_off_mv the same from the bit density alone (no residue term), to show what the residue adds
-r5_slips       cycles in the window where dout(n + 1) differs from the comparator's v(n)
-r5_ideal_err   the same pairing of dout and x1 run on the exact difference equations (must be < 1e-6)
+r5_shift_mv    how far the estimate moves when N grows by one cycle (a pairing slip would move it by FS/N)
+r5_ideal_err   the same pairing of v and x1 run on the exact difference equations (must be < 1e-6)
 """
 import numpy as np
 
 import bitstream as bs
 
-N = 64
+N = 32
+SKIP = 8
 
 
 def main():
     d = bs.run_dir()
     p = bs.deck_params(d)
-    vdd, t0 = p["vdd"], p["tclk0"]
-    run = bs.Run(bs.load(f"{d}/offset.dat"), vdd, t0)
+    vdd, t0, trel = p["vdd"], p["tclk0"], p["trel"]
+    run = bs.Run(bs.load(f"{d}/offset.dat"), vdd, t0, core="xcore.")
     cyc = np.arange(run.ncyc)
-    valid = run.logic("v(valid)", run.end_phase1(cyc), p["dvdd"])
-    if not valid.any():
-        bs.fail("valid never rose")
-    m0 = int(np.argmax(valid))
-    if m0 + N + 1 > run.ncyc:
-        bs.fail(f"the run holds {run.ncyc - m0} cycles after data-valid, fewer than {N + 1}")
-    dout = run.logic("v(dout)", run.end_phase1(cyc), p["dvdd"])
-    vcore = run.logic("v(xdut.v)", run.end_phase2(cyc), vdd)
+    first_free = int(round((trel - t0) / bs.T))
+    hold = run.logic("v(hold)", run.end_phase1(cyc), vdd)
+    if hold[first_free] != 0 or hold[first_free - 1] != 1:
+        bs.fail(f"hold did not fall in cycle {first_free}")
+    k = first_free + SKIP
+    if k + N + 1 > run.ncyc:
+        bs.fail(f"the run holds {run.ncyc - k} cycles from the window's start, fewer than {N + 1}")
+    v = 2.0 * run.logic("v(v)", run.end_phase2(cyc), vdd) - 1.0
     x1 = run.state("x1", cyc)
-    k = m0 - 1
-    vpm = bs.bits_from_dout(dout[m0:m0 + N])
-    est = bs.dc_estimate(vpm, x1[k], x1[k + N], N)
+    est = bs.dc_estimate(v[k:k + N], x1[k], x1[k + N], N)
+    est2 = bs.dc_estimate(v[k:k + N + 1], x1[k], x1[k + N + 1], N + 1)
     bs.print_figure("offset_mv", est * vdd / 2 * 1e3)
-    bs.print_figure("density_off_mv", float(np.mean(vpm)) * vdd / 2 * 1e3)
-    bs.print_figure("r5_slips", int(np.sum(dout[m0:m0 + N] != vcore[k:k + N])))
-    bs.print_figure("r5_ideal_err", bs.r5_ideal_check(0.0, N))
+    bs.print_figure("density_off_mv", float(np.mean(v[k:k + N])) * vdd / 2 * 1e3)
+    bs.print_figure("r5_shift_mv", abs(est2 - est) * vdd / 2 * 1e3)
+    v_i, x1_i, _ = bs.ideal_loop(0.0123, N + 40)
+    bs.print_figure("r5_ideal_err", abs(bs.dc_estimate(v_i[20:20 + N], x1_i[20], x1_i[20 + N], N) - 0.0123))
 
 
 if __name__ == "__main__":

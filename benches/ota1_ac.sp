@@ -1,6 +1,482 @@
-placeholder
-.param x=1
+* ota1_ac: OTA1 on the first integrator's capacitor network, in phase 1, phase 2 and hold.
+*
+* Rows: ota1_gain (gain_db, least open-loop DC gain over the three states and over the input common mode
+* vcm - 0.4, vcm, vcm + 0.6 V of R2) and ota1_pm (pm_deg, least phase margin over the three states, R4).
+* Loop gain: Tian's two injections at the OTA output (a series voltage source and a shunt current source,
+* differential), T = (Tv Ti - 1) / (Tv + Ti + 2); the open-loop gain A is read at the OTA's own pins in the same
+* run, A = v(out) / v(in) at 1 Hz. PM is cross-checked by a closed-loop step in phase 1 (the state of least
+* margin: feedback factor near 1, integrator 2's C3 as load). In hold's phase 1 the precharge clamps the outputs,
+* so the loop gain there stays below 1 (printed); the hold row's margin is that of hold's phase 2, where the OTA
+* runs free with C2 shorted.
+* R3: in a static state the summing nodes and the CMFB control node see only capacitors and off switches. Each
+* gets a bench-only DC path of 1 Gohm (open above a few hundred Hz): the summing nodes to their common mode from
+* a settled clocked transient (with the differential part fed back, so the output sits at zero), the CMFB
+* control node to the value the SC CMFB enforces in steady state, V(ctrl) - vbn = out CM - vcm. The bench runs
+* that clocked transient first (the whole int1, ota1 + int1_sc, with integrator 2's input switches and C3),
+* sets the DC paths from it, and prints the largest .op-to-transient difference of output and summing-node CM.
+* R7: in the same transient, two int1 copies start in hold with their CMFB capacitor nodes at vss (xlo) and at
+* avdd (xhi); the output CM is read at the end of each phase, and cmfb_*_settle_us is the time from the start
+* until it stays within 10 mV of vcm. Hold is released at 3.98 us.
+* Gain against output swing (second review case): a servo copy forces the differential output from -1.6 to
+* +1.6 V (+/-0.8 V per side) at each input CM; gain_swing_db is the least incremental gain at 0.8 V per side
+* and ein_cubic_uv the third-order part of the input error at 0.8 V peak (fit e = k1 vo + k3 vo^3).
+* Switch on-resistances (from int1_sc and int2_sc at tt): right-plate gates 3.6 kohm, rail switches 1.5 kohm,
+* hold gates 8 kohm, integrator 2's input gates 6 kohm each. Wires: 6 fF a summing node, 15 fF an output.
+.include cells/int1.spice
+
+.param vcmv = {vdd/2}
+Vavdd avdd 0 {vdd}
+Vcms vcm_s 0 {vdd/2}
+Rcm vcm_s vcm 1k
+Ccm vcm 0 100p
+
+* ---- DC-path targets: summing-node CM for each static state and input-CM case (set from the transient)
+Vs_p1 vs_p1 0 {vdd/2}
+Vs_p2 vs_p2 0 {vdd/2}
+Vs_lo vs_lo 0 {vdd/2-0.4}
+Vs_hi vs_hi 0 {vdd/2+0.6}
+Vs_sw vs_sw 0 {vdd/2}
+Vtgt tgt 0 0
+* step for the closed-loop cross-check (10 fF into each summing node)
+Vstp stp 0 pwl(0 0 1u 0 1.001u 1)
+Bstn stn 0 v = -v(stp)
+
+* ---- capacitor arrays (cap_cmim units; separate instances)
+.subckt c125x8 a b
+XC1 a b cap_cmim w=9.1u l=9.1u
+XC2 a b cap_cmim w=9.1u l=9.1u
+XC3 a b cap_cmim w=9.1u l=9.1u
+XC4 a b cap_cmim w=9.1u l=9.1u
+XC5 a b cap_cmim w=9.1u l=9.1u
+XC6 a b cap_cmim w=9.1u l=9.1u
+XC7 a b cap_cmim w=9.1u l=9.1u
+XC8 a b cap_cmim w=9.1u l=9.1u
+.ends c125x8
+.subckt c125x2 a b
+XC1 a b cap_cmim w=9.1u l=9.1u
+XC2 a b cap_cmim w=9.1u l=9.1u
+.ends c125x2
+.subckt c25x8 a b
+XC1 a b cap_cmim w=4.03u l=4.03u
+XC2 a b cap_cmim w=4.03u l=4.03u
+XC3 a b cap_cmim w=4.03u l=4.03u
+XC4 a b cap_cmim w=4.03u l=4.03u
+XC5 a b cap_cmim w=4.03u l=4.03u
+XC6 a b cap_cmim w=4.03u l=4.03u
+XC7 a b cap_cmim w=4.03u l=4.03u
+XC8 a b cap_cmim w=4.03u l=4.03u
+.ends c25x8
+
+* ---- one static state of the integrator around OTA1. ph1 = 1: phase 1 (C3 on the outputs, C1 off the summing
+* nodes); ph1 = 0: phase 2 (C1 on the summing nodes). hd = 1: hold (C2 shorted by the hold gates).
+* vi, ii: Tian's injections (vi = 1: voltage run; ii = 1: current run). sdc = 1: summing-node DC path.
+.subckt st avdd vcm vsum stp stn params: ph1=1 hd=0 vi=0 ii=0 sdc=1
+Iib ib 0 1u
+Xo avdd 0 0 ib vcm sumn sump ap an q1 q1b q2 q2b qh ota1
+Vq1 q1 0 {ph1*vdd}
+Vq1b q1b 0 {(1-ph1)*vdd}
+Vq2 q2 0 {(1-ph1)*vdd}
+Vq2b q2b 0 {ph1*vdd}
+Vqh qh 0 {hd*vdd}
+* Tian's probe, differential: bp - ap = vi, bn - an = -vi; current ii into bp, -ii into bn
+VTp bp ap dc 0 ac {vi}
+VTn bn an dc 0 ac {vi} 180
+ITp 0 bp dc 0 ac {ii}
+ITn 0 bn dc 0 ac {ii} 180
+* feedback capacitors C2 (8 x 125 fF) and wires
+XC2p sump bp c125x8
+XC2n sumn bn c125x8
+Xwsp sump 0 cparasitic c=6f
+Xwsn sumn 0 cparasitic c=6f
+Xwop bp 0 cparasitic c=15f
+Xwon bn 0 cparasitic c=15f
+* phase 1: integrator 2 samples the outputs on C3 (8 x 25 fF) through its two gates
+R3ap bp l3p {ph1 ? 6e3 : 1e12}
+XC3p l3p r3p c25x8
+R3bp r3p vcm 6k
+R3an bn l3n {ph1 ? 6e3 : 1e12}
+XC3n l3n r3n c25x8
+R3bn r3n vcm 6k
+* phase 2: C1 (2 x 125 fF) from the summing node through its right-plate gate, left plate on a rail
+R1ap sump r1p {ph1 ? 1e12 : 3.6e3}
+XC1p l1p r1p c125x2
+R1bp l1p vcm 1.5k
+R1an sumn r1n {ph1 ? 1e12 : 3.6e3}
+XC1n l1n r1n c125x2
+R1bn l1n vcm 1.5k
+* hold gates across C2
+Rhp sump bp {hd ? 8e3 : 1e12}
+Rhn sumn bn {hd ? 8e3 : 1e12}
+* step injection (closed-loop cross-check)
+Cstp sump stp 10f
+Cstn sumn stn 10f
+* bench-only DC paths (1 Gohm): summing nodes to vsum with the differential output fed back; CMFB control
+* node to the SC CMFB's steady-state value
+Rdp sump edp {sdc ? 1e9 : 1e15}
+Rdn sumn edn {sdc ? 1e9 : 1e15}
+Bdp edp 0 v = v(vsum) + 0.5*(v(bp)-v(bn))
+Bdn edn 0 v = v(vsum) - 0.5*(v(bp)-v(bn))
+Rdc xo.ctrl ectl 1g
+Bctl ectl 0 v = v(xo.vbn) + 0.5*(v(bp)+v(bn)) - v(vcm)
+* observers
+Bcmo cmo 0 v = 0.5*(v(ap)+v(an))
+Bcms cms 0 v = 0.5*(v(sump)+v(sumn))
+.ends st
+
+* phase 1, phase 2, hold in phase 1 (outputs clamped: CMFB precharge), hold in phase 2 (free, C2 shorted):
+* voltage and current runs
+Xp1v avdd vcm vs_p1 0 0 st ph1=1 hd=0 vi=1 ii=0
+Xp1i avdd vcm vs_p1 0 0 st ph1=1 hd=0 vi=0 ii=1
+Xp2v avdd vcm vs_p2 0 0 st ph1=0 hd=0 vi=1 ii=0
+Xp2i avdd vcm vs_p2 0 0 st ph1=0 hd=0 vi=0 ii=1
+Xh1v avdd vcm vs_p1 0 0 st ph1=1 hd=1 vi=1 ii=0 sdc=0
+Xh1i avdd vcm vs_p1 0 0 st ph1=1 hd=1 vi=0 ii=1 sdc=0
+Xh2v avdd vcm vs_p2 0 0 st ph1=0 hd=1 vi=1 ii=0 sdc=0
+Xh2i avdd vcm vs_p2 0 0 st ph1=0 hd=1 vi=0 ii=1 sdc=0
+* input common mode at vcm - 0.4 and vcm + 0.6 V (R2), phase 1 and phase 2
+Xp1lo avdd vcm vs_lo 0 0 st ph1=1 hd=0 vi=1 ii=0
+Xp1hi avdd vcm vs_hi 0 0 st ph1=1 hd=0 vi=1 ii=0
+Xp2lo avdd vcm vs_lo 0 0 st ph1=0 hd=0 vi=1 ii=0
+Xp2hi avdd vcm vs_hi 0 0 st ph1=0 hd=0 vi=1 ii=0
+* closed-loop step, phase 1
+Xstep avdd vcm vs_p1 stp stn st ph1=1 hd=0 vi=0 ii=0
+
+* ---- servo copy for gain against output swing: the inputs are driven so that V(op) - V(on) = V(tgt); the servo
+* gain v(gk) is 0 (open, inputs at vs_sw) for the transient and .op, and 1000 for the DC sweeps
+Iibs ibs 0 1u
+Xos avdd 0 0 ibs vcm sip sin sop son avdd 0 0 avdd 0 ota1
+Xwsop sop 0 cparasitic c=15f
+Xwson son 0 cparasitic c=15f
+Vgk gk 0 0
+Bse se 0 v = v(gk)*(v(tgt) - (v(sop)-v(son)))
+Bsip sip 0 v = v(vs_sw) + 0.5*v(se)
+Bsin sin 0 v = v(vs_sw) - 0.5*v(se)
+Rsdc xos.ctrl esct 1g
+Bsct esct 0 v = v(xos.vbn) + 0.5*(v(sop)+v(son)) - v(vcm)
+
+* ---- clocked transient: int1 (ota1 + int1_sc) with integrator 2's input switches and C3, vin = vcm, v toggling
+* each cycle. Phase 1 is the clock's high half (0 to 0.46 us of each cycle: the run starts in phase 1, so
+* every switched plate has a DC path at t = 0); p1d/p2d fall 5 ns after p1/p2; 2 ns edges. Hold 0 to 3.98 us.
+Vp1 p1 0 pulse({vdd} 0 462n 2n 2n 536n 1u)
+Vp1b p1b 0 pulse(0 {vdd} 462n 2n 2n 536n 1u)
+Vp1d p1d 0 pulse({vdd} 0 467n 2n 2n 531n 1u)
+Vp1db p1db 0 pulse(0 {vdd} 467n 2n 2n 531n 1u)
+Vp2 p2 0 pulse(0 {vdd} 500n 2n 2n 460n 1u)
+Vp2b p2b 0 pulse({vdd} 0 500n 2n 2n 460n 1u)
+Vp2d p2d 0 pulse(0 {vdd} 500n 2n 2n 465n 1u)
+Vp2db p2db 0 pulse({vdd} 0 500n 2n 2n 465n 1u)
+Vv v 0 pulse(0 {vdd} 480n 2n 2n 998n 2u)
+Vvb vb 0 pulse({vdd} 0 480n 2n 2n 998n 2u)
+* hold released in the non-overlap before the phase 1 that starts at 4 us
+Vhold hold 0 pwl(0 {vdd} 3.98u {vdd} 3.982u 0)
+Iiblo iblo 0 1u
+Iibhi ibhi 0 1u
+Xlo avdd 0 0 iblo vcm vcm v vb p1 p1b p1d p1db p2 p2b p2d p2db hold olp oln int1
+Xhi avdd 0 0 ibhi vcm vcm v vb p1 p1b p1d p1db p2 p2b p2d p2db hold ohp ohn int1
+* integrator 2's input: C3 (8 x 25 fF) sampled in phase 1, left plate to vcm in phase 2 (0.6/1.2 um gates)
+.subckt c3load avdd o vcm p1 p1b p1d p1db p2 p2b p2d p2db
+XSin o p1d l vss_ sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=1.6u pd=1.6u
+XSip o p1db l avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=2.2u pd=2.2u
+XScn vcm p2d l vss_ sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=1.6u pd=1.6u
+XScp vcm p2db l avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=2.2u pd=2.2u
+XC3 l r c25x8
+XSr1n r p1 vcm vss_ sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=1.6u pd=1.6u
+XSr1p r p1b vcm avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=2.2u pd=2.2u
+XSr2n r p2 vcm vss_ sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=1.6u pd=1.6u
+XSr2p r p2b vcm avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=2.2u pd=2.2u
+Vss_ vss_ 0 0
+.ends c3load
+XLlp avdd olp vcm p1 p1b p1d p1db p2 p2b p2d p2db c3load
+XLln avdd oln vcm p1 p1b p1d p1db p2 p2b p2d p2db c3load
+XLhp avdd ohp vcm p1 p1b p1d p1db p2 p2b p2d p2db c3load
+XLhn avdd ohn vcm p1 p1b p1d p1db p2 p2b p2d p2db c3load
+Bcml cml 0 v = 0.5*(v(olp)+v(oln))
+Bcmh cmh 0 v = 0.5*(v(ohp)+v(ohn))
+Bcsl csl 0 v = 0.5*(v(xlo.sump)+v(xlo.sumn))
+* R7 start: the CMFB control node of xlo starts at vss, that of xhi at avdd. The run starts in hold's phase 1,
+* where the precharge switches hold every CMFB capacitor plate at vcm or vbn, so the control node (held by the
+* sink gates alone) is the state that survives; a bench-only 100 Gohm path to its rail sets it in the .op and
+* leaks at most 10 pA (0.3 mV/us on its 0.2 pF) during the run.
+Rlct xlo.xota.ctrl 0 1e11
+Rhct xhi.xota.ctrl avdd 1e11
+
 .control
-echo "gain_db = 1"
+set num_threads=1
+option method=gear reltol=1e-4
+tran 10n 8u
+* end of phase 1 and of phase 2 (20 ns before the fall of p1 / p2), in hold (cycle 3) and free (cycle 7)
+meas tran t_cm_h1 find v(cml) at=3.44u
+meas tran t_cm_h2 find v(cml) at=3.94u
+meas tran t_cm_p1 find v(cml) at=7.44u
+meas tran t_cm_p2 find v(cml) at=7.94u
+meas tran t_cs_p1 find v(csl) at=7.44u
+meas tran t_cs_p2 find v(csl) at=7.94u
+meas tran t_vcm find v(vcm) at=7.94u
+set t_cm_h1 = "$&t_cm_h1"
+set t_cm_h2 = "$&t_cm_h2"
+set t_cm_p1 = "$&t_cm_p1"
+set t_cm_p2 = "$&t_cm_p2"
+set t_cs_p1 = "$&t_cs_p1"
+set t_cs_p2 = "$&t_cs_p2"
+* R7: output CM at the end of each phase; settled from the phase end after the last sample outside 10 mV
+let lo_last = 0
+let hi_last = 0
+let k = 0
+while k < 16
+  let tk = 0.44u + k*0.5u
+  meas tran cl find v(cml) at=$&tk
+  meas tran ch find v(cmh) at=$&tk
+  if abs(cl - t_vcm) > 0.01
+    let lo_last = tk + 0.5u
+  end
+  if abs(ch - t_vcm) > 0.01
+    let hi_last = tk + 0.5u
+  end
+  let k = k + 1
+end
+let cmfb_lo_settle_us = lo_last*1e6
+let cmfb_hi_settle_us = hi_last*1e6
+echo "cmfb_lo_settle_us = $&cmfb_lo_settle_us"
+echo "cmfb_hi_settle_us = $&cmfb_hi_settle_us"
+* closed-loop step (phase 1): overshoot of the differential output
+let sd = v(xstep.ap) - v(xstep.an)
+meas tran s0 find sd at=0.99u
+meas tran s1 find sd at=3u
+meas tran smin min sd from=1u to=3u
+meas tran smax max sd from=1u to=3u
+if s1 < s0
+  let step_overshoot_pct = 100*(s1 - smin)/(s0 - s1)
+else
+  let step_overshoot_pct = 100*(smax - s1)/(s1 - s0)
+end
+echo "step_overshoot_pct = $&step_overshoot_pct"
+
+* ---- static states: DC paths from the transient, then .op; R3 check
+alter vs_p1 dc = $t_cs_p1
+alter vs_p2 dc = $t_cs_p2
+op
+let r3 = abs(v(xp1v.cmo) - $t_cm_p1)
+let e = abs(v(xp2v.cmo) - $t_cm_p2)
+if e > r3
+  let r3 = e
+end
+let e = abs(v(xh1v.cmo) - $t_cm_h1)
+if e > r3
+  let r3 = e
+end
+let e = abs(v(xh2v.cmo) - $t_cm_h2)
+if e > r3
+  let r3 = e
+end
+let e = abs(v(xp1v.cms) - $t_cs_p1)
+if e > r3
+  let r3 = e
+end
+let e = abs(v(xp2v.cms) - $t_cs_p2)
+if e > r3
+  let r3 = e
+end
+let r3_op_err_mv = 1000*r3
+echo "r3_op_err_mv = $&r3_op_err_mv"
+let vx = v(xp1v.cmo)
+set op_cm = "$&vx"
+let vx = v(xp1lo.cms)
+set op_lo = "$&vx"
+let vx = v(xp1hi.cms)
+set op_hi = "$&vx"
+print v(xp1v.cmo) v(xp1v.cms) v(xp2v.cmo) v(xp2v.cms) v(xh1v.cmo) v(xh2v.cmo) v(xp1lo.cms) v(xp1hi.cms)
+print v(xp1v.xo.ctrl) v(xp1v.xo.vbn) v(xp1v.xo.fp) v(xp1v.xo.sp) v(xp1v.xo.tail) v(xp1v.xo.vbnc) v(xp1v.xo.vbpc) v(xp1v.xo.ib)
+print v(xp1lo.xo.tail) v(xp1hi.xo.tail) v(xp1hi.xo.fp)
+
+* ---- loop gain and open-loop gain
+ac dec 20 1 10g
+* open-loop gain at the OTA pins (inp = sumn, inn = sump), at 1 Hz
+let a_p1 = (v(xp1v.ap)-v(xp1v.an))/(v(xp1v.sumn)-v(xp1v.sump))
+let a_p2 = (v(xp2v.ap)-v(xp2v.an))/(v(xp2v.sumn)-v(xp2v.sump))
+let a_h1 = (v(xh1v.ap)-v(xh1v.an))/(v(xh1v.sumn)-v(xh1v.sump))
+let a_h2 = (v(xh2v.ap)-v(xh2v.an))/(v(xh2v.sumn)-v(xh2v.sump))
+let a_p1lo = (v(xp1lo.ap)-v(xp1lo.an))/(v(xp1lo.sumn)-v(xp1lo.sump))
+let a_p1hi = (v(xp1hi.ap)-v(xp1hi.an))/(v(xp1hi.sumn)-v(xp1hi.sump))
+let a_p2lo = (v(xp2lo.ap)-v(xp2lo.an))/(v(xp2lo.sumn)-v(xp2lo.sump))
+let a_p2hi = (v(xp2hi.ap)-v(xp2hi.an))/(v(xp2hi.sumn)-v(xp2hi.sump))
+let gain_p1_db = db(a_p1[0])
+let gain_p2_db = db(a_p2[0])
+* hold: the free state (phase 2, C2 shorted); in hold's phase 1 the outputs are clamped to vcm
+let gain_hold_db = db(a_h2[0])
+let gain_cm_lo_db = db(a_p1lo[0])
+if db(a_p2lo[0]) < gain_cm_lo_db
+  let gain_cm_lo_db = db(a_p2lo[0])
+end
+let gain_cm_hi_db = db(a_p1hi[0])
+if db(a_p2hi[0]) < gain_cm_hi_db
+  let gain_cm_hi_db = db(a_p2hi[0])
+end
+let gain_db = gain_p1_db
+if gain_p2_db < gain_db
+  let gain_db = gain_p2_db
+end
+if gain_hold_db < gain_db
+  let gain_db = gain_hold_db
+end
+if gain_cm_lo_db < gain_db
+  let gain_db = gain_cm_lo_db
+end
+if gain_cm_hi_db < gain_db
+  let gain_db = gain_cm_hi_db
+end
+* Tian: Tv = -v(a)/v(b) in the voltage run, Ti = -i(a->b)/i(into load) in the current run (differential)
+let tv = -(v(xp1v.ap)-v(xp1v.an))/(v(xp1v.bp)-v(xp1v.bn))
+let io = -(i(v.xp1i.vtp)-i(v.xp1i.vtn))
+let ti = -io/(io + 2)
+let t_p1 = (tv*ti - 1)/(tv + ti + 2)
+let tv = -(v(xp2v.ap)-v(xp2v.an))/(v(xp2v.bp)-v(xp2v.bn))
+let io = -(i(v.xp2i.vtp)-i(v.xp2i.vtn))
+let ti = -io/(io + 2)
+let t_p2 = (tv*ti - 1)/(tv + ti + 2)
+let tv = -(v(xh1v.ap)-v(xh1v.an))/(v(xh1v.bp)-v(xh1v.bn))
+let io = -(i(v.xh1i.vtp)-i(v.xh1i.vtn))
+let ti = -io/(io + 2)
+let t_h1 = (tv*ti - 1)/(tv + ti + 2)
+let tv = -(v(xh2v.ap)-v(xh2v.an))/(v(xh2v.bp)-v(xh2v.bn))
+let io = -(i(v.xh2i.vtp)-i(v.xh2i.vtn))
+let ti = -io/(io + 2)
+let t_h2 = (tv*ti - 1)/(tv + ti + 2)
+let mt_p1 = mag(t_p1)
+let mt_p2 = mag(t_p2)
+let mt_h1 = mag(t_h1)
+let mt_h2 = mag(t_h2)
+let ph_p1 = cph(t_p1)*180/pi
+let ph_p2 = cph(t_p2)*180/pi
+let ph_h1 = cph(t_h1)*180/pi
+let ph_h2 = cph(t_h2)*180/pi
+* phase margin at the first fall of |T| through 1; a loop whose gain never reaches 1 (no working loop, as with
+* a planted fault) is given 0 deg and 0 MHz, and says so, rather than voiding the run
+foreach st p1 p2 h2
+  let mt = mt_$st
+  let ph = ph_$st
+  let nt = length(mt)
+  if (vecmax(mt) > 1) & (mt[nt-1] < 1)
+    meas ac fu when mt=1 fall=1
+    meas ac phu find ph at=$&fu
+    let pmx = 180 + phu
+    let fux = fu/1e6
+  else
+    let pmx = 0
+    let fux = 0
+    echo "note: loop gain in state $st never falls through 1"
+  end
+  set pm_$st = "$&pmx"
+  set fu_$st = "$&fux"
+end
+let pm_p1_deg = $pm_p1
+let pm_p2_deg = $pm_p2
+let pm_hold_deg = $pm_h2
+let pm_deg = pm_p1_deg
+if pm_p2_deg < pm_deg
+  let pm_deg = pm_p2_deg
+end
+if pm_hold_deg < pm_deg
+  let pm_deg = pm_hold_deg
+end
+let ugf_p1_mhz = $fu_p1
+let ugf_p2_mhz = $fu_p2
+let ugf_hold_mhz = $fu_h2
+* GBW on the load: |A| x f at 1 MHz (on the -20 dB/decade slope), least of phase 1 and phase 2
+let ma_p1 = mag(a_p1)
+let ma_p2 = mag(a_p2)
+meas ac am1 find ma_p1 at=1e6
+meas ac am2 find ma_p2 at=1e6
+let gbw_mhz = am1
+if am2 < am1
+  let gbw_mhz = am2
+end
+echo "gain_db = $&gain_db"
+echo "gain_p1_db = $&gain_p1_db"
+echo "gain_p2_db = $&gain_p2_db"
+echo "gain_hold_db = $&gain_hold_db"
+echo "gain_cm_lo_db = $&gain_cm_lo_db"
+echo "gain_cm_hi_db = $&gain_cm_hi_db"
+echo "pm_deg = $&pm_deg"
+echo "pm_p1_deg = $&pm_p1_deg"
+echo "pm_p2_deg = $&pm_p2_deg"
+echo "pm_hold_deg = $&pm_hold_deg"
+echo "ugf_p1_mhz = $&ugf_p1_mhz"
+echo "ugf_p2_mhz = $&ugf_p2_mhz"
+echo "ugf_hold_mhz = $&ugf_hold_mhz"
+echo "gbw_mhz = $&gbw_mhz"
+
+* ---- open-loop gain against output swing (servo), input CM vcm - 0.4, vcm, vcm + 0.6 V (from the .op above).
+* Each sweep starts at zero swing (the .op's point) and walks out to +1.6 V, then to -1.6 V: continuation from
+* a solved point keeps Newton on the servo's high loop gain.
+set gsw = 1000
+set k3max = 0
+foreach vs $op_lo $op_cm $op_hi
+  alter vs_sw dc = $vs
+  alter vgk dc = 1000
+  set s2 = 0
+  set s4 = 0
+  set s6 = 0
+  set b1 = 0
+  set b3 = 0
+  * sums for the odd least-squares fit e = k1 x + k3 x^3, x = swing per side (both sweeps together)
+  dc vtgt 0 1.6 0.1
+  let vo = v(sop) - v(son)
+  let ein = v(sip) - v(sin)
+  let ainc = deriv(vo)/deriv(ein)
+  let nn = length(vo)
+  let gend = db(abs(ainc[nn-1]))
+  let gm = $gsw
+  if gend < gm
+    let gm = gend
+  end
+  set gsw = "$&gm"
+  echo "swing at input CM $vs, +0.8 V end: incremental gain $&gend dB"
+  let x = vo/2
+  let t2 = $s2 + mean(x*x)*nn
+  let t4 = $s4 + mean(x*x*x*x)*nn
+  let t6 = $s6 + mean(x*x*x*x*x*x)*nn
+  let u1 = $b1 + mean(ein*x)*nn
+  let u3 = $b3 + mean(ein*x*x*x)*nn
+  set s2 = "$&t2"
+  set s4 = "$&t4"
+  set s6 = "$&t6"
+  set b1 = "$&u1"
+  set b3 = "$&u3"
+  dc vtgt 0 -1.6 -0.1
+  let vo = v(sop) - v(son)
+  let ein = v(sip) - v(sin)
+  let ainc = deriv(vo)/deriv(ein)
+  let nn = length(vo)
+  let gend = db(abs(ainc[nn-1]))
+  let gm = $gsw
+  if gend < gm
+    let gm = gend
+  end
+  set gsw = "$&gm"
+  echo "swing at input CM $vs, -0.8 V end: incremental gain $&gend dB"
+  let x = vo/2
+  let t2 = $s2 + mean(x*x)*nn
+  let t4 = $s4 + mean(x*x*x*x)*nn
+  let t6 = $s6 + mean(x*x*x*x*x*x)*nn
+  let u1 = $b1 + mean(ein*x)*nn
+  let u3 = $b3 + mean(ein*x*x*x)*nn
+  set s2 = "$&t2"
+  set s4 = "$&t4"
+  set s6 = "$&t6"
+  set b1 = "$&u1"
+  set b3 = "$&u3"
+  let k3 = ($s2*$b3 - $s4*$b1)/($s2*$s6 - $s4*$s4)
+  let c3 = abs(k3*0.512)
+  let cm3 = $k3max
+  if c3 > cm3
+    let cm3 = c3
+  end
+  set k3max = "$&cm3"
+  echo "swing at input CM $vs: k3 = $&k3 V/V^3"
+end
+let gain_swing_db = $gsw
+let ein_cubic_uv = $k3max*1e6
+echo "gain_swing_db = $&gain_swing_db"
+echo "ein_cubic_uv = $&ein_cubic_uv"
 .endc
 .end

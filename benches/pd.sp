@@ -6,11 +6,11 @@
 .param tclk0=1u
 .param tstop=56u
 .include benches/fixture.inc
-Vrst rst_s 0 pwl(0 0 0.3u 0 0.302u {dvdd})
+Vrst rst_s 0 pwl(0 0 0.8u 0 0.802u {dvdd})
 Ven en_s 0 pwl(0 0 2.7u 0 2.702u {dvdd} 15.7u {dvdd} 15.702u 0)
-Vvin vin_s 0 {vin_frac*vdd}
+Vvin vin_s 0 pwl(0 0 {tramp} {vin_frac*vdd})
 .save v(valid) v(xdut.pd) i(vavdd) i(vdvdd)
-.tran 2n {tstop} 0 10n
+.tran 20n {tstop} uic
 .control
 run
 meas tran iavdd avg i(vavdd) from=46u to=56u

@@ -3,8 +3,10 @@
 *   pd  = 1 (AVDD level): off, both outputs off, start-up held off; pd = 0: running.
 *   ib1, ib2: NMOS mirror outputs, each SINKS 1 uA from an OTA's diode-connected PMOS (OTA1, OTA2).
 * Core: NMOS beta multiplier, K = 4, rppd in the source of the wide device, 0.5 uA a branch in moderate
-* inversion (I ~ 1/R^1.5 here); outputs mirror the diode device 2:1. Supply current 3 uA running, none for
-* the start-up once running. The current is mildly PTAT; rppd's TC is about +170 ppm/K.
+* inversion (I ~ 1/R^1.5 here); outputs mirror the diode device 2:1. Supply current 2.9 uA running at tt
+* (budget 4 uA), none for the start-up once running. Constant-gm: the current rises with temperature, so
+* that the OTAs' gm holds (simulated 0.75 uA a sink at ss_cold, 0.97 at ss_hot, 0.99 at tt, 1.31 at ff_hot;
+* +3 % from 3.0 to 3.6 V at tt); rppd's TC is about +170 ppm/K. Start: about 0.4 us from pd release.
 * Junction areas: as=ad=W*0.34u, ps=pd=2*(W+0.34u) a finger.
 .subckt ref avdd vss pd ib1 ib2
 * --- core: equal long devices (L = 4u) for matching and low channel-length modulation ---
@@ -13,13 +15,18 @@ XM3 vbp vbp avdd avdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 XM4 vbn vbp avdd avdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * M1: diode NMOS, W/L = 0.5: about 0.75 V at 0.5 uA, moderate inversion
 XM1 vbn vbn vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* M2: K = 4 units of M1; its Vgs is smaller by I*R
-XM2 vbp vbn ns vss sg13_hv_nmos w=2u l=4u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* R: rppd 0.5u wide, 16 segments of 20u (about 168 kohm at 260 ohm/sq): sets 0.5 uA
+* M2a..d: K = 4 units of M1, separate instances so that each draws its own mismatch; Vgs smaller by I*R
+XM2a vbp vbn ns vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM2b vbp vbn ns vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM2c vbp vbn ns vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM2d vbp vbn ns vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* R: rppd 0.5u wide, 16 segments of 20u (about 174 kohm at 260 ohm/sq): sets 0.5 uA
 XR ns vss vss rppd w=0.5u l=20u b=15
 * --- outputs: 2 units of M1 each -> 1 uA; L = 4u keeps the drain-voltage error small ---
-XMO1 ib1 vbn vss vss sg13_hv_nmos w=2u l=4u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMO2 ib2 vbn vss vss sg13_hv_nmos w=2u l=4u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMO1a ib1 vbn vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMO1b ib1 vbn vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMO2a ib2 vbn vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMO2b ib2 vbn vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * --- power-down: pdb = not pd (AVDD inverter, no static current); vbn to vss, vbp to avdd ---
 XIP pdb pd avdd avdd sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XIN pdb pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

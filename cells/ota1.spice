@@ -1,0 +1,133 @@
+* ota1: the first integrator's OTA. Fully differential folded cascode, NMOS input pair, switched-capacitor
+* common-mode feedback to vcm, CMFB capacitors precharged while pd or hold is high (R7).
+*
+* Why an NMOS pair: the summing nodes move from vcm - 0.4 to vcm + 0.6 V (R2), i.e. 1.1 to 2.1 V at 3.0 V. An
+* sg13_hv PMOS takes 0.89 V of source-gate voltage at 4 uA and -40 C (ss), which leaves 0.01 V for its tail at
+* 2.1 V; an NMOS pair (0.75 V in weak inversion) keeps about 0.3 V for its tail at 1.1 V, and its fold
+* nodes sit near AVDD - 0.3 V, far above the highest input.
+*
+* Currents (20 uA budget at 3.3 V): ib 1 uA (the reference sinks it through MPB), three 1 uA bias branches and
+* the fold sources 2 x 8 uA (each: 4 uA of the 8 uA tail through its pair half, 4 uA down its output branch)
+* = 20 uA from avdd.
+* Output branch 4 uA, sunk under ctrl (the CMFB node).
+* Small signal: gm1 about 100 uS (4 uA, weak inversion): GBW = gm1 / (2 pi C) is about 60 MHz on the 0.23 pF
+* of phase 2, well above the 8 MHz budget; the fold-node pole (MPC, about 60 uS on ~50 fF) sets the phase.
+* Headroom (3.0 V, -40 C, ss): output from about 0.5 V (two NMOS Vds near 0.2 V) to about AVDD - 0.55 V,
+* covering vcm +/- 0.8 V.
+*
+* SC CMFB: Cc (100 fF) from each output to ctrl, Cs (100 fF) sampled between vcm and vbn in phase 1 and put
+* across out/ctrl in phase 2. In steady state the charge on both gives V(ctrl) - vbn = out CM - vcm; ctrl drives
+* the whole output sink, and the bias mirror is cascoded on both sides (MPBK, MNBK), so the sinks balance with
+* ctrl within a few mV of vbn and the output CM sits within a few mV of vcm.
+* Precharge (R7): pre = pd OR (hold AND p1). While pre is high, the outputs are clamped to vcm and ctrl to vbn:
+* Cc and Cs hold exactly their operating-point charge (vcm - vbn). The integrator is in reset then anyway
+* (its hold gates join each output to its summing node), so the clamp is the reset state; in hold's phase 2
+* the OTA runs free with C2 shorted, and at hold release every CMFB capacitor is at its operating point.
+* (A first cut that instead left ctrl floating on the sink gates while Cc was precharged lost the output CM by
+* 0.28 V in each phase 1: the charge of the disconnecting switch moved ctrl, and nothing held the CM.)
+* pd = 1: every bias gate to its off rail (no current), the outputs clamped to vcm by the same switches.
+*
+* Multi-finger devices use ng (fingers of one device), never m: with m on the kit's sg13_hv subcircuits
+* the whole-loop transient stopped with "timestep too small" (design notes).
+* Devices: sg13_hv, junctions drawn as W x 0.5 um diffusion per finger (as = ad = 0.5 W, ps = pd = W + 1 um).
+* Ports: avdd vss pd ib vcm inp inn outp outn p1 p1b p2 p2b hold
+.subckt ota1 avdd vss pd ib vcm inp inn outp outn p1 p1b p2 p2b hold
+
+* ---- bias from ib (1 uA in). ib is vbp, the gate of every PMOS current source.
+* MPB: the diode that takes ib; unit PMOS 4/2 um (L = 2 um: output resistance for mirror accuracy). MPBK, its
+* cascode (gate vbpc, the fold cascodes' density), keeps MPB at the fold sources' Vsd, so they copy ib exactly
+XMPB xpb ib avdd avdd sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=5u pd=5u
+XMPBK ib vbpc xpb avdd sg13_hv_pmos w=2u l=0.5u as=1p ad=1p ps=3u pd=3u
+* three 1 uA copies of ib for the NMOS bias and the PMOS cascode bias
+XMPM1 vbn ib avdd avdd sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=5u pd=5u
+XMPM2 vbnc ib avdd avdd sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=5u pd=5u
+* vbn: cascoded diode (wide-swing mirror reference): MNB at the same Vds as the sinks it sets
+XMNBK vbn vbnc xb vss sg13_hv_nmos w=1u l=0.5u as=0.5p ad=0.5p ps=2u pd=2u
+XMNB xb vbn vss vss sg13_hv_nmos w=4u l=2u as=2p ad=2p ps=5u pd=5u
+* vbnc: weak diode (W/L = 1/8) so that vbnc = Vgs(cascode) + about 0.25 V of Vds for the sinks
+XMNBC vbnc vbnc vss vss sg13_hv_nmos w=1u l=8u as=0.5p ad=0.5p ps=2u pd=2u
+* vbpc: 1 uA sunk by a unit NMOS from a weak PMOS diode (1/3): vbpc = AVDD - (Vsg(cascode) + about 0.3 V);
+* at 1/8 the fold nodes sat 0.53 V below AVDD, too much for the top of the output swing
+XMNM3 vbpc vbn vss vss sg13_hv_nmos w=4u l=2u as=2p ad=2p ps=5u pd=5u
+XMPBC vbpc vbpc avdd avdd sg13_hv_pmos w=1u l=3u as=0.5p ad=0.5p ps=2u pd=2u
+
+* ---- input pair: 40/1 um each (4 fingers of 10 um; deep weak inversion at 4 uA: most gm per uA and the
+* least Vgs, which the tail needs at the lowest input CM);
+* separate instances so that each half mismatches on its own. inp pulls the fold node of outn.
+XMN1 fn inp tail vss sg13_hv_nmos w=40u l=1u ng=4 as=20p ad=20p ps=44u pd=44u
+XMN2 fp inn tail vss sg13_hv_nmos w=40u l=1u ng=4 as=20p ad=20p ps=44u pd=44u
+* tail 8 uA: 8 units of the NMOS mirror; Vds about 0.3 V at the lowest input CM (1.1 V, ss_cold)
+XMNT tail vbn vss vss sg13_hv_nmos w=32u l=2u ng=8 as=16p ad=16p ps=40u pd=40u
+
+* ---- fold sources, 8 uA each: 8 PMOS units (4/2 um) from vbp
+XMPF1 fp ib avdd avdd sg13_hv_pmos w=32u l=2u ng=8 as=16p ad=16p ps=40u pd=40u
+XMPF2 fn ib avdd avdd sg13_hv_pmos w=32u l=2u ng=8 as=16p ad=16p ps=40u pd=40u
+* PMOS cascodes, 4 uA: 8/0.5 um, short for a high fold-node pole (gm/C), wide for a small Vsd,sat
+XMPC1 outp vbpc fp avdd sg13_hv_pmos w=8u l=0.5u as=4p ad=4p ps=9u pd=9u
+XMPC2 outn vbpc fn avdd sg13_hv_pmos w=8u l=0.5u as=4p ad=4p ps=9u pd=9u
+* NMOS cascodes, 4 uA: 4/0.5 um (four times MNBK, so the sinks see MNB's Vds)
+XMNC1 outp vbnc sp vss sg13_hv_nmos w=4u l=0.5u as=2p ad=2p ps=5u pd=5u
+XMNC2 outn vbnc sn vss sg13_hv_nmos w=4u l=0.5u as=2p ad=2p ps=5u pd=5u
+* output sinks, 4 uA each side: 4 units on ctrl (the CMFB node, nominally at vbn); L = 2 um for output resistance
+XMS1 sp ctrl vss vss sg13_hv_nmos w=16u l=2u ng=4 as=8p ad=8p ps=20u pd=20u
+XMS2 sn ctrl vss vss sg13_hv_nmos w=16u l=2u ng=4 as=8p ad=8p ps=20u pd=20u
+
+* ---- SC CMFB capacitors (cap_cmim, 1.5 fF/um2): Cc = Cs = 100 fF (8.16 um squares), large against the 0.3 pF
+* of sink gates on ctrl, so that a cycle corrects about 40 % of a CM error (with Cc 50 / Cs 25 fF: 10 %)
+XCcp outp ctrl cap_cmim w=8.16u l=8.16u
+XCcn outn ctrl cap_cmim w=8.16u l=8.16u
+XCsp sap sbp cap_cmim w=8.16u l=8.16u
+XCsn san sbn cap_cmim w=8.16u l=8.16u
+* switches: output / vcm side (0.7 to 2.6 V) transmission gates 1/2 um (about 5 kohm worst, 0.5 ns on 100 fF);
+* bias side (vbn, ctrl: 0.6 to 0.9 V) NMOS 1 um alone, gate drive above 2 V
+* Cs in phase 1: to vcm and vbn
+XS1ap sap p1 vcm vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=2u pd=2u
+XS1aq sap p1b vcm avdd sg13_hv_pmos w=2u l=0.4u as=1p ad=1p ps=3u pd=3u
+XS1an san p1 vcm vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=2u pd=2u
+XS1ar san p1b vcm avdd sg13_hv_pmos w=2u l=0.4u as=1p ad=1p ps=3u pd=3u
+XS1bp sbp p1 vbn vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=2u pd=2u
+XS1bn sbn p1 vbn vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=2u pd=2u
+* Cs in phase 2: across outp / ctrl and outn / ctrl
+XS2ap sap p2 outp vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=2u pd=2u
+XS2aq sap p2b outp avdd sg13_hv_pmos w=2u l=0.4u as=1p ad=1p ps=3u pd=3u
+XS2an san p2 outn vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=2u pd=2u
+XS2ar san p2b outn avdd sg13_hv_pmos w=2u l=0.4u as=1p ad=1p ps=3u pd=3u
+* the ctrl-side switches are small (0.6/0.45 um, about 8 kohm, 1 ns on 100 fF) and carry a half-size dummy
+* each (drain and source on ctrl, gate p2b), which takes back the channel charge they leave on ctrl as p2 falls:
+* with 1 um switches and no dummy, 4.5 fC on ctrl lifted the output CM by 70 to 80 mV in every phase 1
+XS2bp sbp p2 ctrl vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=1.6u pd=1.6u
+XS2bn sbn p2 ctrl vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=1.6u pd=1.6u
+XS2dp ctrl p2b ctrl vss sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.3u pd=1.3u
+XS2dn ctrl p2b ctrl vss sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.3u pd=1.3u
+* precharge clamp while pre is high (R7, and pd): outputs to vcm, ctrl to vbn
+XPap outp pre vcm vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=2u pd=2u
+XPaq outp preb vcm avdd sg13_hv_pmos w=2u l=0.4u as=1p ad=1p ps=3u pd=3u
+XPan outn pre vcm vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=2u pd=2u
+XPar outn preb vcm avdd sg13_hv_pmos w=2u l=0.4u as=1p ad=1p ps=3u pd=3u
+XPbc ctrl pre vbn vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=2u pd=2u
+
+* ---- control logic on avdd (static CMOS, minimum gates, dynamic current only)
+* pdb = NOT pd
+XIpd1 pdb pd avdd avdd sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=1.6u pd=1.6u
+XIpd2 pdb pd vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.3u pd=1.3u
+* t = NAND(hold, p1)
+XNt1 t hold avdd avdd sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=1.6u pd=1.6u
+XNt2 t p1 avdd avdd sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=1.6u pd=1.6u
+XNt3 t hold nt vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=1.6u pd=1.6u
+XNt4 nt p1 vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=1.6u pd=1.6u
+* pre = NAND(pdb, t) = pd OR (hold AND p1)
+XNr1 pre pdb avdd avdd sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=1.6u pd=1.6u
+XNr2 pre t avdd avdd sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=1.6u pd=1.6u
+XNr3 pre pdb nr vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=1.6u pd=1.6u
+XNr4 nr t vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=1.6u pd=1.6u
+* preb = NOT pre
+XIpr1 preb pre avdd avdd sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=1.6u pd=1.6u
+XIpr2 preb pre vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.3u pd=1.3u
+
+* ---- power-down: bias gates to their off rails (the outputs go to vcm through the precharge clamp)
+XDbp ib pdb avdd avdd sg13_hv_pmos w=1u l=0.4u as=0.5p ad=0.5p ps=2u pd=2u
+XDbpc vbpc pdb avdd avdd sg13_hv_pmos w=1u l=0.4u as=0.5p ad=0.5p ps=2u pd=2u
+XDbn vbn pd vss vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=2u pd=2u
+XDbnc vbnc pd vss vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=2u pd=2u
+XDct ctrl pd vss vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=2u pd=2u
+.ends ota1
