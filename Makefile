@@ -33,6 +33,11 @@ test: rtl
 	  echo "=== signoff run $$c"; \
 	  signoff run $$c || status=1; \
 	done; \
+	echo "=== run time of each bench run (wall seconds, from its deck to its log's last write)"; \
+	find build/signoff -name run.sp | sort | while read -r f; do \
+	  d=$$(dirname "$$f"); [ -f "$$d/run.log" ] || continue; \
+	  echo "$$(( $$(stat -c %Y "$$d/run.log") - $$(stat -c %Y "$$f") )) s  $${d#build/signoff/}"; \
+	done; \
 	echo "=== signoff/pending (rows not met yet, and parts not built yet)"; \
 	cat signoff/pending; \
 	exit $$status

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """offset's figures from offset.dat (benches/offset.sp): the input-referred offset from the DC estimate.
 
-offset_mv      u_est VDD/2, with u_est = mean(v(k..k+N-1)) + (x1(k+N) - x1(k))/(a1 N) over N = 32 cycles from
-               the 8th free cycle, v from the comparator (read at the end of phase 2) and x1 from integrator 1's
+offset_mv      u_est VDD/2, with u_est = mean(v(k..k+N-1)) + (x1(k+N) - x1(k))/(a1 N) over N = 16 cycles from
+               the 4th free cycle, v from the comparator (read at the end of phase 2) and x1 from integrator 1's
                outputs (end of phase 1)
 density_off_mv the same from the bit density alone (no residue term), to show what the residue adds
 r5_shift_mv    how far the estimate moves when N grows by one cycle (a pairing slip would move it by FS/N)
@@ -12,8 +12,8 @@ import numpy as np
 
 import bitstream as bs
 
-N = 32
-SKIP = 8
+N = 16
+SKIP = 4
 
 
 def main():

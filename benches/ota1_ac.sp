@@ -11,9 +11,16 @@
 * R3: in a static state the summing nodes and the CMFB control node see only capacitors and off switches. Each
 * gets a bench-only DC path of 1 Gohm (open above a few hundred Hz): the summing nodes to their common mode from
 * a settled clocked transient (with the differential part fed back, so the output sits at zero), the CMFB
-* control node to the value the SC CMFB enforces in steady state, V(ctrl) - vbn = out CM - vcm. The bench runs
-* that clocked transient first (the whole int1, ota1 + int1_sc, with integrator 2's input switches and C3),
-* sets the DC paths from it, and prints the largest .op-to-transient difference of output and summing-node CM.
+* control node to V(ctrl) - vbn = out CM - vcm + k, where k is the charge that the CMFB switches leave on ctrl
+* (and Cs's charge sharing), read from the same transient at the end of each phase: with k = 0 (the ideal SC
+* CMFB) the .op put the output CM 15 mV from the transient's. The bench runs that clocked transient first (the
+* whole int1, ota1 + int1_sc, with integrator 2's input switches and C3), sets the DC paths from it, and prints
+* the largest .op-to-transient difference of output and summing-node CM.
+* The clocked copies have their own supply, vcm and bias, ramped from 0 over 0.5 us (transient with uic): their
+* .op is never needed, and in the later .op (for the AC runs) they rest unpowered (a PWL source's DC value is
+* its value at t = 0). Every node also gets a bench-only 1e14 ohm shunt (rshunt, 10 fS, open at every measured
+* frequency): at ss_cold the static states' .op found no solution with 1e16 ohm beside the clocked copies, and
+* 1e12 ohm pulled the .op 17 to 48 mV from the transient (R3).
 * R7: in the same transient, two int1 copies start in hold with their CMFB capacitor nodes at vss (xlo) and at
 * avdd (xhi); the output CM is read at the end of each phase, and cmfb_*_settle_us is the time from the start
 * until it stays within 10 mV of vcm. Hold is released at 3.98 us.
@@ -23,6 +30,7 @@
 * Switch on-resistances (from int1_sc and int2_sc at tt): right-plate gates 3.6 kohm, rail switches 1.5 kohm,
 * hold gates 8 kohm, integrator 2's input gates 6 kohm each. Wires: 6 fF a summing node, 15 fF an output.
 .include cells/int1.spice
+.option rshunt=1e14
 
 .param vcmv = {vdd/2}
 Vavdd avdd 0 {vdd}
@@ -37,6 +45,10 @@ Vs_lo vs_lo 0 {vdd/2-0.4}
 Vs_hi vs_hi 0 {vdd/2+0.6}
 Vs_sw vs_sw 0 {vdd/2}
 Vtgt tgt 0 0
+* CMFB charge offsets k for phase 1, phase 2 and hold's phase 2 (set from the transient)
+Vk_p1 vk_p1 0 0
+Vk_p2 vk_p2 0 0
+Vk_h2 vk_h2 0 0
 * step for the closed-loop cross-check (10 fF into each summing node)
 Vstp stp 0 pwl(0 0 1u 0 1.001u 1)
 Bstn stn 0 v = -v(stp)
@@ -70,7 +82,7 @@ XC8 a b cap_cmim w=4.03u l=4.03u
 * ---- one static state of the integrator around OTA1. ph1 = 1: phase 1 (C3 on the outputs, C1 off the summing
 * nodes); ph1 = 0: phase 2 (C1 on the summing nodes). hd = 1: hold (C2 shorted by the hold gates).
 * vi, ii: Tian's injections (vi = 1: voltage run; ii = 1: current run). sdc = 1: summing-node DC path.
-.subckt st avdd vcm vsum stp stn params: ph1=1 hd=0 vi=0 ii=0 sdc=1
+.subckt st avdd vcm vsum stp stn vk params: ph1=1 hd=0 vi=0 ii=0 sdc=1
 Iib ib 0 1u
 Xo avdd 0 0 ib vcm sumn sump ap an q1 q1b q2 q2b qh ota1
 Vq1 q1 0 {ph1*vdd}
@@ -117,7 +129,7 @@ Rdn sumn edn {sdc ? 1e9 : 1e15}
 Bdp edp 0 v = v(vsum) + 0.5*(v(bp)-v(bn))
 Bdn edn 0 v = v(vsum) - 0.5*(v(bp)-v(bn))
 Rdc xo.ctrl ectl 1g
-Bctl ectl 0 v = v(xo.vbn) + 0.5*(v(bp)+v(bn)) - v(vcm)
+Bctl ectl 0 v = v(xo.vbn) + 0.5*(v(bp)+v(bn)) - v(vcm) + v(vk)
 * observers
 Bcmo cmo 0 v = 0.5*(v(ap)+v(an))
 Bcms cms 0 v = 0.5*(v(sump)+v(sumn))
@@ -125,54 +137,75 @@ Bcms cms 0 v = 0.5*(v(sump)+v(sumn))
 
 * phase 1, phase 2, hold in phase 1 (outputs clamped: CMFB precharge), hold in phase 2 (free, C2 shorted):
 * voltage and current runs
-Xp1v avdd vcm vs_p1 0 0 st ph1=1 hd=0 vi=1 ii=0
-Xp1i avdd vcm vs_p1 0 0 st ph1=1 hd=0 vi=0 ii=1
-Xp2v avdd vcm vs_p2 0 0 st ph1=0 hd=0 vi=1 ii=0
-Xp2i avdd vcm vs_p2 0 0 st ph1=0 hd=0 vi=0 ii=1
-Xh1v avdd vcm vs_p1 0 0 st ph1=1 hd=1 vi=1 ii=0 sdc=0
-Xh1i avdd vcm vs_p1 0 0 st ph1=1 hd=1 vi=0 ii=1 sdc=0
-Xh2v avdd vcm vs_p2 0 0 st ph1=0 hd=1 vi=1 ii=0 sdc=0
-Xh2i avdd vcm vs_p2 0 0 st ph1=0 hd=1 vi=0 ii=1 sdc=0
+Xp1v avdd vcm vs_p1 0 0 vk_p1 st ph1=1 hd=0 vi=1 ii=0
+Xp1i avdd vcm vs_p1 0 0 vk_p1 st ph1=1 hd=0 vi=0 ii=1
+Xp2v avdd vcm vs_p2 0 0 vk_p2 st ph1=0 hd=0 vi=1 ii=0
+Xp2i avdd vcm vs_p2 0 0 vk_p2 st ph1=0 hd=0 vi=0 ii=1
+Xh1v avdd vcm vs_p1 0 0 vk_p1 st ph1=1 hd=1 vi=1 ii=0 sdc=0
+Xh1i avdd vcm vs_p1 0 0 vk_p1 st ph1=1 hd=1 vi=0 ii=1 sdc=0
+Xh2v avdd vcm vs_p2 0 0 vk_h2 st ph1=0 hd=1 vi=1 ii=0 sdc=0
+Xh2i avdd vcm vs_p2 0 0 vk_h2 st ph1=0 hd=1 vi=0 ii=1 sdc=0
 * input common mode at vcm - 0.4 and vcm + 0.6 V (R2), phase 1 and phase 2
-Xp1lo avdd vcm vs_lo 0 0 st ph1=1 hd=0 vi=1 ii=0
-Xp1hi avdd vcm vs_hi 0 0 st ph1=1 hd=0 vi=1 ii=0
-Xp2lo avdd vcm vs_lo 0 0 st ph1=0 hd=0 vi=1 ii=0
-Xp2hi avdd vcm vs_hi 0 0 st ph1=0 hd=0 vi=1 ii=0
+Xp1lo avdd vcm vs_lo 0 0 vk_p1 st ph1=1 hd=0 vi=1 ii=0
+Xp1hi avdd vcm vs_hi 0 0 vk_p1 st ph1=1 hd=0 vi=1 ii=0
+Xp2lo avdd vcm vs_lo 0 0 vk_p2 st ph1=0 hd=0 vi=1 ii=0
+Xp2hi avdd vcm vs_hi 0 0 vk_p2 st ph1=0 hd=0 vi=1 ii=0
 * closed-loop step, phase 1
-Xstep avdd vcm vs_p1 stp stn st ph1=1 hd=0 vi=0 ii=0
+Xstep avdd vcm vs_p1 stp stn vk_p1 st ph1=1 hd=0 vi=0 ii=0
 
-* ---- servo copy for gain against output swing: the inputs are driven so that V(op) - V(on) = V(tgt); the servo
-* gain v(gk) is 0 (open, inputs at vs_sw) for the transient and .op, and 1000 for the DC sweeps
+* ---- servo copy for gain against output swing: the inputs are driven so that V(op) - V(on) = V(tgt) with a
+* servo gain v(gk) of 10 (loop gain 10 A: at A = 100 the output reaches 99.9 % of the target). The gain is read
+* from the measured input and output, so the servo gain does not enter it; an open servo (gk = 0) left the .op
+* with an open-loop OTA, and a servo gain of 1000 left Newton without a solution at ss_cold
 Iibs ibs 0 1u
 Xos avdd 0 0 ibs vcm sip sin sop son avdd 0 0 avdd 0 ota1
 Xwsop sop 0 cparasitic c=15f
 Xwson son 0 cparasitic c=15f
-Vgk gk 0 0
+Vgk gk 0 10
 Bse se 0 v = v(gk)*(v(tgt) - (v(sop)-v(son)))
 Bsip sip 0 v = v(vs_sw) + 0.5*v(se)
 Bsin sin 0 v = v(vs_sw) - 0.5*v(se)
 Rsdc xos.ctrl esct 1g
-Bsct esct 0 v = v(xos.vbn) + 0.5*(v(sop)+v(son)) - v(vcm)
+Bsct esct 0 v = v(xos.vbn) + 0.5*(v(sop)+v(son)) - v(vcm) + v(vk_p1)
 
 * ---- clocked transient: int1 (ota1 + int1_sc) with integrator 2's input switches and C3, vin = vcm, v toggling
 * each cycle. Phase 1 is the clock's high half (0 to 0.46 us of each cycle: the run starts in phase 1, so
 * every switched plate has a DC path at t = 0); p1d/p2d fall 5 ns after p1/p2; 2 ns edges. Hold 0 to 3.98 us.
-Vp1 p1 0 pulse({vdd} 0 462n 2n 2n 536n 1u)
-Vp1b p1b 0 pulse(0 {vdd} 462n 2n 2n 536n 1u)
-Vp1d p1d 0 pulse({vdd} 0 467n 2n 2n 531n 1u)
-Vp1db p1db 0 pulse(0 {vdd} 467n 2n 2n 531n 1u)
-Vp2 p2 0 pulse(0 {vdd} 500n 2n 2n 460n 1u)
-Vp2b p2b 0 pulse({vdd} 0 500n 2n 2n 460n 1u)
-Vp2d p2d 0 pulse(0 {vdd} 500n 2n 2n 465n 1u)
-Vp2db p2db 0 pulse({vdd} 0 500n 2n 2n 465n 1u)
-Vv v 0 pulse(0 {vdd} 480n 2n 2n 998n 2u)
-Vvb vb 0 pulse({vdd} 0 480n 2n 2n 998n 2u)
+Vp1 p1_r 0 pulse({vdd} 0 462n 2n 2n 536n 1u)
+Vp1b p1b_r 0 pulse(0 {vdd} 462n 2n 2n 536n 1u)
+Vp1d p1d_r 0 pulse({vdd} 0 467n 2n 2n 531n 1u)
+Vp1db p1db_r 0 pulse(0 {vdd} 467n 2n 2n 531n 1u)
+Vp2 p2_r 0 pulse(0 {vdd} 500n 2n 2n 460n 1u)
+Vp2b p2b_r 0 pulse({vdd} 0 500n 2n 2n 460n 1u)
+Vp2d p2d_r 0 pulse(0 {vdd} 500n 2n 2n 465n 1u)
+Vp2db p2db_r 0 pulse({vdd} 0 500n 2n 2n 465n 1u)
+Vv v_r 0 pulse(0 {vdd} 480n 2n 2n 998n 2u)
+Vvb vb_r 0 pulse({vdd} 0 480n 2n 2n 998n 2u)
 * hold released in the non-overlap before the phase 1 that starts at 4 us
-Vhold hold 0 pwl(0 {vdd} 3.98u {vdd} 3.982u 0)
-Iiblo iblo 0 1u
-Iibhi ibhi 0 1u
-Xlo avdd 0 0 iblo vcm vcm v vb p1 p1b p1d p1db p2 p2b p2d p2db hold olp oln int1
-Xhi avdd 0 0 ibhi vcm vcm v vb p1 p1b p1d p1db p2 p2b p2d p2db hold ohp ohn int1
+Vhold hold_r 0 pwl(0 {vdd} 3.98u {vdd} 3.982u 0)
+* every clocked-copy stimulus is scaled by the supply ramp (0 at t = 0): in the .op of the AC runs the clocked
+* copies rest with every node at 0 (with the clocks at AVDD on unpowered switches the .op found no solution)
+Von on 0 pwl(0 0 0.5u 1)
+Bp1 p1 0 v = v(p1_r)*v(on)
+Bp1b p1b 0 v = v(p1b_r)*v(on)
+Bp1d p1d 0 v = v(p1d_r)*v(on)
+Bp1db p1db 0 v = v(p1db_r)*v(on)
+Bp2 p2 0 v = v(p2_r)*v(on)
+Bp2b p2b 0 v = v(p2b_r)*v(on)
+Bp2d p2d 0 v = v(p2d_r)*v(on)
+Bp2db p2db 0 v = v(p2db_r)*v(on)
+Bv v 0 v = v(v_r)*v(on)
+Bvb vb 0 v = v(vb_r)*v(on)
+Bhold hold 0 v = v(hold_r)*v(on)
+* the clocked copies' own supply, vcm (1 kohm, 100 pF) and bias, ramped from 0 over 0.5 us (the run is uic)
+Vavddt avddt 0 pwl(0 0 0.5u {vdd})
+Vcmts vcmt_s 0 pwl(0 0 0.5u {vdd/2})
+Rcmt vcmt_s vcmt 1k
+Ccmt vcmt 0 100p
+Iiblo iblo 0 pwl(0 0 0.5u 1u)
+Iibhi ibhi 0 pwl(0 0 0.5u 1u)
+Xlo avddt 0 0 iblo vcmt vcmt v vb p1 p1b p1d p1db p2 p2b p2d p2db hold olp oln int1
+Xhi avddt 0 0 ibhi vcmt vcmt v vb p1 p1b p1d p1db p2 p2b p2d p2db hold ohp ohn int1
 * integrator 2's input: C3 (8 x 25 fF) sampled in phase 1, left plate to vcm in phase 2 (0.6/1.2 um gates)
 .subckt c3load avdd o vcm p1 p1b p1d p1db p2 p2b p2d p2db
 XSin o p1d l vss_ sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=1.6u pd=1.6u
@@ -186,24 +219,23 @@ XSr2n r p2 vcm vss_ sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=1.6u pd=1.6u
 XSr2p r p2b vcm avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=2.2u pd=2.2u
 Vss_ vss_ 0 0
 .ends c3load
-XLlp avdd olp vcm p1 p1b p1d p1db p2 p2b p2d p2db c3load
-XLln avdd oln vcm p1 p1b p1d p1db p2 p2b p2d p2db c3load
-XLhp avdd ohp vcm p1 p1b p1d p1db p2 p2b p2d p2db c3load
-XLhn avdd ohn vcm p1 p1b p1d p1db p2 p2b p2d p2db c3load
+XLlp avddt olp vcmt p1 p1b p1d p1db p2 p2b p2d p2db c3load
+XLln avddt oln vcmt p1 p1b p1d p1db p2 p2b p2d p2db c3load
+XLhp avddt ohp vcmt p1 p1b p1d p1db p2 p2b p2d p2db c3load
+XLhn avddt ohn vcmt p1 p1b p1d p1db p2 p2b p2d p2db c3load
 Bcml cml 0 v = 0.5*(v(olp)+v(oln))
 Bcmh cmh 0 v = 0.5*(v(ohp)+v(ohn))
 Bcsl csl 0 v = 0.5*(v(xlo.sump)+v(xlo.sumn))
-* R7 start: the CMFB control node of xlo starts at vss, that of xhi at avdd. The run starts in hold's phase 1,
-* where the precharge switches hold every CMFB capacitor plate at vcm or vbn, so the control node (held by the
-* sink gates alone) is the state that survives; a bench-only 100 Gohm path to its rail sets it in the .op and
-* leaks at most 10 pA (0.3 mV/us on its 0.2 pF) during the run.
+* R7 start: the run starts from all nodes at 0 with the supplies ramping, in hold's phase 1; a bench-only
+* 100 Gohm path pulls the CMFB control node of xlo to vss and that of xhi to avdd (at most 30 pA, 0.15 mV/us
+* on its 0.2 pF): the precharge clamp (pre = hold AND p1) must bring both to vbn before hold is released.
 Rlct xlo.xota.ctrl 0 1e11
-Rhct xhi.xota.ctrl avdd 1e11
+Rhct xhi.xota.ctrl avddt 1e11
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-tran 10n 8u
+tran 10n 8u uic
 * end of phase 1 and of phase 2 (20 ns before the fall of p1 / p2), in hold (cycle 3) and free (cycle 7)
 meas tran t_cm_h1 find v(cml) at=3.44u
 meas tran t_cm_h2 find v(cml) at=3.94u
@@ -211,13 +243,21 @@ meas tran t_cm_p1 find v(cml) at=7.44u
 meas tran t_cm_p2 find v(cml) at=7.94u
 meas tran t_cs_p1 find v(csl) at=7.44u
 meas tran t_cs_p2 find v(csl) at=7.94u
-meas tran t_vcm find v(vcm) at=7.94u
+meas tran t_vcm find v(vcmt) at=7.94u
 set t_cm_h1 = "$&t_cm_h1"
 set t_cm_h2 = "$&t_cm_h2"
 set t_cm_p1 = "$&t_cm_p1"
 set t_cm_p2 = "$&t_cm_p2"
 set t_cs_p1 = "$&t_cs_p1"
 set t_cs_p2 = "$&t_cs_p2"
+* CMFB charge offsets: k = V(ctrl) - vbn - (out CM - vcm) at the end of phase 1, phase 2 and hold's phase 2
+let kk = v(xlo.xota.ctrl) - v(xlo.xota.vbn) - v(cml) + v(vcmt)
+meas tran k_p1 find kk at=7.44u
+meas tran k_p2 find kk at=7.94u
+meas tran k_h2 find kk at=3.94u
+set k_p1 = "$&k_p1"
+set k_p2 = "$&k_p2"
+set k_h2 = "$&k_h2"
 * R7: output CM at the end of each phase; settled from the phase end after the last sample outside 10 mV
 let lo_last = 0
 let hi_last = 0
@@ -238,22 +278,13 @@ let cmfb_lo_settle_us = lo_last*1e6
 let cmfb_hi_settle_us = hi_last*1e6
 echo "cmfb_lo_settle_us = $&cmfb_lo_settle_us"
 echo "cmfb_hi_settle_us = $&cmfb_hi_settle_us"
-* closed-loop step (phase 1): overshoot of the differential output
-let sd = v(xstep.ap) - v(xstep.an)
-meas tran s0 find sd at=0.99u
-meas tran s1 find sd at=3u
-meas tran smin min sd from=1u to=3u
-meas tran smax max sd from=1u to=3u
-if s1 < s0
-  let step_overshoot_pct = 100*(s1 - smin)/(s0 - s1)
-else
-  let step_overshoot_pct = 100*(smax - s1)/(s1 - s0)
-end
-echo "step_overshoot_pct = $&step_overshoot_pct"
 
 * ---- static states: DC paths from the transient, then .op; R3 check
 alter vs_p1 dc = $t_cs_p1
 alter vs_p2 dc = $t_cs_p2
+alter vk_p1 dc = $k_p1
+alter vk_p2 dc = $k_p2
+alter vk_h2 dc = $k_h2
 op
 let r3 = abs(v(xp1v.cmo) - $t_cm_p1)
 let e = abs(v(xp2v.cmo) - $t_cm_p2)
@@ -285,7 +316,7 @@ set op_lo = "$&vx"
 let vx = v(xp1hi.cms)
 set op_hi = "$&vx"
 print v(xp1v.cmo) v(xp1v.cms) v(xp2v.cmo) v(xp2v.cms) v(xh1v.cmo) v(xh2v.cmo) v(xp1lo.cms) v(xp1hi.cms)
-print v(xp1v.xo.ctrl) v(xp1v.xo.vbn) v(xp1v.xo.fp) v(xp1v.xo.sp) v(xp1v.xo.tail) v(xp1v.xo.vbnc) v(xp1v.xo.vbpc) v(xp1v.xo.ib)
+print v(xp1v.xo.ctrl) v(xp1v.xo.vbn) v(xp1v.xo.fp) v(xp1v.xo.sp) v(xp1v.xo.tail) v(xp1v.xo.vbnc) v(xp1v.xo.vbpc) v(xp1v.ib)
 print v(xp1lo.xo.tail) v(xp1hi.xo.tail) v(xp1hi.xo.fp)
 
 * ---- loop gain and open-loop gain
@@ -349,8 +380,8 @@ let ph_p1 = cph(t_p1)*180/pi
 let ph_p2 = cph(t_p2)*180/pi
 let ph_h1 = cph(t_h1)*180/pi
 let ph_h2 = cph(t_h2)*180/pi
-* phase margin at the first fall of |T| through 1; a loop whose gain never reaches 1 (no working loop, as with
-* a planted fault) is given 0 deg and 0 MHz, and says so, rather than voiding the run
+* phase margin at the first fall of |T| through 1; a loop whose gain never falls through 1 has no phase margin
+* to measure, and voids the run (a failed meas would keep the last state's value)
 foreach st p1 p2 h2
   let mt = mt_$st
   let ph = ph_$st
@@ -361,9 +392,8 @@ foreach st p1 p2 h2
     let pmx = 180 + phu
     let fux = fu/1e6
   else
-    let pmx = 0
-    let fux = 0
-    echo "note: loop gain in state $st never falls through 1"
+    echo "Error: loop gain in state $st never falls through 1: no phase margin"
+    quit
   end
   set pm_$st = "$&pmx"
   set fu_$st = "$&fux"
@@ -412,7 +442,6 @@ set gsw = 1000
 set k3max = 0
 foreach vs $op_lo $op_cm $op_hi
   alter vs_sw dc = $vs
-  alter vgk dc = 1000
   set s2 = 0
   set s4 = 0
   set s6 = 0
@@ -478,5 +507,19 @@ let gain_swing_db = $gsw
 let ein_cubic_uv = $k3max*1e6
 echo "gain_swing_db = $&gain_swing_db"
 echo "ein_cubic_uv = $&ein_cubic_uv"
+
+* ---- closed-loop step (phase 1), from the .op of the static states: overshoot of the differential output
+tran 10n 3u
+let sd = v(xstep.ap) - v(xstep.an)
+meas tran s0 find sd at=0.99u
+meas tran s1 find sd at=3u
+meas tran smin min sd from=1u to=3u
+meas tran smax max sd from=1u to=3u
+if s1 < s0
+  let step_overshoot_pct = 100*(s1 - smin)/(s0 - s1)
+else
+  let step_overshoot_pct = 100*(smax - s1)/(s1 - s0)
+end
+echo "step_overshoot_pct = $&step_overshoot_pct"
 .endc
 .end

@@ -8,11 +8,19 @@
 * differential, R1); gain is also read at vcm -/+ 0.2 V as a margin.
 * R3: each floating node (summing nodes, CMFB control node) gets a bench-only 1 Gohm DC path, the summing nodes
 * to their CM from a settled clocked transient of the whole int2 (ota2 + int2_sc, inputs at vcm, v toggling each
-* cycle, hold released at 3.98 us), the control node to the SC CMFB's steady-state value; the bench prints the
-* largest .op-to-transient difference of output and summing-node CM.
+* cycle, hold released at 3.98 us), the control node to V(ctrl) - vbn = out CM - vcm + k, where k is the charge
+* that the CMFB switches leave on ctrl (and Cs's charge sharing), read from the same transient at the end of
+* each phase (with k = 0, the ideal SC CMFB, the .op put the output CM 31 mV from the transient's); the bench
+* prints the largest .op-to-transient difference of output and summing-node CM.
+* The clocked copy has its own supply, vcm and bias, ramped from 0 over 0.5 us (transient with uic): its .op is
+* never needed, and in the later .op (for the AC runs) it rests unpowered (a PWL source's DC value is its value
+* at t = 0). Every node also gets a bench-only 1e14 ohm shunt (rshunt, 10 fS, open at every measured frequency):
+* at ss_cold the static states' .op of ota1_ac found no solution with 1e16 ohm beside the clocked copies, and
+* 1e12 ohm pulled the .op 17 to 48 mV from the transient (R3).
 * Switch on-resistances (int2_sc at tt): 0.6/1.2 um gates 6 kohm, rail switches 1.5 kohm, hold gates 8 kohm.
 * Wires: 4 fF a summing node, 10 fF an output, and the comparator's input (10 fF).
 .include cells/int2.spice
+.option rshunt=1e14
 
 .param vcmv = {vdd/2}
 Vavdd avdd 0 {vdd}
@@ -25,6 +33,10 @@ Vs_p1 vs_p1 0 {vdd/2}
 Vs_p2 vs_p2 0 {vdd/2}
 Vs_lo vs_lo 0 {vdd/2-0.2}
 Vs_hi vs_hi 0 {vdd/2+0.2}
+* CMFB charge offsets k for phase 1, phase 2 and hold's phase 2 (set from the transient)
+Vk_p1 vk_p1 0 0
+Vk_p2 vk_p2 0 0
+Vk_h2 vk_h2 0 0
 * step for the closed-loop cross-check (10 fF into each summing node)
 Vstp stp 0 pwl(0 0 1u 0 1.001u 1)
 Bstn stn 0 v = -v(stp)
@@ -75,7 +87,7 @@ XC3 a b cap_cmim w=4.03u l=4.03u
 * ---- one static state of the integrator around OTA2. ph1 = 1: phase 1 (C3 and C5 off the summing nodes);
 * ph1 = 0: phase 2 (C3 + C5 on the summing nodes through their right-plate gate, left plates on vcm / a rail).
 * hd = 1: hold (C4 shorted by the hold gates). vi, ii: Tian's injections. sdc = 1: summing-node DC path.
-.subckt st avdd vcm vsum stp stn params: ph1=1 hd=0 vi=0 ii=0 sdc=1
+.subckt st avdd vcm vsum stp stn vk params: ph1=1 hd=0 vi=0 ii=0 sdc=1
 Iib ib 0 1u
 Xo avdd 0 0 ib vcm sumn sump ap an q1 q1b q2 q2b qh ota2
 Vq1 q1 0 {ph1*vdd}
@@ -120,7 +132,7 @@ Rdn sumn edn {sdc ? 1e9 : 1e15}
 Bdp edp 0 v = v(vsum) + 0.5*(v(bp)-v(bn))
 Bdn edn 0 v = v(vsum) - 0.5*(v(bp)-v(bn))
 Rdc xo.ctrl ectl 1g
-Bctl ectl 0 v = v(xo.vbn) + 0.5*(v(bp)+v(bn)) - v(vcm)
+Bctl ectl 0 v = v(xo.vbn) + 0.5*(v(bp)+v(bn)) - v(vcm) + v(vk)
 * observers
 Bcmo cmo 0 v = 0.5*(v(ap)+v(an))
 Bcms cms 0 v = 0.5*(v(sump)+v(sumn))
@@ -128,50 +140,70 @@ Bcms cms 0 v = 0.5*(v(sump)+v(sumn))
 
 * phase 1, phase 2, hold in phase 1 (outputs clamped: CMFB precharge), hold in phase 2 (free, C4 shorted):
 * voltage and current runs
-Xp1v avdd vcm vs_p1 0 0 st ph1=1 hd=0 vi=1 ii=0
-Xp1i avdd vcm vs_p1 0 0 st ph1=1 hd=0 vi=0 ii=1
-Xp2v avdd vcm vs_p2 0 0 st ph1=0 hd=0 vi=1 ii=0
-Xp2i avdd vcm vs_p2 0 0 st ph1=0 hd=0 vi=0 ii=1
-Xh1v avdd vcm vs_p1 0 0 st ph1=1 hd=1 vi=1 ii=0 sdc=0
-Xh1i avdd vcm vs_p1 0 0 st ph1=1 hd=1 vi=0 ii=1 sdc=0
-Xh2v avdd vcm vs_p2 0 0 st ph1=0 hd=1 vi=1 ii=0 sdc=0
-Xh2i avdd vcm vs_p2 0 0 st ph1=0 hd=1 vi=0 ii=1 sdc=0
+Xp1v avdd vcm vs_p1 0 0 vk_p1 st ph1=1 hd=0 vi=1 ii=0
+Xp1i avdd vcm vs_p1 0 0 vk_p1 st ph1=1 hd=0 vi=0 ii=1
+Xp2v avdd vcm vs_p2 0 0 vk_p2 st ph1=0 hd=0 vi=1 ii=0
+Xp2i avdd vcm vs_p2 0 0 vk_p2 st ph1=0 hd=0 vi=0 ii=1
+Xh1v avdd vcm vs_p1 0 0 vk_p1 st ph1=1 hd=1 vi=1 ii=0 sdc=0
+Xh1i avdd vcm vs_p1 0 0 vk_p1 st ph1=1 hd=1 vi=0 ii=1 sdc=0
+Xh2v avdd vcm vs_p2 0 0 vk_h2 st ph1=0 hd=1 vi=1 ii=0 sdc=0
+Xh2i avdd vcm vs_p2 0 0 vk_h2 st ph1=0 hd=1 vi=0 ii=1 sdc=0
 * input common mode at vcm - 0.2 and vcm + 0.2 V, phase 1 and phase 2
-Xp1lo avdd vcm vs_lo 0 0 st ph1=1 hd=0 vi=1 ii=0
-Xp1hi avdd vcm vs_hi 0 0 st ph1=1 hd=0 vi=1 ii=0
-Xp2lo avdd vcm vs_lo 0 0 st ph1=0 hd=0 vi=1 ii=0
-Xp2hi avdd vcm vs_hi 0 0 st ph1=0 hd=0 vi=1 ii=0
+Xp1lo avdd vcm vs_lo 0 0 vk_p1 st ph1=1 hd=0 vi=1 ii=0
+Xp1hi avdd vcm vs_hi 0 0 vk_p1 st ph1=1 hd=0 vi=1 ii=0
+Xp2lo avdd vcm vs_lo 0 0 vk_p2 st ph1=0 hd=0 vi=1 ii=0
+Xp2hi avdd vcm vs_hi 0 0 vk_p2 st ph1=0 hd=0 vi=1 ii=0
 * closed-loop step, phase 1
-Xstep avdd vcm vs_p1 stp stn st ph1=1 hd=0 vi=0 ii=0
+Xstep avdd vcm vs_p1 stp stn vk_p1 st ph1=1 hd=0 vi=0 ii=0
 
 * ---- clocked transient: int2 (ota2 + int2_sc) with the comparator's input as load, inputs at vcm, v toggling
 * each cycle. Phase 1 is the clock's high half (0 to 0.46 us of each cycle: the run starts in phase 1, so
 * every switched plate has a DC path at t = 0); p1d/p2d fall 5 ns after p1/p2; 2 ns edges. Hold 0 to 3.98 us.
-Vp1 p1 0 pulse({vdd} 0 462n 2n 2n 536n 1u)
-Vp1b p1b 0 pulse(0 {vdd} 462n 2n 2n 536n 1u)
-Vp1d p1d 0 pulse({vdd} 0 467n 2n 2n 531n 1u)
-Vp1db p1db 0 pulse(0 {vdd} 467n 2n 2n 531n 1u)
-Vp2 p2 0 pulse(0 {vdd} 500n 2n 2n 460n 1u)
-Vp2b p2b 0 pulse({vdd} 0 500n 2n 2n 460n 1u)
-Vp2d p2d 0 pulse(0 {vdd} 500n 2n 2n 465n 1u)
-Vp2db p2db 0 pulse({vdd} 0 500n 2n 2n 465n 1u)
-Vv v 0 pulse(0 {vdd} 480n 2n 2n 998n 2u)
-Vvb vb 0 pulse({vdd} 0 480n 2n 2n 998n 2u)
+Vp1 p1_r 0 pulse({vdd} 0 462n 2n 2n 536n 1u)
+Vp1b p1b_r 0 pulse(0 {vdd} 462n 2n 2n 536n 1u)
+Vp1d p1d_r 0 pulse({vdd} 0 467n 2n 2n 531n 1u)
+Vp1db p1db_r 0 pulse(0 {vdd} 467n 2n 2n 531n 1u)
+Vp2 p2_r 0 pulse(0 {vdd} 500n 2n 2n 460n 1u)
+Vp2b p2b_r 0 pulse({vdd} 0 500n 2n 2n 460n 1u)
+Vp2d p2d_r 0 pulse(0 {vdd} 500n 2n 2n 465n 1u)
+Vp2db p2db_r 0 pulse({vdd} 0 500n 2n 2n 465n 1u)
+Vv v_r 0 pulse(0 {vdd} 480n 2n 2n 998n 2u)
+Vvb vb_r 0 pulse({vdd} 0 480n 2n 2n 998n 2u)
 * hold released in the non-overlap before the phase 1 that starts at 4 us
-Vhold hold 0 pwl(0 {vdd} 3.98u {vdd} 3.982u 0)
-Iibt ibt 0 1u
-Xt avdd 0 0 ibt vcm vcm vcm v vb p1 p1b p1d p1db p2 p2b p2d p2db hold otp otn int2
+Vhold hold_r 0 pwl(0 {vdd} 3.98u {vdd} 3.982u 0)
+* every clocked-copy stimulus is scaled by the supply ramp (0 at t = 0): in the .op of the AC runs the clocked
+* copies rest with every node at 0 (with the clocks at AVDD on unpowered switches the .op found no solution)
+Von on 0 pwl(0 0 0.5u 1)
+Bp1 p1 0 v = v(p1_r)*v(on)
+Bp1b p1b 0 v = v(p1b_r)*v(on)
+Bp1d p1d 0 v = v(p1d_r)*v(on)
+Bp1db p1db 0 v = v(p1db_r)*v(on)
+Bp2 p2 0 v = v(p2_r)*v(on)
+Bp2b p2b 0 v = v(p2b_r)*v(on)
+Bp2d p2d 0 v = v(p2d_r)*v(on)
+Bp2db p2db 0 v = v(p2db_r)*v(on)
+Bv v 0 v = v(v_r)*v(on)
+Bvb vb 0 v = v(vb_r)*v(on)
+Bhold hold 0 v = v(hold_r)*v(on)
+* the clocked copy's own supply, vcm (1 kohm, 100 pF) and bias, ramped from 0 over 0.5 us (the run is uic)
+Vavddt avddt 0 pwl(0 0 0.5u {vdd})
+Vcmts vcmt_s 0 pwl(0 0 0.5u {vdd/2})
+Rcmt vcmt_s vcmt 1k
+Ccmt vcmt 0 100p
+Iibt ibt 0 pwl(0 0 0.5u 1u)
+Xt avddt 0 0 ibt vcmt vcmt vcmt v vb p1 p1b p1d p1db p2 p2b p2d p2db hold otp otn int2
 Xctp otp 0 cparasitic c=10f
 Xctn otn 0 cparasitic c=10f
 Bcml cml 0 v = 0.5*(v(otp)+v(otn))
 Bcsl csl 0 v = 0.5*(v(xt.sump)+v(xt.sumn))
-* the run starts in hold's phase 1 (clamp on); a bench-only 100 Gohm path gives the CMFB control node a DC value
+* the run starts from all nodes at 0 with the supplies ramping, in hold's phase 1 (clamp on); a bench-only
+* 100 Gohm path from the CMFB control node to vss (at most 10 pA)
 Rtct xt.xota.ctrl 0 1e11
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-tran 10n 8u
+tran 10n 8u uic
 * end of phase 1 and of phase 2 (20 ns before the fall of p1 / p2), in hold (cycle 3) and free (cycle 7)
 meas tran t_cm_h1 find v(cml) at=3.44u
 meas tran t_cm_h2 find v(cml) at=3.94u
@@ -179,32 +211,31 @@ meas tran t_cm_p1 find v(cml) at=7.44u
 meas tran t_cm_p2 find v(cml) at=7.94u
 meas tran t_cs_p1 find v(csl) at=7.44u
 meas tran t_cs_p2 find v(csl) at=7.94u
-meas tran t_vcm find v(vcm) at=7.94u
+meas tran t_vcm find v(vcmt) at=7.94u
 set t_cm_h1 = "$&t_cm_h1"
 set t_cm_h2 = "$&t_cm_h2"
 set t_cm_p1 = "$&t_cm_p1"
 set t_cm_p2 = "$&t_cm_p2"
 set t_cs_p1 = "$&t_cs_p1"
 set t_cs_p2 = "$&t_cs_p2"
+* CMFB charge offsets: k = V(ctrl) - vbn - (out CM - vcm) at the end of phase 1, phase 2 and hold's phase 2
+let kk = v(xt.xota.ctrl) - v(xt.xota.vbn) - v(cml) + v(vcmt)
+meas tran k_p1 find kk at=7.44u
+meas tran k_p2 find kk at=7.94u
+meas tran k_h2 find kk at=3.94u
+set k_p1 = "$&k_p1"
+set k_p2 = "$&k_p2"
+set k_h2 = "$&k_h2"
 meas tran t_cm_end find v(cml) at=7.94u
 let cm_err_mv = 1000*(t_cm_end - t_vcm)
 echo "cm_err_mv = $&cm_err_mv"
-* closed-loop step (phase 1): overshoot of the differential output
-let sd = v(xstep.ap) - v(xstep.an)
-meas tran s0 find sd at=0.99u
-meas tran s1 find sd at=3u
-meas tran smin min sd from=1u to=3u
-meas tran smax max sd from=1u to=3u
-if s1 < s0
-  let step_overshoot_pct = 100*(s1 - smin)/(s0 - s1)
-else
-  let step_overshoot_pct = 100*(smax - s1)/(s1 - s0)
-end
-echo "step_overshoot_pct = $&step_overshoot_pct"
 
 * ---- static states: DC paths from the transient, then .op; R3 check
 alter vs_p1 dc = $t_cs_p1
 alter vs_p2 dc = $t_cs_p2
+alter vk_p1 dc = $k_p1
+alter vk_p2 dc = $k_p2
+alter vk_h2 dc = $k_h2
 op
 let r3 = abs(v(xp1v.cmo) - $t_cm_p1)
 let e = abs(v(xp2v.cmo) - $t_cm_p2)
@@ -230,7 +261,7 @@ end
 let r3_op_err_mv = 1000*r3
 echo "r3_op_err_mv = $&r3_op_err_mv"
 print v(xp1v.cmo) v(xp1v.cms) v(xp2v.cmo) v(xp2v.cms) v(xh1v.cmo) v(xh2v.cmo) v(xp1lo.cms) v(xp1hi.cms)
-print v(xp1v.xo.ctrl) v(xp1v.xo.vbn) v(xp1v.xo.fp) v(xp1v.xo.sp) v(xp1v.xo.tail) v(xp1v.xo.vbnc) v(xp1v.xo.vbpc) v(xp1v.xo.ib)
+print v(xp1v.xo.ctrl) v(xp1v.xo.vbn) v(xp1v.xo.fp) v(xp1v.xo.sp) v(xp1v.xo.tail) v(xp1v.xo.vbnc) v(xp1v.xo.vbpc) v(xp1v.ib)
 
 * ---- loop gain and open-loop gain
 ac dec 20 1 10g
@@ -293,8 +324,8 @@ let ph_p1 = cph(t_p1)*180/pi
 let ph_p2 = cph(t_p2)*180/pi
 let ph_h1 = cph(t_h1)*180/pi
 let ph_h2 = cph(t_h2)*180/pi
-* phase margin at the first fall of |T| through 1; a loop whose gain never reaches 1 (no working loop, as with
-* a planted fault) is given 0 deg and 0 MHz, and says so, rather than voiding the run
+* phase margin at the first fall of |T| through 1; a loop whose gain never falls through 1 has no phase margin
+* to measure, and voids the run (a failed meas would keep the last state's value)
 foreach st p1 p2 h2
   let mt = mt_$st
   let ph = ph_$st
@@ -305,9 +336,8 @@ foreach st p1 p2 h2
     let pmx = 180 + phu
     let fux = fu/1e6
   else
-    let pmx = 0
-    let fux = 0
-    echo "note: loop gain in state $st never falls through 1"
+    echo "Error: loop gain in state $st never falls through 1: no phase margin"
+    quit
   end
   set pm_$st = "$&pmx"
   set fu_$st = "$&fux"
@@ -348,6 +378,20 @@ echo "ugf_p1_mhz = $&ugf_p1_mhz"
 echo "ugf_p2_mhz = $&ugf_p2_mhz"
 echo "ugf_hold_mhz = $&ugf_hold_mhz"
 echo "gbw_mhz = $&gbw_mhz"
+
+* ---- closed-loop step (phase 1), from the .op of the static states: overshoot of the differential output
+tran 10n 3u
+let sd = v(xstep.ap) - v(xstep.an)
+meas tran s0 find sd at=0.99u
+meas tran s1 find sd at=3u
+meas tran smin min sd from=1u to=3u
+meas tran smax max sd from=1u to=3u
+if s1 < s0
+  let step_overshoot_pct = 100*(s1 - smin)/(s0 - s1)
+else
+  let step_overshoot_pct = 100*(smax - s1)/(s1 - s0)
+end
+echo "step_overshoot_pct = $&step_overshoot_pct"
 
 .endc
 .end

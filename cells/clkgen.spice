@@ -28,7 +28,8 @@ XI4p out d avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
 * of gate per line, plus 30 fF of wire. Output inverters 0.6/1.2 um: about 3 kohm, edges near 1 ns on 100 fF,
 * slow against the 13 ns gap and the 480 ns phase. The first cut's 1.5/3 um drivers gave 0.2 ns edges, and
 * the whole-loop transient stopped with "timestep too small" at them (design notes).
-* The non-overlap delay (a 1/8.3 um PMOS charging 75 fF, then the receiving gates): about 12 ns of gap at tt,
+* The non-overlap delay (a 1/8.3 um PMOS charging 75 fF, then the receiving gates): 19 ns of gap at tt (18 to 29
+* ns over the corners, clkgen bench),
 * enough for the comparator's decision (about 1 ns) to reach the rail-select gates before p2d rises, and short,
 * since the phases lose twice the gap a cycle (the first cut's 150 fF gave 22 ns and 4.7 uA at tt).
 * Only dynamic current; all gates static CMOS on avdd.
@@ -65,7 +66,7 @@ XE1n p1d y1 vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XE1p p1d y1 avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
 XF1n p1db p1d vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XF1p p1db p1d avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
-* non-overlap: fb1 = p1d delayed on its falling edge (PMOS 1/8.3 um into 75 fF, about 12 ns at tt)
+* non-overlap: fb1 = p1d delayed on its falling edge (PMOS 1/8.3 um into 75 fF: 19 ns of gap at tt)
 XDF1 avdd vss p1d fb1 clkgen_dly lnn=1.5u lpp=8.3u cw=7.1u
 * ---- phase 2: n2 = NOR3(clk, enb, fb1); three series PMOS 1.8 um so it rises about as fast as it falls
 XN2a n2_1 clk avdd avdd sg13_hv_pmos w=1.8u l=0.4u as=0.9p ad=0.9p ps=4.6u pd=4.6u
@@ -93,6 +94,6 @@ XE2n p2d y2 vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XE2p p2d y2 avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
 XF2n p2db p2d vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XF2p p2db p2d avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
-* non-overlap: fb2 = p2d delayed on its falling edge (PMOS 1/8.3 um into 75 fF, about 12 ns at tt)
+* non-overlap: fb2 = p2d delayed on its falling edge (PMOS 1/8.3 um into 75 fF: 19 ns of gap at tt)
 XDF2 avdd vss p2d fb2 clkgen_dly lnn=1.5u lpp=8.3u cw=7.1u
 .ends clkgen

@@ -24,6 +24,21 @@ from the schematic (no block is drawn yet).
   60 us simulated, one thread, tt, gear, reltol 1e-4) took 139 s with `.tran 20n` and 104 s with `.tran 50n`:
   1.7 to 2.3 s a simulated microsecond for the logic alone (scratch run, 2026-12-23). Valid rose at 20.0 us
   and hold fell at 18.0 us, 18 cycles after en, as the counts say.
+- The analog core alone (benches/core_fixture.inc with the control edges from sources, no shifters' load on
+  the logic side, 12 us, tt) took 64 s: 5.3 s a simulated microsecond, 566 accepted points a microsecond.
+- The whole macro (benches/fixture.inc: logic at transistor level, shifters, core; `loop_dc` cut to 30 us,
+  vin = 0.25 VDD, tt, one thread, other runs sharing the machine) took 761 s for 30 us: **25 s a simulated
+  microsecond**, 755 accepted points a microsecond (about 400 in the 40 ns after each clock edge, where the
+  shifters, the clock generator's stages, the comparator, the OTAs' settling and the logic's flops each take
+  their own fine steps), 41 ms a point. A 400-cycle `loop_dc` run (423 us) therefore takes about 3 hours, 30
+  times the 6 minutes that the plan assumed. The whole-macro run took 4.7 times as long a microsecond as the
+  core run; the two runs also differ in the clock generator's delay cells and in the machine's load, so the
+  logic's own share is not isolated yet. R9's fallback (d_cosim of the RTL in the long loop benches only, for
+  a logic that more than doubles the run time) is being tried. With 8 loop_dc and 4 wake runs at that rate,
+  the full `make test` takes many hours on 8 cores.
+- That 30 us run converts: en at 2.7 us, pd low two cycles later, hold released after 14 more, valid two
+  cycles after that; over the 11 free cycles, least-squares fits of the difference equations give b1 = 0.2506,
+  a1 = 0.2498, c1 = 0.3333, a2 = 0.2499 (within 0.3 %), with u = -0.5000; power over 22 to 29 us 121 uW.
 
 ## Whole-loop transient (convergence)
 
@@ -49,3 +64,52 @@ Scratch runs of the analog core (benches/core_fixture.inc, tt, gear) and of the 
   vntol, chgtol, rshunt, decoupling on the supplies) stopped with "timestep too small" at a latch flip or a
   phase edge; the benches keep the kit's known remedy, gear with reltol 1e-4. It takes 4 to 6 times more time
   points: about 550 accepted points per simulated microsecond for the core.
+
+## Blocks (first cuts, each on its own bench)
+
+- **OTA input pair.** A PMOS pair left no tail headroom at ss_cold (0.89 V of source-gate voltage at 4 uA and
+  -40 C, with the input at vcm + 0.6 V = 2.1 V on 3.0 V). Fix: an NMOS pair in weak inversion (0.3 V on its
+  tail at an input of 1.1 V).
+- **OTA PMOS cascode bias.** With its diode at W/L = 1/8 the fold nodes sat 0.53 V below AVDD, short for the
+  top of the output swing. Fix: the diode at 1/3 (0.30 V).
+- **OTA precharge.** The first precharge left the CMFB node floating in hold's phase 1, so switch charge moved
+  the output common mode by 0.28 V in every phase 1. Fix: the outputs clamped to vcm and the CMFB node to its
+  bias while precharging (pd, or hold and phase 1).
+- **OTA CMFB capacitors small against the sink gates.** Cc 50 fF and Cs 25 fF against 0.3 pF of gate corrected
+  about 10 % of an error a cycle, leaving 60 to 80 mV. Fix: Cc = Cs = 100 fF in OTA1.
+- **Switch charge on the CMFB node.** 1 um switches left 4.5 fC on it and lifted the output common mode 70 to
+  80 mV in each phase 1. Fix: 0.6 um switches with half-size dummies (+7 mV left).
+- **R3 difference of 15 mV (OTA1) and 31 mV (OTA2) in the AC benches.** The bench's DC path for the CMFB node
+  assumed an ideal switched-capacitor CMFB and left out the switch charge and Cs's sharing, which shift the
+  node by 3 to 31 mV. Fix: the offset read per phase from the settled transient and added to the DC path:
+  1.3 and 0.5 mV at tt.
+- **AC benches stopped on a print of a node that does not exist** (`xp1v.xo.ib`, a port). Fix: `xp1v.ib`.
+- **Open servo in the swing sweep's .op.** With servo gain 0 the .op had an open-loop OTA; with 1000, Newton
+  found no solution. Fix: a constant servo gain of 10 (the gain is read from the measured input and output).
+- **OTA1 bench at ss_cold: no operating point.** The static states' .op failed beside the clocked copies of the
+  same deck. First fix: a 10 fS shunt on every node (enough without the copies); then 1 pS (`rshunt=1e12`,
+  open at every measured frequency, 1.6 mV on the summing nodes' 1 Gohm paths by hand estimate).
+- **ngspice's control language** reads `ge` as an operator: a vector so named broke the swing figure.
+- **Reference bench: max of two values.** `x > y ? x : y` inside `let` returned the wrong operand. Fix:
+  (a + b + |a - b|)/2. `.param vdd` is not visible in `.control`: thresholds come from the measured supply.
+- **lvlup input inverter leaked in sleep.** With the kit inv_1 sizes it leaked 4.7 nA at ff_hot; both devices
+  at L = 0.5 um made the in = 0 state worse (10 nA: the lv NMOS leaks more at longer L). Fix: lv PMOS at
+  L = 0.5 um with an hv NMOS pull-down: 0.65 nA for one lvlup and one lvldn at ff_hot.
+- **lvlup had almost no dvdd margin** with its first sizes (it failed at dvdd 0.95 V, 3.6 V, ss_cold). Fix:
+  weaker latch PMOS and 6 um pull-downs: it flips down to 0.85 V. Lengthening the latch PMOS to 0.6/4 um made
+  it slow (6.7 ns fall); the same W/L at 0.3/2 um gives 5.2 ns worst.
+- **`m=` copies in the reference shared one mismatch draw** (the K = 4 device and its unit, the two outputs).
+  Fix: separate instances.
+- **Clock generator: 150 fF delay capacitors** gave 22 ns of non-overlap and 4.7 uA at tt. Fix: 75 fF.
+- **Comparator bench's first clock had the wrong duty** (high 470 ns, the opposite of p1b) and changed the
+  inputs only during reset, so the latch's hold through phase 2 was untested. Fix: p1b's timing, inputs moving
+  in phase 2.
+- **Comparator bench current at ff_hot** read 1.8 uA: the transient's start left the SR latch midway (200 uA of
+  crowbar current) until the first decision. Fix: average over whole cycles from the first decision.
+- **Even at reltol 1e-4 the long runs stop at random events.** After the fixes above, a whole-macro run at tt
+  went 30 us without stopping, but the pd bench at ff_hot stopped at en's rising edge (2.7 us) and one offset
+  mismatch sample at tt stopped 27 ns after a clock edge (3.5 us), each "timestep too small, trouble with node
+  avdd". The same two runs with `maxord=1` (backward Euler, the most damped step) passed those points, at two
+  to four times the cost a simulated microsecond (the ff_hot pd run: about 2 minutes a simulated microsecond
+  on a loaded machine). Not fixed yet: the benches keep gear of order 2, so that a 400-cycle run can end within
+  its four-hour limit when it does not stop.

@@ -1,0 +1,97 @@
+# BISMOD: second-order single-bit delta-sigma modulator on IHP SG13G2
+
+BISMOD is a hard macro for the diagnostics monitor of an IHP SG13G2 optical transceiver: a second-order,
+single-bit, switched-capacitor delta-sigma modulator (the CIFB loop, a1 = b1 = a2 = 1/4, c1 = 1/3) that
+converts a single-ended input of 0 to AVDD against AVDD as its reference, aims at 86 dB SNDR in a 1 kHz band at
+a 1 MHz clock, sleeps between readings and wakes to a valid bit stream a fixed 18 clock cycles after `en`.
+It is designed on sg13_hv devices, cap_cmim capacitors and rppd resistors (no block is laid out yet), with its wake-up control in the kit's
+standard cells on a 1.2 V supply.
+
+What sets it apart: a ratiometric pseudo-differential first integrator (C1p samples the input in phase 1 and
+the rail that the bit selects in phase 2, so b1 = a1 by construction; C1n samples vcm in both phases) and a
+deterministic wake (the integrators are held while the bias and the precharged common-mode feedback settle,
+then freed on a known cycle; data-valid follows a fixed count).
+
+## Block diagram
+
+```
+                 avdd (3.0 to 3.6 V)                                   dvdd (1.08 to 1.32 V)
+                   |                                                     |
+  vin ----+   +----+-------------------------------------------+   +-----+---------------------+
+          |   |  ref (beta multiplier, start-up, pd) ib1, ib2   |   |  wake_ctrl (std cells)    |
+  vcm --+ |   |                                                 |   |  en -> async sleep        |  en
+        | |   |  int1: ota1 + int1_sc   int2: ota2 + int2_sc    |   |  clock gate sg13g2_lgcp_1 |  rst_n
+        | +-->|  C1p: vin / rail(v)  --> x1 ----> C3 / DAC C5 --+-->|  2-flop synchroniser      |  clk
+        +---->|  C1n: vcm                        x2 --> comp  --|-v-|  N_HOLD = 14, N_FREE = 2  |
+              |                                  (latch, SR)    |   |  dout = v registered      |--> dout
+              |  clkgen: p1 p1d p2 p2d (+ complements)          |   |  valid                    |--> valid
+              +-----------------------------------^-------------+   +---------------------------+
+                                                  |  lvlup x3 (gclk, pd, hold), lvldn (v)
+                                                  +--------------------------------------------
+```
+
+Ports of the macro `bismod`: `avdd dvdd vss vin vcm clk en rst_n dout valid`; the digital ports are 1.2 V
+logic on dvdd; vcm = AVDD/2 comes from outside. The leaves are in `cells/` (one hand-written SPICE subcircuit
+a file: `ref`, `ota1`, `ota2`, `int1_sc`, `int2_sc`, `comp`, `clkgen`, `lvlup`, `lvldn`), the levels above
+them too (`int1`, `int2`, `core`, `bismod`); the wake-up control is `rtl/wake_ctrl.sv`, synthesised by
+`make rtl` to the kit's standard cells and written as SPICE by `scripts/netlist2spice.py` (its output,
+`build/rtl/wake_ctrl.spice`, is built, not committed).
+
+## Results
+
+All figures are from the schematic (no block is drawn yet), by `signoff sim` runs of the benches named, at the
+corners named, on 2026-12-23; `signoff/pending` lists every row not met or not yet measured, with its reason.
+The table is filled from those runs' `spec/table.md`.
+
+Rows of the sign-off configuration, measured by `signoff sim signoff/bismod.toml BENCH --corner
+tt,ss_hot,ss_cold,ff_hot` (run folder `build/blocks`, 2026-12-23), schematic:
+
+| row | bench figure | limit | tt | ss_hot | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|---|
+| ref_start | ref_start.start_us | at most 10 us | 0.36 | 0.40 | 0.38 | 0.34 | met |
+| shifters (R8, own row) | shifters.errors | 0 | 0 | 0 | 0 | 0 | met |
+| clkgen_nonoverlap (own row) | clkgen.nonoverlap_ns | at least 5 ns | 19.4 | 29.1 | 20.4 | 18.3 | met |
+| comp_decisions (own row) | comp.errors | 0 | 0 | 0 | 0 | 0 | met |
+
+Other block figures of those runs: reference currents ib1 = ib2 = 0.99 uA at tt (0.74 at ss_cold, 1.31 at
+ff_hot), reference supply current 2.9 uA at tt; worst lvlup delay 5.2 ns (ss_hot), shifter leakage 0.65 nA
+(ff_hot); clock generator 4.7 uA at tt, phases of 475 ns; comparator decisions in 0.7 to 1.7 ns at 1 mV.
+
+OTA_ROWS
+
+The rows of the whole loop (loop_dc: dc_error_typ, dc_error, diffeq_error, cm_error, power; offset; wake;
+pd) have no completed run yet: the whole macro at transistor level simulates at 25 s or more a simulated
+microsecond here, so a 400-cycle run takes hours (design notes, "Run time (R9)"). A scratch run of `loop_dc`
+cut to 30 us at tt (not a sign-off run) shows the macro waking and converting: pd released two cycles after en,
+hold 14 cycles later, valid two cycles after that; over its 11 free cycles the fitted coefficients were
+b1 = 0.2506, a1 = 0.2498, c1 = 0.3333, a2 = 0.2499 (within 0.3 % of the loop's), and the power from both
+supplies 121 uW at 3.3 V.
+
+## Use
+
+Two commands, from the project's root:
+
+    make sim     # the main job: the whole macro on transistors at the typical corner, vin = 0.3 VDD,
+                 # 400 cycles after data-valid; prints the bit density and the DC estimate (loop_dc)
+    make test    # builds everything from source, runs `signoff run` on each configuration in signoff/,
+                 # then prints signoff/pending
+
+`make sim VIN_FRAC=0.6` converts another DC input. The whole macro at transistor level simulates at about
+25 s a simulated microsecond on one thread, so `make sim` takes about 3 hours and `make test` many hours on
+8 cores (design notes, "Run time (R9)").
+
+## Tools
+
+- `signoff`, the project's sign-off command, is a tool that this project needs (`signoff help`). Only a last
+  line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending
+  list.
+- ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (models, standard-cell SPICE and Liberty), Yosys (with
+  read_slang built in) for the logic, Python 3 with NumPy for the benches' post scripts, GNU make.
+- `.ci/run` installs what is missing (make, NumPy), checks the rest, and calls `make test`.
+
+## Documents
+
+- `docs/blocks.md`: ports, levels, clock phases and signs that the leaves share.
+- `docs/review.md`: the review table (findings R1 to R10 and the second review's cases, with their tests).
+- `docs/design-notes.md`: each design failure met on the way, with its cause and fix, and the run times.
+- `docs/model.md`: what the loop model (not built yet) must take.

@@ -1,0 +1,28 @@
+# BISMOD review table
+
+The project's review table: each finding of the plan's design review (the BISMOD design review of the first
+plan, findings R1 to R10) and of its second review (cases 1 and 2), the test or run that covers it here, and
+its result so far. Every figure names its run and is from the schematic (no block is drawn yet). "Scratch" runs
+are runs made while designing, outside `signoff`; they are evidence for the design, not sign-off results.
+
+## Findings of the first review
+
+| id | finding | test or run here | result so far |
+|---|---|---|---|
+| R1 | integrator 2's DAC coefficient | C3:C4:C5 = 8:24:3 units of 25 fF per side with the differential DAC (cells/int2_sc.spice); `loop_dc` fits a1, b1, c1 and a2 per cycle (`coef_err_pct`, row diffeq_error) | no 400-cycle `loop_dc` run has completed yet (R9). Scratch: both networks on a bench-only amplifier, 24 cycles at tt: c1 = 0.33328, a2 = 0.24997 (within 0.1 %); the whole macro at tt for 30 us (scratch run of `loop_dc` cut to 30 us) moved x2 by c1 x1 - a2 v within 0.002 per cycle |
+| R2 | OTA1's input common mode moves every cycle | `ota1_ac` prints the least gain over an input common mode of vcm -0.4, vcm and vcm +0.6 V (`gain_db`, `gain_cm_lo_db`, `gain_cm_hi_db`); `loop_dc` prints the summing-node common-mode range (`sum_cm_lo_mv`, `sum_cm_hi_mv`); an NMOS input pair (a PMOS pair had no tail headroom at vcm +0.6 V at ss_cold) | `ota1_ac` at tt: least gain 78.0 dB over that range. Scratch network run at tt: summing nodes from vcm -0.40 to +0.44 V. The recorded runs at vin of 2 % and 98 % of VDD are not made yet (pending `r2_rail_inputs`) |
+| R3 | the AC benches have no DC operating point | `ota1_ac`, `ota2_ac`: each floating node has a bench-only DC path; `r3_op_err_mv` is the largest difference between the .op and a settled clocked transient; phase margin cross-checked by a closed-loop step (`step_overshoot_pct`) | at tt 1.3 mV (ota1) and 0.5 mV (ota2), after the bench's CMFB-node path took the switch-charge offset read from the transient (it was 15.5 and 30.9 mV with an ideal-CMFB path); step overshoot 0.25 % and 0.43 % |
+| R4 | stability checked in the easy phase only | `ota1_ac`, `ota2_ac`: loop gain in phase 1, phase 2 and hold; `pm_deg` is the least of the three (rows ota1_pm, ota2_pm) | at tt: ota1 83.2 deg (phase 1 89.1, phase 2 87.2, hold 83.2), ota2 81.5 deg (81.5, 90.4, 85.8) |
+| R5 | the DC estimate can pair the wrong bits with the residue | `loop_dc` and `offset` print `r5_ideal_err` (the benches' own pairing of bits and x1 on the exact difference equations, below 1e-6) and the estimate's move when N grows by one (`r5_shift_pct`, `r5_shift_mv`); `loop_dc` also counts cycles where dout(n+1) differs from the comparator's v(n) (`r5_slips`) | the self-check on the ideal equations runs in each post script; no transistor run of those benches has completed yet |
+| R6 | power-down fails while the clock runs | `pd`: sleep entered from a running conversion, clock running at the pin; avdd and dvdd currents printed apart (`i_avdd_na`, `i_dvdd_na`); the clock is gated at the dvdd pin by sg13g2_lgcp_1 ahead of the synchroniser and the shifters (rtl/wake_ctrl.sv) | see the results table of the README |
+| R7 | the wake count does not cover what it waits for | N_HOLD 14, N_FREE 2 (wake 18 us by design); the OTAs' CMFB capacitors are precharged while pd or hold is high; `wake` enters from a real sleep and prints the common-mode and bias errors at hold release and data-valid; `ota1_ac` runs the CMFB node started at vss and at avdd (`cmfb_lo_settle_us`, `cmfb_hi_settle_us`) | scratch whole-macro run at tt: en at 2.7 us, pd low 2 cycles later, hold released 14 cycles after that, valid 2 cycles later, as designed. The CMFB-start runs in `ota1_ac` do not yet give different starts: the precharge clamp sets the CMFB node from t = 0 in both, so they test nothing yet (pending `r7_cmfb_start`). `wake` has not completed a run yet (R9) |
+| R8 | the level shifters' worst supply pairing is in no corner | `shifters` (the project's row `shifters`): lvlup and lvldn at 3.0/1.08, 3.0/1.32, 3.6/1.08 and 3.6/1.32 V and the corner's own pair, and AVDD ramps with dvdd at 0 that must leave out = 1 (pd asserted) | see the results table of the README |
+| R9 | the CI time is unmeasured | measured in scratch runs (BISMOD design notes, "Run time (R9)"); CI prints each run's time | the whole macro simulates at about 25 s a simulated microsecond (800 time points a microsecond): a 400-cycle run takes about 3 hours, against the 6 minutes that the plan assumed. The full CI therefore takes hours on 8 cores; R9's fallback (d_cosim of the logic in the long loop benches) is being tried |
+| R10 | the reference is the supply, and its noise is in no budget | waits for the model (pending `r10_supply_noise`) | not built yet |
+
+## Cases of the second review
+
+| case | finding | test or run here | result so far |
+|---|---|---|---|
+| 1 | the SNDR row can pass an OTA1 whose gain falls with output swing | `ota1_ac` simulates OTA1's differential input error against its output to +/-0.8 V per side at input common modes vcm -0.4, vcm and vcm +0.6 V, and prints the least incremental gain at the ends (`gain_swing_db`) and the cubic part of the input error at 0.8 V peak (`ein_cubic_uv`); the description of the loop model ("BISMOD loop model: what it must take") requires the model to take that curve, not one gain figure | held for the plan. `ota1_ac` at tt: least incremental gain 75.7 dB at +/-0.8 V per side, cubic part 16.3 uV at 0.8 V peak. The model is not built yet (pending `review2_case1`) |
+| 2 | the AVDD noise condition stops at 1 kHz, but the DAC samples and folds wideband supply noise | the description of the loop model ("BISMOD loop model: what it must take") requires AVDD and vcm noise to be given over the whole sampled band (with the tones near clock multiples), sampled each phase 2 and applied only when v selects the rail; the datasheet's supply condition is to be stated the same way | held for the plan. Not built yet (pending `review2_case2`) |
