@@ -2,6 +2,7 @@
 #   make rtl    synthesise the wake-up control to kit standard cells and write its SPICE netlist
 #   make sim    the main job: the whole modulator at the typical corner on one DC input (VIN_FRAC)
 #   make test   build everything from source, then `signoff run` on each configuration in signoff/
+#   make cosim  the wake-up control's d_cosim image (R9's fallback for the long loop benches; not used yet)
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -10,7 +11,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export TMPDIR := /tmp
 
-.PHONY: all rtl sim test clean
+.PHONY: all rtl cosim sim test clean
 
 all: rtl
 
@@ -23,6 +24,11 @@ build/rtl/wake_ctrl.json: rtl/wake_ctrl.sv scripts/synth_wake_ctrl.tcl
 build/rtl/wake_ctrl.spice: build/rtl/wake_ctrl.json scripts/netlist2spice.py
 	python3 scripts/netlist2spice.py $< wake_ctrl $(STDCELL_SPICE) \
 	  clk,en,rst_n,vbit,gclk,pd,hold,dout,valid > $@.tmp && mv $@.tmp $@
+
+cosim: build/cosim/wake_ctrl.vvp
+
+build/cosim/wake_ctrl.vvp: rtl/wake_ctrl.sv benches/cosim/sg13g2_lgcp_1.v benches/cosim/timescale.v scripts/build_cosim.sh
+	scripts/build_cosim.sh
 
 sim: rtl
 	signoff sim signoff/bismod.toml loop_dc --corner tt --at vin_frac=$(VIN_FRAC)

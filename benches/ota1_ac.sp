@@ -380,8 +380,17 @@ let ph_p1 = cph(t_p1)*180/pi
 let ph_p2 = cph(t_p2)*180/pi
 let ph_h1 = cph(t_h1)*180/pi
 let ph_h2 = cph(t_h2)*180/pi
+echo "gain_db = $&gain_db"
+echo "gain_p1_db = $&gain_p1_db"
+echo "gain_p2_db = $&gain_p2_db"
+echo "gain_hold_db = $&gain_hold_db"
+echo "gain_cm_lo_db = $&gain_cm_lo_db"
+echo "gain_cm_hi_db = $&gain_cm_hi_db"
+let nopm = 0
 * phase margin at the first fall of |T| through 1; a loop whose gain never falls through 1 has no phase margin
-* to measure, and voids the run (a failed meas would keep the last state's value)
+* to measure: the run then prints no phase-margin figure (so rows ota1_pm / ota2_pm get no value and fail),
+* while the gain figures above still stand; a failed meas would keep the last state's value, so none is left
+* to fail
 foreach st p1 p2 h2
   let mt = mt_$st
   let ph = ph_$st
@@ -392,8 +401,10 @@ foreach st p1 p2 h2
     let pmx = 180 + phu
     let fux = fu/1e6
   else
-    echo "Error: loop gain in state $st never falls through 1: no phase margin"
-    quit
+    echo "note: loop gain in state $st never falls through 1: no phase margin is printed"
+    let nopm = 1
+    let pmx = 0
+    let fux = 0
   end
   set pm_$st = "$&pmx"
   set fu_$st = "$&fux"
@@ -420,20 +431,16 @@ let gbw_mhz = am1
 if am2 < am1
   let gbw_mhz = am2
 end
-echo "gain_db = $&gain_db"
-echo "gain_p1_db = $&gain_p1_db"
-echo "gain_p2_db = $&gain_p2_db"
-echo "gain_hold_db = $&gain_hold_db"
-echo "gain_cm_lo_db = $&gain_cm_lo_db"
-echo "gain_cm_hi_db = $&gain_cm_hi_db"
-echo "pm_deg = $&pm_deg"
-echo "pm_p1_deg = $&pm_p1_deg"
-echo "pm_p2_deg = $&pm_p2_deg"
-echo "pm_hold_deg = $&pm_hold_deg"
-echo "ugf_p1_mhz = $&ugf_p1_mhz"
-echo "ugf_p2_mhz = $&ugf_p2_mhz"
-echo "ugf_hold_mhz = $&ugf_hold_mhz"
 echo "gbw_mhz = $&gbw_mhz"
+if nopm = 0
+  echo "pm_deg = $&pm_deg"
+  echo "pm_p1_deg = $&pm_p1_deg"
+  echo "pm_p2_deg = $&pm_p2_deg"
+  echo "pm_hold_deg = $&pm_hold_deg"
+  echo "ugf_p1_mhz = $&ugf_p1_mhz"
+  echo "ugf_p2_mhz = $&ugf_p2_mhz"
+  echo "ugf_hold_mhz = $&ugf_hold_mhz"
+end
 
 * ---- open-loop gain against output swing (servo), input CM vcm - 0.4, vcm, vcm + 0.6 V (from the .op above).
 * Each sweep starts at zero swing (the .op's point) and walks out to +1.6 V, then to -1.6 V: continuation from

@@ -1,0 +1,41 @@
+* wake_ctrl (d_cosim fallback): the wake-up control as its RTL under Icarus Verilog, inside ngspice's d_cosim,
+* for the long loop benches only (the architecture, "Blocks and ports", wake-up control; design review R9).
+* Same name and ports as the synthesised netlist build/rtl/wake_ctrl.spice, so cells/bismod.spice takes it
+* unchanged: dvdd vss clk en rst_n vbit gclk pd hold dout valid.
+* Image: build/cosim/wake_ctrl.vvp, from rtl/wake_ctrl.sv and the behavioural sg13g2_lgcp_1 (benches/cosim/),
+* built by scripts/build_cosim.sh. signoff replaces $ROOT by the project's root.
+*
+* Edges are the kit cells' own, measured at tt, 1.2 V, 27 C from the kit SPICE into 10 fF (10-90 %):
+*   sg13g2_lgcp_1 GCLK   rise 117 ps, fall 99 ps; CLK to GCLK 0.30 ns (clock pin with 2 ns edges)
+*   sg13g2_dfrbpq_1 Q    rise  74 ps, fall 57 ps; CLK to Q 0.18 to 0.19 ns
+* A bridge's t_rise is its 0-100 % ramp, so t = slew / 0.8. The clock's input bridge waits 0.11 ns and the
+* cosim 0.19 ns: gclk follows clk by the gate's 0.30 ns; the registered outputs come with it (the flops'
+* extra 0.19 ns is left out: it is 0.02 % of the 1 us cycle).
+* Inputs switch at dvdd/2 with one threshold (a band between in_low and in_high gives Icarus 0 -> X -> 1, two
+* posedges). Outputs are 0/1 ramps scaled by the local V(dvdd, vss), so they track the supply's ramp and its
+* drop like a cell's output (bridges at fixed 0 to dvdd levels stopped the loop with "timestep too small" at
+* 12 and 16 us; design notes).
+* Each input carries a kit input pin's gate load (2 fF). What the model leaves out: the logic's supply current
+* (0.34 uA at tt while clocking, 0.4 uW: i(Vdvdd) reads the shifters and the output inverters only) and leakage.
+.subckt wake_ctrl dvdd vss clk en rst_n vbit gclk pd hold dout valid
+Cclk clk vss 2f
+Cen en vss 2f
+Crst rst_n vss 2f
+Cvbit vbit vss 2f
+Aclk [clk] [d_clk] wake_adc_clk
+Ain [en rst_n vbit] [d_en d_rst_n d_vbit] wake_adc
+* ports of module wake_ctrl in their order: inputs clk en rst_n vbit, outputs gclk pd hold dout valid
+Artl [d_clk d_en d_rst_n d_vbit] [d_gclk d_pd d_hold d_dout d_valid] wake_rtl
+Agclk [d_gclk] [u_gclk] wake_dac_gclk
+Aout [d_pd d_hold d_dout d_valid] [u_pd u_hold u_dout u_valid] wake_dac_q
+Bgclk gclk vss v = v(dvdd, vss) * v(u_gclk, vss)
+Bpd pd vss v = v(dvdd, vss) * v(u_pd, vss)
+Bhold hold vss v = v(dvdd, vss) * v(u_hold, vss)
+Bdout dout vss v = v(dvdd, vss) * v(u_dout, vss)
+Bvalid valid vss v = v(dvdd, vss) * v(u_valid, vss)
+.ends wake_ctrl
+.model wake_adc_clk adc_bridge(in_low={dvdd/2} in_high={dvdd/2} rise_delay=0.11n fall_delay=0.11n)
+.model wake_adc adc_bridge(in_low={dvdd/2} in_high={dvdd/2} rise_delay=10p fall_delay=10p)
+.model wake_rtl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/cosim/wake_ctrl.vvp"] delay=0.19n)
+.model wake_dac_gclk dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=0.146n t_fall=0.124n)
+.model wake_dac_q dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=0.092n t_fall=0.071n)

@@ -1,0 +1,30 @@
+* Sources and loads of the whole-macro benches (included by benches/fixture.inc and benches/fixture_cosim.inc).
+* Supplies come through their bond wire and pad (0.5 ohm); vcm (AVDD/2, from the board's buffer) through 1 kohm
+* with its 100 pF decoupling; vin through 1 kohm with 2 pF of pad and board; the 1 MHz clock at dvdd level
+* with 2 ns edges through 50 ohm; en and rst_n through 1 kohm. dout and valid each drive a kit inverter on dvdd
+* (the next stage's input). The deck sets the stimulus sources en_s, rst_s, vin_s and the clock's start tclk0.
+* Power-up: the run starts from every node at 0 V (tran ... uic) and both supplies, vcm and the clock's high level
+* ramp up over tramp (0.5 us), as at power-on. A DC operating point of the whole macro, with its latches and
+* self-biased reference, does not converge (design notes); the ramp is also the start that the macro must take.
+.param tramp=0.5u
+Vavdd avdd_s 0 pwl(0 0 {tramp} {vdd})
+Ravdd avdd_s avdd 0.5
+Vdvdd dvdd_s 0 pwl(0 0 {tramp} {dvdd})
+Rdvdd dvdd_s dvdd 0.5
+Rvss vss 0 0.25
+
+Vcms vcm_s 0 pwl(0 0 {tramp} {vdd/2})
+Rcm vcm_s vcm 1k
+Ccm vcm 0 100p
+Rvin vin_s vin 1k
+Cvin vin 0 2p
+
+Vclk clk_s 0 pulse(0 {dvdd} {tclk0} 2n 2n {0.5u-2n} 1u)
+Rclk clk_s clk 50
+Cclk clk 0 1p
+Ren en_s en 1k
+Rrst rst_s rst_n 1k
+
+Xdut avdd dvdd vss vin vcm clk en rst_n dout valid bismod
+Xldout dout_l dout dvdd vss sg13g2_inv_1
+Xlvalid valid_l valid dvdd vss sg13g2_inv_1

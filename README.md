@@ -57,7 +57,22 @@ Other block figures of those runs: reference currents ib1 = ib2 = 0.99 uA at tt 
 ff_hot), reference supply current 2.9 uA at tt; worst lvlup delay 5.2 ns (ss_hot), shifter leakage 0.65 nA
 (ff_hot); clock generator 4.7 uA at tt, phases of 475 ns; comparator decisions in 0.7 to 1.7 ns at 1 mV.
 
-OTA_ROWS
+OTA rows, `signoff sim signoff/bismod.toml ota1_ac ota2_ac` (run folders `build/otas14` for tt and ss_cold,
+`build/otas14b` for ss_hot and ff_hot, 2026-12-23), schematic, each OTA on its integrator's network in phase 1,
+phase 2 and hold, least over the input common modes vcm -0.4, vcm and vcm +0.6 V:
+
+| row | bench figure | limit | tt | ss_hot | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|---|
+| ota1_gain | ota1_ac.gain_db | at least 60 dB | 78.0 | 77.1 | 77.4 | 78.3 | met |
+| ota1_pm | ota1_ac.pm_deg | at least 60 deg | 83.1 | 84.0 | 84.5 | 81.9 | met |
+| ota2_gain | ota2_ac.gain_db | at least 60 dB | 78.7 | 77.7 | 78.4 | 78.8 | met |
+| ota2_pm | ota2_ac.pm_deg | at least 60 deg | 81.5 | 82.4 | 81.4 | 81.4 | met |
+
+Other figures of those runs: the .op against the settled clocked transient (R3) within 0.2 to 7.8 mV; OTA1's
+least incremental gain at +/-0.8 V per side 74.7 to 75.8 dB and the cubic part of its input error at 0.8 V peak
+11 to 28 uV (second review, case 1); closed-loop step overshoot 0.2 to 0.4 % (not printed for OTA1 at ss_cold,
+where the step's operating point did not converge); loop unity-gain frequency 23 to 36 MHz for OTA1, 8 to
+20 MHz for OTA2. The OTA rows are to be judged on the extracted OTA1 once the first integrator is drawn.
 
 The rows of the whole loop (loop_dc: dc_error_typ, dc_error, diffeq_error, cm_error, power; offset; wake;
 pd) have no completed run yet: the whole macro at transistor level simulates at 25 s or more a simulated
