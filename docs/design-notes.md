@@ -113,3 +113,27 @@ Scratch runs of the analog core (benches/core_fixture.inc, tt, gear) and of the 
   to four times the cost a simulated microsecond (the ff_hot pd run: about 2 minutes a simulated microsecond
   on a loaded machine). Not fixed yet: the benches keep gear of order 2, so that a 400-cycle run can end within
   its four-hour limit when it does not stop.
+
+## R9's fallback: the wake-up control as d_cosim (built, not yet used by the benches)
+
+Scratch runs, tt, 2026-12-23; `make cosim` builds the image, benches/fixture_cosim.inc is the drop-in view.
+- **Speed.** A 30 us piece of `loop_dc` (vin 0.25 VDD) with the RTL under Icarus in d_cosim took 284 s:
+  9.5 s a simulated microsecond, 743 points a microsecond at 12.7 ms a point; side by side on the same load,
+  6 us took 76.6 s with the logic at transistor level and 27.7 s with d_cosim (30 and 11.4 ms a point). The
+  cosim cuts the cost of a point by 2.7 times and leaves the number of points: a 400-cycle run would take
+  about 67 minutes. The sequence and the loop agree: pd released at edge 2 after en, hold at edge 16, valid
+  18 cycles after en; x1 steps -0.3750 to -0.3754 (v = +1) and +0.1244 to +0.1249 (v = -1); 120.7 uW.
+- **What sets the number of points.** About 200 points in the 12 ns after each clock edge (the clock pin's
+  ramp, the clock shifter, the clock generator's NOR gates and drivers) and about 160 in the clock
+  generator's delay cells' slow ramps (26 to 34 ns after the edge); the rest of the half cycle takes about 40.
+  The clock generator alone, on its own bench, makes about 300 points an edge. It is the place to work on
+  for run time.
+- **Any XSPICE device lowers trtol from 7 to 1 for the whole circuit** in ngspice, which doubled the points
+  (1420 against 743 a microsecond) and moved no loop state. Fix: `set xtrtol=7` in the cosim view.
+- **ngspice lowercases the paths in d_cosim's sim_args** and only warned ("mismatched XSPICE/co-simulator
+  input counts") before running the macro with no logic. Fix: the image is named by `$ROOT`, which signoff
+  fills in and links into the run folder.
+- **Output bridges at fixed 0 to dvdd levels** stopped the loop with "timestep too small" at 12.5 and 16 us.
+  Fix: the outputs are 0/1 ramps scaled by the local V(dvdd, vss), like a cell's output.
+- **Open:** under signoff the vin = 0.75 VDD run with the cosim view stopped with "timestep too small" at 79 ns,
+  during the supply ramp; the transistor-level view passes that point on the same deck.
