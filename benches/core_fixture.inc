@@ -2,8 +2,8 @@
 * 20 mismatch samples at each corner make it the costliest group of runs. The wake-up control carries no analog
 * offset; the time its standard cells cost at transistor level is R9's (see the design notes). Its three outputs
 * (gated clock, pd, hold) are driven here at dvdd level with 2 ns edges through the same lvlup shifters as in
-* bismod, so the core sees the same control edges. Supplies, vcm and vin as in fixture.inc, with the same
-* power-up from 0 V over tramp (tran ... uic).
+* bismod, so the core sees the same control edges. Supplies (with the rails' 1 nF), vcm and vin as in
+* fixture_stim.inc, with the same power-up from 0 V over tramp (tran ... uic).
 .param tramp=0.5u
 .include cells/int1.spice
 .include cells/int2.spice
@@ -11,8 +11,10 @@
 
 Vavdd avdd_s 0 pwl(0 0 {tramp} {vdd})
 Ravdd avdd_s avdd 0.5
+Cavdd avdd vss 1n
 Vdvdd dvdd_s 0 pwl(0 0 {tramp} {dvdd})
 Rdvdd dvdd_s dvdd 0.5
+Cdvdd dvdd vss 1n
 Rvss vss 0 0.25
 
 Vcms vcm_s 0 pwl(0 0 {tramp} {vdd/2})

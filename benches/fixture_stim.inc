@@ -1,5 +1,8 @@
 * Sources and loads of the whole-macro benches (included by benches/fixture.inc and benches/fixture_cosim.inc).
-* Supplies come through their bond wire and pad (0.5 ohm); vcm (AVDD/2, from the board's buffer) through 1 kohm
+* Supplies come through their bond wire and pad (0.5 ohm), and the chip's rails hold 1 nF from avdd and from
+* dvdd to vss at the macro's pins (the rest of the transceiver's rails and their decoupling: a condition of use;
+* with no capacitance on a rail fed through 0.5 ohm, a 2 ns edge on en stopped the ff_hot runs with "timestep
+* too small", design notes); vcm (AVDD/2, from the board's buffer) through 1 kohm
 * with its 100 pF decoupling; vin through 1 kohm with 2 pF of pad and board; the 1 MHz clock at dvdd level
 * with 2 ns edges through 50 ohm; en and rst_n through 1 kohm. dout and valid each drive a kit inverter on dvdd
 * (the next stage's input). The deck sets the stimulus sources en_s, rst_s, vin_s and the clock's start tclk0.
@@ -9,8 +12,10 @@
 .param tramp=0.5u
 Vavdd avdd_s 0 pwl(0 0 {tramp} {vdd})
 Ravdd avdd_s avdd 0.5
+Cavdd avdd vss 1n
 Vdvdd dvdd_s 0 pwl(0 0 {tramp} {dvdd})
 Rdvdd dvdd_s dvdd 0.5
+Cdvdd dvdd vss 1n
 Rvss vss 0 0.25
 
 Vcms vcm_s 0 pwl(0 0 {tramp} {vdd/2})

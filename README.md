@@ -4,8 +4,8 @@ BISMOD is a hard macro for the diagnostics monitor of an IHP SG13G2 optical tran
 single-bit, switched-capacitor delta-sigma modulator (the CIFB loop, a1 = b1 = a2 = 1/4, c1 = 1/3) that
 converts a single-ended input of 0 to AVDD against AVDD as its reference, aims at 86 dB SNDR in a 1 kHz band at
 a 1 MHz clock, sleeps between readings and wakes to a valid bit stream a fixed 18 clock cycles after `en`.
-It is designed on sg13_hv devices, cap_cmim capacitors and rppd resistors (no block is laid out yet), with its wake-up control in the kit's
-standard cells on a 1.2 V supply.
+It is designed on sg13_hv devices, cap_cmim capacitors and rppd resistors (no block is laid out yet), with its
+wake-up control in the kit's standard cells on a 1.2 V supply.
 
 What sets it apart: a ratiometric pseudo-differential first integrator (C1p samples the input in phase 1 and
 the rail that the bit selects in phase 2, so b1 = a1 by construction; C1n samples vcm in both phases) and a
@@ -104,9 +104,17 @@ Two commands, from the project's root:
   read_slang built in) for the logic, Python 3 with NumPy for the benches' post scripts, GNU make.
 - `.ci/run` installs what is missing (make, NumPy), checks the rest, and calls `make test`.
 
+## Conditions of use
+
+- vcm = AVDD/2 from a buffer (the benches: 1 kohm with 100 pF); vin from 1 kohm or less.
+- The chip's avdd and dvdd rails hold at least 1 nF to vss at the macro's pins (the benches model this; a rail
+  with no capacitance behind its bond wire stopped the simulations at logic edges).
+- The 1 MHz clock, en and rst_n at dvdd level; en low puts the macro to sleep at once, en high wakes it in 18
+  clock cycles.
+
 ## Documents
 
-- `docs/blocks.md`: ports, levels, clock phases and signs that the leaves share.
-- `docs/review.md`: the review table (findings R1 to R10 and the second review's cases, with their tests).
-- `docs/design-notes.md`: each design failure met on the way, with its cause and fix, and the run times.
-- `docs/model.md`: what the loop model (not built yet) must take.
+In `docs/`: "BISMOD blocks: ports, levels and timing" (the ports, clock phases and signs that the leaves
+share); "BISMOD review table" (the review's findings R1 to R10 and the second review's cases, each with its
+test or run and its result); "BISMOD design notes" (each design failure met on the way, with its cause and
+fix, and the measured run times); "BISMOD loop model: what it must take" (rules for the model, not built yet).

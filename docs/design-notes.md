@@ -137,3 +137,10 @@ Scratch runs, tt, 2026-12-23; `make cosim` builds the image, benches/fixture_cos
   Fix: the outputs are 0/1 ramps scaled by the local V(dvdd, vss), like a cell's output.
 - **Open:** under signoff the vin = 0.75 VDD run with the cosim view stopped with "timestep too small" at 79 ns,
   during the supply ramp; the transistor-level view passes that point on the same deck.
+- **A 2 ns edge on en stopped every ff_hot run of the whole macro** ("timestep too small, trouble with node
+  avdd" at 2.70093 us, in loop_dc and pd alike). The logic alone at ff_hot reproduced it on dvdd fed through
+  0.5 ohm with no capacitance; it passed with an ideal dvdd, with a 20 ns edge, or with 10 pF on the rail
+  (1 pF was not enough). Cause: a rail fed through its bond wire with no capacitance at all, so the flops'
+  simultaneous release from reset moved it by their current alone. Fix: the benches give the chip's rails
+  1 nF from avdd and from dvdd to vss at the macro's pins (a condition of use); the ff_hot loop_dc run then
+  passed that edge.
