@@ -144,3 +144,10 @@ Scratch runs, tt, 2026-12-23; `make cosim` builds the image, benches/fixture_cos
   simultaneous release from reset moved it by their current alone. Fix: the benches give the chip's rails
   1 nF from avdd and from dvdd to vss at the macro's pins (a condition of use); the ff_hot loop_dc run then
   passed that edge.
+- **The first clean-clone CI run (commit 01dc603, started 07:13) stopped most loop_dc runs early**, each with
+  "timestep too small": ss_cold at 0.23 us (vin 0.75, supply ramp) and 5.0 us (0.25), tt at 0.17 us (0.75,
+  supply ramp), ss_hot at 4.5 us (0.25), ff_hot at 7.5 us (0.25), the last three within a nanosecond after a
+  clock edge; tt 0.25, ss_hot 0.75 and ff_hot 0.75 ran on. The failure points move with any change of the
+  circuit or its fixture (the rails' 1 nF moved the ff_hot stop from en's edge at 2.7 us to 7.5 us), so the
+  transient is fragile rather than wrong at one place. Not fixed: making the long runs robust is the next work,
+  together with their run time.
