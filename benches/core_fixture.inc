@@ -3,21 +3,22 @@
 * offset; the time its standard cells cost at transistor level is R9's (see the design notes). Its three outputs
 * (gated clock, pd, hold) are driven here at dvdd level with 2 ns edges through the same lvlup shifters as in
 * bismod, so the core sees the same control edges. Supplies (with the rails' 1 nF), vcm and vin as in
-* fixture_stim.inc, with the same power-up from 0 V over tramp (tran ... uic).
+* fixture_stim.inc, with the same power-up from 0 V (tran ... uic): dvdd first, then avdd, vcm and vin.
 .param tramp=0.5u
+.param tdv=0.3u
 .include cells/int1.spice
 .include cells/int2.spice
 .include cells/core.spice
 
-Vavdd avdd_s 0 pwl(0 0 {tramp} {vdd})
+Vavdd avdd_s 0 pwl(0 0 {tdv} 0 {tdv+tramp} {vdd})
 Ravdd avdd_s avdd 0.5
 Cavdd avdd vss 1n
-Vdvdd dvdd_s 0 pwl(0 0 {tramp} {dvdd})
+Vdvdd dvdd_s 0 pwl(0 0 50n {dvdd})
 Rdvdd dvdd_s dvdd 0.5
 Cdvdd dvdd vss 1n
 Rvss vss 0 0.25
 
-Vcms vcm_s 0 pwl(0 0 {tramp} {vdd/2})
+Vcms vcm_s 0 pwl(0 0 {tdv} 0 {tdv+tramp} {vdd/2})
 Rcm vcm_s vcm 1k
 Ccm vcm 0 100p
 Rvin vin_s vin 1k

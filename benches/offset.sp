@@ -1,6 +1,6 @@
 * offset: input-referred offset of the BISMOD core on transistors under mismatch, no trim (row offset: 20
 * fixed-seed samples, mean +/- 3 sigma within +/-15 mV). vin = vcm, both from the same AVDD/2 source through
-* equal 1 kohm impedances. The supplies ramp up over the first 0.5 us and the bias runs from then on; the
+* equal 1 kohm impedances. The supplies ramp up (dvdd by 50 ns, avdd by 0.8 us) and the bias runs from then on; the
 * integrators are held for the first 2 cycles (the precharged CMFB settles), then freed; after 4 free cycles,
 * the DC estimate over 16 cycles (bit density plus the first integrator's residue, R5) gives the input that
 * the modulator reads. benches/offset_post.py prints offset_mv = u_est VDD/2 and the estimate's R5
@@ -9,8 +9,8 @@
 .param trel=3u
 .param tstop=25u
 .include benches/core_fixture.inc
-Vhold hold_s 0 pwl(0 0 {tramp} {dvdd} {trel} {dvdd} {trel+2n} 0)
-Vvin vin_s 0 pwl(0 0 {tramp} {vdd/2})
+Vhold hold_s 0 pwl(0 0 50n {dvdd} {trel} {dvdd} {trel+2n} 0)
+Vvin vin_s 0 pwl(0 0 {tdv} 0 {tdv+tramp} {vdd/2})
 
 .save v(avdd) v(vcm) v(vin) v(v) v(hold) v(xcore.x1p) v(xcore.x1n) v(xcore.x2p) v(xcore.x2n)
 .tran 20n {tstop} uic

@@ -8,7 +8,7 @@
 .include benches/fixture.inc
 Vrst rst_s 0 pwl(0 0 0.8u 0 0.802u {dvdd})
 Ven en_s 0 pwl(0 0 2.7u 0 2.702u {dvdd} 15.7u {dvdd} 15.702u 0)
-Vvin vin_s 0 pwl(0 0 {tramp} {vin_frac*vdd})
+Vvin vin_s 0 pwl(0 0 {tdv} 0 {tdv+tramp} {vin_frac*vdd})
 .save v(valid) v(xdut.pd) i(vavdd) i(vdvdd)
 .tran 20n {tstop} uic
 .control

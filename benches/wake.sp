@@ -10,7 +10,7 @@
 .include benches/fixture.inc
 Vrst rst_s 0 pwl(0 0 0.8u 0 0.802u {dvdd})
 Ven en_s 0 pwl(0 0 2.7u 0 2.702u {dvdd} 22.7u {dvdd} 22.702u 0 {twake} 0 {twake+2n} {dvdd})
-Vvin vin_s 0 pwl(0 0 {tramp} {vin_frac*vdd})
+Vvin vin_s 0 pwl(0 0 {tdv} 0 {tdv+tramp} {vin_frac*vdd})
 
 .save v(avdd) v(vcm) v(vin) v(en) v(dout) v(valid) v(xdut.v) v(xdut.hold) v(xdut.pd)
 + v(xdut.xcore.x1p) v(xdut.xcore.x1n) v(xdut.xcore.x2p) v(xdut.xcore.x2n)

@@ -151,3 +151,10 @@ Scratch runs, tt, 2026-12-23; `make cosim` builds the image, benches/fixture_cos
   circuit or its fixture (the rails' 1 nF moved the ff_hot stop from en's edge at 2.7 us to 7.5 us), so the
   transient is fragile rather than wrong at one place. Not fixed: making the long runs robust is the next work,
   together with their run time.
+- **Runs stopped during the supply ramp** (offset samples at 80 ns, loop_dc at 0.17 and 0.23 us), while dvdd was
+  below 0.5 V and the logic and the shifters' input stages sat below threshold. The same offset sample with
+  gmin = 1e-10 stopped at the same point; with dvdd ramped first (by 0.2 us) and avdd, vcm and vin after it
+  (0.3 to 0.8 us) it ran through. The whole macro with that sequence stopped at 68 ns (dvdd at 0.4 V); with
+  dvdd ramped over 50 ns, or over 1 us, it ran through its first 3 us. Fix: the benches ramp dvdd over 50 ns,
+  then avdd, vcm and vin over 0.3 to 0.8 us (fixture); avdd rising with dvdd absent stays the shifters
+  bench's case (R8). These are single runs at tt: more stops may wait at other corners and samples.
