@@ -147,7 +147,8 @@ Scratch runs, tt, 2026-12-23; `make cosim` builds the image, benches/fixture_cos
 - **The first clean-clone CI run (commit 01dc603, started 07:13) stopped most loop_dc runs early**, each with
   "timestep too small": ss_cold at 0.23 us (vin 0.75, supply ramp) and 5.0 us (0.25), tt at 0.17 us (0.75,
   supply ramp), ss_hot at 4.5 us (0.25), ff_hot at 7.5 us (0.25), the last three within a nanosecond after a
-  clock edge; tt 0.25, ss_hot 0.75 and ff_hot 0.75 ran on. The failure points move with any change of the
+  clock edge; tt 0.25, ss_hot 0.75 and ff_hot 0.75 ran on. Of the first 15 offset samples (tt, mismatch), six stopped: at 80 ns
+  (two, supply ramp), 1.03 us (two), 11.0 us and 14.5 us. The failure points move with any change of the
   circuit or its fixture (the rails' 1 nF moved the ff_hot stop from en's edge at 2.7 us to 7.5 us), so the
   transient is fragile rather than wrong at one place. Not fixed: making the long runs robust is the next work,
   together with their run time.
