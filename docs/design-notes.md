@@ -159,3 +159,8 @@ Scratch runs, tt, 2026-12-23; `make cosim` builds the image, benches/fixture_cos
   dvdd ramped over 50 ns, or over 1 us, it ran through its first 3 us. Fix: the benches ramp dvdd over 50 ns,
   then avdd, vcm and vin over 0.3 to 0.8 us (fixture); avdd rising with dvdd absent stays the shifters
   bench's case (R8). These are single runs at tt: more stops may wait at other corners and samples.
+- **The second clean-clone CI run (commit 5d074c0, started 07:37) stopped five of the eight loop_dc runs within
+  a nanosecond after a clock edge** (ss_hot 0.75 at 4.5 us, ff_hot 0.25 at 7.5 us, ss_cold 0.25 at 8.0 us,
+  ss_cold 0.75 at 13.0 us, ff_hot 0.75 at 18.5 us); tt and ss_hot 0.25 ran on. The ss_hot 0.75 run, repeated
+  to 6 us: with 5 ns clock edges at the pin it stopped earlier (3.5 us); with `maxord=1` it passed 4.5 us and
+  reached 6 us. Not fixed.
