@@ -17,7 +17,7 @@ are runs made while designing, outside `signoff`; they are evidence for the desi
 | R6 | power-down fails while the clock runs | `pd`: sleep entered from a running conversion, clock running at the pin; avdd and dvdd currents printed apart (`i_avdd_na`, `i_dvdd_na`); the clock is gated at the dvdd pin by sg13g2_lgcp_1 ahead of the synchroniser and the shifters (rtl/wake_ctrl.sv) | no pd run has completed yet: the first, at ff_hot, stopped with "timestep too small" at en's rising edge (2.7 us), before the benches gave the chip's rails their 1 nF (pending row pd_current) |
 | R7 | the wake count does not cover what it waits for | N_HOLD 14, N_FREE 2 (wake 18 us by design); the OTAs' CMFB capacitors are precharged while pd or hold is high; `wake` enters from a real sleep and prints the common-mode and bias errors at hold release and data-valid; `ota1_ac` runs the CMFB node started at vss and at avdd (`cmfb_lo_settle_us`, `cmfb_hi_settle_us`) | scratch whole-macro run at tt: en at 2.7 us, pd low 2 cycles later, hold released 14 cycles after that, valid 2 cycles later, as designed. The CMFB-start runs in `ota1_ac` do not yet give different starts: the precharge clamp sets the CMFB node from t = 0 in both, so they test nothing yet (pending `r7_cmfb_start`). `wake` has not completed a run yet (R9) |
 | R8 | the level shifters' worst supply pairing is in no corner | `shifters` (the project's row `shifters`): lvlup and lvldn at 3.0/1.08, 3.0/1.32, 3.6/1.08 and 3.6/1.32 V and the corner's own pair, and AVDD ramps with dvdd at 0 that must leave out = 1 (pd asserted) | met at tt, ss_hot, ss_cold and ff_hot (`signoff sim`, run folder `build/blocks`, 2026-12-23): 0 wrong outputs over the five supply pairings and the four ramps; worst lvlup delay 5.2 ns; one lvlup and one lvldn leak 0.65 nA at ff_hot |
-| R9 | the CI time is unmeasured | measured in scratch runs (BISMOD design notes, "Run time (R9)"); CI prints each run's time | the whole macro simulates at about 25 s a simulated microsecond (800 time points a microsecond): a 400-cycle run takes about 3 hours, against the 6 minutes that the plan assumed. The full CI therefore takes hours on 8 cores; R9's fallback (d_cosim of the logic in the long loop benches) is being tried |
+| R9 | the CI time is unmeasured | measured in scratch runs (BISMOD design notes, "Run time (R9)"); CI prints each run's time | the whole macro simulates at about 25 s a simulated microsecond (800 time points a microsecond): a 400-cycle run takes about 3 hours, against the 6 minutes that the plan assumed. The full CI therefore takes hours on 8 cores. R9's fallback (d_cosim of the logic in the long loop benches) is built and measured, 2.6 times faster (about 67 minutes a run), but not used yet (pending `r9_cosim`); the long runs also stop at random fast events (design notes) |
 | R10 | the reference is the supply, and its noise is in no budget | waits for the model (pending `r10_supply_noise`) | not built yet |
 
 ## Cases of the second review
