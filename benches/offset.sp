@@ -7,7 +7,7 @@
 * self-checks. The wake-up control is left out (benches/core_fixture.inc says why).
 .param tclk0=1u
 .param trel=3u
-.param tstop=25u
+.param tstop=26u
 .include benches/core_fixture.inc
 Vhold hold_s 0 pwl(0 0 50n {dvdd} {trel} {dvdd} {trel+2n} 0)
 Vvin vin_s 0 pwl(0 0 {tdv} 0 {tdv+tramp} {vdd/2})

@@ -27,8 +27,8 @@ def main():
     if hold[first_free] != 0 or hold[first_free - 1] != 1:
         bs.fail(f"hold did not fall in cycle {first_free}")
     k = first_free + SKIP
-    if k + N + 1 > run.ncyc:
-        bs.fail(f"the run holds {run.ncyc - k} cycles from the window's start, fewer than {N + 1}")
+    if k + N + 2 > run.ncyc:     # x1 up to cycle k + N + 1, for the estimate over N + 1 cycles (R5)
+        bs.fail(f"the run holds {run.ncyc - k} cycles from the window's start, fewer than {N + 2}")
     v = 2.0 * run.logic("v(v)", run.end_phase2(cyc), vdd) - 1.0
     x1 = run.state("x1", cyc)
     est = bs.dc_estimate(v[k:k + N], x1[k], x1[k + N], N)

@@ -164,3 +164,11 @@ Scratch runs, tt, 2026-12-23; `make cosim` builds the image, benches/fixture_cos
   ss_cold 0.75 at 13.0 us, ff_hot 0.75 at 18.5 us); tt and ss_hot 0.25 ran on. The ss_hot 0.75 run, repeated
   to 6 us: with 5 ns clock edges at the pin it stopped earlier (3.5 us); with `maxord=1` it passed 4.5 us and
   reached 6 us. Not fixed.
+- **The offset post script read past its data.** With the bench cut to 25 us, its R5 check (the estimate over
+  N + 1 cycles) asked for x1 at cycle 23 of a run that holds cycles 0 to 22: every completed sample of the
+  second CI run failed in the post script ("index 23 is out of bounds"). Fix: the bench runs to 26 us and the
+  script checks for N + 2 cycles. From the twelve samples that had completed their transient, a scratch
+  reading of the same estimate over N = 16 cycles (the post script's formula, run by hand on those runs'
+  offset.dat) gave offsets from -5.9 to +0.6 mV: mean -1.7 mV, sigma 1.8 mV, mean +/- 3 sigma -7.2 to +3.7 mV
+  (the row asks for 20 samples within +/-15 mV; eight samples stopped or had not ended, so this is no
+  sign-off).
