@@ -80,7 +80,10 @@ microsecond here, so a 400-cycle run takes hours (design notes, "Run time (R9)")
 cut to 30 us at tt (not a sign-off run) shows the macro waking and converting: pd released two cycles after en,
 hold 14 cycles later, valid two cycles after that; over its 11 free cycles the fitted coefficients were
 b1 = 0.2506, a1 = 0.2498, c1 = 0.3333, a2 = 0.2499 (within 0.3 % of the loop's), and the power from both
-supplies 121 uW at 3.3 V.
+supplies 121 uW at 3.3 V. The offset bench's samples in the clean-clone CI run of commit 5d074c0: seven of 20
+stopped with "timestep too small", and the post script failed on the others (a bug, fixed since); a scratch
+reading of the twelve completed transients gave offsets of -5.9 to +0.6 mV, mean +/- 3 sigma -7.2 to +3.7 mV
+against the row's +/-15 mV (no sign-off: not 20 samples, not by the post script).
 
 ## Use
 
