@@ -172,3 +172,10 @@ Scratch runs, tt, 2026-12-23; `make cosim` builds the image, benches/fixture_cos
   offset.dat) gave offsets from -5.9 to +0.6 mV: mean -1.7 mV, sigma 1.8 mV, mean +/- 3 sigma -7.2 to +3.7 mV
   (the row asks for 20 samples within +/-15 mV; eight samples stopped or had not ended, so this is no
   sign-off).
+- **Power-down current at ff_hot: 351.7 nA against 200** (the CI run of 5d074c0, `pd`, sleep from a running
+  conversion with the clock running): avdd 0.44 nA, dvdd 351.2 nA. The analog side is off as planned; the
+  dvdd current is the synthesised logic's leakage at 85 C on the fast corner with its clock gate toggling (and
+  the two bench inverters on dvdd that load dout and valid), far above the plan's 50 nA of logic leakage and
+  20 nA for the gate. Not fixed yet: fewer or lower-leakage cells, or the logic's rail switched off in sleep.
+- In the same CI run the last loop_dc run (tt, vin 0.25) stopped at 107 us, and all four wake runs stopped
+  (tt at 35 us).
