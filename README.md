@@ -74,8 +74,11 @@ least incremental gain at +/-0.8 V per side 74.7 to 75.8 dB and the cubic part o
 where the step's operating point did not converge); loop unity-gain frequency 23 to 36 MHz for OTA1, 8 to
 20 MHz for OTA2. The OTA rows are to be judged on the extracted OTA1 once the first integrator is drawn.
 
-The rows of the whole loop (loop_dc: dc_error_typ, dc_error, diffeq_error, cm_error, power; offset; wake;
-pd) have no completed run yet: the whole macro at transistor level simulates at 25 s or more a simulated
+Power-down (row pd_current, ff_hot, the clean-clone CI run of commit 5d074c0): 351.7 nA against 200, from
+dvdd (351.2 nA, the standard-cell logic's leakage and its clock gate at 85 C); avdd 0.44 nA. Not met.
+
+The rows of the whole loop (loop_dc: dc_error_typ, dc_error, diffeq_error, cm_error, power; offset; wake)
+have no completed run yet: the whole macro at transistor level simulates at 25 s or more a simulated
 microsecond here, so a 400-cycle run takes hours (design notes, "Run time (R9)"). A scratch run of `loop_dc`
 cut to 30 us at tt (not a sign-off run) shows the macro waking and converting: pd released two cycles after en,
 hold 14 cycles later, valid two cycles after that; over its 11 free cycles the fitted coefficients were

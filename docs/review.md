@@ -14,7 +14,7 @@ are runs made while designing, outside `signoff`; they are evidence for the desi
 | R3 | the AC benches have no DC operating point | `ota1_ac`, `ota2_ac`: each floating node has a bench-only DC path; `r3_op_err_mv` is the largest difference between the .op and a settled clocked transient; phase margin cross-checked by a closed-loop step (`step_overshoot_pct`) | within 0.2 to 7.8 mV at all four corners (`ota1_ac`, `ota2_ac`, 2026-12-23), after the bench's CMFB-node path took the switch-charge offset read from the transient (15.5 and 30.9 mV at tt with an ideal-CMFB path); step overshoot 0.2 to 0.4 %, but OTA1's step prints nothing at ss_cold, where its operating point does not converge (pending `r4_step_ss_cold`) |
 | R4 | stability checked in the easy phase only | `ota1_ac`, `ota2_ac`: loop gain in phase 1, phase 2 and hold; `pm_deg` is the least of the three (rows ota1_pm, ota2_pm) | met at all four corners: least 81.9 deg for OTA1 (ff_hot) and 81.4 deg for OTA2; at tt OTA1 89.1 / 87.2 / 83.2 deg in phase 1 / phase 2 / hold |
 | R5 | the DC estimate can pair the wrong bits with the residue | `loop_dc` and `offset` print `r5_ideal_err` (the benches' own pairing of bits and x1 on the exact difference equations, below 1e-6) and the estimate's move when N grows by one (`r5_shift_pct`, `r5_shift_mv`); `loop_dc` also counts cycles where dout(n+1) differs from the comparator's v(n) (`r5_slips`) | both post scripts compute the self-check on the ideal equations, but they run only after a completed transistor run, and none has completed yet |
-| R6 | power-down fails while the clock runs | `pd`: sleep entered from a running conversion, clock running at the pin; avdd and dvdd currents printed apart (`i_avdd_na`, `i_dvdd_na`); the clock is gated at the dvdd pin by sg13g2_lgcp_1 ahead of the synchroniser and the shifters (rtl/wake_ctrl.sv) | no pd run has completed yet: the first, at ff_hot, stopped with "timestep too small" at en's rising edge (2.7 us), before the benches gave the chip's rails their 1 nF (pending row pd_current) |
+| R6 | power-down fails while the clock runs | `pd`: sleep entered from a running conversion, clock running at the pin; avdd and dvdd currents printed apart (`i_avdd_na`, `i_dvdd_na`); the clock is gated at the dvdd pin by sg13g2_lgcp_1 ahead of the synchroniser and the shifters (rtl/wake_ctrl.sv) | fails: 351.7 nA at ff_hot in the clean-clone CI run of commit 5d074c0 (avdd 0.44 nA, dvdd 351.2 nA): the analog side is off, the standard-cell logic's leakage and clock gate at 85 C are far over their 70 nA (pending row pd_current) |
 | R7 | the wake count does not cover what it waits for | N_HOLD 14, N_FREE 2 (wake 18 us by design); the OTAs' CMFB capacitors are precharged while pd or hold is high; `wake` enters from a real sleep and prints the common-mode and bias errors at hold release and data-valid; `ota1_ac` runs the CMFB node started at vss and at avdd (`cmfb_lo_settle_us`, `cmfb_hi_settle_us`) | scratch whole-macro run at tt: en at 2.7 us, pd low 2 cycles later, hold released 14 cycles after that, valid 2 cycles later, as designed. The CMFB-start runs in `ota1_ac` do not yet give different starts: the precharge clamp sets the CMFB node from t = 0 in both, so they test nothing yet (pending `r7_cmfb_start`). `wake` has not completed a run yet (R9) |
 | R8 | the level shifters' worst supply pairing is in no corner | `shifters` (the project's row `shifters`): lvlup and lvldn at 3.0/1.08, 3.0/1.32, 3.6/1.08 and 3.6/1.32 V and the corner's own pair, and AVDD ramps with dvdd at 0 that must leave out = 1 (pd asserted) | met at tt, ss_hot, ss_cold and ff_hot (`signoff sim`, run folder `build/blocks`, 2026-12-23): 0 wrong outputs over the five supply pairings and the four ramps; worst lvlup delay 5.2 ns; one lvlup and one lvldn leak 0.65 nA at ff_hot |
 | R9 | the CI time is unmeasured | measured in scratch runs (BISMOD design notes, "Run time (R9)"); CI prints each run's time | the whole macro simulates at about 25 s a simulated microsecond (800 time points a microsecond): a 400-cycle run takes about 3 hours, against the 6 minutes that the plan assumed. The full CI therefore takes hours on 8 cores. R9's fallback (d_cosim of the logic in the long loop benches) is built and measured, 2.6 times faster (about 67 minutes a run), but not used yet (pending `r9_cosim`); the long runs also stop at random fast events (design notes) |
