@@ -179,3 +179,7 @@ Scratch runs, tt, 2026-12-23; `make cosim` builds the image, benches/fixture_cos
   20 nA for the gate. Not fixed yet: fewer or lower-leakage cells, or the logic's rail switched off in sleep.
 - In the same CI run the last loop_dc run (tt, vin 0.25) stopped at 107 us, and all four wake runs stopped
   (tt at 35 us).
+- **The planted fault's ss_cold run timed out.** In the CI run of 5d074c0 the patched ota1_ac printed gain_db =
+  -147 dB at ss_cold, but its swing sweep under the fault ran past the bench's 30-minute time-out, so the
+  faults check counted no catch and the run ended SIGNOFF FAIL (tt, ss_hot, ff_hot: -148, -143, -149 dB). Not
+  fixed: the fault is listed as pending; the sweep needs a bound by count under a broken OTA.
