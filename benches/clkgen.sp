@@ -36,7 +36,7 @@ Rs2n s2n vcm 10k
 Ro2p o2p vcm 10k
 Ro2n o2n vcm 10k
 Rcp cp o2p 1k
-XL3 avdl 0 cp o2n p1b q qb comp
+XL3 avdl 0 cp o2n p1 p2 hold q qb comp
 XLq q 0 cparasitic c=20f
 XLqb qb 0 cparasitic c=20f
 XW1 p1 0 cparasitic c=50f
