@@ -1,16 +1,38 @@
 * comp: BISMOD's latched comparator, a StrongARM latch feeding a NOR SR latch through two inverters, q = 1 when V(inp) > V(inn).
-* clk low: the latch resets (o1, o2, x1, x2 precharged to AVDD, tail off); clk high: it regenerates and one of
-* o1, o2 falls. The core ties clk to p1b, so it decides as p1 falls. The SR latch holds q while both o1 and o2
-* are high (reset, s = r = 0), through phase 2 and the next phase 1, until the next decision.
+* The latch's clock ck = NOR(p1, h): ck low (p1 high, phase 1) resets it (o1, o2, x1, x2 precharged to AVDD,
+* tail off); ck high: it regenerates and one of o1, o2 falls, so it decides as p1 falls. The SR latch holds q
+* while both o1 and o2 are high (reset, s = r = 0), through phase 2 and the next phase 1, until the next decision.
+* Deterministic first decision (the wake): h is hold, set at once when hold rises and cleared by the first
+* phase 2 after hold falls. While h = 1 the latch stays in reset and the SR latch is forced to q = 0 (v = -1):
+* through the hold cycles, in sleep, and in the first free cycle, whose x2 is exactly the reset state (zero),
+* so that the first decision taken is on x2 = a2 after that cycle's phase 2, never on a zero input. (Clocked on
+* x2 = 0, the first cut sat metastable in every hold cycle, and a whole-loop transient at ss_cold stopped there
+* with "timestep too small", design notes.)
 * No static current: with clk low the tail is off; once decided, the low side has its PMOS off and the high side
 * its NMOS off, so only the edges draw charge.
 * Inputs (integrator 2's outputs, vcm +/- 0.4 V): NMOS pair 2/0.5 um, about 5 fF of gate each (kickback small
 * against OTA2's output and C4's 600 fF); offset here is divided by the loop gain (architecture, offset budget).
 * Devices: sg13_hv, junctions drawn as W x 0.5 um diffusion.
-* Ports: avdd vss inp inn clk q qb
-.subckt comp avdd vss inp inn clk q qb
+* Ports: avdd vss inp inn p1 p2 hold q qb
+.subckt comp avdd vss inp inn p1 p2 hold q qb
+* --- h: hold until the first phase 2 after its release. Set by hold through a 0.6 um PMOS (gate hb), cleared by
+*     a series pair gated by p2 and hb; a weak keeper (L = 2 um, about a tenth of either path) holds it between.
+XHi hb hold vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XHip hb hold avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XHs h hb avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XHc1 h p2 hc vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+XHc2 hc hb vss vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+XKi hn h vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XKip hn h avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XKf h hn vss vss sg13_hv_nmos w=0.3u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XKfp h hn avdd avdd sg13_hv_pmos w=0.3u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* --- the latch's clock: ck = NOR(p1, h); 1.2 um series PMOS, 0.6 um NMOS (it drives the tail and four resets)
+XC1 ck_1 p1 avdd avdd sg13_hv_pmos w=2.4u l=0.4u as=1.2p ad=1.2p ps=5.8u pd=5.8u
+XC2 ck h ck_1 avdd sg13_hv_pmos w=2.4u l=0.4u as=1.2p ad=1.2p ps=5.8u pd=5.8u
+XC3 ck p1 vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XC4 ck h vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 * tail: clocked switch, 2 um, about twice the pair's current capability at the start of evaluation
-XMt t clk vss vss sg13_hv_nmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u
+XMt t ck vss vss sg13_hv_nmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u
 * input pair, separate instances (they mismatch apart); L = 0.5 um for a little less offset than minimum
 XM1 x1 inp t vss sg13_hv_nmos w=2u l=0.5u as=1p ad=1p ps=5u pd=5u
 XM2 x2 inn t vss sg13_hv_nmos w=2u l=0.5u as=1p ad=1p ps=5u pd=5u
@@ -20,19 +42,21 @@ XM4 o2 o1 x2 vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
 XM5 o1 o2 avdd avdd sg13_hv_pmos w=1u l=0.4u as=0.5p ad=0.5p ps=3u pd=3u
 XM6 o2 o1 avdd avdd sg13_hv_pmos w=1u l=0.4u as=0.5p ad=0.5p ps=3u pd=3u
 * reset PMOS on o1, o2 and on x1, x2 (no memory of the last decision), minimum size
-XR1 o1 clk avdd avdd sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-XR2 o2 clk avdd avdd sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-XR3 x1 clk avdd avdd sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-XR4 x2 clk avdd avdd sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XR1 o1 ck avdd avdd sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XR2 o2 ck avdd avdd sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XR3 x1 ck avdd avdd sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XR4 x2 ck avdd avdd sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 * o1, o2 each drive one identical inverter, so their loads are equal whatever the latch state (an SR gate
 * on o1/o2 directly loads them by its state and gives the last decision a head start: hysteresis of mV).
 XI1n s o1 vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XI1p s o1 avdd avdd sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XI2n r o2 vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XI2p r o2 avdd avdd sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-* NOR SR latch: s = 1 (o1 low, inp > inn) sets qi = 1; s = r = 0 in reset holds it.
-* qi = NOR(r, qbi), qbi = NOR(s, qi); series PMOS 1.2 um, NMOS 0.3 um
-XS1 qi_1 r avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
+* NOR SR latch: s = 1 (o1 low, inp > inn) sets qi = 1; s = r = 0 in reset holds it; h = 1 forces qi = 0.
+* qi = NOR3(r, qbi, h), qbi = NOR(s, qi); series PMOS 1.2 um, NMOS 0.3 um
+XS0 qi_0 h avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XS0n qi h vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XS1 qi_1 r qi_0 avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
 XS2 qi qbi qi_1 avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
 XS3 qi r vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XS4 qi qbi vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u
