@@ -2,7 +2,8 @@
 #   make rtl    synthesise the wake-up control to kit standard cells and write its SPICE netlist
 #   make sim    the main job: the whole modulator at the typical corner on one DC input (VIN_FRAC)
 #   make test   build everything from source, then `signoff run` on each configuration in signoff/
-#   make cosim  the wake-up control's d_cosim image (R9's fallback for the long loop benches; not used yet)
+#   make cosim  the wake-up control's d_cosim image (the long loop benches' view of its synchronous logic)
+#   make rate   what a simulated microsecond of the whole loop costs, at tt and ss_cold (simulation budget)
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -11,9 +12,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export TMPDIR := /tmp
 
-.PHONY: all rtl cosim sim test clean
+.PHONY: all rtl cosim sim rate test clean
 
-all: rtl
+all: rtl cosim
 
 rtl: build/rtl/wake_ctrl.spice
 
@@ -30,10 +31,13 @@ cosim: build/cosim/wake_ctrl.vvp
 build/cosim/wake_ctrl.vvp: rtl/wake_ctrl.sv benches/cosim/sg13g2_lgcp_1.v benches/cosim/timescale.v scripts/build_cosim.sh
 	scripts/build_cosim.sh
 
-sim: rtl
+sim: rtl cosim
 	signoff sim signoff/bismod.toml loop_dc --corner tt --at vin_frac=$(VIN_FRAC)
 
-test: rtl
+rate: rtl cosim
+	signoff sim benches/rate.toml rate --corner tt,ss_cold
+
+test: rtl cosim
 	@set -o pipefail; status=0; \
 	for c in $(CONFIGS); do \
 	  echo "=== signoff run $$c"; \
