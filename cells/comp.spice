@@ -16,7 +16,8 @@
 * Ports: avdd vss inp inn p1 p2 hold q qb
 .subckt comp avdd vss inp inn p1 p2 hold q qb
 * --- h: hold until the first phase 2 after its release. Set by hold through a 0.6 um PMOS (gate hb), cleared by
-*     a series pair gated by p2 and hb; a weak keeper (L = 2 um, about a tenth of either path) holds it between.
+*     a series pair gated by p2 and hb; a keeper (NMOS 0.6/1 um holds it low against the latch clock's
+*     coupling, PMOS 0.3/2 um holds it high; each a third or less of the path that flips it) holds it between.
 XHi hb hold vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XHip hb hold avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
 XHs h hb avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
@@ -24,13 +25,15 @@ XHc1 h p2 hc vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
 XHc2 hc hb vss vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
 XKi hn h vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XKip hn h avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
-XKf h hn vss vss sg13_hv_nmos w=0.3u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XKf h hn vss vss sg13_hv_nmos w=0.6u l=1u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XKfp h hn avdd avdd sg13_hv_pmos w=0.3u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-* --- the latch's clock: ck = NOR(p1, h); 1.2 um series PMOS, 0.6 um NMOS (it drives the tail and four resets)
-XC1 ck_1 p1 avdd avdd sg13_hv_pmos w=2.4u l=0.4u as=1.2p ad=1.2p ps=5.8u pd=5.8u
-XC2 ck h ck_1 avdd sg13_hv_pmos w=2.4u l=0.4u as=1.2p ad=1.2p ps=5.8u pd=5.8u
-XC3 ck p1 vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-XC4 ck h vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+* --- the latch's clock: ck = NOR(p1, h), driving the tail and four resets (about 15 fF): series PMOS 1 um,
+*     NMOS 0.3 um, for edges near 1 ns like the phase lines' (a 2.4 um NOR gave 0.2 ns edges, and a whole-loop
+*     transient at ff_hot stopped with "timestep too small" as the latch began to evaluate, design notes)
+XC1 ck_1 p1 avdd avdd sg13_hv_pmos w=1u l=0.4u as=0.5p ad=0.5p ps=3u pd=3u
+XC2 ck h ck_1 avdd sg13_hv_pmos w=1u l=0.4u as=0.5p ad=0.5p ps=3u pd=3u
+XC3 ck p1 vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XC4 ck h vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 * tail: clocked switch, 2 um, about twice the pair's current capability at the start of evaluation
 XMt t ck vss vss sg13_hv_nmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u
 * input pair, separate instances (they mismatch apart); L = 0.5 um for a little less offset than minimum

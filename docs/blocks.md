@@ -42,7 +42,9 @@ The clock's high half is phase 1 and its low half phase 2, less the non-overlap.
 - Integrator 2: C3p samples `inp` (integrator 1's outp), C3n samples `inn`. The DAC: C5p's left plate is at vcm
   in phase 1 and, in phase 2, at AVDD when v = 1, VSS when v = 0; C5n goes to the opposite rail (R1).
 - The comparator's `inp` is integrator 2's outp, `inn` its outn; q = 1 (v = +1) when V(inp) > V(inn).
-  Its `clk` is `p1b`: it resets while p1 is high and latches as p1 falls, while x2 is still; the SR latch holds
+  It takes `p1`, `p2` and `hold`: it resets while p1 is high and latches as p1 falls, while x2 is still. While
+  `hold` is high, and until the first phase 2 after it falls, it stays in reset with v = 0 (v = -1), so the first
+  decision after a wake is on x2 = a2, never on the reset state's zero input. The SR latch holds
   v through phase 2 and the next phase 1. `q` is `v`, `qb` is `vb`.
 - dout is v registered by the logic at the rising clock edge that starts the next cycle (R5).
 
