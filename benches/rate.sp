@@ -24,10 +24,10 @@ option reltol=1e-3
 delete all
 stop when time > 22u
 resume
-shell date +%s.%N > wall_a.txt
+shell sh $ROOT/benches/wallmark.sh wall_a.txt
 delete all
 resume
-shell date +%s.%N > wall_b.txt
+shell sh $ROOT/benches/wallmark.sh wall_b.txt
 set wr_vecnames
 set wr_singlescale
 wrdata rate.dat v(valid)

@@ -55,7 +55,10 @@ tt,ss_hot,ss_cold,ff_hot` (run folder `build/blocks`, 2026-12-23), schematic:
 
 Other block figures of those runs: reference currents ib1 = ib2 = 0.99 uA at tt (0.74 at ss_cold, 1.31 at
 ff_hot), reference supply current 2.9 uA at tt; worst lvlup delay 5.2 ns (ss_hot), shifter leakage 0.65 nA
-(ff_hot); clock generator 4.7 uA at tt, phases of 475 ns; comparator decisions in 0.7 to 1.7 ns at 1 mV.
+(ff_hot); comparator decisions in 0.7 to 1.7 ns at 1 mV. The clock generator was redrawn since (one delay
+line of ten equal stages; `signoff sim signoff/bismod.toml clkgen` at tt, ss_cold, ss_hot and ff_hot,
+2026-12-23, schematic, before the comparator's clock change): non-overlap 11.9, 10.9, 15.9 (the line's first
+sizing) and 12.7 ns, 2.9 uA at tt, phases of 483 ns.
 
 OTA rows, `signoff sim signoff/bismod.toml ota1_ac ota2_ac` (run folders `build/otas14` for tt and ss_cold,
 `build/otas14b` for ss_hot and ff_hot, 2026-12-23), schematic, each OTA on its integrator's network in phase 1,
@@ -77,16 +80,20 @@ where the step's operating point did not converge); loop unity-gain frequency 23
 Power-down (row pd_current, ff_hot, the clean-clone CI run of commit 5d074c0): 351.7 nA against 200, from
 dvdd (351.2 nA, the standard-cell logic's leakage and its clock gate at 85 C); avdd 0.44 nA. Not met.
 
-The rows of the whole loop (loop_dc: dc_error_typ, dc_error, diffeq_error, cm_error, power; offset; wake)
-have no completed run yet: the whole macro at transistor level simulates at 25 s or more a simulated
-microsecond here, so a 400-cycle run takes hours (design notes, "Run time (R9)"). A scratch run of `loop_dc`
-cut to 30 us at tt (not a sign-off run) shows the macro waking and converting: pd released two cycles after en,
-hold 14 cycles later, valid two cycles after that; over its 11 free cycles the fitted coefficients were
-b1 = 0.2506, a1 = 0.2498, c1 = 0.3333, a2 = 0.2499 (within 0.3 % of the loop's), and the power from both
-supplies 121 uW at 3.3 V. The offset bench's samples in the clean-clone CI run of commit 5d074c0: seven of 20
-stopped with "timestep too small", and the post script failed on the others (a bug, fixed since); a scratch
-reading of the twelve completed transients gave offsets of -5.9 to +0.6 mV, mean +/- 3 sigma -7.2 to +3.7 mV
-against the row's +/-15 mV (no sign-off: not 20 samples, not by the post script).
+Offset (row offset, the clean-clone CI run of 2026-12-23 17:10, `offset` at tt, 20 fixed-seed mismatch samples,
+schematic): every sample completed; offsets from -5.5 to +2.9 mV, mean -1.59 mV, sigma 2.32 mV, mean +/- 3
+sigma -8.5 to +5.4 mV against +/-15 mV (read from the samples' printed offset_mv; the row's verdict is
+signoff's).
+
+The rows of the whole loop (`loop_dc`: dc_error_typ, dc_error, diffeq_error, cm_error, power, wake_time,
+wake_dc_error) have no completed 400-cycle run yet. `loop_dc` now carries both wakes (from power-on and from a
+sleep entered mid-conversion with the clock running) and then 400 cycles, about 462 us, with the wake-up
+control's synchronous logic as d_cosim of its RTL and the run at reltol 1e-3 after the power-up. In the CI run
+of 2026-12-23 17:10 seven of the eight runs passed both wakes and stopped with "timestep too small" between 86
+and 275 us (design notes, "Simulation budget and stops, second round"). Scratch runs of the same sequence cut to
+70 us (schematic, 2026-12-23) ended at all four corners at about 3.1 s a simulated microsecond: both wakes 17.3
+us from en rising to valid, at tt b1 = 0.2507, a1 = 0.2498, c1 = 0.3333, a2 = 0.2500 over eleven cycles, and
+114.7 uW from both supplies at 3.3 V. None of these is a sign-off.
 
 ## Use
 
@@ -97,9 +104,10 @@ Two commands, from the project's root:
     make test    # builds everything from source, runs `signoff run` on each configuration in signoff/,
                  # then prints signoff/pending
 
-`make sim VIN_FRAC=0.6` converts another DC input. The whole macro at transistor level simulates at about
-25 s a simulated microsecond on one thread, so `make sim` takes about 3 hours and `make test` many hours on
-8 cores (design notes, "Run time (R9)").
+`make sim VIN_FRAC=0.6` converts another DC input. `make rate` measures what a simulated microsecond of the
+whole loop costs at tt and ss_cold. The whole loop simulated at about 3.1 s a simulated microsecond on one
+thread in the 70 us scratch runs (design notes), so `make sim` takes about 25 minutes when its run ends; in the
+CI run of 2026-12-23 17:10 the loop runs stopped between 86 and 275 us (see above).
 
 ## Tools
 

@@ -183,3 +183,52 @@ Scratch runs, tt, 2026-12-23; `make cosim` builds the image, benches/fixture_cos
   -147 dB at ss_cold, but its swing sweep under the fault ran past the bench's 30-minute time-out, so the
   faults check counted no catch and the run ended SIGNOFF FAIL (tt, ss_hot, ff_hot: -148, -143, -149 dB). Not
   fixed: the fault is listed as pending; the sweep needs a bound by count under a broken OTA.
+
+## Simulation budget and stops, second round (R12, R13)
+
+Scratch runs of 2026-12-23 under `signoff sim` (configuration `scratch/s.toml`, not committed, which adds
+scratch decks to the project's configuration), schematic, one thread a run.
+- **Where a cycle's time points went.** A bench of the clock path alone (the clock's lvlup, clkgen, int1_sc,
+  int2_sc and the comparator on their loads, the loop's step control, reltol 1e-4) made 761 accepted points a
+  cycle, against about 825 for the whole loop: the clock path is nearly all of it. With the clock shifter
+  replaced by a source it made 692, so the shifter costs about 35 points an edge. Making the old delay cells
+  four times faster moved their points into the edge windows (733 a cycle): a transient pays for each
+  switching event in sequence, about the same number of points whatever its speed.
+- **First redesign: one weak-inverter ramp per delay (7 sequential events an edge).** 439 to 491 points a
+  cycle at reltol 1e-4, and its clock-path bench ran at reltol 1e-3; but the whole loop at reltol 1e-3 stopped
+  with "timestep too small" at 6.0195 us (tt) and, switched earlier, at 6.519 us, each 19 ns after a clock edge.
+  Dissected (every node saved, the last accepted points read): fb2, the weak inverter's 10 ns ramp, crossing
+  the NOR3 threshold, with the step grown to 3.9 ns just before. Cause: a slow ramp into a logic gate, as the
+  plan warns. Not kept.
+- **Second redesign, kept: one delay line of ten equal stages** (cells/clkgen.spice): every phase is a gate of
+  the clock, a tap of the line and its end, so each clock edge runs the line once and no gate sees an input
+  slower than an inverter's own edge. Clock-path bench: 635 points a cycle at reltol 1e-4, 281 at 1e-3 with no
+  stop (the first cut stopped at 7.528 us in the same bench at 1e-3). Non-overlap 11.9 ns (tt), 12.7 ns
+  (ff_hot), 10.9 ns (ss_cold), p1d lag 3.7 to 4.0 ns; 2.9 uA at tt (4.7 uA before); 52 MOS in place of 80.
+- **The comparator sat metastable in every hold cycle.** With the new clock path, the loop at ss_cold (reltol
+  1e-3 from 6 us) stopped at 15.5068 us, in the first wake's hold: the StrongARM's o1 and o2 stood together at
+  1.33 V, both s and r rose and drove the SR latch towards its forbidden state. Cause: while the integrators are
+  held, x2 is exactly zero and the symmetric schematic has nothing to break the tie; the first free cycle
+  decides on x2 = 0 too. Fix (cells/comp.spice): h = hold until the first phase 2 after hold falls keeps the
+  latch in reset and forces v = 0; the first decision is then on x2 = a2. comp bench: 0 wrong decisions at tt,
+  ff_hot and ss_cold.
+- **The comparator's new clock gate stopped the loop at ff_hot** (65.5055 us, as the latch began to evaluate):
+  its 2.4 um NOR gave the tail a 0.2 ns edge, the failure that the clock generator's first drivers showed. Fix:
+  1 um series PMOS and 0.3 um NMOS, edges near 1 ns; a firmer keeper on h (the clock edge had coupled 0.3 V
+  onto it).
+- **Result:** `loop_dc`'s sequence cut to 70 us (power-up, wake from power-on, ten cycles, sleep from a running
+  conversion at 30.3 us, wake at 40.7 us, eleven cycles), vin 0.25 VDD, four corners side by side: every run
+  ended, 205 to 222 s each, about 3.1 s a simulated microsecond with the power-up at reltol 1e-4 and the rest
+  at 1e-3 (the machine shared with two other simulations). Both wakes 17.3 us (en rising to valid); at tt the
+  fitted b1, a1, c1, a2 were 0.2507, 0.2498, 0.3333, 0.2500 over those eleven cycles; power 114.7 uW.
+- **`make rate`'s first run** printed nothing: ngspice's `shell` took the deck's `>` as its own redirection and
+  left the wall-clock files empty. Fix: benches/wallmark.sh writes them. In the same run the ss_cold transient
+  stopped at 33.658 us, mid phase 2 of a conversion (dissection below).
+- **Open: a stop at the end of OTA1's slewing (ss_cold).** The `rate` deck at ss_cold (reltol 1e-3 from 6 us)
+  stopped at 33.658 us, 158 ns into a phase 2 (dissected with every node saved, `scratch` deck of `rate` cut to
+  33.7 us). At the phase's start C1p's step (vin = 0.75 V sampled, the 3.0 V rail in phase 2) put 0.82 V across
+  OTA1's input; the OTA slewed for about 120 ns with its fold node fp pulled 1.2 V down, the step grew to the
+  run's 20 ns maximum across the slew, and as the slew ended fp rose 1 V in 14 ns and the step collapsed.
+  Cause: OTA1 slews through most of a phase at ss_cold, and the end of the slew is a sharp event met with a
+  step grown on a smooth ramp. Not fixed in this round: the circuit fix is OTA1's (more slew current in its
+  folded branch, or C1p's step split across the phase), not a tighter step limit.
