@@ -21,9 +21,13 @@
 * its value at t = 0). Every node also gets a bench-only 1e14 ohm shunt (rshunt, 10 fS, open at every measured
 * frequency): at ss_cold the static states' .op found no solution with 1e16 ohm beside the clocked copies, and
 * 1e12 ohm pulled the .op 17 to 48 mV from the transient (R3).
-* R7: in the same transient, two int1 copies start in hold with their CMFB capacitor nodes at vss (xlo) and at
-* avdd (xhi); the output CM is read at the end of each phase, and cmfb_*_settle_us is the time from the start
-* until it stays within 10 mV of vcm. Hold is released at 3.98 us.
+* R7: in the same transient, two more int1 copies start with OTA1's CMFB node ctrl and both plates of each
+* CMFB sampling capacitor at vss (xlo) and at avdd (xhi), held with their clocks stopped, then are released at
+* 1.49 us straight into free running, so that the precharge never acts; the output CM is read at the end of
+* each phase, and cmfb_*_settle_us is the time from the release until it stays within 10 mV of vcm (21 phase
+* ends to 11.94 us; cmfb_*_settled = 0 and cmfb_*_end_mv say when it has not).
+* R15: every analysis ends after a fixed count (the .control section says how), so that a broken OTA still ends
+* within the bench's time-out.
 * Gain against output swing (second review case): a servo copy forces the differential output from -1.6 to
 * +1.6 V (+/-0.8 V per side) at each input CM; gain_swing_db is the least incremental gain at 0.8 V per side
 * and ein_cubic_uv the third-order part of the input error at 0.8 V peak (fit e = k1 vo + k3 vo^3).
@@ -162,7 +166,10 @@ Xos avdd 0 0 ibs vcm sip sin sop son avdd 0 0 avdd 0 ota1
 Xwsop sop 0 cparasitic c=15f
 Xwson son 0 cparasitic c=15f
 Vgk gk 0 10
-Bse se 0 v = v(gk)*(v(tgt) - (v(sop)-v(son)))
+* the servo's drive is limited to +/-0.3 V (tanh, slope 1 at zero): a working OTA needs a few mV, so the limit
+* never acts on it, and a broken OTA (gain near zero) leaves the inputs within 0.15 V of their common mode
+* instead of driving them volts past the rails, where each sweep point took minutes of Newton iterations (R15)
+Bse se 0 v = 0.3*tanh(v(gk)*(v(tgt) - (v(sop)-v(son)))/0.3)
 Bsip sip 0 v = v(vs_sw) + 0.5*v(se)
 Bsin sin 0 v = v(vs_sw) - 0.5*v(se)
 Rsdc xos.ctrl esct 1g
@@ -170,7 +177,9 @@ Bsct esct 0 v = v(xos.vbn) + 0.5*(v(sop)+v(son)) - v(vcm) + v(vk_p1)
 
 * ---- clocked transient: int1 (ota1 + int1_sc) with integrator 2's input switches and C3, vin = vcm, v toggling
 * each cycle. Phase 1 is the clock's high half (0 to 0.46 us of each cycle: the run starts in phase 1, so
-* every switched plate has a DC path at t = 0); p1d/p2d fall 5 ns after p1/p2; 2 ns edges. Hold 0 to 3.98 us.
+* every switched plate has a DC path at t = 0); p1d/p2d fall 5 ns after p1/p2; 2 ns edges. Three copies:
+* xref, held 0 to 3.98 us (the product's reset, with the precharge), gives the settled values for the DC paths
+* (R3); xlo and xhi are the R7 starts (below).
 Vp1 p1_r 0 pulse({vdd} 0 462n 2n 2n 536n 1u)
 Vp1b p1b_r 0 pulse(0 {vdd} 462n 2n 2n 536n 1u)
 Vp1d p1d_r 0 pulse({vdd} 0 467n 2n 2n 531n 1u)
@@ -184,8 +193,11 @@ Vvb vb_r 0 pulse({vdd} 0 480n 2n 2n 998n 2u)
 * hold released in the non-overlap before the phase 1 that starts at 4 us
 Vhold hold_r 0 pwl(0 {vdd} 3.98u {vdd} 3.982u 0)
 * every clocked-copy stimulus is scaled by the supply ramp (0 at t = 0): in the .op of the AC runs the clocked
-* copies rest with every node at 0 (with the clocks at AVDD on unpowered switches the .op found no solution)
-Von on 0 pwl(0 0 0.5u 1)
+* copies rest with every node at 0 (with the clocks at AVDD on unpowered switches the .op found no solution).
+* run = 0 keeps them unpowered for the whole of the later step transient, which then costs no clock edges.
+Vrun run 0 1
+Von on_r 0 pwl(0 0 0.5u 1)
+Bon on 0 v = v(on_r)*v(run)
 Bp1 p1 0 v = v(p1_r)*v(on)
 Bp1b p1b 0 v = v(p1b_r)*v(on)
 Bp1d p1d 0 v = v(p1d_r)*v(on)
@@ -198,14 +210,47 @@ Bv v 0 v = v(v_r)*v(on)
 Bvb vb 0 v = v(vb_r)*v(on)
 Bhold hold 0 v = v(hold_r)*v(on)
 * the clocked copies' own supply, vcm (1 kohm, 100 pF) and bias, ramped from 0 over 0.5 us (the run is uic)
-Vavddt avddt 0 pwl(0 0 0.5u {vdd})
-Vcmts vcmt_s 0 pwl(0 0 0.5u {vdd/2})
+Bavddt avddt 0 v = {vdd}*v(on)
+Bcmts vcmt_s 0 v = {vdd/2}*v(on)
 Rcmt vcmt_s vcmt 1k
 Ccmt vcmt 0 100p
-Iiblo iblo 0 pwl(0 0 0.5u 1u)
-Iibhi ibhi 0 pwl(0 0 0.5u 1u)
-Xlo avddt 0 0 iblo vcmt vcmt v vb p1 p1b p1d p1db p2 p2b p2d p2db hold olp oln int1
-Xhi avddt 0 0 ibhi vcmt vcmt v vb p1 p1b p1d p1db p2 p2b p2d p2db hold ohp ohn int1
+Biref ibref 0 i = 1u*v(on)
+Biblo iblo 0 i = 1u*v(on)
+Bibhi ibhi 0 i = 1u*v(on)
+Xref avddt 0 0 ibref vcmt vcmt v vb p1 p1b p1d p1db p2 p2b p2d p2db hold orp orn int1
+* R7: the CMFB started far from its operating point, as after a long sleep with the precharge not yet
+* effective. Until the release at 1.49 us (in the non-overlap before the phase 2 that starts at 1.5 us) the
+* copies xlo and xhi are held (hold = 1) with their clocks stopped (every switch open, so the precharge
+* pre = pd OR (hold AND p1) stays off), and a bench-only path (1 kohm, switched by the stimulus frc) holds
+* OTA1's CMFB node ctrl and both plates of each CMFB sampling capacitor Cs at vss (xlo) or at avdd (xhi):
+* Cs holds no charge, and Cc holds the output's distance from that rail. At the release the paths open, hold
+* falls and the clocks start with phase 2 (Cs first shares its charge with Cc): the precharge never acts,
+* so the OTA's own CMFB must bring the output common mode back. The forcing is a bench stimulus on the nodes,
+* not part of the product.
+Vgo go_r 0 pwl(0 0 1.490u 0 1.492u 1)
+Bgo go 0 v = v(go_r)*v(run)
+Bfrc frc 0 v = (1 - v(go_r))*v(on)
+Bq1 q1g 0 v = v(p1)*v(go)
+Bq1b q1bg 0 v = v(p1b)*v(go) + v(avddt)*(1 - v(go))
+Bq1d q1dg 0 v = v(p1d)*v(go)
+Bq1db q1dbg 0 v = v(p1db)*v(go) + v(avddt)*(1 - v(go))
+Bq2 q2g 0 v = v(p2)*v(go)
+Bq2b q2bg 0 v = v(p2b)*v(go) + v(avddt)*(1 - v(go))
+Bq2d q2dg 0 v = v(p2d)*v(go)
+Bq2db q2dbg 0 v = v(p2db)*v(go) + v(avddt)*(1 - v(go))
+Bqh holdg 0 v = v(avddt)*(1 - v(go))
+Xlo avddt 0 0 iblo vcmt vcmt v vb q1g q1bg q1dg q1dbg q2g q2bg q2dg q2dbg holdg olp oln int1
+Xhi avddt 0 0 ibhi vcmt vcmt v vb q1g q1bg q1dg q1dbg q2g q2bg q2dg q2dbg holdg ohp ohn int1
+Bflc xlo.xota.ctrl 0 i = v(frc)*v(xlo.xota.ctrl)/1k
+Bfls1 xlo.xota.sap 0 i = v(frc)*v(xlo.xota.sap)/1k
+Bfls2 xlo.xota.sbp 0 i = v(frc)*v(xlo.xota.sbp)/1k
+Bfls3 xlo.xota.san 0 i = v(frc)*v(xlo.xota.san)/1k
+Bfls4 xlo.xota.sbn 0 i = v(frc)*v(xlo.xota.sbn)/1k
+Bfhc xhi.xota.ctrl 0 i = v(frc)*(v(xhi.xota.ctrl) - v(avddt))/1k
+Bfhs1 xhi.xota.sap 0 i = v(frc)*(v(xhi.xota.sap) - v(avddt))/1k
+Bfhs2 xhi.xota.sbp 0 i = v(frc)*(v(xhi.xota.sbp) - v(avddt))/1k
+Bfhs3 xhi.xota.san 0 i = v(frc)*(v(xhi.xota.san) - v(avddt))/1k
+Bfhs4 xhi.xota.sbn 0 i = v(frc)*(v(xhi.xota.sbn) - v(avddt))/1k
 * integrator 2's input: C3 (8 x 25 fF) sampled in phase 1, left plate to vcm in phase 2 (0.6/1.2 um gates)
 .subckt c3load avdd o vcm p1 p1b p1d p1db p2 p2b p2d p2db
 XSin o p1d l vss_ sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=1.6u pd=1.6u
@@ -219,30 +264,45 @@ XSr2n r p2 vcm vss_ sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=1.6u pd=1.6u
 XSr2p r p2b vcm avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=2.2u pd=2.2u
 Vss_ vss_ 0 0
 .ends c3load
-XLlp avddt olp vcmt p1 p1b p1d p1db p2 p2b p2d p2db c3load
-XLln avddt oln vcmt p1 p1b p1d p1db p2 p2b p2d p2db c3load
-XLhp avddt ohp vcmt p1 p1b p1d p1db p2 p2b p2d p2db c3load
-XLhn avddt ohn vcmt p1 p1b p1d p1db p2 p2b p2d p2db c3load
+XLrp avddt orp vcmt p1 p1b p1d p1db p2 p2b p2d p2db c3load
+XLrn avddt orn vcmt p1 p1b p1d p1db p2 p2b p2d p2db c3load
+XLlp avddt olp vcmt q1g q1bg q1dg q1dbg q2g q2bg q2dg q2dbg c3load
+XLln avddt oln vcmt q1g q1bg q1dg q1dbg q2g q2bg q2dg q2dbg c3load
+XLhp avddt ohp vcmt q1g q1bg q1dg q1dbg q2g q2bg q2dg q2dbg c3load
+XLhn avddt ohn vcmt q1g q1bg q1dg q1dbg q2g q2bg q2dg q2dbg c3load
+Bcmr cmr 0 v = 0.5*(v(orp)+v(orn))
 Bcml cml 0 v = 0.5*(v(olp)+v(oln))
 Bcmh cmh 0 v = 0.5*(v(ohp)+v(ohn))
-Bcsl csl 0 v = 0.5*(v(xlo.sump)+v(xlo.sumn))
-* R7 start: the run starts from all nodes at 0 with the supplies ramping, in hold's phase 1; a bench-only
-* 100 Gohm path pulls the CMFB control node of xlo to vss and that of xhi to avdd (at most 30 pA, 0.15 mV/us
-* on its 0.2 pF): the precharge clamp (pre = hold AND p1) must bring both to vbn before hold is released.
-Rlct xlo.xota.ctrl 0 1e11
-Rhct xhi.xota.ctrl avddt 1e11
-
+Bcsr csr 0 v = 0.5*(v(xref.sump)+v(xref.sumn))
 .control
 set num_threads=1
-option method=gear reltol=1e-4
-tran 10n 8u uic
-* end of phase 1 and of phase 2 (20 ns before the fall of p1 / p2), in hold (cycle 3) and free (cycle 7)
-meas tran t_cm_h1 find v(cml) at=3.44u
-meas tran t_cm_h2 find v(cml) at=3.94u
-meas tran t_cm_p1 find v(cml) at=7.44u
-meas tran t_cm_p2 find v(cml) at=7.94u
-meas tran t_cs_p1 find v(csl) at=7.44u
-meas tran t_cs_p2 find v(csl) at=7.94u
+* Every analysis the bench runs ends after a fixed count (R15), whatever the circuit does: transients by
+* `stop after` a fixed number of accepted points (at most itl4 = 10 iterations a point), DC sweeps by their 17
+* points (at most itl2 = 50 iterations a point before the .op search), and no search loops on a result.
+* Operating points skip the plain Newton start (noopiter): from a cold start it ran its itl1 iterations into a
+* NaN at node vcm and only then fell back to gmin stepping, about 70 s a .op at ss_cold (4 to 5 minutes under
+* the planted fault, so that the fault's run passed its 30 minutes); straight to gmin stepping, a .op takes 4 s
+* (18 s under the fault). The gmin stepping is ngspice's adaptive one: its fixed-count form (gminsteps > 1) and
+* fixed-count source stepping both failed at the first step on this deck, with and without the fault.
+option method=gear reltol=1e-4 noopiter itl1=100 itl2=50 itl4=10
+* ---- clocked transient to 12 us, at most 13000 accepted points (3344 to 8 us at ss_cold)
+stop after 13000
+tran 10n 12u uic
+delete all
+let ntr = length(time)
+let ttr = time[ntr-1]
+echo "clocked transient: $&ntr points to $&ttr s"
+if ttr < 11.99e-6
+  echo "error: the clocked transient ended at $&ttr s (point limit or a stop): no figure from it is valid"
+  quit
+end
+* end of phase 1 and of phase 2 (20 ns before the fall of p1 / p2), in hold (cycle 3) and free (cycle 7), xref
+meas tran t_cm_h1 find v(cmr) at=3.44u
+meas tran t_cm_h2 find v(cmr) at=3.94u
+meas tran t_cm_p1 find v(cmr) at=7.44u
+meas tran t_cm_p2 find v(cmr) at=7.94u
+meas tran t_cs_p1 find v(csr) at=7.44u
+meas tran t_cs_p2 find v(csr) at=7.94u
 meas tran t_vcm find v(vcmt) at=7.94u
 set t_cm_h1 = "$&t_cm_h1"
 set t_cm_h2 = "$&t_cm_h2"
@@ -251,33 +311,70 @@ set t_cm_p2 = "$&t_cm_p2"
 set t_cs_p1 = "$&t_cs_p1"
 set t_cs_p2 = "$&t_cs_p2"
 * CMFB charge offsets: k = V(ctrl) - vbn - (out CM - vcm) at the end of phase 1, phase 2 and hold's phase 2
-let kk = v(xlo.xota.ctrl) - v(xlo.xota.vbn) - v(cml) + v(vcmt)
+let kk = v(xref.xota.ctrl) - v(xref.xota.vbn) - v(cmr) + v(vcmt)
 meas tran k_p1 find kk at=7.44u
 meas tran k_p2 find kk at=7.94u
 meas tran k_h2 find kk at=3.94u
 set k_p1 = "$&k_p1"
 set k_p2 = "$&k_p2"
 set k_h2 = "$&k_h2"
-* R7: output CM at the end of each phase; settled from the phase end after the last sample outside 10 mV
-let lo_last = 0
-let hi_last = 0
+* R7: output CM of xlo and xhi at the end of each phase after the release at 1.49 us (1.94, 2.44, ... 11.94 us:
+* 21 samples); the settling time is from the release to the phase end from which every later sample is within
+* 10 mV of vcm. A start that is still outside at 11.94 us has not settled: its figure is then the time simulated
+* after the release (10.45 us, a lower bound), cmfb_*_settled = 0, and cmfb_*_end_mv gives the error left.
+let trel = 1.49u
+let lo_first = 1.94u
+let hi_first = 1.94u
+let lo_worst = 0
+let hi_worst = 0
 let k = 0
-while k < 16
-  let tk = 0.44u + k*0.5u
+while k < 21
+  let tk = 1.94u + k*0.5u
   meas tran cl find v(cml) at=$&tk
   meas tran ch find v(cmh) at=$&tk
   if abs(cl - t_vcm) > 0.01
-    let lo_last = tk + 0.5u
+    let lo_first = tk + 0.5u
   end
   if abs(ch - t_vcm) > 0.01
-    let hi_last = tk + 0.5u
+    let hi_first = tk + 0.5u
+  end
+  if abs(cl - t_vcm) > lo_worst
+    let lo_worst = abs(cl - t_vcm)
+  end
+  if abs(ch - t_vcm) > hi_worst
+    let hi_worst = abs(ch - t_vcm)
   end
   let k = k + 1
 end
-let cmfb_lo_settle_us = lo_last*1e6
-let cmfb_hi_settle_us = hi_last*1e6
+let cmfb_lo_settled = 1
+let cmfb_hi_settled = 1
+if lo_first > 11.94u
+  let cmfb_lo_settled = 0
+  let lo_first = 11.94u
+end
+if hi_first > 11.94u
+  let cmfb_hi_settled = 0
+  let hi_first = 11.94u
+end
+let cmfb_lo_settle_us = (lo_first - trel)*1e6
+let cmfb_hi_settle_us = (hi_first - trel)*1e6
+let cmfb_lo_end_mv = 1000*abs(cl - t_vcm)
+let cmfb_hi_end_mv = 1000*abs(ch - t_vcm)
+let cmfb_lo_max_mv = 1000*lo_worst
+let cmfb_hi_max_mv = 1000*hi_worst
+* the start itself: output CM and CMFB node at the release
+meas tran cm_lo_rel find v(cml) at=1.49u
+meas tran cm_hi_rel find v(cmh) at=1.49u
+meas tran ctrl_lo_rel find v(xlo.xota.ctrl) at=1.49u
+meas tran ctrl_hi_rel find v(xhi.xota.ctrl) at=1.49u
 echo "cmfb_lo_settle_us = $&cmfb_lo_settle_us"
 echo "cmfb_hi_settle_us = $&cmfb_hi_settle_us"
+echo "cmfb_lo_settled = $&cmfb_lo_settled"
+echo "cmfb_hi_settled = $&cmfb_hi_settled"
+echo "cmfb_lo_end_mv = $&cmfb_lo_end_mv"
+echo "cmfb_hi_end_mv = $&cmfb_hi_end_mv"
+echo "cmfb_lo_max_mv = $&cmfb_lo_max_mv"
+echo "cmfb_hi_max_mv = $&cmfb_hi_max_mv"
 
 * ---- static states: DC paths from the transient, then .op; R3 check
 alter vs_p1 dc = $t_cs_p1
@@ -381,6 +478,9 @@ let ph_p2 = cph(t_p2)*180/pi
 let ph_h1 = cph(t_h1)*180/pi
 let ph_h2 = cph(t_h2)*180/pi
 echo "gain_db = $&gain_db"
+set g_lo = "$&gain_cm_lo_db"
+set g_mid = "$&gain_p1_db"
+set g_hi = "$&gain_cm_hi_db"
 echo "gain_p1_db = $&gain_p1_db"
 echo "gain_p2_db = $&gain_p2_db"
 echo "gain_hold_db = $&gain_hold_db"
@@ -444,10 +544,37 @@ end
 
 * ---- open-loop gain against output swing (servo), input CM vcm - 0.4, vcm, vcm + 0.6 V (from the .op above).
 * Each sweep starts at zero swing (the .op's point) and walks out to +1.6 V, then to -1.6 V: continuation from
-* a solved point keeps Newton on the servo's high loop gain.
+* a solved point keeps Newton on the servo's high loop gain. Six sweeps of 17 points each; a sweep that stops
+* before its 17th point (no operating point) ends the swing part: the later sweeps are skipped and no swing
+* figure is printed.
 set gsw = 1000
 set k3max = 0
+set swok = 1
+* The servo reaches its target only while the OTA has gain (its loop gain is 10 A): a sweep runs only where the
+* small-signal gain at that input CM is at least 40 dB (A = 100: 99.9 % of the target); below that the swing is
+* not measurable and no swing figure is printed (under the planted fault, gain near -147 dB, every point of
+* each sweep fell back to an 18 s .op search, 5 minutes a sweep).
+set ci = 0
 foreach vs $op_lo $op_cm $op_hi
+  let cix = $ci + 1
+  set ci = "$&cix"
+  if $ci = 1
+    set gpre = $g_lo
+  end
+  if $ci = 2
+    set gpre = $g_mid
+  end
+  if $ci = 3
+    set gpre = $g_hi
+  end
+  if $gpre < 40
+    echo "note: small-signal gain $gpre dB at input CM $vs: the swing is not measurable there, no swing figure"
+    set swok = 0
+  end
+  if $swok = 0
+    echo "note: swing sweeps at input CM $vs skipped"
+    continue
+  end
   alter vs_sw dc = $vs
   set s2 = 0
   set s4 = 0
@@ -458,8 +585,13 @@ foreach vs $op_lo $op_cm $op_hi
   dc vtgt 0 1.6 0.1
   let vo = v(sop) - v(son)
   let ein = v(sip) - v(sin)
-  let ainc = deriv(vo)/deriv(ein)
   let nn = length(vo)
+  if nn < 17
+    echo "note: swing sweep at input CM $vs stopped after $&nn of 17 points: no swing figure"
+    set swok = 0
+    continue
+  end
+  let ainc = deriv(vo)/deriv(ein)
   let gend = db(abs(ainc[nn-1]))
   let gm = $gsw
   if gend < gm
@@ -481,8 +613,13 @@ foreach vs $op_lo $op_cm $op_hi
   dc vtgt 0 -1.6 -0.1
   let vo = v(sop) - v(son)
   let ein = v(sip) - v(sin)
-  let ainc = deriv(vo)/deriv(ein)
   let nn = length(vo)
+  if nn < 17
+    echo "note: swing sweep at input CM $vs stopped after $&nn of 17 points: no swing figure"
+    set swok = 0
+    continue
+  end
+  let ainc = deriv(vo)/deriv(ein)
   let gend = db(abs(ainc[nn-1]))
   let gm = $gsw
   if gend < gm
@@ -512,11 +649,29 @@ foreach vs $op_lo $op_cm $op_hi
 end
 let gain_swing_db = $gsw
 let ein_cubic_uv = $k3max*1e6
-echo "gain_swing_db = $&gain_swing_db"
-echo "ein_cubic_uv = $&ein_cubic_uv"
+if $swok = 1
+  echo "gain_swing_db = $&gain_swing_db"
+  echo "ein_cubic_uv = $&ein_cubic_uv"
+end
 
 * ---- closed-loop step (phase 1), from the .op of the static states: overshoot of the differential output
-tran 10n 3u
+* R4 at ss_cold: this transient's own operating point (the same circuit as the .op above, with the clocked
+* copies at rest) started with plain Newton, which ran into a NaN at node vcm before the gmin stepping; it now
+* goes straight to the gmin stepping (noopiter, above). run = 0 keeps the clocked copies unpowered for the whole run, so the step costs no clock
+* edges (with them clocking, this 3 us run took 8 minutes at ss_cold). Time step at most 2 ns (the clock edges
+* no longer set it: left free it took 510 points and read 1.6 % against 0.26 % with them); at most 6000
+* accepted points.
+alter vrun dc = 0
+stop after 6000
+tran 1n 3u 0 2n
+delete all
+let nst = length(time)
+let tst = time[nst-1]
+echo "step transient: $&nst points to $&tst s"
+if tst < 2.99e-6
+  echo "error: the step transient ended at $&tst s: no overshoot figure"
+  quit
+end
 let sd = v(xstep.ap) - v(xstep.an)
 meas tran s0 find sd at=0.99u
 meas tran s1 find sd at=3u

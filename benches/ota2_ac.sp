@@ -172,8 +172,11 @@ Vvb vb_r 0 pulse({vdd} 0 480n 2n 2n 998n 2u)
 * hold released in the non-overlap before the phase 1 that starts at 4 us
 Vhold hold_r 0 pwl(0 {vdd} 3.98u {vdd} 3.982u 0)
 * every clocked-copy stimulus is scaled by the supply ramp (0 at t = 0): in the .op of the AC runs the clocked
-* copies rest with every node at 0 (with the clocks at AVDD on unpowered switches the .op found no solution)
-Von on 0 pwl(0 0 0.5u 1)
+* copies rest with every node at 0 (with the clocks at AVDD on unpowered switches the .op found no solution).
+* run = 0 keeps the clocked copy unpowered for the whole of the later step transient (no clock edges to pay for)
+Vrun run 0 1
+Von on_r 0 pwl(0 0 0.5u 1)
+Bon on 0 v = v(on_r)*v(run)
 Bp1 p1 0 v = v(p1_r)*v(on)
 Bp1b p1b 0 v = v(p1b_r)*v(on)
 Bp1d p1d 0 v = v(p1d_r)*v(on)
@@ -186,11 +189,11 @@ Bv v 0 v = v(v_r)*v(on)
 Bvb vb 0 v = v(vb_r)*v(on)
 Bhold hold 0 v = v(hold_r)*v(on)
 * the clocked copy's own supply, vcm (1 kohm, 100 pF) and bias, ramped from 0 over 0.5 us (the run is uic)
-Vavddt avddt 0 pwl(0 0 0.5u {vdd})
-Vcmts vcmt_s 0 pwl(0 0 0.5u {vdd/2})
+Bavddt avddt 0 v = {vdd}*v(on)
+Bcmts vcmt_s 0 v = {vdd/2}*v(on)
 Rcmt vcmt_s vcmt 1k
 Ccmt vcmt 0 100p
-Iibt ibt 0 pwl(0 0 0.5u 1u)
+Bibt ibt 0 i = 1u*v(on)
 Xt avddt 0 0 ibt vcmt vcmt vcmt v vb p1 p1b p1d p1db p2 p2b p2d p2db hold otp otn int2
 Xctp otp 0 cparasitic c=10f
 Xctn otn 0 cparasitic c=10f
@@ -202,8 +205,22 @@ Rtct xt.xota.ctrl 0 1e11
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* Every analysis ends after a fixed count (R15): transients by `stop after` a fixed number of accepted points
+* (at most itl4 = 10 iterations a point); no search loops on a result. Operating points skip the plain Newton
+* start (noopiter), which on the OTA1 bench ran its itl1 iterations into a NaN before the gmin stepping
+* (ngspice's adaptive stepping: its fixed-count forms failed at their first step on the OTA1 bench).
+option method=gear reltol=1e-4 noopiter itl1=100 itl2=50 itl4=10
+* ---- clocked transient, at most 6000 accepted points
+stop after 6000
 tran 10n 8u uic
+delete all
+let ntr = length(time)
+let ttr = time[ntr-1]
+echo "clocked transient: $&ntr points to $&ttr s"
+if ttr < 7.99e-6
+  echo "error: the clocked transient ended at $&ttr s (point limit or a stop): no figure from it is valid"
+  quit
+end
 * end of phase 1 and of phase 2 (20 ns before the fall of p1 / p2), in hold (cycle 3) and free (cycle 7)
 meas tran t_cm_h1 find v(cml) at=3.44u
 meas tran t_cm_h2 find v(cml) at=3.94u
@@ -386,8 +403,19 @@ if nopm = 0
   echo "ugf_hold_mhz = $&ugf_hold_mhz"
 end
 
-* ---- closed-loop step (phase 1), from the .op of the static states: overshoot of the differential output
+* ---- closed-loop step (phase 1), from the .op of the static states: overshoot of the differential output.
+* The clocked copy stays unpowered (run = 0); at most 3000 accepted points.
+alter vrun dc = 0
+stop after 3000
 tran 10n 3u
+delete all
+let nst = length(time)
+let tst = time[nst-1]
+echo "step transient: $&nst points to $&tst s"
+if tst < 2.99e-6
+  echo "error: the step transient ended at $&tst s: no overshoot figure"
+  quit
+end
 let sd = v(xstep.ap) - v(xstep.an)
 meas tran s0 find sd at=0.99u
 meas tran s1 find sd at=3u

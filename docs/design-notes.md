@@ -183,3 +183,35 @@ Scratch runs, tt, 2026-12-23; `make cosim` builds the image, benches/fixture_cos
   -147 dB at ss_cold, but its swing sweep under the fault ran past the bench's 30-minute time-out, so the
   faults check counted no catch and the run ended SIGNOFF FAIL (tt, ss_hot, ff_hot: -148, -143, -149 dB). Not
   fixed: the fault is listed as pending; the sweep needs a bound by count under a broken OTA.
+
+## OTA1 AC bench: bounded runs, the CMFB-start runs and the step (R15, R7, R4)
+
+Scratch and `signoff sim` runs of `ota1_ac`, ss_cold unless named, 2026-12-23; all from the schematic.
+- **The planted fault ran past the bench's time-out (R15).** Cause: every operating point began with a plain
+  Newton from a cold start that did not converge (ngspice reported node vcm as NaN), and only then fell back to
+  gmin stepping: about 70 s a .op unpatched and 4 to 5 minutes under the fault, and the bench made nine of them
+  (the .op, the AC's own, six swing sweeps, the step); under the fault each swing-sweep point also fell back to
+  that search, about 5 minutes a sweep. The unpatched run took 1286 s of its 1800 s, the patched one passed
+  1800 s. Fix (bench only): `noopiter` (straight to gmin stepping: 4 s a .op, 18 s under the fault), transients
+  bounded by `stop after` a fixed number of accepted points and checked for completion, itl1/itl2/itl4 set, the
+  servo's drive limited to +/-0.3 V, and the swing sweeps run only where the small-signal gain at that input
+  common mode is at least 40 dB (the servo's own condition: below it the swing is not measurable, and no swing
+  figure is printed). ngspice's fixed-count steppings (gminsteps > 1, srcsteps > 1) failed at their first step
+  on this deck with and without the fault, so the gmin stepping inside one .op is ngspice's adaptive one: the
+  bench bounds the number of analyses, points and iterations, not the steps of that search.
+- **The step transient re-ran the clocked copies.** The 3 us step run powered up and clocked the transient's
+  int1 copies again: 8 minutes at ss_cold. Fix: a bench switch (run = 0) keeps them unpowered in that run.
+  Left to its own steps the run then took 510 points and read 1.64 % overshoot against 0.26 % with the clock
+  edges forcing small steps; fix: a 2 ns step limit.
+- **R4 at ss_cold: the step's operating point.** The step transient's own .op is the same circuit as the AC
+  .op; it failed the same way (plain Newton into a NaN at node vcm) and depended on the fallback. With
+  `noopiter` it converges (first run: overshoot printed at ss_cold).
+- **R7: the CMFB-start copies tested nothing.** Both started in hold's phase 1, where the precharge clamp set
+  the CMFB node at once, so both read the same 1.44 us. Fix: two more copies held with their clocks stopped and
+  their CMFB node and both plates of each CMFB sampling capacitor pulled to vss or to avdd by a bench-only path,
+  released at 1.49 us straight into free running (no precharge). Finding (first run, 8 us, ss_cold): neither
+  start settled within 10 mV by 6.45 us after the release. From vss the output CM started at 2.95 V and its
+  error halved each cycle (925, 456, 225, 109, 54, 25, 12.7 mV); from avdd it started at 15 mV (the input pair
+  off, summing nodes near 0 V), hardly moved for two cycles, then halved each cycle (85 mV left at 6.45 us). The
+  OTA's own CMFB corrects about half an error a cycle, so from a rail it needs about 8 to 10 us; the wake counts
+  on the precharge (hold with the clamp) and not on that. The bench now runs to 12 us to give the settling times.
