@@ -320,7 +320,7 @@ set k_p2 = "$&k_p2"
 set k_h2 = "$&k_h2"
 * R7: output CM of xlo and xhi at the end of each phase after the release at 1.49 us (1.94, 2.44, ... 11.94 us:
 * 21 samples); the settling time is from the release to the phase end from which every later sample is within
-* 10 mV of vcm. A start that is still outside at 11.94 us has not settled: its figure is then the time simulated
+* 10 mV of vcm. A start that is outside at 11.44 us or later has not settled: its figure is then the time simulated
 * after the release (10.45 us, a lower bound), cmfb_*_settled = 0, and cmfb_*_end_mv gives the error left.
 let trel = 1.49u
 let lo_first = 1.94u
@@ -348,11 +348,12 @@ while k < 21
 end
 let cmfb_lo_settled = 1
 let cmfb_hi_settled = 1
-if lo_first > 11.94u
+* inside only at the last sample is not shown to stay: not settled either
+if lo_first > 11.5u
   let cmfb_lo_settled = 0
   let lo_first = 11.94u
 end
-if hi_first > 11.94u
+if hi_first > 11.5u
   let cmfb_hi_settled = 0
   let hi_first = 11.94u
 end

@@ -404,10 +404,11 @@ if nopm = 0
 end
 
 * ---- closed-loop step (phase 1), from the .op of the static states: overshoot of the differential output.
-* The clocked copy stays unpowered (run = 0); at most 3000 accepted points.
+* The clocked copy stays unpowered (run = 0), so the clock edges no longer set the time step: at most 2 ns (left
+* free it took 499 points and read 2.8 % at ss_cold); at most 6000 accepted points.
 alter vrun dc = 0
-stop after 3000
-tran 10n 3u
+stop after 6000
+tran 1n 3u 0 2n
 delete all
 let nst = length(time)
 let tst = time[nst-1]

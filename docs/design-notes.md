@@ -205,7 +205,8 @@ Scratch and `signoff sim` runs of `ota1_ac`, ss_cold unless named, 2026-12-23; a
   edges forcing small steps; fix: a 2 ns step limit.
 - **R4 at ss_cold: the step's operating point.** The step transient's own .op is the same circuit as the AC
   .op; it failed the same way (plain Newton into a NaN at node vcm) and depended on the fallback. With
-  `noopiter` it converges (first run: overshoot printed at ss_cold).
+  `noopiter` it converges: step_overshoot_pct 0.175 (ss_cold), 0.192 (tt), 0.173 (ss_hot), 0.214 % (ff_hot),
+  in line with 81.9 to 84.5 deg of phase margin.
 - **R7: the CMFB-start copies tested nothing.** Both started in hold's phase 1, where the precharge clamp set
   the CMFB node at once, so both read the same 1.44 us. Fix: two more copies held with their clocks stopped and
   their CMFB node and both plates of each CMFB sampling capacitor pulled to vss or to avdd by a bench-only path,
@@ -214,4 +215,14 @@ Scratch and `signoff sim` runs of `ota1_ac`, ss_cold unless named, 2026-12-23; a
   error halved each cycle (925, 456, 225, 109, 54, 25, 12.7 mV); from avdd it started at 15 mV (the input pair
   off, summing nodes near 0 V), hardly moved for two cycles, then halved each cycle (85 mV left at 6.45 us). The
   OTA's own CMFB corrects about half an error a cycle, so from a rail it needs about 8 to 10 us; the wake counts
-  on the precharge (hold with the clamp) and not on that. The bench now runs to 12 us to give the settling times.
+  on the precharge (hold with the clamp) and not on that. The bench now runs to 12 us (`signoff sim`, one run a
+  corner): from vss 8.45 us (ss_cold, ss_hot), 9.45 us (tt), within 10 mV only at the last sample at ff_hot;
+  from avdd 9.95 us at ss_cold, tt and ss_hot, and at ff_hot still 10.5 mV off at 10.45 us. Read against the
+  wake budget's 4 us for the OTAs, an unprecharged start would not fit: the precharge is what the wake needs,
+  and `wake`'s errors at hold release are the check on it.
+- **Timing after the fixes** (`signoff sim`, machine shared with a CI run): unpatched 683 s (ss_cold), 289 s
+  (tt), 255 s (ss_hot), 261 s (ff_hot); under the planted fault 252, 227, 235 and 252 s, gain_db -147.4,
+  -148.4, -143.0 and -149.2 dB (row ota1_gain fails at every corner, as it must).
+- **The same bounds in `ota2_ac`** (counted transients, `noopiter`, the step without the clocked copy): its step
+  also lost its small steps (499 points, 2.8 % at ss_cold); with the 2 ns limit 0.29 % (ss_cold) and 0.32 % (tt),
+  127 s and 115 s a run; ss_hot and ff_hot not rerun here.
