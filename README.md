@@ -73,8 +73,8 @@ phase 2 and hold, least over the input common modes vcm -0.4, vcm and vcm +0.6 V
 
 Other figures of those runs: the .op against the settled clocked transient (R3) within 0.2 to 7.8 mV; OTA1's
 least incremental gain at +/-0.8 V per side 74.7 to 75.8 dB and the cubic part of its input error at 0.8 V peak
-11 to 28 uV (second review, case 1); closed-loop step overshoot 0.2 to 0.4 % (not printed for OTA1 at ss_cold,
-where the step's operating point did not converge); loop unity-gain frequency 23 to 36 MHz for OTA1, 8 to
+11 to 28 uV (second review, case 1); closed-loop step overshoot 0.2 to 0.4 % (OTA1 at ss_cold: 0.175 %, from the
+bench bounded by count, a `signoff sim` run of 2026-12-23); loop unity-gain frequency 23 to 36 MHz for OTA1, 8 to
 20 MHz for OTA2. The OTA rows are to be judged on the extracted OTA1 once the first integrator is drawn.
 
 Power-down (row pd_current, ff_hot, the clean-clone CI run of commit 5d074c0): 351.7 nA against 200, from
@@ -105,7 +105,9 @@ Two commands, from the project's root:
                  # then prints signoff/pending
 
 `make sim VIN_FRAC=0.6` converts another DC input. `make rate` measures what a simulated microsecond of the
-whole loop costs at tt and ss_cold. The whole loop simulated at about 3.1 s a simulated microsecond on one
+whole loop costs at tt and ss_cold: at tt (2026-12-23, schematic, machine shared with other runs) 3.42 s a
+simulated microsecond and 304 accepted points a cycle (117 and 138 in the 60 ns after each edge, 48 in the
+rest); at ss_cold its run stopped at 33.66 us (design notes). The whole loop simulated at about 3.1 s a simulated microsecond on one
 thread in the 70 us scratch runs (design notes), so `make sim` takes about 25 minutes when its run ends; in the
 CI run of 2026-12-23 17:10 the loop runs stopped between 86 and 275 us (see above).
 

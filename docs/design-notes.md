@@ -224,6 +224,16 @@ scratch decks to the project's configuration), schematic, one thread a run.
 - **`make rate`'s first run** printed nothing: ngspice's `shell` took the deck's `>` as its own redirection and
   left the wall-clock files empty. Fix: benches/wallmark.sh writes them. In the same run the ss_cold transient
   stopped at 33.658 us, mid phase 2 of a conversion (dissection below).
+- **`make rate`, second run** (2026-12-23 17:55, machine shared with a CI run's fault runs): tt 3.42 s a
+  simulated microsecond, 304 accepted points a cycle (117 in the 60 ns after the rising edge, 138 after the
+  falling one, 48 in the rest), within the 4 s/us budget; ss_cold stopped at 33.658 us again (below).
+- **The clean-clone CI run of 2026-12-23 17:10 (commit with this round's clock generator and comparator):** all
+  20 offset samples completed; every loop_dc run passed both wakes and then stopped with "timestep too small"
+  at reltol 1e-3: tt 127.5 and 162.6 us, ss_hot 274.5 and 437.5 us (of 462), ss_cold 91.7 and 151.6 us, ff_hot
+  86.5 and 253.5 us (vin 0.25 and 0.75 VDD). Most stops sit a few ns after a clock edge (x.5 us + 6 to 20 ns and
+  x.0 us + 6 ns), the ss_cold 0.25 one 159 ns into a phase 2, where the slew below ends. Under a full machine
+  the loop ran at 4.3 s a simulated microsecond (ss_hot 0.75: 437.5 us in 1993 s). Not fixed: each stop is
+  still to be dissected; the reltol 1e-3 lever is not shown to hold over 400 cycles.
 - **Open: a stop at the end of OTA1's slewing (ss_cold).** The `rate` deck at ss_cold (reltol 1e-3 from 6 us)
   stopped at 33.658 us, 158 ns into a phase 2 (dissected with every node saved, `scratch` deck of `rate` cut to
   33.7 us). At the phase's start C1p's step (vin = 0.75 V sampled, the 3.0 V rail in phase 2) put 0.82 V across
@@ -232,3 +242,46 @@ scratch decks to the project's configuration), schematic, one thread a run.
   Cause: OTA1 slews through most of a phase at ss_cold, and the end of the slew is a sharp event met with a
   step grown on a smooth ramp. Not fixed in this round: the circuit fix is OTA1's (more slew current in its
   folded branch, or C1p's step split across the phase), not a tighter step limit.
+
+## OTA1 AC bench: bounded runs, the CMFB-start runs and the step (R15, R7, R4)
+
+Scratch and `signoff sim` runs of `ota1_ac`, ss_cold unless named, 2026-12-23; all from the schematic.
+- **The planted fault ran past the bench's time-out (R15).** Cause: every operating point began with a plain
+  Newton from a cold start that did not converge (ngspice reported node vcm as NaN), and only then fell back to
+  gmin stepping: about 70 s a .op unpatched and 4 to 5 minutes under the fault, and the bench made nine of them
+  (the .op, the AC's own, six swing sweeps, the step); under the fault each swing-sweep point also fell back to
+  that search, about 5 minutes a sweep. The unpatched run took 1286 s of its 1800 s, the patched one passed
+  1800 s. Fix (bench only): `noopiter` (straight to gmin stepping: 4 s a .op, 18 s under the fault), transients
+  bounded by `stop after` a fixed number of accepted points and checked for completion, itl1/itl2/itl4 set, the
+  servo's drive limited to +/-0.3 V, and the swing sweeps run only where the small-signal gain at that input
+  common mode is at least 40 dB (the servo's own condition: below it the swing is not measurable, and no swing
+  figure is printed). ngspice's fixed-count steppings (gminsteps > 1, srcsteps > 1) failed at their first step
+  on this deck with and without the fault, so the gmin stepping inside one .op is ngspice's adaptive one: the
+  bench bounds the number of analyses, points and iterations, not the steps of that search.
+- **The step transient re-ran the clocked copies.** The 3 us step run powered up and clocked the transient's
+  int1 copies again: 8 minutes at ss_cold. Fix: a bench switch (run = 0) keeps them unpowered in that run.
+  Left to its own steps the run then took 510 points and read 1.64 % overshoot against 0.26 % with the clock
+  edges forcing small steps; fix: a 2 ns step limit.
+- **R4 at ss_cold: the step's operating point.** The step transient's own .op is the same circuit as the AC
+  .op; it failed the same way (plain Newton into a NaN at node vcm) and depended on the fallback. With
+  `noopiter` it converges: step_overshoot_pct 0.175 (ss_cold), 0.192 (tt), 0.173 (ss_hot), 0.214 % (ff_hot),
+  in line with 81.9 to 84.5 deg of phase margin.
+- **R7: the CMFB-start copies tested nothing.** Both started in hold's phase 1, where the precharge clamp set
+  the CMFB node at once, so both read the same 1.44 us. Fix: two more copies held with their clocks stopped and
+  their CMFB node and both plates of each CMFB sampling capacitor pulled to vss or to avdd by a bench-only path,
+  released at 1.49 us straight into free running (no precharge). Finding (first run, 8 us, ss_cold): neither
+  start settled within 10 mV by 6.45 us after the release. From vss the output CM started at 2.95 V and its
+  error halved each cycle (925, 456, 225, 109, 54, 25, 12.7 mV); from avdd it started at 15 mV (the input pair
+  off, summing nodes near 0 V), hardly moved for two cycles, then halved each cycle (85 mV left at 6.45 us). The
+  OTA's own CMFB corrects about half an error a cycle, so from a rail it needs about 8 to 10 us; the wake counts
+  on the precharge (hold with the clamp) and not on that. The bench now runs to 12 us (`signoff sim`, one run a
+  corner): from vss 8.45 us (ss_cold, ss_hot), 9.45 us (tt), within 10 mV only at the last sample at ff_hot;
+  from avdd 9.95 us at ss_cold, tt and ss_hot, and at ff_hot still 10.5 mV off at 10.45 us. Read against the
+  wake budget's 4 us for the OTAs, an unprecharged start would not fit: the precharge is what the wake needs,
+  and `wake`'s errors at hold release are the check on it.
+- **Timing after the fixes** (`signoff sim`, machine shared with a CI run): unpatched 683 s (ss_cold), 289 s
+  (tt), 255 s (ss_hot), 261 s (ff_hot); under the planted fault 252, 227, 235 and 252 s, gain_db -147.4,
+  -148.4, -143.0 and -149.2 dB (row ota1_gain fails at every corner, as it must).
+- **The same bounds in `ota2_ac`** (counted transients, `noopiter`, the step without the clocked copy): its step
+  also lost its small steps (499 points, 2.8 % at ss_cold); with the 2 ns limit 0.29 % (ss_cold) and 0.32 % (tt),
+  127 s and 115 s a run; ss_hot and ff_hot not rerun here.

@@ -31,7 +31,7 @@ named in the design notes ("Simulation budget and stops, second round").
 | R12 | the simulation budget was a guess | `make rate` (benches/rate.sp: 20 us after data-valid at tt and ss_cold, s/us and points a cycle and an edge) | clock path redrawn (one delay line: 281 points a cycle at reltol 1e-3 on the clock-path bench against 761 at 1e-4 before); 70 us loop runs at about 3.1 s/us at four corners side by side; the loop runs of the CI run took 4.3 s/us under a full machine (ss_hot 0.75: 437.5 us in 1993 s) |
 | R13 | runs stop at slow ramps through logic thresholds | every long run ends at every corner | the clock generator's slow ramps are gone, and two stops were dissected and fixed (a weak-inverter ramp into a NOR3; the comparator metastable on the held zero input; a 0.2 ns latch-clock edge); every loop_dc run of the CI run still stopped, between 86 and 437.5 us, one dissected stop being the end of OTA1's slewing at ss_cold (open) |
 | R14 | a separate wake bench doubles the long runs | the wake rows are figures of `loop_dc` (two wakes, then 400 cycles); the `wake` bench is gone | in the 70 us scratch runs both wakes took 17.3 us at all four corners; no loop_dc run has ended in CI yet. `wake_cells` is not built (pending `wake_cells`) |
-| R15 | a planted fault can run past its time-out | every sweep of `ota1_ac` bounded by count | not changed on the main line yet (pending on the fault) |
+| R15 | a planted fault can run past its time-out | every analysis of `ota1_ac` and `ota2_ac` bounded by count (no plain-Newton start of each .op, transients capped by accepted points, swing sweeps only where the servo holds) | `signoff sim` on a copy with the fault, 2026-12-23: gain_db -148.4 (tt), -143.0 (ss_hot), -147.4 (ss_cold), -149.2 dB (ff_hot), each run 227 to 252 s; the unpatched bench 255 to 683 s. The one search not bounded by a count is ngspice's adaptive gmin stepping inside one .op (its fixed-count forms failed at their first step on this deck) |
 | R16 | a flat drawn first integrator leaves OTA1's rows nothing to probe | ota1 and int1_sc drawn as two leaves | not drawn yet (pending `layout_int1`) |
 
 ## Cases of the second review
