@@ -11,11 +11,11 @@ are runs made while designing, outside `signoff`; they are evidence for the desi
 |---|---|---|---|
 | R1 | integrator 2's DAC coefficient | C3:C4:C5 = 8:24:3 units of 25 fF per side with the differential DAC (cells/int2_sc.spice); `loop_dc` fits a1, b1, c1 and a2 per cycle (`coef_err_pct`, row diffeq_error) | no 400-cycle `loop_dc` run has completed yet (R9). Scratch: both networks on a bench-only amplifier, 24 cycles at tt: c1 = 0.33328, a2 = 0.24997 (within 0.1 %); the whole macro at tt for 30 us (scratch run of `loop_dc` cut to 30 us) moved x2 by c1 x1 - a2 v within 0.002 per cycle |
 | R2 | OTA1's input common mode moves every cycle | `ota1_ac` prints the least gain over an input common mode of vcm -0.4, vcm and vcm +0.6 V (`gain_db`, `gain_cm_lo_db`, `gain_cm_hi_db`); `loop_dc` prints the summing-node common-mode range (`sum_cm_lo_mv`, `sum_cm_hi_mv`); an NMOS input pair (a PMOS pair had no tail headroom at vcm +0.6 V at ss_cold) | `ota1_ac`: least gain over that range 77.1 dB (ss_hot) to 78.3 dB (ff_hot) over the four corners. Scratch network run at tt: summing nodes from vcm -0.40 to +0.44 V. The recorded runs at vin of 2 % and 98 % of VDD are not made yet (pending `r2_rail_inputs`) |
-| R3 | the AC benches have no DC operating point | `ota1_ac`, `ota2_ac`: each floating node has a bench-only DC path; `r3_op_err_mv` is the largest difference between the .op and a settled clocked transient; phase margin cross-checked by a closed-loop step (`step_overshoot_pct`) | within 0.2 to 7.8 mV at all four corners (`ota1_ac`, `ota2_ac`, 2026-12-23), after the bench's CMFB-node path took the switch-charge offset read from the transient (15.5 and 30.9 mV at tt with an ideal-CMFB path); step overshoot 0.2 to 0.4 %, but OTA1's step prints nothing at ss_cold, where its operating point does not converge (pending `r4_step_ss_cold`) |
+| R3 | the AC benches have no DC operating point | `ota1_ac`, `ota2_ac`: each floating node has a bench-only DC path; `r3_op_err_mv` is the largest difference between the .op and a settled clocked transient; phase margin cross-checked by a closed-loop step (`step_overshoot_pct`) | within 0.2 to 7.8 mV at all four corners (`ota1_ac`, `ota2_ac`, 2026-12-23), after the bench's CMFB-node path took the switch-charge offset read from the transient (15.5 and 30.9 mV at tt with an ideal-CMFB path); step overshoot 0.2 to 0.4 %, and OTA1's step, from the bench bounded by count (`signoff sim`, 2026-12-23), 0.175 / 0.192 / 0.173 / 0.214 % at ss_cold / tt / ss_hot / ff_hot |
 | R4 | stability checked in the easy phase only | `ota1_ac`, `ota2_ac`: loop gain in phase 1, phase 2 and hold; `pm_deg` is the least of the three (rows ota1_pm, ota2_pm) | met at all four corners: least 81.9 deg for OTA1 (ff_hot) and 81.4 deg for OTA2; at tt OTA1 89.1 / 87.2 / 83.2 deg in phase 1 / phase 2 / hold |
 | R5 | the DC estimate can pair the wrong bits with the residue | `loop_dc` and `offset` print `r5_ideal_err` (the benches' own pairing of bits and x1 on the exact difference equations, below 1e-6) and the estimate's move when N grows by one (`r5_shift_pct`, `r5_shift_mv`); `loop_dc` also counts cycles where dout(n+1) differs from the comparator's v(n) (`r5_slips`) | both post scripts compute the self-check on the ideal equations, but they run only after a completed transistor run, and none has completed yet |
 | R6 | power-down fails while the clock runs | `pd`: sleep entered from a running conversion, clock running at the pin; avdd and dvdd currents printed apart (`i_avdd_na`, `i_dvdd_na`); the clock is gated at the dvdd pin by sg13g2_lgcp_1 ahead of the synchroniser and the shifters (rtl/wake_ctrl.sv) | fails: 351.7 nA at ff_hot in the clean-clone CI run of commit 5d074c0 (avdd 0.44 nA, dvdd 351.2 nA): the analog side is off, the standard-cell logic's leakage and clock gate at 85 C are far over their 70 nA (pending row pd_current) |
-| R7 | the wake count does not cover what it waits for | N_HOLD 14, N_FREE 2 (wake 18 us by design); the OTAs' CMFB capacitors are precharged while pd or hold is high; `loop_dc` wakes from power-on and from a real sleep and prints the common-mode and bias errors at hold release and data-valid (cm1_rel_mv and the rest); `ota1_ac` runs the CMFB node started at vss and at avdd (`cmfb_lo_settle_us`, `cmfb_hi_settle_us`) | scratch whole-macro run at tt: en at 2.7 us, pd low 2 cycles later, hold released 14 cycles after that, valid 2 cycles later, as designed. The CMFB-start runs in `ota1_ac` do not yet give different starts: the precharge clamp sets the CMFB node from t = 0 in both, so they test nothing yet (pending `r7_cmfb_start`). no `loop_dc` run has ended in CI yet; in a 70 us scratch run at tt: cm1_rel_mv 14.3, cm2_rel_mv 36.0, bias errors below 0.2 uV of the run's end |
+| R7 | the wake count does not cover what it waits for | N_HOLD 14, N_FREE 2 (wake 18 us by design); the OTAs' CMFB capacitors are precharged while pd or hold is high; `loop_dc` wakes from power-on and from a real sleep and prints the common-mode and bias errors at hold release and data-valid (cm1_rel_mv and the rest); `ota1_ac` runs the CMFB node started at vss and at avdd (`cmfb_lo_settle_us`, `cmfb_hi_settle_us`) | scratch whole-macro run at tt: en at 2.7 us, pd low 2 cycles later, hold released 14 cycles after that, valid 2 cycles later, as designed. The CMFB-start runs in `ota1_ac` now start the CMFB node and capacitors at vss and at avdd with no precharge: within 10 mV after 8.45 and 9.95 us at ss_cold, not settled by the run's end at ff_hot, so the wake relies on the precharge (pending `r7_cmfb_start`). no `loop_dc` run has ended in CI yet; in a 70 us scratch run at tt: cm1_rel_mv 14.3, cm2_rel_mv 36.0, bias errors below 0.2 uV of the run's end |
 | R8 | the level shifters' worst supply pairing is in no corner | `shifters` (the project's row `shifters`): lvlup and lvldn at 3.0/1.08, 3.0/1.32, 3.6/1.08 and 3.6/1.32 V and the corner's own pair, and AVDD ramps with dvdd at 0 that must leave out = 1 (pd asserted) | met at tt, ss_hot, ss_cold and ff_hot (`signoff sim`, run folder `build/blocks`, 2026-12-23): 0 wrong outputs over the five supply pairings and the four ramps; worst lvlup delay 5.2 ns; one lvlup and one lvldn leak 0.65 nA at ff_hot |
 | R9 | the CI time is unmeasured | measured in scratch runs (BISMOD design notes, "Run time (R9)"); CI prints each run's time | the whole macro simulates at about 25 s a simulated microsecond (800 time points a microsecond): a 400-cycle run takes about 3 hours, against the 6 minutes that the plan assumed. The full CI therefore takes hours on 8 cores. R9's fallback (d_cosim of the logic in the long loop benches) is built and measured, 2.6 times faster (about 67 minutes a run), but not used yet (pending `r9_cosim`); the long runs also stop at random fast events (design notes) |
 | R10 | the reference is the supply, and its noise is in no budget | waits for the model (pending `r10_supply_noise`) | not built yet |
