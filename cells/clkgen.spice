@@ -14,7 +14,7 @@
 * The line's stages are all alike (each drives the next, no added capacitor), so every input edge is about as
 * fast as the output edge it makes.
 * en = 0 holds all phases low and their complements high, whatever the clock does.
-* Load per phase line: int1_sc, int2_sc, the comparator (p1b) and both OTAs' SC-CMFB switches, about 20 to 40 fF
+* Load per phase line: int1_sc, int2_sc, the comparator (p1, p2) and both OTAs' SC-CMFB switches, about 20 to 40 fF
 * of gate per line, plus 30 fF of wire. Only dynamic current; all gates static CMOS on avdd.
 * hv junction areas: as=ad=W*0.5u, ps=pd=2*(W+0.5u).
 .subckt clkgen_inv avdd vss a y lsn=1.5u lsp=1.5u
