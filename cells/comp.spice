@@ -8,16 +8,17 @@
 * so that the first decision taken is on x2 = a2 after that cycle's phase 2, never on a zero input. (Clocked on
 * x2 = 0, the first cut sat metastable in every hold cycle, and a whole-loop transient at ss_cold stopped there
 * with "timestep too small", design notes.)
-* No static current: with clk low the tail is off; once decided, the low side has its PMOS off and the high side
+* No static current: with ck low the tail is off; once decided, the low side has its PMOS off and the high side
 * its NMOS off, so only the edges draw charge.
 * Inputs (integrator 2's outputs, vcm +/- 0.4 V): NMOS pair 2/0.5 um, about 5 fF of gate each (kickback small
 * against OTA2's output and C4's 600 fF); offset here is divided by the loop gain (architecture, offset budget).
 * Devices: sg13_hv, junctions drawn as W x 0.5 um diffusion.
 * Ports: avdd vss inp inn p1 p2 hold q qb
 .subckt comp avdd vss inp inn p1 p2 hold q qb
-* --- h: hold until the first phase 2 after its release. Set by hold through a 0.6 um PMOS (gate hb), cleared by
+* --- h: hold until the first phase 2 after its release. Set by hold through a 1.2 um PMOS (gate hb), cleared by
 *     a series pair gated by p2 and hb; a keeper (NMOS 0.6/1 um holds it low against the latch clock's
-*     coupling, PMOS 0.3/2 um holds it high; each a third or less of the path that flips it) holds it between.
+*     coupling, PMOS 0.3/2 um holds it high; both sized narrower or longer than the path that flips them, the
+*     ratio not simulated on its own) holds it between.
 XHi hb hold vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XHip hb hold avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
 XHs h hb avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
