@@ -11,6 +11,9 @@
 * A bridge's t_rise is its 0-100 % ramp, so t = slew / 0.8. The clock's input bridge waits 0.11 ns and the
 * cosim 0.19 ns: gclk follows clk by the gate's 0.30 ns; the registered outputs come with it (the flops'
 * extra 0.19 ns is left out: it is 0.02 % of the 1 us cycle).
+* Supply: in cells/bismod.spice this subcircuit's dvdd port is the logic's switched rail vsw (R11), so its outputs
+* fall with that rail in sleep and rise with it at a wake, like the cells'; its inputs en and rst_n come from the
+* always-on part (cells/wake_aon.spice, transistors: ready and rst_n AND ready), which resets it until ready.
 * Inputs switch at dvdd/2 with one threshold (a band between in_low and in_high gives Icarus 0 -> X -> 1, two
 * posedges). Outputs are 0/1 ramps scaled by the local V(dvdd, vss), so they track the supply's ramp and its
 * drop like a cell's output (bridges at fixed 0 to dvdd levels stopped the loop with "timestep too small" at

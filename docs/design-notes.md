@@ -285,3 +285,52 @@ Scratch and `signoff sim` runs of `ota1_ac`, ss_cold unless named, 2026-12-23; a
 - **The same bounds in `ota2_ac`** (counted transients, `noopiter`, the step without the clocked copy): its step
   also lost its small steps (499 points, 2.8 % at ss_cold); with the 2 ns limit 0.29 % (ss_cold) and 0.32 % (tt),
   127 s and 115 s a run; ss_hot and ff_hot not rerun here.
+
+## R11: the logic off in sleep (cells/wake_aon.spice)
+
+Runs of 2026-12-23 on the helper branch, schematic, one thread a run; `signoff sim` runs name their bench and
+corner, "scratch" runs are copies of a bench or small decks under a scratch configuration that includes
+`signoff/bismod.toml` (kept out of git).
+- **What was built.** The synthesised logic (33 kit cells, unchanged RTL) now sits on its own rail vsw. The
+  always-on leaf `wake_aon`, on dvdd and all sg13_hv (off hv devices leak about 0.01 nA a um at ff_hot against
+  2 to 3 nA a um for sg13_lv, scratch device bench), holds: a Schmitt input on en; a 40/0.4 um hv PMOS header
+  (0.5 nA off at ff_hot, about 600 ohm on at ss_cold) and a 2/0.45 um hv NMOS clamp, driven together from en, so
+  that the rail is an inverter's output: up in ns when en rises, pulled to 0 V in tens of ns when it falls;
+  2 pF of cap_cmim on vsw; a Schmitt detector on vsw; ready = a chain of eight gate delays after en AND rail-up,
+  every stage of which is reset at once by en's fall (a glitch either leaves ready high or drops it for the
+  whole chain's delay: a wake restarts, never ends half-way); rst_n into the logic = rst_n AND ready, en into
+  the logic = ready; the logic's clock = clk AND ready; isolation while ready is low: pd = hold = 1 (nor and
+  inverter), dout = valid = 0 (nand and the pins' inverters), gclk to the clock shifter through a pass gate with
+  a pull-down. The d_cosim view takes the same leaf: its output sources scale with vsw (the subcircuit's supply
+  port) and it is reset from ready.
+- **Figures.** `pd` (`signoff sim`, ff_hot, logic at transistor level; sleep entered at 21.7 us, 1.7 us after
+  data-valid, clock running): **7.49 nA** (avdd 2.61, dvdd 4.87 nA) against 200 (stretch 50), where the standard
+  cells on dvdd drew 351.2 nA before; valid rose at 20.002 us, vsw fell through 10 mV 33 ns after en, and sat at
+  1.0 uV over the window; valid stayed below 2 uV and pd at AVDD through the sleep. The long loop's view (scratch
+  copy of `loop_dc` cut to 70 us, d_cosim logic, `signoff sim` tt and ss_cold, before the clock-gate fix below):
+  both wakes 17.301 us (en rising to valid), valid in sleep below 0.4 uV, as before the change. A small scratch
+  bench of the logic's cells with wake_aon and three lvlup at tt (after the fix): vsw up 5 ns after en, rst_n
+  released 24 ns after en, valid at 20.003 us; en low for 40 ns at 22.7 us took vsw to 6 mV and back; a 1 ns
+  glitch on en at 25.7 us held the logic's reset low for 13 ns and restarted the wake (pd released 27.0 us, one
+  count later); sleep at 30.6 us: vsw at 1.8 uV.
+- **Stop: every run with the logic on its switched rail stopped 0.6 ns into a clock edge.** `pd` at ff_hot
+  (`signoff sim`) stopped at 3.5006 us ("timestep too small", "trouble with node avdd"), with the switch to
+  reltol 1e-3 from 2 us at 4.5006 us; `wake_cells` at tt at 5.5006 and 7.5006 us; the small scratch bench at
+  5.5006 us. Each is the third time point of a 2 ns source edge at a pin (steps of 0.2 and 0.4 ns accepted,
+  then every step down to 2.5e-20 s refused). Dissected (every node saved, last accepted points read): only the
+  clock pin and the clock gate cell's input stage were moving; no node outside its rails. On the small bench,
+  unmoved by tstop (35, 40, 47 us), KLU, gmin 1e-15 or itl4 = 60; moved but not removed by the rail's decap and
+  header (no decap 3.6006 us, 80 um and 4 pF 7.5006 us) and by maxord = 1 (9.6006 us); not removed by dropping
+  the pass gate, the Schmitt feedback devices, the delay chain's capacitors, the dout or the valid gates.
+  Bench-only rails: an ideal source on vsw ran the whole 40 us; the same source through 300 ohm or 30 ohm
+  stopped (5.5006, 9.5006 us), also with 20 pF on the rail (5.6006 us). Cause: the pin's clock, with its
+  ideal 2 ns edge, drove the clock gate cell of a logic whose own supply is a free node behind a resistance;
+  the node named is not the place (the same name came with every variant). Fix (circuit): the logic's clock
+  comes from an always-on nand and inverter on dvdd (clk AND ready), so the pin drives only a gate on the stiff
+  rail; the small bench then ran its 40 us, and the `pd` run at ff_hot above completed. Its merit beside the
+  stop: in sleep the pin no longer toggles the dead logic's clock input. Cost: two more stages in the clock
+  path (not yet measured by `make rate`).
+- **A slip in the bisection.** Three variants that seemed to pass had lost the rail detector's output inverter
+  to a loose pattern, so the logic never woke and nothing switched; their results were discarded.
+- **The earlier attempt's stops** (bisected to the pd, hold and valid isolation gates) fit the same cause: the
+  gates changed the matrix and so where the stop fell, not whether it came.
