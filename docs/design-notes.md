@@ -334,3 +334,21 @@ corner, "scratch" runs are copies of a bench or small decks under a scratch conf
   to a loose pattern, so the logic never woke and nothing switched; their results were discarded.
 - **The earlier attempt's stops** (bisected to the pd, hold and valid isolation gates) fit the same cause: the
   gates changed the matrix and so where the stop fell, not whether it came.
+- **`wake_cells` at tt (`signoff sim`, after the clock-gate fix, reltol 1e-4).** force = 1 (every flip-flop and
+  the clock gate's latch powered up at 1): wake A from vsw at 0 V took 17.30 us (valid at 20.003 us); valid
+  stayed below 3.8 mV before it, pd at AVDD until the second edge, hold at 3.18 V until its count; the 8 ns
+  sleep at 21.7 us took vsw down to 0.89 V (part-way) and pd stayed at AVDD through it and the glitch at
+  22.2 us. force = 0: wake A 17.30 us, valid below 0.5 mV before it, vsw down to 0.96 V in the short sleep.
+  Neither run reached wake B's data-valid: **stops** at 26.0011 us (force = 1) and at 35.0 us (force = 0),
+  "timestep too small", within about 1 ns of a rising clock edge in wake B's hold, with the analog core
+  running. Not dissected yet; the clock-gate fix removed the stops at the first edges (3.5 to 7.5 us) but not
+  these. Rows wake_cells and wake_cells_isolation stay pending.
+- **The long loop's view after the fix** (scratch `loop_dc` cut to 70 us, d_cosim logic, `signoff sim`): tt
+  both wakes 17.302 us, valid in sleep 1.0 uV; ss_cold wake 1 took 17.30 us, then the run stopped at 20.6658 us
+  ("cause unrecorded"), 166 ns into a phase 2, where the open stop at the end of OTA1's slewing at ss_cold sits
+  (33.658 us, 158 ns into a phase 2, above); the same deck before the fix had run its 70 us at ss_cold with both
+  wakes 17.301 us. ff_hot: both wakes 17.301 and 17.302 us, valid in sleep 1.5 uV. ss_hot: the transient ran its
+  70 us with both wakes 17.303 us, but ngspice printed six "Error: time reversal (...) in Icarus Shim VPI!"
+  (20.0026, 45.0026 to 68.0026 us, each about 2.6 ns after a clock edge: a rejected time point after the
+  co-simulator had advanced), which voids the run under signoff. Not looked into yet: the d_cosim view's, not
+  the circuit's.
