@@ -28,13 +28,15 @@ XKi hn h vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XKip hn h avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
 XKf h hn vss vss sg13_hv_nmos w=0.6u l=1u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XKfp h hn avdd avdd sg13_hv_pmos w=0.3u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-* --- the latch's clock: ck = NOR(p1, h), driving the tail and four resets (about 15 fF): series PMOS 1 um,
-*     NMOS 0.3 um, for edges near 1 ns like the phase lines' (a 2.4 um NOR gave 0.2 ns edges, and a whole-loop
-*     transient at ff_hot stopped with "timestep too small" as the latch began to evaluate, design notes)
-XC1 ck_1 p1 avdd avdd sg13_hv_pmos w=1u l=0.4u as=0.5p ad=0.5p ps=3u pd=3u
-XC2 ck h ck_1 avdd sg13_hv_pmos w=1u l=0.4u as=0.5p ad=0.5p ps=3u pd=3u
-XC3 ck p1 vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XC4 ck h vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* --- the latch's clock: ck = NOR(p1, h), driving the tail and four resets (about 15 fF): long-channel devices
+*     (series PMOS 1/2 um, NMOS 0.3/2 um) for edges of a few ns, so that the tail turns on over several time
+*     steps of a transient (a 2.4 um NOR gave 0.2 ns edges and stopped a whole-loop transient at ff_hot; the
+*     1/0.4 um NOR, 0.5 ns edges, let a whole-loop step take the whole decision at once, design notes). The
+*     comparator has most of phase 2's first 10 ns to decide, so a few ns of edge cost no accuracy.
+XC1 ck_1 p1 avdd avdd sg13_hv_pmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
+XC2 ck h ck_1 avdd sg13_hv_pmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
+XC3 ck p1 vss vss sg13_hv_nmos w=0.3u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XC4 ck h vss vss sg13_hv_nmos w=0.3u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 * tail: clocked switch, 2 um, about twice the pair's current capability at the start of evaluation
 XMt t ck vss vss sg13_hv_nmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u
 * input pair, separate instances (they mismatch apart); L = 0.5 um for a little less offset than minimum
@@ -74,4 +76,16 @@ XB1n q qbi vss vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
 XB1p q qbi avdd avdd sg13_hv_pmos w=2u l=0.4u as=1p ad=1p ps=5u pd=5u
 XB2n qb qi vss vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
 XB2p qb qi avdd avdd sg13_hv_pmos w=2u l=0.4u as=1p ad=1p ps=5u pd=5u
+* --- regeneration slowed to a fraction of a nanosecond, so that a transient resolves it over several steps:
+*     50 fF (cap_cmim 5.77 um square) on o1, o2, x1 and x2, and 10 fF (2.58 um square) on s and r. With only
+*     their few fF of junctions, the latch and its inverters flipped inside one 0.3 ns step; the Newton
+*     iterations of that step ran the nodes to -3 V and +10 V and then to NaN, and ngspice restarts each smaller
+*     step from that last iterate, so the run stopped with "timestep too small" (design notes, third round).
+*     Cost: about 2.5 uW of switching at 1 MHz; the integrating phase is longer, which lowers the noise.
+XCo1 o1 vss cap_cmim w=5.77u l=5.77u
+XCo2 o2 vss cap_cmim w=5.77u l=5.77u
+XCx1 x1 vss cap_cmim w=5.77u l=5.77u
+XCx2 x2 vss cap_cmim w=5.77u l=5.77u
+XCs s vss cap_cmim w=2.58u l=2.58u
+XCr r vss cap_cmim w=2.58u l=2.58u
 .ends comp

@@ -243,6 +243,38 @@ scratch decks to the project's configuration), schematic, one thread a run.
   step grown on a smooth ramp. Not fixed in this round: the circuit fix is OTA1's (more slew current in its
   folded branch, or C1p's step split across the phase), not a tighter step limit.
 
+## Why the long runs stopped: one diverged Newton attempt poisons every retry (third round, R13)
+
+Runs of 2026-12-23, schematic, one thread a run.
+- **The stops reproduce and are not a tolerance matter.** `loop_dc` at tt (vin 0.25 VDD) stopped at 127.506 us
+  under `signoff sim` exactly where the clean-clone CI run of 17:10 had; the copy of its deck with every node
+  saved stopped at the same point. vin 0.75 (162.562 us) did not reproduce once the saved list or the end time
+  changed: the stops depend on the run's exact steps, which is why they fall at scattered cycles.
+- **What ngspice does there.** With `set ngdebug` the log shows, at every retry down to the 2e-19 s floor, "node
+  avdd is nan": the whole solution is NaN. A scratch build of the same ngspice release (45), with a print of the
+  nodes that move most in each Newton iteration added to its iteration loop (scratch only, outside the project,
+  not used by any bench), gives the sequence at the `rate` deck's ss_cold stop (27.506 us in that build):
+  the step into phase 2 was 0.29 ns; within it the comparator's latch clock ck went from 0.2 to 1.86 V, the
+  whole StrongARM decision, its inverters and the SR latch flipped, and the Newton iterations ran the tail node
+  to -3.1 V, s to +9.9 V, the SR latch's stack node to +7.6 V and o1 to -1.0 V, then to NaN within the 100
+  iterations that ngspice 45 always allows (NIiter raises any itl4 below 100 to 100). ngspice then cuts the
+  step by eight and retries, but it does not return the iterate to the last accepted solution: the kit's PSP
+  and JUNCAP devices (OSDI, no voltage limiting in the models) are evaluated at the previous iterate, which is
+  NaN, so every retry fails until the step is below its floor. "cause unrecorded" is ngspice's message when the
+  failing iterate is NaN. One step whose Newton iterations diverge ends the run; a circuit that never asks a
+  step to take a whole regenerative flip at once does not meet it.
+- **A bench of the comparator and the clock generator alone** (scratch, reltol 1e-3 after 6 us as `loop_dc`,
+  inputs a slow double sine through 1 kohm with 200 fF, 1000 decisions) stopped the same way at tt (103.5 us),
+  ss_cold (68.0 us) and ff_hot (115.5 us), the trouble node in the clock generator's NOR3 (its stack node ran
+  to +12.6 V in the first iteration of a 0.4 ns step as the decision began). Variants of the comparator:
+  only a slower latch clock (the NOR's devices at L = 2 um) stopped at 7.5 us (tt) and 47.5 us (ss_cold); a
+  slower latch clock with 50 fF on o1 and o2 ran all 1000 decisions at tt and ss_cold; the same with 50 fF on
+  x1 and x2 and 10 fF on s and r also ran all 1000 at both corners.
+- **Fix (cells/comp.spice):** the last variant: the latch clock's NOR at L = 2 um (edges of a few ns), 50 fF on
+  o1, o2, x1, x2 and 10 fF on s and r, so that the decision spans several steps. comp bench: 0 wrong decisions
+  at tt, ss_cold and ff_hot; 1 mV resolved in 5.5 (tt), 8.5 (ss_cold) and 6.5 ns (ff_hot) from p1's fall (phase
+  2 begins 10.9 to 12.7 ns after it); AVDD current 1.09 uA at tt.
+
 ## OTA1 AC bench: bounded runs, the CMFB-start runs and the step (R15, R7, R4)
 
 Scratch and `signoff sim` runs of `ota1_ac`, ss_cold unless named, 2026-12-23; all from the schematic.
