@@ -32,8 +32,11 @@ then freed on a known cycle; data-valid follows a fixed count).
 
 Ports of the macro `bismod`: `avdd dvdd vss vin vcm clk en rst_n dout valid`; the digital ports are 1.2 V
 logic on dvdd; vcm = AVDD/2 comes from outside. The leaves are in `cells/` (one hand-written SPICE subcircuit
-a file: `ref`, `ota1`, `ota2`, `int1_sc`, `int2_sc`, `comp`, `clkgen`, `lvlup`, `lvldn`), the levels above
-them too (`int1`, `int2`, `core`, `bismod`); the wake-up control is `rtl/wake_ctrl.sv`, synthesised by
+a file: `ref`, `ota1`, `ota2`, `int1_sc`, `int2_sc`, `comp`, `clkgen`, `lvlup`, `lvldn`, `wake_aon`), the levels
+above them too (`int1`, `int2`, `core`, `bismod`). The wake-up control's logic runs on a rail switched off in
+sleep (R11): `wake_aon`, always on, holds the header, the rail's ready signal, the logic's reset and clock from
+ready, and the isolation that keeps pd = hold = 1 and dout = valid = 0 while the rail is down. Its logic is
+`rtl/wake_ctrl.sv`, synthesised by
 `make rtl` to the kit's standard cells and written as SPICE by `scripts/netlist2spice.py` (its output,
 `build/rtl/wake_ctrl.spice`, is built, not committed).
 
@@ -55,7 +58,7 @@ tt,ss_hot,ss_cold,ff_hot` (run folder `build/blocks`, 2026-12-23), schematic:
 
 Other block figures of those runs: reference currents ib1 = ib2 = 0.99 uA at tt (0.74 at ss_cold, 1.31 at
 ff_hot), reference supply current 2.9 uA at tt; worst lvlup delay 5.2 ns (ss_hot), shifter leakage 0.65 nA
-(ff_hot); comparator decisions in 0.7 to 1.7 ns at 1 mV. The clock generator was redrawn since (one delay
+(ff_hot); comparator decisions in 0.7 to 1.7 ns at 1 mV (before its change of 2026-12-23 below). The clock generator was redrawn since (one delay
 line of ten equal stages; `signoff sim signoff/bismod.toml clkgen` at tt, ss_cold, ss_hot and ff_hot,
 2026-12-23, schematic, before the comparator's clock change): non-overlap 11.9, 10.9, 15.9 (the line's first
 sizing) and 12.7 ns, 2.9 uA at tt, phases of 483 ns.
@@ -77,23 +80,29 @@ least incremental gain at +/-0.8 V per side 74.7 to 75.8 dB and the cubic part o
 bench bounded by count, a `signoff sim` run of 2026-12-23); loop unity-gain frequency 23 to 36 MHz for OTA1, 8 to
 20 MHz for OTA2. The OTA rows are to be judged on the extracted OTA1 once the first integrator is drawn.
 
-Power-down (row pd_current, ff_hot, the clean-clone CI run of commit 5d074c0): 351.7 nA against 200, from
-dvdd (351.2 nA, the standard-cell logic's leakage and its clock gate at 85 C); avdd 0.44 nA. Not met.
+Comparator (`signoff sim signoff/bismod.toml comp` at tt, ss_cold and ff_hot, 2026-12-23, schematic, after its
+latch was slowed so that a transient resolves each decision over several steps): 0 wrong decisions; 1 mV decided
+in 5.5 (tt), 8.5 (ss_cold) and 6.5 ns (ff_hot) from p1's fall; 1.09 uA from AVDD at tt.
 
-Offset (row offset, the clean-clone CI run of 2026-12-23 17:10, `offset` at tt, 20 fixed-seed mismatch samples,
-schematic): every sample completed; offsets from -5.5 to +2.9 mV, mean -1.59 mV, sigma 2.32 mV, mean +/- 3
-sigma -8.5 to +5.4 mV against +/-15 mV (read from the samples' printed offset_mv; the row's verdict is
-signoff's).
+Power-down (row pd_current, `signoff sim signoff/bismod.toml pd --corner ff_hot`, 2026-12-23, schematic, the
+logic's rail switched off in sleep, R11): 7.49 nA against 200 (and the 50 nA stretch): avdd 2.61 nA, dvdd 4.87
+nA, read once the switched rail had settled (1 uV), the clock running at the pin. 351.7 nA before R11, in the
+clean-clone CI run of commit 5d074c0.
+
+Offset (row offset, `signoff sim signoff/bismod.toml offset --corner tt`, 2026-12-23, after the comparator's
+change, 20 fixed-seed mismatch samples, schematic): every sample completed; offsets from -5.47 to +2.86 mV, sigma
+2.31 mV, mean +/- 3 sigma -8.54 to +5.35 mV against +/-15 mV.
 
 The rows of the whole loop (`loop_dc`: dc_error_typ, dc_error, diffeq_error, cm_error, power, wake_time,
-wake_dc_error) have no completed 400-cycle run yet. `loop_dc` now carries both wakes (from power-on and from a
-sleep entered mid-conversion with the clock running) and then 400 cycles, about 462 us, with the wake-up
-control's synchronous logic as d_cosim of its RTL and the run at reltol 1e-3 after the power-up. In the CI run
-of 2026-12-23 17:10 seven of the eight runs passed both wakes and stopped with "timestep too small" between 86
-and 275 us (design notes, "Simulation budget and stops, second round"). Scratch runs of the same sequence cut to
-70 us (schematic, 2026-12-23) ended at all four corners at about 3.1 s a simulated microsecond: both wakes 17.3
-us from en rising to valid, at tt b1 = 0.2507, a1 = 0.2498, c1 = 0.3333, a2 = 0.2500 over eleven cycles, and
-114.7 uW from both supplies at 3.3 V. None of these is a sign-off.
+wake_dc_error) are not met: `loop_dc` carries both wakes (from power-on and from a sleep entered mid-conversion
+with the clock running) and then 400 cycles, about 462 us, with the wake-up control's synchronous logic as
+d_cosim of its RTL and the run at reltol 1e-3 after the power-up. In `signoff sim` runs at four corners
+(2026-12-23, schematic, before the R11 merge) one run ended, ss_hot at vin 0.75 VDD: both wakes 17.3 us,
+bit density 0.75 over the 400 cycles and the 300 after the second wake, the DC estimate within 0.028 % FS,
+the fitted b1, a1, c1, a2 within 0.18 %, output common mode within 12.6 mV of vcm, 103.6 uW. The seven others
+stopped with "timestep too small" between 100 and 413 us: one Newton attempt diverges to NaN in a step that holds
+a whole switching cascade, and ngspice retries every smaller step from that NaN (design notes, "third round").
+None of these is a sign-off of a row at tt.
 
 ## Use
 
@@ -107,9 +116,9 @@ Two commands, from the project's root:
 `make sim VIN_FRAC=0.6` converts another DC input. `make rate` measures what a simulated microsecond of the
 whole loop costs at tt and ss_cold: at tt (2026-12-23, schematic, machine shared with other runs) 3.42 s a
 simulated microsecond and 304 accepted points a cycle (117 and 138 in the 60 ns after each edge, 48 in the
-rest); at ss_cold its run stopped at 33.66 us (design notes). The whole loop simulated at about 3.1 s a simulated microsecond on one
-thread in the 70 us scratch runs (design notes), so `make sim` takes about 25 minutes when its run ends; in the
-CI run of 2026-12-23 17:10 the loop runs stopped between 86 and 275 us (see above).
+rest); at ss_cold its run stopped at 33.66 us (design notes). The one loop run that ended (ss_hot, 462 us,
+2026-12-23) took 46 minutes with twelve runs on the machine's eight cores; `make sim` at tt stops before its end
+today (at 147.5 us for vin 0.25 VDD, see above), so the main job does not yet print a DC estimate.
 
 ## Tools
 

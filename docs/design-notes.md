@@ -275,6 +275,23 @@ Runs of 2026-12-23, schematic, one thread a run.
   at tt, ss_cold and ff_hot; 1 mV resolved in 5.5 (tt), 8.5 (ss_cold) and 6.5 ns (ff_hot) from p1's fall (phase
   2 begins 10.9 to 12.7 ns after it); AVDD current 1.09 uA at tt.
 
+- **The whole loop with that comparator** (`signoff sim signoff/bismod.toml loop_dc` at four corners, 2026-12-23,
+  before the R11 merge, eight runs side by side with four more on the machine): ss_hot vin 0.75 ran all 462 us,
+  the first 400-cycle run to end: both wakes 17.3 us, err_pct 0 and wake_err_pct 0 (bit densities of exactly
+  0.75), the DC estimate within 0.028 % FS, b1, a1, c1, a2 within 0.18 %, cm_err 12.6 mV, 103.6 uW, in 46
+  minutes. The seven others stopped the same way (NaN, "cause unrecorded"): tt at 147.5 and 322.6 us, ss_hot
+  0.25 at 100.5 us, ss_cold at 151.7 and 103.6 us, ff_hot at 163.5 and 412.5 us; after the R11 merge tt 0.75
+  stopped at 342.5 us. Against the CI run of 17:10 (stops from 86 to 437.5 us) this is no clear gain: the
+  comparator was one site among several. The stops after a falling edge (+9 to +13 ns) now sit after the
+  comparator's decision, at the DAC and the second phase's switches; the ss_cold 0.25 stop is again 159 ns into
+  a phase 2, the end of OTA1's slewing. Not dissected in this round.
+- **What follows for the design.** Every node that switches inside one step of a loose-tolerance run is a site:
+  the whole cascade of an edge (shifter, clock generator, switches, comparator, DAC) must change little within
+  any step that the step control grows to, or a diverging Newton attempt ends the run. Open: the remaining
+  sites (DAC switching after the decision, OTA1's slew end at ss_cold), and whether the whole run at reltol
+  1e-4 avoids the stops at a cost that CI can carry (the comparator and clock generator alone at 1e-4 ran more
+  than 15 minutes without a stop before the run was ended by hand, against 90 s to their first stop at 1e-3).
+
 ## OTA1 AC bench: bounded runs, the CMFB-start runs and the step (R15, R7, R4)
 
 Scratch and `signoff sim` runs of `ota1_ac`, ss_cold unless named, 2026-12-23; all from the schematic.
