@@ -102,7 +102,12 @@ bit density 0.75 over the 400 cycles and the 300 after the second wake, the DC e
 the fitted b1, a1, c1, a2 within 0.18 %, output common mode within 12.6 mV of vcm, 103.6 uW. The seven others
 stopped with "timestep too small" between 100 and 413 us: one Newton attempt diverges to NaN in a step that holds
 a whole switching cascade, and ngspice retries every smaller step from that NaN (design notes, "third round").
-None of these is a sign-off of a row at tt.
+None of these is a sign-off of a row at tt. In the clean-clone CI run of commit e14f63d (2026-12-23 22:50, after
+the R11 merge) tt at vin 0.25 VDD ran all 462 us: both wakes 17.3 us, err_pct 0.25 % (bit density 0.2525), the DC
+estimate within 0.091 % FS, b1, a1, c1, a2 within 0.27 %, output common mode within 15.7 mV of vcm, 117.2 uW;
+tt 0.75 stopped at 342.5 us, ss_cold at 28.7 and 139.6 us, ff_hot at 75.5 and 166.5 us, and both ss_hot runs
+ran to their end but gave no value, their logs holding Icarus's "time reversal" errors (the d_cosim view of the
+logic, since R11). That CI run took 56.5 minutes for `make test` on eight cores and ended SIGNOFF OPEN.
 
 ## Use
 
@@ -118,7 +123,8 @@ whole loop costs at tt and ss_cold: at tt (2026-12-23, schematic, machine shared
 simulated microsecond and 304 accepted points a cycle (117 and 138 in the 60 ns after each edge, 48 in the
 rest); at ss_cold its run stopped at 33.66 us (design notes). The one loop run that ended (ss_hot, 462 us,
 2026-12-23) took 46 minutes with twelve runs on the machine's eight cores; `make sim` at tt stops before its end
-today (at 147.5 us for vin 0.25 VDD, see above), so the main job does not yet print a DC estimate.
+at some inputs (vin 0.25 VDD ran to its end in the CI run above in 2270 s, 38 minutes, with the machine full; 0.3 VDD, the
+`make sim` default, has not been run), so the main job may stop before it prints a DC estimate.
 
 ## Tools
 

@@ -285,6 +285,11 @@ Runs of 2026-12-23, schematic, one thread a run.
   comparator was one site among several. The stops after a falling edge (+9 to +13 ns) now sit after the
   comparator's decision, at the DAC and the second phase's switches; the ss_cold 0.25 stop is again 159 ns into
   a phase 2, the end of OTA1's slewing. Not dissected in this round.
+- **The clean-clone CI run of commit e14f63d** (2026-12-23 22:50, with R11 merged): tt 0.25 ran all 462 us
+  (err_pct 0.25, DC estimate within 0.091 % FS, coefficients within 0.27 %, cm_err 15.7 mV, 117.2 uW, both wakes
+  17.3 us); tt 0.75 stopped at 342.5 us, ss_cold at 28.7 and 139.6 us, ff_hot at 75.5 and 166.5 us; both ss_hot
+  runs ran to their end but signoff took no value from them: their logs hold Icarus's "time reversal" errors from
+  the d_cosim view, which appeared with R11's always-on clock AND ready (open). `make test` took 56.5 minutes.
 - **What follows for the design.** Every node that switches inside one step of a loose-tolerance run is a site:
   the whole cascade of an edge (shifter, clock generator, switches, comparator, DAC) must change little within
   any step that the step control grows to, or a diverging Newton attempt ends the run. Open: the remaining
