@@ -4,6 +4,7 @@
 #   make test   build everything from source, then `signoff run` on each configuration in signoff/
 #   make cosim  the wake-up control's d_cosim image (the long loop benches' view of its synchronous logic)
 #   make rate   what a simulated microsecond of the whole loop costs, at tt and ss_cold (simulation budget)
+#   make r2     the whole loop at tt with vin at 2 % and 98 % of VDD (design review R2: OTA1's input common mode)
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -12,7 +13,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export TMPDIR := /tmp
 
-.PHONY: all rtl cosim sim rate test clean
+.PHONY: all rtl cosim sim rate r2 test clean
 
 all: rtl cosim
 
@@ -36,6 +37,9 @@ sim: rtl cosim
 
 rate: rtl cosim
 	signoff sim benches/rate.toml rate --corner tt,ss_cold
+
+r2: rtl cosim
+	signoff sim signoff/bismod.toml loop_dc --corner tt --at vin_frac=0.02,0.98
 
 test: rtl cosim
 	@set -o pipefail; status=0; \

@@ -6,12 +6,17 @@
 * 2.1 V; an NMOS pair (0.75 V in weak inversion) keeps about 0.3 V for its tail at 1.1 V, and its fold
 * nodes sit near AVDD - 0.3 V, far above the highest input.
 *
-* Currents (20 uA budget at 3.3 V): ib 1 uA (the reference sinks it through MPB), three 1 uA bias branches and
-* the fold sources 2 x 8 uA (each: 4 uA of the 8 uA tail through its pair half, 4 uA down its output branch)
-* = 20 uA from avdd.
-* Output branch 4 uA, sunk under ctrl (the CMFB node).
+* Currents: ib 1 uA (the reference sinks it through MPB), three 1 uA bias branches and the fold sources
+* 2 x 10 uA (each: 4 uA of the 8 uA tail through its pair half, 6 uA down its output branch) = 24 uA from avdd
+* (the budget's 20 uA plus 4 uA from its margin, for the reason below).
+* Output branch 6 uA, sunk under ctrl (the CMFB node).
+* Fold current above the tail current (10 against 8 uA): when a large phase-2 step steers the whole tail into
+* one fold node, that side's cascode still carries 2 uA, so the fold node stays within a few hundred mV of its
+* operating point. With fold = tail (8 uA, the first cut) the cascode cut off, the fold node fell 1.2 V while the
+* OTA slewed, and the end of the slew was a 1 V jump of that node in about 14 ns: at ss_cold that event stopped
+* the whole-loop transient (design notes, fourth round). Slew current is unchanged (tail / 2 = 4 uA a side).
 * Small signal: gm1 about 100 uS (4 uA, weak inversion): GBW = gm1 / (2 pi C) is about 60 MHz on the 0.23 pF
-* of phase 2, well above the 8 MHz budget; the fold-node pole (MPC, about 60 uS on ~50 fF) sets the phase.
+* of phase 2, well above the 8 MHz budget; the fold-node pole (MPC, about 90 uS on ~70 fF at 6 uA) sets the phase.
 * Headroom (3.0 V, -40 C, ss): output from about 0.5 V (two NMOS Vds near 0.2 V) to about AVDD - 0.55 V,
 * covering vcm +/- 0.8 V.
 *
@@ -59,21 +64,23 @@ XMN2 fp inn tail vss sg13_hv_nmos w=40u l=1u ng=4 as=20p ad=20p ps=44u pd=44u
 * tail 8 uA: 8 units of the NMOS mirror; Vds about 0.3 V at the lowest input CM (1.1 V, ss_cold)
 XMNT tail vbn vss vss sg13_hv_nmos w=32u l=2u ng=8 as=16p ad=16p ps=40u pd=40u
 
-* ---- fold sources, 8 uA each: 8 PMOS units (4/2 um) from vbp
-XMPF1 fp ib avdd avdd sg13_hv_pmos w=32u l=2u ng=8 as=16p ad=16p ps=40u pd=40u
-XMPF2 fn ib avdd avdd sg13_hv_pmos w=32u l=2u ng=8 as=16p ad=16p ps=40u pd=40u
-* PMOS cascodes, 4 uA: 8/0.5 um, short for a high fold-node pole (gm/C), wide for a small Vsd,sat
-XMPC1 outp vbpc fp avdd sg13_hv_pmos w=8u l=0.5u as=4p ad=4p ps=9u pd=9u
-XMPC2 outn vbpc fn avdd sg13_hv_pmos w=8u l=0.5u as=4p ad=4p ps=9u pd=9u
-* NMOS cascodes, 4 uA: 4/0.5 um (four times MNBK, so the sinks see MNB's Vds)
-XMNC1 outp vbnc sp vss sg13_hv_nmos w=4u l=0.5u as=2p ad=2p ps=5u pd=5u
-XMNC2 outn vbnc sn vss sg13_hv_nmos w=4u l=0.5u as=2p ad=2p ps=5u pd=5u
-* output sinks, 4 uA each side: 4 units on ctrl (the CMFB node, nominally at vbn); L = 2 um for output resistance
-XMS1 sp ctrl vss vss sg13_hv_nmos w=16u l=2u ng=4 as=8p ad=8p ps=20u pd=20u
-XMS2 sn ctrl vss vss sg13_hv_nmos w=16u l=2u ng=4 as=8p ad=8p ps=20u pd=20u
+* ---- fold sources, 10 uA each: 10 PMOS units (4/2 um) from vbp
+XMPF1 fp ib avdd avdd sg13_hv_pmos w=40u l=2u ng=10 as=20p ad=20p ps=50u pd=50u
+XMPF2 fn ib avdd avdd sg13_hv_pmos w=40u l=2u ng=10 as=20p ad=20p ps=50u pd=50u
+* PMOS cascodes, 6 uA: 12/0.5 um (2 fingers), short for a high fold-node pole (gm/C), wide for a small Vsd,sat
+* (the first cut's 8 um at 4 uA, same current density)
+XMPC1 outp vbpc fp avdd sg13_hv_pmos w=12u l=0.5u ng=2 as=6p ad=6p ps=14u pd=14u
+XMPC2 outn vbpc fn avdd sg13_hv_pmos w=12u l=0.5u ng=2 as=6p ad=6p ps=14u pd=14u
+* NMOS cascodes, 6 uA: 6/0.5 um (six times MNBK, so the sinks see MNB's Vds)
+XMNC1 outp vbnc sp vss sg13_hv_nmos w=6u l=0.5u as=3p ad=3p ps=7u pd=7u
+XMNC2 outn vbnc sn vss sg13_hv_nmos w=6u l=0.5u as=3p ad=3p ps=7u pd=7u
+* output sinks, 6 uA each side: 6 units on ctrl (the CMFB node, nominally at vbn); L = 2 um for output resistance
+XMS1 sp ctrl vss vss sg13_hv_nmos w=24u l=2u ng=6 as=12p ad=12p ps=30u pd=30u
+XMS2 sn ctrl vss vss sg13_hv_nmos w=24u l=2u ng=6 as=12p ad=12p ps=30u pd=30u
 
 * ---- SC CMFB capacitors (cap_cmim, 1.5 fF/um2): Cc = Cs = 100 fF (8.16 um squares), large against the 0.3 pF
-* of sink gates on ctrl, so that a cycle corrects about 40 % of a CM error (with Cc 50 / Cs 25 fF: 10 %)
+* of sink gates on ctrl in the first cut (0.45 pF with the 6 uA sinks), so that a cycle corrects a large part
+* of a CM error (first cut: about 40 %; with Cc 50 / Cs 25 fF: 10 %)
 XCcp outp ctrl cap_cmim w=8.16u l=8.16u
 XCcn outn ctrl cap_cmim w=8.16u l=8.16u
 XCsp sap sbp cap_cmim w=8.16u l=8.16u

@@ -4,8 +4,11 @@
 *
 * The second integrator's summing nodes stay near vcm (C3 samples a differential signal and the DAC is
 * differential, R1); the NMOS pair keeps ota1's input range at no cost.
-* Currents (10 uA budget at 3.3 V): ib 1 uA through MPB, three 1 uA bias branches, fold sources 2 x 3 uA
-* (each: 1.5 uA of the 3 uA tail through its pair half, 1.5 uA down its output branch) = 10 uA from avdd.
+* Currents: ib 1 uA through MPB, three 1 uA bias branches, fold sources 2 x 4 uA (each: 1.5 uA of the 3 uA tail
+* through its pair half, 2.5 uA down its output branch) = 12 uA from avdd (the budget's 10 uA plus 2 uA from its
+* margin). Fold current above the tail current, as in ota1: a large step that steers the whole tail into one
+* fold node leaves that side's cascode 1 uA, so the fold node does not collapse and jump back at the end of the
+* slew (with fold = tail, the first cut, it fell 1 V at ss_cold; design notes, fourth round).
 * Load: C4 = 600 fF feedback, C3 + C5 = 275 fF at the input in phase 2, the comparator (10 fF) and 10 fF of wire.
 * In phase 1 and in hold the feedback factor is near 1 and the load is only the comparator and wire, so each
 * output carries a 150 fF compensation capacitor (cap_cmim) to vss: it keeps the unity-gain frequency below the
@@ -43,18 +46,18 @@ XMN2 fp inn tail vss sg13_hv_nmos w=20u l=1u ng=2 as=10p ad=10p ps=22u pd=22u
 * tail 3 uA: 3 units of the NMOS mirror
 XMNT tail vbn vss vss sg13_hv_nmos w=12u l=2u ng=3 as=6p ad=6p ps=15u pd=15u
 
-* ---- fold sources, 3 uA each: 3 PMOS units (4/2 um) from vbp
-XMPF1 fp ib avdd avdd sg13_hv_pmos w=12u l=2u ng=3 as=6p ad=6p ps=15u pd=15u
-XMPF2 fn ib avdd avdd sg13_hv_pmos w=12u l=2u ng=3 as=6p ad=6p ps=15u pd=15u
-* PMOS cascodes, 1.5 uA: 3/0.5 um (the current density of ota1's)
-XMPC1 outp vbpc fp avdd sg13_hv_pmos w=3u l=0.5u as=1.5p ad=1.5p ps=4u pd=4u
-XMPC2 outn vbpc fn avdd sg13_hv_pmos w=3u l=0.5u as=1.5p ad=1.5p ps=4u pd=4u
-* NMOS cascodes, 1.5 uA: 1.5/0.5 um (1.5 times MNBK, so the sinks see MNB's Vds)
-XMNC1 outp vbnc sp vss sg13_hv_nmos w=1.5u l=0.5u as=0.75p ad=0.75p ps=2.5u pd=2.5u
-XMNC2 outn vbnc sn vss sg13_hv_nmos w=1.5u l=0.5u as=0.75p ad=0.75p ps=2.5u pd=2.5u
-* output sinks, 1.5 uA each side: 6/2 um (1.5 units) on ctrl (the CMFB node, nominally at vbn)
-XMS1 sp ctrl vss vss sg13_hv_nmos w=6u l=2u as=3p ad=3p ps=7u pd=7u
-XMS2 sn ctrl vss vss sg13_hv_nmos w=6u l=2u as=3p ad=3p ps=7u pd=7u
+* ---- fold sources, 4 uA each: 4 PMOS units (4/2 um) from vbp
+XMPF1 fp ib avdd avdd sg13_hv_pmos w=16u l=2u ng=4 as=8p ad=8p ps=20u pd=20u
+XMPF2 fn ib avdd avdd sg13_hv_pmos w=16u l=2u ng=4 as=8p ad=8p ps=20u pd=20u
+* PMOS cascodes, 2.5 uA: 5/0.5 um (the current density of ota1's)
+XMPC1 outp vbpc fp avdd sg13_hv_pmos w=5u l=0.5u as=2.5p ad=2.5p ps=6u pd=6u
+XMPC2 outn vbpc fn avdd sg13_hv_pmos w=5u l=0.5u as=2.5p ad=2.5p ps=6u pd=6u
+* NMOS cascodes, 2.5 uA: 2.5/0.5 um (2.5 times MNBK, so the sinks see MNB's Vds)
+XMNC1 outp vbnc sp vss sg13_hv_nmos w=2.5u l=0.5u as=1.25p ad=1.25p ps=3.5u pd=3.5u
+XMNC2 outn vbnc sn vss sg13_hv_nmos w=2.5u l=0.5u as=1.25p ad=1.25p ps=3.5u pd=3.5u
+* output sinks, 2.5 uA each side: 10/2 um (2.5 units) on ctrl (the CMFB node, nominally at vbn)
+XMS1 sp ctrl vss vss sg13_hv_nmos w=10u l=2u as=5p ad=5p ps=11u pd=11u
+XMS2 sn ctrl vss vss sg13_hv_nmos w=10u l=2u as=5p ad=5p ps=11u pd=11u
 
 * ---- compensation: 150 fF (10 um square, cap_cmim) from each output to vss, for phase 1 and hold (R4)
 XCop outp vss cap_cmim w=10u l=10u
