@@ -406,3 +406,27 @@ corner, "scratch" runs are copies of a bench or small decks under a scratch conf
   (20.0026, 45.0026 to 68.0026 us, each about 2.6 ns after a clock edge: a rejected time point after the
   co-simulator had advanced), which voids the run under signoff. Not looked into yet: the d_cosim view's, not
   the circuit's.
+- **The ss_hot "time reversal" errors: the d_cosim view's input bridge, fixed** (runs of 2026-12-24 on a helper
+  branch; "rv" is a scratch copy of the `rate` deck cut to 40 us, "ld25"/"ld75" scratch copies of `loop_dc`
+  cut to 70 us at vin_frac 0.25 and 0.75; all `signoff sim` under a scratch configuration, one thread a run).
+  Before the change: rv at ss_hot (3 min) printed "XSPICE time is behind vtime" and "Error: time reversal" at
+  21.0026 and 27.0026 us; rv at tt, none. Dissected (the ss_hot run.sp with `.save all`, run to 21.002 us,
+  then ngspice's `step` one accepted point at a time with its accepted and rejected counts): the logic's clock
+  clk_l (0 to 1.08 V in about 0.8 ns, from wake_aon's nand and inverter) was first seen past dvdd/2 at the
+  accepted point 21.00252655 us, already at 0.93 V; the clock's input bridge handed the edge to Icarus 0.11 ns
+  later (the cosim's time, 21.00263655 us) and Icarus answered at once. The analog step taken from that point
+  ran more than 0.30 ns, past the answer by more than the cosim's 0.19 ns, so d_cosim backed it up to 0.173 ns
+  (its answer plus a third of its delay), which ngspice redoes at first order; with clk_l at the knee of its
+  edge (0.93 to 1.02 V) that step failed the truncation test, one rejected point, and the retry of 0.105 ns
+  was accepted 4.7 ps behind the cosim: the reversal. Cause: the view's split of the gate's 0.30 ns into 0.11 ns
+  in the input bridge and 0.19 ns in the cosim, which put the cosim's time a tenth of a nanosecond after the
+  last accepted point; the circuit (wake_aon's clock edge) is not at fault. Fix (view only): the input bridges
+  wait 1 ps (their least) and the cosim carries the whole 0.30 ns, so a redone step would have to be cut below
+  1 ps to fall behind; clk to gclk and to the registered outputs stays 0.30 ns, the asynchronous reset path goes
+  from 0.20 to 0.30 ns (the kit's RESET_B to Q is 0.22 to 0.41 ns in its typical Liberty table), vbit is
+  sampled at the clock's crossing, and the start-up warning "output scheduled with impossible delay" at 0.2 ns
+  went too. After it: rv at ss_hot and at tt (side by side, 3 min each): no "Error:" line, no "behind vtime",
+  no warning. ld25 and ld75 at ss_hot (side by side, 287 s of analysis each): no "Error:" line, both wakes
+  17.303 us (en rising to valid rising) in each, valid at most 1.8 uV in the sleep; the comparator's v moved
+  312 to 516 ns after a rising clock edge, far from the sampling instant, and dout equalled v from before the
+  edge in each of cycles 21 to 29. Not run: the full 462 us `loop_dc`, `rate`'s figures, other corners.
