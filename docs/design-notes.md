@@ -430,3 +430,33 @@ corner, "scratch" runs are copies of a bench or small decks under a scratch conf
   17.303 us (en rising to valid rising) in each, valid at most 1.8 uV in the sleep; the comparator's v moved
   312 to 516 ns after a rising clock edge, far from the sampling instant, and dout equalled v from before the
   edge in each of cycles 21 to 29. Not run: the full 462 us `loop_dc`, `rate`'s figures, other corners.
+
+## Stops of the fourth round (R13)
+
+Runs of 2026-12-24, schematic, d_cosim logic, one thread a run; "scratch" decks are copies of a bench under a
+scratch configuration that includes `signoff/bismod.toml` (kept out of git).
+- **ss_cold, vin 0.25 VDD: the end of OTA1's slew (the stop at 28.7 us of the clean-clone CI run of e14f63d).**
+  Reproduced from a scratch copy of `loop_dc` with every node saved and the end at 29 us (`signoff sim`,
+  ss_cold): "timestep too small ... cause unrecorded" at 28.6655 us, 165 ns after the falling clock edge, the
+  same stop as CI. The last accepted points: OTA1 slewing (x1p falling about 6 V/us from 1.45 V), the step
+  grown to the run's 20 ns maximum, and OTA1's fold node fp rising 0.66 V in the last 13.5 ns step as the slew
+  ended; OTA2's fold node was falling the same way. This is the site noted open in the second round (33.658 us
+  in `rate`, 20.6658 us in a 70 us cut). Cause: in both OTAs the fold sources carried exactly the tail current
+  (OTA1 8 and 8 uA, OTA2 3 and 3 uA), so a phase-2 step that steers the whole tail into one fold node cuts that
+  side's PMOS cascode off; the fold node then falls until the input device leaves saturation (1.2 V at ss_cold)
+  and jumps back when the slew ends, a large, fast event met with a step grown on the slew's smooth ramp.
+  Fix (cells/ota1.spice, cells/ota2.spice): fold current above the tail current, the textbook folded-cascode
+  ratio: OTA1 fold sources 10 uA (10 units), output branches 6 uA (cascodes and sinks scaled at the same
+  current density), tail 8 uA unchanged; OTA2 fold 4 uA, branches 2.5 uA, tail 3 uA. A fully steered side keeps
+  2 uA (OTA1) or 1 uA (OTA2) in its cascode; the slew current (tail / 2 a side) is unchanged. Cost: 4 + 2 uA
+  from AVDD (about 20 uW at 3.3 V, inside the power budget's margin), and OTA1's DC gain from 77 to 78 dB down to
+  74.2 to 74.9 dB (lower output resistance at 6 uA).
+  After it: the same 29 us scratch deck at ss_cold ran to its end. In the phase 2 of cycle 28 (where the old
+  circuit stopped) OTA1's fp stayed between 2.70 and 2.76 V through the slew (x1p falling from 2.06 to 1.03 V);
+  the dip left is at the phase's start, 0.6 V for about 30 ns as the summing node takes C1p's step (sump up
+  0.93 V in 2 ns), recovered before the slew. Over cycles 19 to 28 fp's lowest point was 2.18 V (0.65 V below
+  its highest) against 1.2 V of collapse before. `ota1_ac` (`signoff sim`,
+  tt and ss_cold): gain 74.9 and 74.2 dB, phase margin 84.5 and 85.8 deg (rows met); `ota2_ac` (tt, ss_cold):
+  75.5 and 75.2 dB, 82.9 and 82.8 deg (met). OTA1's CMFB started from a rail (R7, in `ota1_ac`) now ends its
+  10.45 us window at tt 1.2 and 10.9 mV from its settled value (not within 10 mV at the high start; ss_cold
+  1.5 and 7.9 mV, within).
