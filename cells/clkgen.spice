@@ -40,12 +40,17 @@ XL8 avdd vss d7 d8 clkgen_inv lsn={lst} lsp={lst}
 XL9 avdd vss d8 d9 clkgen_inv lsn={lst} lsp={lst}
 XL10 avdd vss d9 cd clkgen_inv lsn={lst} lsp={lst}
 * ---- phase 1: p1b = NAND3(clk, cd, en) drives the p1b line itself; p1 = not p1b
-*      three series NMOS 1.8 um so that the NAND falls about as fast as its 1.2 um PMOS pull it up
+*      three series NMOS 1.8 um so that the NAND falls about as fast as its 1.2 um PMOS pull it up.
+*      Stack order in all four gates: the input that arrives last (cd, the line's end) is the device at the
+*      output, en at the rail. So the stack's inner nodes already sit at the rail when cd switches the output,
+*      and no small inner node jumps together with the phase line (with cd in the middle, a whole-loop transient
+*      at ff_hot stopped at phase 2's start: in one 0.7 ns step the NOR3's inner node ran to 5 V in the Newton
+*      iterations, p2d rose whole and the rail-select gates after it diverged; design notes, fourth round).
 XA1a p1b clk avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
 XA1b p1b cd avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
 XA1c p1b en avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
-XA1d p1b clk a1_1 vss sg13_hv_nmos w=1.8u l=0.45u as=0.9p ad=0.9p ps=4.6u pd=4.6u
-XA1e a1_1 cd a1_2 vss sg13_hv_nmos w=1.8u l=0.45u as=0.9p ad=0.9p ps=4.6u pd=4.6u
+XA1d p1b cd a1_1 vss sg13_hv_nmos w=1.8u l=0.45u as=0.9p ad=0.9p ps=4.6u pd=4.6u
+XA1e a1_1 clk a1_2 vss sg13_hv_nmos w=1.8u l=0.45u as=0.9p ad=0.9p ps=4.6u pd=4.6u
 XA1f a1_2 en vss vss sg13_hv_nmos w=1.8u l=0.45u as=0.9p ad=0.9p ps=4.6u pd=4.6u
 * p1 = not p1b (line driver 0.6/1.2 um: about 3 kohm, edges near 1 ns on the line's 100 fF; the first cut's
 * 1.5/3 um drivers gave 0.2 ns edges, which stopped the whole-loop transient)
@@ -55,25 +60,25 @@ XD1p p1 p1b avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
 XB1a p1db ck avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
 XB1b p1db cd avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
 XB1c p1db en avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
-XB1d p1db ck b1_1 vss sg13_hv_nmos w=1.8u l=0.45u as=0.9p ad=0.9p ps=4.6u pd=4.6u
-XB1e b1_1 cd b1_2 vss sg13_hv_nmos w=1.8u l=0.45u as=0.9p ad=0.9p ps=4.6u pd=4.6u
+XB1d p1db cd b1_1 vss sg13_hv_nmos w=1.8u l=0.45u as=0.9p ad=0.9p ps=4.6u pd=4.6u
+XB1e b1_1 ck b1_2 vss sg13_hv_nmos w=1.8u l=0.45u as=0.9p ad=0.9p ps=4.6u pd=4.6u
 XB1f b1_2 en vss vss sg13_hv_nmos w=1.8u l=0.45u as=0.9p ad=0.9p ps=4.6u pd=4.6u
 XE1n p1d p1db vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XE1p p1d p1db avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
 * ---- phase 2: p2 = NOR3(clk, cd, enb) drives the p2 line itself; p2b = not p2
 *      three series PMOS 3.6 um so that the NOR rises about as fast as its 0.6 um NMOS pull it down
-XC2a c2_1 clk avdd avdd sg13_hv_pmos w=3.6u l=0.4u as=1.8p ad=1.8p ps=8.2u pd=8.2u
-XC2b c2_2 cd c2_1 avdd sg13_hv_pmos w=3.6u l=0.4u as=1.8p ad=1.8p ps=8.2u pd=8.2u
-XC2c p2 enb c2_2 avdd sg13_hv_pmos w=3.6u l=0.4u as=1.8p ad=1.8p ps=8.2u pd=8.2u
+XC2a c2_1 enb avdd avdd sg13_hv_pmos w=3.6u l=0.4u as=1.8p ad=1.8p ps=8.2u pd=8.2u
+XC2b c2_2 clk c2_1 avdd sg13_hv_pmos w=3.6u l=0.4u as=1.8p ad=1.8p ps=8.2u pd=8.2u
+XC2c p2 cd c2_2 avdd sg13_hv_pmos w=3.6u l=0.4u as=1.8p ad=1.8p ps=8.2u pd=8.2u
 XC2d p2 clk vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XC2e p2 cd vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XC2f p2 enb vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XD2n p2b p2 vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XD2p p2b p2 avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
 * p2d = NOR3(ck, cd, enb), p2db = not p2d: as p2, from the tap
-XF2a f2_1 ck avdd avdd sg13_hv_pmos w=3.6u l=0.4u as=1.8p ad=1.8p ps=8.2u pd=8.2u
-XF2b f2_2 cd f2_1 avdd sg13_hv_pmos w=3.6u l=0.4u as=1.8p ad=1.8p ps=8.2u pd=8.2u
-XF2c p2d enb f2_2 avdd sg13_hv_pmos w=3.6u l=0.4u as=1.8p ad=1.8p ps=8.2u pd=8.2u
+XF2a f2_1 enb avdd avdd sg13_hv_pmos w=3.6u l=0.4u as=1.8p ad=1.8p ps=8.2u pd=8.2u
+XF2b f2_2 ck f2_1 avdd sg13_hv_pmos w=3.6u l=0.4u as=1.8p ad=1.8p ps=8.2u pd=8.2u
+XF2c p2d cd f2_2 avdd sg13_hv_pmos w=3.6u l=0.4u as=1.8p ad=1.8p ps=8.2u pd=8.2u
 XF2d p2d ck vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XF2e p2d cd vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XF2f p2d enb vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u

@@ -35,17 +35,24 @@ XS1pcp r1p p1b vcm avdd sg13_hv_pmos w=2u l=0.4u as=1p ad=1p ps=5u pd=5u
 XS2pn r1p p2 sump vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
 XS2pp r1p p2b sump avdd sg13_hv_pmos w=2u l=0.4u as=1p ad=1p ps=5u pd=5u
 
-* ---- rail-select logic on avdd (static CMOS, dynamic current only), minimum-size gates driving one switch:
+* ---- rail-select logic on avdd (static CMOS, dynamic current only), one gate a rail switch. Long-channel
+* devices (0.6/2 um, NOR pull-down 0.3/2 um) give the switch gates edges near 1 ns, so that a left plate
+* moves to its rail over several time steps of a transient, not inside the step that holds p2d's rise; in
+* each NOR the p2db device sits at the output (p2db arrives last, v is settled), so the stack's inner node is
+* at AVDD when phase 2 starts. (With 0.4/0.45 um gates and p2db at the rail, the rail-select gates snapped
+* within 0.2 ns of p2d's rise and a whole-loop transient diverged there at ff_hot; design notes, fourth
+* round.) Their turn-off at phase 2's end, one gate delay of about 1 ns after p2d falls, comes well before
+* p1d rises, eight delay stages later. Load on v, vb: about 20 fF of gate each from this block (hand estimate).
 * gpp = NAND(p2d, v): low (PMOS to AVDD on) in phase 2 when v = 1
-XNA1p gpp p2d avdd avdd sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-XNA2p gpp v avdd avdd sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-XNA3n gpp p2d na_p vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-XNA4n na_p v vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XNA1p gpp p2d avdd avdd sg13_hv_pmos w=0.6u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XNA2p gpp v avdd avdd sg13_hv_pmos w=0.6u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XNA3n gpp p2d na_p vss sg13_hv_nmos w=0.6u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XNA4n na_p v vss vss sg13_hv_nmos w=0.6u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 * gnp = NOR(p2db, v) = p2d AND vb: high (NMOS to VSS on) in phase 2 when v = 0
-XNO1p no_p p2db avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
-XNO2p gnp v no_p avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
-XNO3n gnp p2db vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XNO4n gnp v vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XNO1p no_p v avdd avdd sg13_hv_pmos w=0.6u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XNO2p gnp p2db no_p avdd sg13_hv_pmos w=0.6u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XNO3n gnp p2db vss vss sg13_hv_nmos w=0.3u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XNO4n gnp v vss vss sg13_hv_nmos w=0.3u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * ---- C1n: 2 x 125 fF, left plate at vcm in both phases through C1p's switch set (mirror)
 XC1na l1n r1n cap_cmim w=9.1u l=9.1u
@@ -61,14 +68,14 @@ XS1ncp r1n p1b vcm avdd sg13_hv_pmos w=2u l=0.4u as=1p ad=1p ps=5u pd=5u
 XS2nn r1n p2 sumn vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
 XS2np r1n p2b sumn avdd sg13_hv_pmos w=2u l=0.4u as=1p ad=1p ps=5u pd=5u
 * gpn = NAND(p2d, vb), gnn = NOR(p2db, vb): the mirror logic
-XNB1p gpn p2d avdd avdd sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-XNB2p gpn vb avdd avdd sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-XNB3n gpn p2d nb_n vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-XNB4n nb_n vb vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-XNC1p nc_p p2db avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
-XNC2p gnn vb nc_p avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
-XNC3n gnn p2db vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XNC4n gnn vb vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XNB1p gpn p2d avdd avdd sg13_hv_pmos w=0.6u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XNB2p gpn vb avdd avdd sg13_hv_pmos w=0.6u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XNB3n gpn p2d nb_n vss sg13_hv_nmos w=0.6u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XNB4n nb_n vb vss vss sg13_hv_nmos w=0.6u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XNC1p nc_p vb avdd avdd sg13_hv_pmos w=0.6u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XNC2p gnn p2db nc_p avdd sg13_hv_pmos w=0.6u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XNC3n gnn p2db vss vss sg13_hv_nmos w=0.3u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XNC4n gnn vb vss vss sg13_hv_nmos w=0.3u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * ---- C2p, C2n: 8 x 125 fF each, separate units (C1/C2 = 2/8 = 1/4)
 XC2p1 sump outp cap_cmim w=9.1u l=9.1u

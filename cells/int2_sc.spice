@@ -42,15 +42,16 @@ XS5cpn vcm p1d l5p vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.
 XS5cpp vcm p1db l5p avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
 XS5ap avdd gpp l5p avdd sg13_hv_pmos w=1u l=0.4u as=0.5p ad=0.5p ps=3u pd=3u
 XS5gp l5p gnp vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-* gpp = NAND(p2d, v), gnp = NOR(p2db, v): minimum static gates on avdd
-XNA1p gpp p2d avdd avdd sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-XNA2p gpp v avdd avdd sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-XNA3p gpp p2d nap vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-XNA4p nap v vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-XNO1p nop p2db avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
-XNO2p gnp v nop avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
-XNO3p gnp p2db vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XNO4p gnp v vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* gpp = NAND(p2d, v), gnp = NOR(p2db, v): static gates on avdd, long-channel (0.6/2 um, NOR pull-down 0.3/2 um)
+* for switch-gate edges near 1 ns, and p2db's device at each NOR's output, as in int1_sc and for its reasons
+XNA1p gpp p2d avdd avdd sg13_hv_pmos w=0.6u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XNA2p gpp v avdd avdd sg13_hv_pmos w=0.6u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XNA3p gpp p2d nap vss sg13_hv_nmos w=0.6u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XNA4p nap v vss vss sg13_hv_nmos w=0.6u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XNO1p nop v avdd avdd sg13_hv_pmos w=0.6u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XNO2p gnp p2db nop avdd sg13_hv_pmos w=0.6u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XNO3p gnp p2db vss vss sg13_hv_nmos w=0.3u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XNO4p gnp v vss vss sg13_hv_nmos w=0.3u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 * C4p: 24 x 25 fF between sump and outp
 XC4p1 sump outp cap_cmim w=4.03u l=4.03u
 XC4p2 sump outp cap_cmim w=4.03u l=4.03u
@@ -107,15 +108,15 @@ XS5cnn vcm p1d l5n vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.
 XS5cnp vcm p1db l5n avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
 XS5an avdd gpn l5n avdd sg13_hv_pmos w=1u l=0.4u as=0.5p ad=0.5p ps=3u pd=3u
 XS5gn l5n gnn vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-* gpn = NAND(p2d, vb), gnn = NOR(p2db, vb): minimum static gates on avdd
-XNA1n gpn p2d avdd avdd sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-XNA2n gpn vb avdd avdd sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-XNA3n gpn p2d nan vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-XNA4n nan vb vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-XNO1n non p2db avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
-XNO2n gnn vb non avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
-XNO3n gnn p2db vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XNO4n gnn vb vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* gpn = NAND(p2d, vb), gnn = NOR(p2db, vb): as gpp, gnp
+XNA1n gpn p2d avdd avdd sg13_hv_pmos w=0.6u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XNA2n gpn vb avdd avdd sg13_hv_pmos w=0.6u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XNA3n gpn p2d nan vss sg13_hv_nmos w=0.6u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XNA4n nan vb vss vss sg13_hv_nmos w=0.6u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XNO1n non vb avdd avdd sg13_hv_pmos w=0.6u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XNO2n gnn p2db non avdd sg13_hv_pmos w=0.6u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XNO3n gnn p2db vss vss sg13_hv_nmos w=0.3u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XNO4n gnn vb vss vss sg13_hv_nmos w=0.3u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 * C4n: 24 x 25 fF between sumn and outn
 XC4n1 sumn outn cap_cmim w=4.03u l=4.03u
 XC4n2 sumn outn cap_cmim w=4.03u l=4.03u

@@ -406,3 +406,33 @@ corner, "scratch" runs are copies of a bench or small decks under a scratch conf
   (20.0026, 45.0026 to 68.0026 us, each about 2.6 ns after a clock edge: a rejected time point after the
   co-simulator had advanced), which voids the run under signoff. Not looked into yet: the d_cosim view's, not
   the circuit's.
+
+## Stops of the fourth round
+
+Runs of 2026-12-24, schematic, one thread a run, under `signoff sim` with a scratch configuration (`scratch/s.toml`,
+not committed) whose decks are copies of `loop_dc` (same circuit, sources and `.tran 20n {tstop} uic` line).
+- **ff_hot, vin 0.25 VDD, 75.5 us (the clean-clone CI run of e14f63d).** Reproduced: the copy cut to 76 us with
+  every node saved stopped at 75.5236 us ("timestep too small ... cause unrecorded"). The last accepted point is
+  23.6 ns after the pin clock's falling edge, as the delay line's end cd falls (0.8 V/ns) and phase 2 is about
+  to start; the step was 0.5 ns. The same deck under a scratch build of ngspice 45 that prints the nodes moving
+  most in each Newton iteration (scratch only, outside the project; it followed the same steps to 75.523555 us)
+  shows the failed 0.73 ns step: iteration 1 took cd from 3.27 to 2.05 V, iteration 2 the clock generator's
+  NOR3 inner nodes (c2_2, f2_2: between the cd device and the enb device at the output) from 0.85 to 5.1 V,
+  iteration 3 p2d from 0 to 2.9 V (the whole rise), iteration 4 the integrators' rail-select NAND outputs gpn
+  to -3.4 V, iteration 5 the rail-select NORs' inner nodes (no_p, nop, non, nc_p) to 14 to 20 V, then 78 V,
+  -95 V, 1237 V: the phase-2 cascade (cd, the NOR3 stack, p2d, the rail-select gates, the DAC's rail switches)
+  inside one step. In the accepted cycles before, the rail-select gates' outputs fell in 0.2 to 0.3 ns after
+  p2d's rise and C1p's left plate moved 2.2 V in 0.2 ns.
+- **Fix (cells/clkgen.spice, cells/int1_sc.spice, cells/int2_sc.spice).** In the clock generator's two NAND3s
+  and two NOR3s the device of cd, the input that arrives last, moves to the output and en's to the rail, so the
+  inner nodes sit at the rail when cd switches the phase line; in the integrators' rail-select NORs p2db's
+  device moves to the output for the same reason; all rail-select gates go to L = 2 um (0.6 um wide, the NOR's
+  pull-down 0.3 um), which spreads the switch gates' edges over about 1 ns (gpp fell from 3.5 to 0.2 V in
+  1.0 ns at ff_hot in the run below, against 0.3 ns before) and the left plates' moves with them. Function and
+  timing of the phases unchanged: clkgen bench non-overlap 11.56 ns at tt (11.93 before), 10.46 at ss_cold,
+  12.32 at ff_hot (at least 5), p1d lag 3.71 ns at tt (3.69 before).
+- **Result.** The same 76 us copy at ff_hot ran to its end. The whole `loop_dc` deck at ff_hot, vin 0.25 VDD
+  (scratch bench entry pointing at benches/loop_dc.sp, with its post script): no stop at 75.5 us; it stopped at
+  369.509 us, 9 ns after a falling edge (the clock's fall, p1's fall and the comparator's decision), and its
+  log holds three Icarus "time reversal" errors of the d_cosim view (234.0, 254.0, 315.0 us), the ss_hot
+  runs' open item, which void the run under signoff.
