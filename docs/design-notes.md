@@ -430,3 +430,52 @@ corner, "scratch" runs are copies of a bench or small decks under a scratch conf
   17.303 us (en rising to valid rising) in each, valid at most 1.8 uV in the sleep; the comparator's v moved
   312 to 516 ns after a rising clock edge, far from the sampling instant, and dout equalled v from before the
   edge in each of cycles 21 to 29. Not run: the full 462 us `loop_dc`, `rate`'s figures, other corners.
+
+## reltol switch against 1e-4 at every corner
+
+Runs of 2026-12-24 at commit 74fd03f, schematic, the wake-up control's synchronous logic as d_cosim of its RTL,
+`signoff sim` under a scratch configuration, one thread a run, two runs side by side on a machine shared with
+five or six other simulations. Two scratch copies of `loop_dc` cut to 120 us at vin_frac 0.25 (power-up, the
+first wake, sleep, the second wake, whose data-valid rose at 58.0 us, then 60 cycles), otherwise line for line
+the bench: "switched" keeps the bench's reltol 1e-4 to 6 us and then 1e-3 (stop, option, delete all, resume);
+"1e-4" has those four lines removed, one run to the end. Figures as the post script computes them, over the N
+cycles after the second data-valid that both runs hold; DC estimate as its error against vin/VDD; x1 read at
+every phase 2's end (one unit = VDD/4 a side).
+
+| corner | run | ended at | N | bits after data-valid | DC estimate, % FS | b1, a1, c1, a2 | wall, s | accepted / rejected points |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1e-4 | 120 us | 60 | | -0.0848 | 0.25056, 0.24969, 0.33332, 0.24994 | 1182 | 79111 / 29011 |
+| tt | switched | **stop 40.7065 us** | - | (cycles 0 to 38: the same) | - | - | 156 | 11079 / 3380 |
+| ss_hot | 1e-4 | 120 us | 60 | | -0.0690 | 0.25045, 0.24974, 0.33328, 0.24992 | 1125 | 77044 / 29248 |
+| ss_hot | switched | 120 us | 60 | the same 60 | -0.0659 | 0.25047, 0.24979, 0.33326, 0.24992 | 451 | 34191 / 10810 |
+| ss_cold | 1e-4 | 120 us | 60 | | -0.0742 | 0.25050, 0.24975, 0.33331, 0.24993 | 1175 | 79351 / 29666 |
+| ss_cold | switched | 120 us | 60 | 6 of 60 differ, the first at data-valid + 25 | -0.0705 | 0.25048, 0.24976, 0.33330, 0.24992 | 456 | 35460 / 11461 |
+| ff_hot | 1e-4 | 120 us | 19 (60) | | -0.0719 (-0.0808 over 60) | 0.25042, 0.24958, 0.33335, 0.24995 (over 19) | 1123 | 78418 / 29005 |
+| ff_hot | switched | **stop 79.5096 us** | 19 | the same 19 | -0.0852 | 0.25065, 0.24972, 0.33333, 0.24995 | 332 | 22716 / 7036 |
+
+- **Agreement where both ran.** Both wakes took the same time in each pair (17.301 to 17.303 us, en rising to
+  valid rising). ss_hot: the same 60 bits, DC estimates 0.0031 % FS apart, coefficients within 0.021 % (a1).
+  ss_cold: DC estimates 0.0037 % FS apart, coefficients within 0.0082 %; the bits part at cycle 81's decision,
+  where x2 was +0.00007 (switched) against -0.0017 units (1e-4): a near-tie, after which the two loops carry
+  different but equally valid sequences (x1 then differs by up to 0.5 units). ff_hot over the 19 cycles before
+  the stop: the same bits, but DC estimates 0.0133 % FS apart and b1 0.090 %, a1 0.057 % apart: with the same
+  bits the whole difference is the residue term, x1's difference (about 1.3e-3 units) over a1 N with N = 19. tt over
+  the 39 cycles before the stop (power-up, the first wake and its conversion, the sleep): the same dout and v,
+  x1 within 1.5e-4 units. x1's difference between the two runs grows after the second wake by about 1.5e-5
+  units a cycle (ss_hot 9.8e-4 at the 60th cycle, ss_cold 4.5e-4 at the 24th, ff_hot 1.3e-3 at the 17th).
+- **Verdict against the round's condition** (same bits, or DC estimates within 0.01 % FS and coefficients
+  within 0.05 %): met at ss_hot and ss_cold; not shown at tt and ff_hot, whose switched runs stopped (the ff_hot
+  figures over 19 cycles miss it). The lever is therefore not shown to hold at every corner. No 1e-4 run
+  stopped.
+- **The two stops** ("timestep too small ... cause unrecorded", each reproduced at the same time by a copy of
+  the run with every node saved, then the last accepted points read). tt at 40.7065 us, 6.5 ns after en's
+  second rise: the logic's rail vsw coming up through the header at 0.28 V/ns, at 0.84 V, into wake_aon's rail
+  detector (the Schmitt inverter on vsw: rs2 fell from 1.00 to 0.34 V in the last accepted step of 1.1 ns),
+  the step having doubled on the smooth rail ramp; the failed step holds the Schmitt's regenerative flip of
+  railb. ff_hot at 79.5096 us, 9.6 ns after a falling clock edge: the comparator's decision, its set node s
+  rising 1.1 V in a 0.18 ns step (5.8 V/ns) and the SR latch's qbi falling, in the step that failed. Both are
+  the pattern of the third round (a whole regenerative event inside one step at reltol 1e-3); not fixed here.
+- **Cost.** 1e-4 throughout: 1123 to 1182 s for 120 us, 9.4 to 9.9 s a simulated microsecond, about 650
+  accepted points a microsecond. Switched, the two runs that ended: 451 and 456 s, 3.8 s a microsecond, about
+  290 points a microsecond: the 1e-4 runs cost 2.5 times as much (about 5.7 s more a simulated microsecond).
+  At that rate a whole 462 us `loop_dc` at 1e-4 would take about 75 minutes a run on this shared machine.
