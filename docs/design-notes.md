@@ -486,6 +486,15 @@ scratch configuration that includes `signoff/bismod.toml` (kept out of git).
   log holds three Icarus "time reversal" errors of the d_cosim view (234.0, 254.0, 315.0 us), the ss_hot
   runs' open item, which void the run under signoff.
 
+- **tt, vin 0.25 VDD, 40.7065 us: the rail detector's flip (wake_aon).** Found by the 120 us scratch copies of
+  the next section (switched run at tt, every node saved, the same stop reproduced): 6.5 ns after en's second
+  rise, with the logic's rail vsw coming up through the header at 0.28 V/ns and at 0.84 V, the rail detector's
+  Schmitt inverter (railb, its stack nodes rs1 and rs2, railok) flipped inside one accepted 1.1 ns step and the
+  next step's Newton iterations diverged. Cause: the Schmitt's regenerative loop on nodes of a few fF. Fix
+  (cells/wake_aon.spice): 41 fF on railb and 10 fF on rs1 and rs2 (cap_cmim), and the same on the en input's
+  Schmitt (enb_s, es1, es2), so that each flip takes about 1 ns, several steps; the detector's delay grows by
+  about that much against the ready chain's eight stages.
+
 ## reltol switch against 1e-4 at every corner
 
 Runs of 2026-12-24 at commit 74fd03f, schematic, the wake-up control's synchronous logic as d_cosim of its RTL,
