@@ -139,6 +139,15 @@ XKN1 ck1 clk ck2 vss sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.0
 XKN2 ck2 ready vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XKP3 clk_l ck1 dvdd dvdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XKN3 clk_l ck1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* ck1 carries 41 fF (cap_cmim 5.2 um square) and clk_l 9.4 fF (2.5 um square): the pin's edge is a straight
+* ramp on which the time step grows to nearly 1 ns, and the hv nand trips only near 0.7 V of it; unloaded, ck1,
+* clk_l, the logic's clock gate and its ten flip-flops' clock inverters all switched inside one such step,
+* whose Newton iterations diverged (every retry then fails: wake_cells stopped 1.05 ns into a rising edge,
+* design notes, R11). Loaded (wake_cells at tt, 10 to 90 %): ck1 falls in 1.8 ns and rises in 2.7 ns, clk_l's
+* edges take 0.95 ns, so each node of the cascade moves over several steps; the pin's rising edge reaches gclk_i
+* 3.3 ns after its mid-point (half a clock period is 500 ns).
+XKC1 ck1 vss cap_cmim w=5.2u l=5.2u
+XKC2 clk_l vss cap_cmim w=2.5u l=2.5u
 * --- clock: a pass gate (no added switching stage in the clock path, whose edges set the run's cost) with a
 *     pull-down while ready is low. The logic's clock gate opens only on a clock low after ready has risen, so
 *     the first counted edge is whole; a part pulse can pass only while the logic still gives pd (at ready's

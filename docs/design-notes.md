@@ -397,6 +397,30 @@ corner, "scratch" runs are copies of a bench or small decks under a scratch conf
   "timestep too small", within about 1 ns of a rising clock edge in wake B's hold, with the analog core
   running. Not dissected yet; the clock-gate fix removed the stops at the first edges (3.5 to 7.5 us) but not
   these. Rows wake_cells and wake_cells_isolation stay pending.
+- **`wake_cells`'s stops, dissected (tt, 2026-12-24, schematic).** The committed circuit under `signoff sim
+  signoff/bismod.toml wake_cells --corner tt` stopped at **35.0000 us with both force = 1 and force = 0**
+  ("timestep too small", "trouble with node avdd"); the force = 1 stop at 26.0011 us above did not come back.
+  Copies of the two run decks with `.save all` and a `write` after the run (same `.tran` line) stopped at the same
+  35.0000 us. Up to the stop: wake A 17.302 us in both, valid below 3.8 mV before it, pd at AVDD, hold 3.18 V.
+  - *35.0000 us (release ngspice 45, both forces).* The last accepted point is the clock source's rising
+    breakpoint itself (20 ns steps, then 7.76 ns onto it); over the last points no node moves by more than a few
+    mV a us, none is outside its rails, none is NaN; the run fails in the first step after the breakpoint. The
+    earlier rising edges (30 to 34 us) were each entered with a first step of 11 to 13 ps. Not explained: the
+    per-iteration print below is in a build whose trajectory differs and did not reach 35 us with this circuit.
+  - *1.05 ns into a rising edge (the family of the 26.0011 us stop).* The same deck under the scratch build of
+    ngspice 45 with a print of the nodes that move most in each Newton iteration (third round) stopped at
+    6.00105 us, force = 1. The pin's 2 ns edge is a straight ramp: the step grew along it to 0.41 ns and then
+    0.77 ns; wake_aon's hv nand (clk AND ready) trips near 0.7 V, and inside that one 0.77 ns step ck1
+    (1.08 to -0.14 V), clk_l, the logic's clock gate (its net5 to -0.52 V, net3 to -0.80 V in the iterations) and
+    the ten flip-flops' clock inverters all switched; the iterate was NaN by iteration 100 and every retry, down
+    to 2.5e-20 s, failed from it. Owner: wake_aon's clock gate, whose nodes ck1 and clk_l were unloaded.
+  - *Fix (cells/wake_aon.spice):* 41 fF of cap_cmim on ck1 and 9.4 fF on clk_l. ck1 falls in 1.8 ns and rises in
+    2.7 ns, clk_l's edges take 0.95 ns (10 to 90 %), the pin's rising mid-point to gclk 3.3 ns (scratch copy of
+    the tt deck cut to 4.1 us). The scratch build then ran past 6.001 us.
+  - *After the fix (release ngspice):* force = 1 (scratch copy of the tt run deck with the new leaf) and force = 0
+    (`signoff sim ... --corner tt --at force=0`) both stopped again at 35.0000 us; wake A 17.304 us, vdip 0.89 V
+    (force = 1) and 0.96 V (force = 0), no isolation error up to the stop. Rows wake_cells and
+    wake_cells_isolation stay pending; ss_hot, ss_cold and ff_hot not run.
 - **The long loop's view after the fix** (scratch `loop_dc` cut to 70 us, d_cosim logic, `signoff sim`): tt
   both wakes 17.302 us, valid in sleep 1.0 uV; ss_cold wake 1 took 17.30 us, then the run stopped at 20.6658 us
   ("cause unrecorded"), 166 ns into a phase 2, where the open stop at the end of OTA1's slewing at ss_cold sits
