@@ -421,6 +421,8 @@ corner, "scratch" runs are copies of a bench or small decks under a scratch conf
     (`signoff sim ... --corner tt --at force=0`) both stopped again at 35.0000 us; wake A 17.304 us, vdip 0.89 V
     (force = 1) and 0.96 V (force = 0), no isolation error up to the stop. Rows wake_cells and
     wake_cells_isolation stay pending; ss_hot, ss_cold and ff_hot not run.
+  - *`pd` at ff_hot with the fix* (`signoff sim`): pd_current 7.45 nA (avdd 2.57, dvdd 4.88 nA), met; valid at
+    20.004 us, vsw 1.0 uV in sleep.
 - **The long loop's view after the fix** (scratch `loop_dc` cut to 70 us, d_cosim logic, `signoff sim`): tt
   both wakes 17.302 us, valid in sleep 1.0 uV; ss_cold wake 1 took 17.30 us, then the run stopped at 20.6658 us
   ("cause unrecorded"), 166 ns into a phase 2, where the open stop at the end of OTA1's slewing at ss_cold sits
