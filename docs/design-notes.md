@@ -436,3 +436,24 @@ not committed) whose decks are copies of `loop_dc` (same circuit, sources and `.
   369.509 us, 9 ns after a falling edge (the clock's fall, p1's fall and the comparator's decision), and its
   log holds three Icarus "time reversal" errors of the d_cosim view (234.0, 254.0, 315.0 us), the ss_hot
   runs' open item, which void the run under signoff.
+- **tt, vin 0.75 VDD, 342.5 us: not dissected.** A copy of the deck on the circuit of e14f63d with every node
+  saved only from 341 us (`.tran 20n 345u 341u 20n uic`, the explicit 20 ns maximum step equal to the full
+  deck's) did not stop: it ran its 345 us (3584 s), so a start time or an end time that differs from the full
+  deck's moves the trajectory even with the same maximum step, as the third round found for this input. A
+  faithful dissection needs the full deck's own `.tran` line and end time with every node saved (about 3 GB of
+  raw file over 342 us at tt); not run in this round.
+- **ff_hot 0.25's new stop (369.509 us): not dissected, one lead.** The scratch ngspice build on the same run
+  folder did not stop there (it passed 369.5 us in steps of 0.13 to 0.2 ns and was ended at 371 us), so it
+  gives no failed step; but in its Newton iterations at 369.5067 us, as p1 fell, the comparator's latch-clock
+  NOR inner node ck_1 ran from 0.40 to 4.85 V in one iteration and swung for eight, with ck at -0.42 V. That
+  NOR (cells/comp.spice) has p1, its last-arriving input, at the rail and h at the output: the stack order
+  that this round removed from the clock generator. Not changed in this round: a comparator change is to be
+  checked on the comp bench and by a whole-loop run at ff_hot past 369.5 us (about 30 minutes).
+- **ff_hot, vin 0.75 VDD (CI: 166.5 us), with the fix:** the whole `loop_dc` deck (scratch copy with vin_frac
+  0.75, post script run) ran all 462 us with no stop and no Icarus error, 2247 s of analysis on a shared
+  machine: both wakes 17.301 us, err_pct 0 and wake_err_pct 0 (density 0.75), DC estimate within 0.040 % FS,
+  coefficients within 0.26 % (a1 0.24976, b1 0.24936, c1 0.33335, a2 0.24996), cm_err 16.6 mV, 167.0 uW.
+- **Open:** the tt 0.75 stop (not reproduced, above; this round's changes move its trajectory anyway), the
+  ff_hot 0.25 stop at 369.509 us (comparator lead above), and the Icarus time-reversal errors of the d_cosim
+  view, which now also void the ff_hot 0.25 run. Not run after the fix: loop_dc at tt, ss_cold and ss_hot, and
+  the clkgen bench's other rows' corners beyond tt, ss_cold and ff_hot non-overlap.
