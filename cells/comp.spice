@@ -33,8 +33,12 @@ XKfp h hn avdd avdd sg13_hv_pmos w=0.3u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 *     steps of a transient (a 2.4 um NOR gave 0.2 ns edges and stopped a whole-loop transient at ff_hot; the
 *     1/0.4 um NOR, 0.5 ns edges, let a whole-loop step take the whole decision at once, design notes). The
 *     comparator has most of phase 2's first 10 ns to decide, so a few ns of edge cost no accuracy.
-XC1 ck_1 p1 avdd avdd sg13_hv_pmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
-XC2 ck h ck_1 avdd sg13_hv_pmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
+*     Stack order: p1, the input that switches ck each cycle, drives the PMOS at the output and h (static
+*     through a conversion) the one at the rail, so the stack node ck_1 already sits at AVDD when p1 falls; with
+*     p1 at the rail, ck_1 swung from 0.4 to 4.85 V within a Newton iteration of a whole-loop step at ff_hot
+*     (design notes, fourth round), the clock generator's failure.
+XC1 ck_1 h avdd avdd sg13_hv_pmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
+XC2 ck p1 ck_1 avdd sg13_hv_pmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
 XC3 ck p1 vss vss sg13_hv_nmos w=0.3u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XC4 ck h vss vss sg13_hv_nmos w=0.3u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 * tail: clocked switch, 2 um, about twice the pair's current capability at the start of evaluation
