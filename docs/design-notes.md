@@ -541,6 +541,13 @@ scratch configuration that includes `signoff/bismod.toml` (kept out of git).
   Schmitt (enb_s, es1, es2), so that each flip takes about 1 ns, several steps; the detector's delay grows by
   about that much against the ready chain's eight stages.
 
+- **The comparator's latch-clock NOR: the lead of the ff_hot 0.25 stop, acted on.** In cells/comp.spice the NOR
+  ck = NOR(p1, h) now has p1's PMOS at the output and h's (static through a conversion) at the rail, the stack
+  order given to the clock generator above, so its stack node ck_1 sits at AVDD when p1 falls. `comp`
+  (`signoff sim`, tt and ff_hot, 2026-12-24): 0 wrong decisions; p1's fall to q in 4.0 to 6.1 ns over the
+  bench's six timed decisions. Whether the ff_hot 0.25 stop at 369.5 us is gone is shown only by the whole-loop
+  runs that follow (its trajectory moved with every change of this round).
+
 ## reltol switch against 1e-4 at every corner
 
 Runs of 2026-12-24 at commit 74fd03f, schematic, the wake-up control's synchronous logic as d_cosim of its RTL,
