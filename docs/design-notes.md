@@ -548,6 +548,21 @@ scratch configuration that includes `signoff/bismod.toml` (kept out of git).
   bench's six timed decisions. Whether the ff_hot 0.25 stop at 369.5 us is gone is shown only by the whole-loop
   runs that follow (its trajectory moved with every change of this round).
 
+- **Whole runs on commit 7a843cb** (the OTAs' fold currents, the d_cosim view's fix, the clock generator and
+  rail-select gates, the Schmitt loads; before the clock nand's loads and the comparator's stack order), `signoff
+  sim` of `loop_dc` at tt and a scratch entry of the same deck at ff_hot, 2026-12-24, four runs side by side
+  with two to four more on the machine. **tt: both runs ran all 462 us** (2185 and 2128 s of analysis): vin 0.25
+  err_pct 0.25 (density 0.2525), wake_err_pct 0.33, DC estimate within 0.086 % FS, coefficients within 0.25 %,
+  cm_err 20.2 mV, 136.9 uW; vin 0.75 err_pct 0, wake_err_pct 0, DC estimate within 0.028 % FS, coefficients
+  within 0.21 %, cm_err 21.5 mV, 136.9 uW; both wakes 17.302 us. The summing nodes' common mode reached
+  -796 to +668 mV about vcm (R2's planned range is -0.4 to +0.6 V: open, see the R2 row). ff_hot: vin 0.75 ran
+  all 462 us (err_pct 0, DC estimate within 0.037 % FS, coefficients within 0.25 %, cm_err 21.1 mV, 195.3 uW
+  at 3.6 V); vin 0.25 stopped at 413.509 us, 9.5 ns after a falling edge, the comparator's decision, the site
+  of the stack-order change above (which that run did not have). Earlier on the same day, on commit c09aa47
+  (the OTAs' fix alone, the old d_cosim view), both ss_cold runs ran their 462 us (vin 0.25: err_pct 0.25, DC
+  estimate within 0.071 % FS, coefficients within 0.19 %, cm_err 20.2 mV; vin 0.75: err_pct 0, within 0.016 %
+  FS and 0.16 %, cm_err 19.5 mV; wakes 17.30 us), the 0.75 run voided by one Icarus time reversal at 402.0 us.
+
 ## reltol switch against 1e-4 at every corner
 
 Runs of 2026-12-24 at commit 74fd03f, schematic, the wake-up control's synchronous logic as d_cosim of its RTL,
