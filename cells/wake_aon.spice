@@ -28,11 +28,6 @@ XSP3 es1 enb_s vss dvdd sg13_hv_pmos w=0.6u l=0.4u ng=1 as=0.204p ad=0.204p ps=1
 XSN1 es2 en vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XSN2 enb_s en es2 vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XSN3 es2 enb_s dvdd vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* enb_s carries 41 fF and the stack nodes es1, es2 10 fF each (cap_cmim 5.2 and 2.58 um squares), as the rail
-* detector below (same Schmitt, same reason): the regenerative flip spans several time steps, about 1 ns.
-XSC1 enb_s vss cap_cmim w=5.2u l=5.2u
-XSC2 es1 vss cap_cmim w=2.58u l=2.58u
-XSC3 es2 vss cap_cmim w=2.58u l=2.58u
 XEP1 enf enb_s dvdd dvdd sg13_hv_pmos w=1.2u l=0.4u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XEN1 enf enb_s vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * --- header driver: hdr_g = not en, onto the header's 40 um gate (about 90 fF) in 1 to 3 ns ---
@@ -61,12 +56,13 @@ XRP3 rs1 railb vss dvdd sg13_hv_pmos w=0.6u l=0.4u ng=1 as=0.204p ad=0.204p ps=1
 XRN1 rs2 vsw vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XRN2 railb vsw rs2 vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XRN3 rs2 railb dvdd vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* railb carries 41 fF and the stack nodes rs1, rs2 10 fF each (cap_cmim 5.2 and 2.58 um squares). Unloaded,
-* the Schmitt's regenerative flip (railb, rs1, rs2 and railok) fell inside one time step as vsw came up at
-* 0.28 V/ns, whose Newton iterations diverged: the whole-loop transient at tt stopped 6.5 ns after en's second
-* rise (design notes, fourth round). Loaded, the flip takes about 1 ns, several steps; the detector's delay
-* grows by about that much, against the ready chain's 8 stages.
-XRC1 railb vss cap_cmim w=5.2u l=5.2u
+* railb and the stack nodes rs1, rs2 carry 10 fF each (cap_cmim 2.58 um squares). Unloaded, the Schmitt's
+* regenerative flip (railb, rs1, rs2 and railok) fell inside one time step as vsw came up at 0.28 V/ns, whose
+* Newton iterations diverged: the whole-loop transient at tt stopped 6.5 ns after en's second rise (design
+* notes, fourth round). 10 fF spreads the flip over a few steps; 41 fF on railb (and on the en input's Schmitt)
+* made a 15 ns ramp at ss_cold (the weak series stack at 1.08 V) into the next inverter, which stopped the run
+* at the sleep's entry (design notes).
+XRC1 railb vss cap_cmim w=2.58u l=2.58u
 XRC2 rs1 vss cap_cmim w=2.58u l=2.58u
 XRC3 rs2 vss cap_cmim w=2.58u l=2.58u
 XOP1 railok railb dvdd dvdd sg13_hv_pmos w=1.2u l=0.4u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
