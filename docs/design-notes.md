@@ -563,6 +563,20 @@ scratch configuration that includes `signoff/bismod.toml` (kept out of git).
   estimate within 0.071 % FS, coefficients within 0.19 %, cm_err 20.2 mV; vin 0.75: err_pct 0, within 0.016 %
   FS and 0.16 %, cm_err 19.5 mV; wakes 17.30 us), the 0.75 run voided by one Icarus time reversal at 402.0 us.
 
+- **ss_cold, both inputs, 30.3129 us: the Schmitt loads of the rail-detector fix were too large.** The first
+  whole runs after the Schmitt loads above (`signoff sim` of `loop_dc` at ss_cold on commit 599d631) both
+  stopped 12.9 ns after en fell (the sleep's entry). Dissected (scratch copy cut to 30.32 us, every node
+  saved, the same stop): the en input's Schmitt output enb_s, now carrying 41 fF, rose at 0.07 V/ns (its weak
+  series PMOS at 1.08 V and -40 C), a 15 ns ramp into the next inverter (enf) on which the step grew to 4.4 ns:
+  the slow ramp into a logic threshold that the plan forbids, made by the fix. Fix (cells/wake_aon.spice): no
+  load on the en input's Schmitt (it was not a stop site: en comes with the pin's edge), and 10 fF in place of
+  41 fF on the rail detector's output railb (rs1 and rs2 keep 10 fF).
+- **The bench's clock lost a breakpoint (found on the wake_cells bench, R11 section).** ngspice's PULSE source
+  places a time in its period with floor((t - td)/per); at a rising edge's start one ulp below tclk0 + n us it
+  comes out one period short and the source never asks for the breakpoint at the end of that rise, so the
+  step out of the edge's start is 2 ns across the whole edge. benches/fixture_stim.inc (shared by every
+  whole-macro bench) now writes the clock as a repeating PWL whose period wrap falls in the flat low half.
+
 ## reltol switch against 1e-4 at every corner
 
 Runs of 2026-12-24 at commit 74fd03f, schematic, the wake-up control's synchronous logic as d_cosim of its RTL,
