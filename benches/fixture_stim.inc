@@ -4,7 +4,7 @@
 * with no capacitance on a rail fed through 0.5 ohm, a 2 ns edge on en stopped the ff_hot runs with "timestep
 * too small", design notes); vcm (AVDD/2, from the board's buffer) through 1 kohm
 * with its 100 pF decoupling; vin through 1 kohm with 2 pF of pad and board; the 1 MHz clock at dvdd level
-* with 2 ns edges through 50 ohm; en and rst_n through 1 kohm. dout and valid each drive a kit inverter on dvdd
+* with 2 ns edges through 50 ohm (rising at tclk0 + n us); en and rst_n through 1 kohm. dout and valid each drive a kit inverter on dvdd
 * (the next stage's input). The deck sets the stimulus sources en_s, rst_s, vin_s and the clock's start tclk0.
 * Power-up: the run starts from every node at 0 V (tran ... uic); dvdd ramps up over the first 50 ns, then avdd,
 * vcm and vin over tramp (0.5 us) from tdv (0.3 us): the logic supply first, as at a power-on that sequences
@@ -27,7 +27,16 @@ Ccm vcm 0 100p
 Rvin vin_s vin 1k
 Cvin vin 0 2p
 
-Vclk clk_s 0 pulse(0 {dvdd} {tclk0} 2n 2n {0.5u-2n} 1u)
+* The clock: 0 V until tclk0, then 1 MHz with 2 ns straight edges (rising at tclk0 + n us). Written as a PWL
+* that repeats from a point in the middle of the low half (tclk0 - 0.25 us), not as a PULSE: ngspice's PULSE
+* finds its place in the period with floor((t - td)/per), which at a rising edge's start can come out one
+* period short (t one ulp below tclk0 + n us, as at 35.000 us with tclk0 = 1 us); the source then never asks for
+* the breakpoint at the end of that rise, so the time step out of the edge's start is a tenth of the 20 ns
+* maximum, 2 ns, over the whole edge, and the whole-macro run with the logic at transistor level stopped there
+* (design notes, R11). The repeating PWL's own period wrap falls on the flat low level, where a lost breakpoint
+* moves nothing; each edge's corners stay breakpoints.
+Vclk clk_s 0 pwl(0 0 {tclk0-0.25u} 0 {tclk0} 0 {tclk0+2n} {dvdd} {tclk0+0.5u} {dvdd} {tclk0+0.502u} 0
++ {tclk0+0.75u} 0) r={tclk0-0.25u}
 Rclk clk_s clk 50
 Cclk clk 0 1p
 Ren en_s en 1k

@@ -423,6 +423,45 @@ corner, "scratch" runs are copies of a bench or small decks under a scratch conf
     wake_cells_isolation stay pending; ss_hot, ss_cold and ff_hot not run.
   - *`pd` at ff_hot with the fix* (`signoff sim`): pd_current 7.45 nA (avdd 2.57, dvdd 4.88 nA), met; valid at
     20.004 us, vsw 1.0 uV in sleep.
+- **`wake_cells`'s stop at 35.0000 us: the clock source's lost breakpoint, fixed in the benches' clock** (runs of
+  2026-12-24 on a helper branch, schematic, one thread a run).
+  - *Cause.* The last accepted point of the stopped runs is 3.49999999999999901576e-05 s (read from the earlier
+    dissect raw, every node saved), 1e-20 s short of 35 us: a PULSE source asks for each corner as the present
+    time plus the wait to it, so the clock's corners drift by a few units of the last place. At the accept there, the PULSE
+    source places itself in its period with floor((t - td)/per) = floor(33.999...) = 33, one period short; it
+    reads the time as the period's end, asks for a breakpoint about 3e-21 s away, which ngspice drops as the
+    present time, and never asks for the end of the rise at 35.002 us. The step out of a breakpoint is then a
+    tenth of the earlier 20 ns step (up to 2 ns) instead of a tenth of the 2 ns rise, so it can hold the whole
+    edge and the logic's clock cascade, the kind of step whose Newton iterations diverge (above). The source's
+    own arithmetic, redone in a short script, gives the same 3.49999999999999901576e-05 s and the same floor;
+    with tclk0 = 1 us it loses a rise's end at 35, 37, 40 us and about thirty more times in 462 us, and moving
+    tclk0 (0.75 to 2 us tried) only moves the losses. Not shown directly: no run printed the failed step
+    (the scratch build's run, which prints every Newton iteration, was stopped to free its core for the fix).
+  - *Fix (the benches' clock source, shared by every whole-macro bench).* The same waveform as a PWL that
+    repeats from the middle of the clock's low half (tclk0 - 0.25 us). A PWL asks for each listed corner; its
+    own period wrap can drop a breakpoint the same way, but there the level is flat and nothing is lost (the
+    same script over 462 us: every rise and fall keeps both corners). A deck with both sources side by side
+    (tt, 41 us): they differ by at most 6 pV. Not a solver setting: reltol, tmax and method are unchanged.
+  - *After it* (`signoff sim signoff/bismod.toml wake_cells --corner tt`, both forces side by side, 20 min
+    with eight other runs on the machine): both ran their 41 us. force = 1: wake A 17.304 us, wake B 17.296 us
+    (from en's second rise), wake_us 17.304 (at most 25, met), errors 0 (val_early_a 3.0 mV, val_early_b
+    0.09 mV, pd at least 3.2999 V, hold at least 3.181 V); force = 0: 17.304 and 17.296 us, errors 0.
+    vdip_v is now 1.1999 V in both (0.89 and 0.96 V in the runs that stopped): those ran before 41 fF went onto
+    en's Schmitt output (same day, "the rail detector's flip" in the fourth round), which slows en's path; in
+    the 8 ns low the rail no longer moved, while ready still fell (valid rose a second time, at 39.005 us: a
+    whole wake). Not looked into: how far the header's gate rose. The short sleep so no longer tests a rail
+    caught part-way down (open).
+  - *Control:* a scratch copy of the tt force = 0 run deck above with only the clock put back to the PULSE (and
+    the end at 36 us) stopped at 35.0 us as before ("timestep too small", "trouble with node avdd"), so the
+    circuit as merged (the loaded Schmitt inputs and clock gate) still met the trap and the clock's form
+    alone removes it.
+  - *ss_cold, force = 0* (`signoff sim ... --corner ss_cold --at force=0`, with the fix): ran its 41 us, no
+    stop, but **errors = 3** and no wake B: wake A 17.307 us (valid at 20.008 us), then valid stayed high
+    (1.08 V) through the 8 ns low of en at 21.7 us, pd went low at 22.53 us and hold at 29.53 us, and valid
+    never rose a second time; vdip_v 1.080 V (the rail did not move). At ss_cold the 8 ns low no longer
+    puts the macro to sleep: at tt ready still fell, here it seems not to (the en input's loaded Schmitt,
+    which filters short lows, is the likely place; not yet dissected). Rows wake_cells and
+    wake_cells_isolation fail at ss_cold on this; force = 1, ff_hot and ss_hot not yet run at this commit.
 - **The long loop's view after the fix** (scratch `loop_dc` cut to 70 us, d_cosim logic, `signoff sim`): tt
   both wakes 17.302 us, valid in sleep 1.0 uV; ss_cold wake 1 took 17.30 us, then the run stopped at 20.6658 us
   ("cause unrecorded"), 166 ns into a phase 2, where the open stop at the end of OTA1's slewing at ss_cold sits
