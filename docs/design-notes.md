@@ -456,9 +456,9 @@ corner, "scratch" runs are copies of a bench or small decks under a scratch conf
     circuit as merged (the loaded Schmitt inputs and clock gate) still met the trap and the clock's form
     alone removes it.
   - *ss_cold, force = 0* (`signoff sim ... --corner ss_cold --at force=0`, with the fix): ran its 41 us, no
-    stop, but **errors = 3** and no wake B: wake A 17.307 us (valid at 20.008 us), then valid stayed high
-    (1.08 V) through the 8 ns low of en at 21.7 us, pd went low at 22.53 us and hold at 29.53 us, and valid
-    never rose a second time; vdip_v 1.080 V (the rail did not move). At ss_cold the 8 ns low no longer
+    stop, but **errors = 3** and no wake B: wake A 17.307 us (valid at 20.008 us), then valid read 1.08 V inside the
+    window after the 8 ns low of en at 21.7 us (its maximum at 23.51 us) and never rose a second time, pd read
+    0 V (its minimum at 22.53 us) and hold 0 V (29.53 us) in theirs: the macro seems to have stayed awake; vdip_v 1.080 V (the rail did not move). At ss_cold the 8 ns low no longer
     puts the macro to sleep: at tt ready still fell, here it seems not to (the en input's loaded Schmitt,
     which filters short lows, is the likely place; not yet dissected). Rows wake_cells and
     wake_cells_isolation fail at ss_cold on this; force = 1, ff_hot and ss_hot not yet run at this commit.
