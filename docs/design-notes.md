@@ -459,9 +459,13 @@ corner, "scratch" runs are copies of a bench or small decks under a scratch conf
     stop, but **errors = 3** and no wake B: wake A 17.307 us (valid at 20.008 us), then valid read 1.08 V inside the
     window after the 8 ns low of en at 21.7 us (its maximum at 23.51 us) and never rose a second time, pd read
     0 V (its minimum at 22.53 us) and hold 0 V (29.53 us) in theirs: the macro seems to have stayed awake; vdip_v 1.080 V (the rail did not move). At ss_cold the 8 ns low no longer
-    puts the macro to sleep: at tt ready still fell, here it seems not to (the en input's loaded Schmitt,
-    which filters short lows, is the likely place; not yet dissected). Rows wake_cells and
-    wake_cells_isolation fail at ss_cold on this; force = 1, ff_hot and ss_hot not yet run at this commit.
+    puts the macro to sleep. A scratch copy of this deck cut to 21.9 us with wake_aon's nodes saved: en fell to
+    0 V for the 8 ns, but the en input's Schmitt output enb_s (41 fF since the rail detector's fix) rose only to
+    0.40 V of 1.08 V and fell back; enf, sb, ready, rst_l, vsw and valid did not move. So the loaded en
+    Schmitt filters an 8 ns low at ss_cold (at tt ready still fell). force = 1 (`--at force=1`): the same, 41 us
+    with no stop, wake A 17.307 us, errors 3, no wake B. Rows wake_cells and wake_cells_isolation fail at
+    ss_cold on this (open: either en's Schmitt loaded less, so that an 8 ns low is seen at every corner, or a
+    stated least en low with the bench's short sleep at it); ff_hot and ss_hot not run.
 - **The long loop's view after the fix** (scratch `loop_dc` cut to 70 us, d_cosim logic, `signoff sim`): tt
   both wakes 17.302 us, valid in sleep 1.0 uV; ss_cold wake 1 took 17.30 us, then the run stopped at 20.6658 us
   ("cause unrecorded"), 166 ns into a phase 2, where the open stop at the end of OTA1's slewing at ss_cold sits
