@@ -613,7 +613,8 @@ scratch configuration that includes `signoff/bismod.toml` (kept out of git).
   series PMOS at 1.08 V and -40 C), a 15 ns ramp into the next inverter (enf) on which the step grew to 4.4 ns:
   the slow ramp into a logic threshold that the plan forbids, made by the fix. Fix (cells/wake_aon.spice): no
   load on the en input's Schmitt (it was not a stop site: en comes with the pin's edge), and 10 fF in place of
-  41 fF on the rail detector's output railb (rs1 and rs2 keep 10 fF).
+  41 fF on the rail detector's output railb (rs1 and rs2 keep 10 fF); the same 41 fF had also made the input Schmitt miss
+  `wake_cells`'s 8 ns sleep at ss_cold (R11 section). `wake_cells` has not been rerun with this change.
 - **The bench's clock lost a breakpoint (found on the wake_cells bench, R11 section).** ngspice's PULSE source
   places a time in its period with floor((t - td)/per); at a rising edge's start one ulp below tclk0 + n us it
   comes out one period short and the source never asks for the breakpoint at the end of that rise, so the
