@@ -74,6 +74,11 @@ phase 2 and hold, least over the input common modes vcm -0.4, vcm and vcm +0.6 V
 | ota2_gain | ota2_ac.gain_db | at least 60 dB | 78.7 | 77.7 | 78.4 | 78.8 | met |
 | ota2_pm | ota2_ac.pm_deg | at least 60 deg | 81.5 | 82.4 | 81.4 | 81.4 | met |
 
+Since then (2026-12-24) both OTAs carry a fold current above their tail current (design notes, fourth round):
+`signoff sim` of `ota1_ac` and `ota2_ac` at tt and ss_cold, schematic: OTA1 gain 74.9 and 74.2 dB, phase margin
+84.5 and 85.8 deg; OTA2 75.5 and 75.2 dB, 82.9 and 82.8 deg (ss_hot and ff_hot not rerun; the CI run gives
+them). The table above is of the first cut.
+
 Other figures of those runs: the .op against the settled clocked transient (R3) within 0.2 to 7.8 mV; OTA1's
 least incremental gain at +/-0.8 V per side 74.7 to 75.8 dB and the cubic part of its input error at 0.8 V peak
 11 to 28 uV (second review, case 1); closed-loop step overshoot 0.2 to 0.4 % (OTA1 at ss_cold: 0.175 %, from the
@@ -82,10 +87,11 @@ bench bounded by count, a `signoff sim` run of 2026-12-23); loop unity-gain freq
 
 Comparator (`signoff sim signoff/bismod.toml comp` at tt, ss_cold and ff_hot, 2026-12-23, schematic, after its
 latch was slowed so that a transient resolves each decision over several steps): 0 wrong decisions; 1 mV decided
-in 5.5 (tt), 8.5 (ss_cold) and 6.5 ns (ff_hot) from p1's fall; 1.09 uA from AVDD at tt.
+in 5.5 (tt), 8.5 (ss_cold) and 6.5 ns (ff_hot) from p1's fall; 1.09 uA from AVDD at tt. With its latch clock's
+stack reordered (2026-12-24, `signoff sim` at tt and ff_hot): 0 wrong decisions, p1's fall to q in 4.0 to 6.1 ns.
 
 Power-down (row pd_current, `signoff sim signoff/bismod.toml pd --corner ff_hot`, 2026-12-23, schematic, the
-logic's rail switched off in sleep, R11): 7.49 nA against 200 (and the 50 nA stretch): avdd 2.61 nA, dvdd 4.87
+logic's rail switched off in sleep, R11; rerun on commit 8369217, 2026-12-24: 7.30 nA, avdd 2.39, dvdd 4.91): 7.49 nA against 200 (and the 50 nA stretch): avdd 2.61 nA, dvdd 4.87
 nA, read once the switched rail had settled (1 uV), the clock running at the pin. 351.7 nA before R11, in the
 clean-clone CI run of commit 5d074c0.
 
@@ -94,20 +100,30 @@ change, 20 fixed-seed mismatch samples, schematic): every sample completed; offs
 2.31 mV, mean +/- 3 sigma -8.54 to +5.35 mV against +/-15 mV.
 
 The rows of the whole loop (`loop_dc`: dc_error_typ, dc_error, diffeq_error, cm_error, power, wake_time,
-wake_dc_error) are not met: `loop_dc` carries both wakes (from power-on and from a sleep entered mid-conversion
-with the clock running) and then 400 cycles, about 462 us, with the wake-up control's synchronous logic as
-d_cosim of its RTL and the run at reltol 1e-3 after the power-up. In `signoff sim` runs at four corners
-(2026-12-23, schematic, before the R11 merge) one run ended, ss_hot at vin 0.75 VDD: both wakes 17.3 us,
-bit density 0.75 over the 400 cycles and the 300 after the second wake, the DC estimate within 0.028 % FS,
-the fitted b1, a1, c1, a2 within 0.18 %, output common mode within 12.6 mV of vcm, 103.6 uW. The seven others
-stopped with "timestep too small" between 100 and 413 us: one Newton attempt diverges to NaN in a step that holds
-a whole switching cascade, and ngspice retries every smaller step from that NaN (design notes, "third round").
-None of these is a sign-off of a row at tt. In the clean-clone CI run of commit e14f63d (2026-12-23 22:50, after
-the R11 merge) tt at vin 0.25 VDD ran all 462 us: both wakes 17.3 us, err_pct 0.25 % (bit density 0.2525), the DC
-estimate within 0.091 % FS, b1, a1, c1, a2 within 0.27 %, output common mode within 15.7 mV of vcm, 117.2 uW;
-tt 0.75 stopped at 342.5 us, ss_cold at 28.7 and 139.6 us, ff_hot at 75.5 and 166.5 us, and both ss_hot runs
-ran to their end but gave no value, their logs holding Icarus's "time reversal" errors (the d_cosim view of the
-logic, since R11). That CI run took 56.5 minutes for `make test` on eight cores and ended SIGNOFF OPEN.
+wake_dc_error) are not signed off yet: `loop_dc` carries both wakes (from power-on and from a sleep entered
+mid-conversion with the clock running) and then 400 cycles, about 462 us, with the wake-up control's
+synchronous logic as d_cosim of its RTL and the run at reltol 1e-3 after the power-up. `signoff sim` of
+`loop_dc` at the four corners on commit 8369217 (2026-12-24, schematic, eight runs side by side with up to ten
+on the machine): seven of the eight runs ran all 462 us; tt at vin 0.75 VDD stopped at 223.5 us ("timestep too
+small", not dissected yet), so every loop row lacks that one run and stays pending. Figures of the seven:
+
+| figure | tt 0.25 | ss_hot 0.25 / 0.75 | ss_cold 0.25 / 0.75 | ff_hot 0.25 / 0.75 | limit |
+|---|---|---|---|---|---|
+| err_pct (% FS) | 0.25 | 0.25 / 0 | 0.25 / 0 | 0.25 / 0 | 1.5 at tt, 2.5 |
+| wake_err_pct (% FS) | 0.33 | 0.33 / 0 | 0.33 / 0 | 0.33 / 0 | 1.5 |
+| DC estimate error (% FS) | 0.087 | 0.070 / 0.028 | 0.070 / 0.017 | 0.098 / 0.036 | (R5) |
+| coef_err_pct (%) | 0.26 | 0.20 / 0.19 | 0.19 / 0.16 | 0.30 / 0.24 | 5 at tt |
+| cm_err_mv | 22.9 | 18.0 / 17.7 | 16.6 / 16.6 | 21.9 / 21.8 | 50 |
+| wake_us | 17.30 | 17.31 / 17.31 | 17.31 / 17.31 | 17.30 / 17.30 | 25 |
+| power_uw | 136.9 | 121.4 / 121.4 | 95.5 / 95.5 | 195.2 / 195.3 | 200 at tt, 3.3 V |
+
+(err_pct is the bit density's distance from vin/VDD over 400 cycles: 0.2525 for 0.25, one bit in 400; the DC
+estimate corrects it with the residue term, R5.) On the commit before (7a843cb, before the clock nand's loads,
+the comparator's stack order and the clock fixture's fix) both tt runs ran all 462 us (vin 0.75: err_pct 0,
+DC estimate within 0.028 % FS, coefficients within 0.21 %, 136.9 uW), and ff_hot 0.25 stopped at 413.5 us:
+every change moves the trajectory, and a stop falls where a step holds a whole switching event (design notes,
+"Stops of the fourth round"). The summing nodes' common mode reached -811 to +743 mV about vcm in these runs,
+beyond the -0.4 to +0.6 V over which `ota1_ac` shows the gain (R2, pending).
 
 ## Use
 
@@ -118,13 +134,14 @@ Two commands, from the project's root:
     make test    # builds everything from source, runs `signoff run` on each configuration in signoff/,
                  # then prints signoff/pending
 
-`make sim VIN_FRAC=0.6` converts another DC input. `make rate` measures what a simulated microsecond of the
-whole loop costs at tt and ss_cold: at tt (2026-12-23, schematic, machine shared with other runs) 3.42 s a
-simulated microsecond and 304 accepted points a cycle (117 and 138 in the 60 ns after each edge, 48 in the
-rest); at ss_cold its run stopped at 33.66 us (design notes). The one loop run that ended (ss_hot, 462 us,
-2026-12-23) took 46 minutes with twelve runs on the machine's eight cores; `make sim` at tt stops before its end
-at some inputs (vin 0.25 VDD ran to its end in the CI run above in 2270 s, 38 minutes, with the machine full; 0.3 VDD, the
-`make sim` default, has not been run), so the main job may stop before it prints a DC estimate.
+`make sim VIN_FRAC=0.6` converts another DC input; `make r2` runs the loop at vin 2 % and 98 % of VDD (design
+review R2; not run yet). `make rate` measures what a simulated microsecond of the whole loop costs at tt and
+ss_cold: on commit 599d631 (2026-12-24, schematic, six to eight runs on the machine's eight cores) 5.25 s a
+simulated microsecond at tt and 4.77 at ss_cold, 320 accepted points a cycle (about 127 in the 60 ns after the
+rising edge, 146 after the falling one, 46 in the rest); the budget is 4 s (design notes). A whole `loop_dc`
+run took 2128 to 2254 s of analysis (35 to 38 minutes) with ten to sixteen runs on the machine (2026-12-24);
+`make sim` (vin 0.3 VDD, tt) has not been run on this commit, and a run that stops ("timestep too small")
+prints no DC estimate.
 
 ## Tools
 
