@@ -621,6 +621,21 @@ scratch configuration that includes `signoff/bismod.toml` (kept out of git).
   step out of the edge's start is 2 ns across the whole edge. benches/fixture_stim.inc (shared by every
   whole-macro bench) now writes the clock as a repeating PWL whose period wrap falls in the flat low half.
 
+- **The runs of commit 8369217** (this round's last circuit: the Schmitt loads reduced, the clock fixture's fix;
+  `signoff sim` of `loop_dc` at four corners, 2026-12-24, eight runs side by side with up to ten on the
+  machine): seven of eight ran all 462 us (ss_cold, ss_hot, ff_hot at both inputs, tt at vin 0.25; figures in
+  the README); tt at vin 0.75 stopped at 223.512 us. `wake_cells` on the same commit: ss_cold stopped at
+  2.7098 us with both forces (9.8 ns after en's first rise) and ss_hot force 1 at 6.006 us; not dissected.
+- **tt, vin 0.75 VDD, 223.512 us: the comparator's SR latch (dissected, not fixed in this round).** A copy of
+  the run with every node saved (the deck's own `.tran` line, the end at 223.52 us; a 2 GB raw file) stopped at
+  the same time, 12 ns after the falling clock edge. Over the last accepted points (steps of 0.2 to 0.35 ns) the
+  StrongARM latch decided over about 1.8 ns as designed (x1, x2, o2 falling 1 to 2.3 V/ns), then r (10 fF) rose
+  at 4.8 V/ns and the SR latch's qi fell at 2.9 V/ns with its stack node qi_1 in the last accepted step: the NOR
+  SR latch (qi, qbi: no load but the output buffers' gates) flips regeneratively, and its output buffers drive
+  the integrators' DAC gates, all within the failed step. Proposed fix for the next round: load qi and qbi
+  (about 20 fF each) so that the SR latch's flip spans several steps, as the StrongARM's nodes already are;
+  then the comp bench and a whole tt run.
+
 ## reltol switch against 1e-4 at every corner
 
 Runs of 2026-12-24 at commit 74fd03f, schematic, the wake-up control's synchronous logic as d_cosim of its RTL,
