@@ -340,6 +340,12 @@ Scratch and `signoff sim` runs of `ota1_ac`, ss_cold unless named, 2026-12-23; a
   also lost its small steps (499 points, 2.8 % at ss_cold); with the 2 ns limit 0.29 % (ss_cold) and 0.32 % (tt),
   127 s and 115 s a run; ss_hot and ff_hot not rerun here.
 
+- **Open (2026-12-24): the planted fault's ss_cold run reaches ngspice's transient-op fallback again.** In the
+  clean-clone CI run of commit 288391c (OTA1 with 6 uA output branches), the fault's `ota1_ac` ended at tt,
+  ss_hot and ff_hot, but at ss_cold the `.op` after the CMFB-start section failed gmin stepping and source
+  stepping and went to "Transient op started", still running after 12 minutes when this was written: an
+  analysis not bounded by count (R15). To do: a bounded start for that `.op`.
+
 ## R11: the logic off in sleep (cells/wake_aon.spice)
 
 Runs of 2026-12-23 on the helper branch, schematic, one thread a run; `signoff sim` runs name their bench and
