@@ -59,9 +59,10 @@ XRN3 rs2 railb dvdd vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=
 * railb and the stack nodes rs1, rs2 carry 10 fF each (cap_cmim 2.58 um squares). Unloaded, the Schmitt's
 * regenerative flip (railb, rs1, rs2 and railok) fell inside one time step as vsw came up at 0.28 V/ns, whose
 * Newton iterations diverged: the whole-loop transient at tt stopped 6.5 ns after en's second rise (design
-* notes, fourth round). 10 fF spreads the flip over a few steps; 41 fF on railb (and on the en input's Schmitt)
-* made a 15 ns ramp at ss_cold (the weak series stack at 1.08 V) into the next inverter, which stopped the run
-* at the sleep's entry (design notes).
+* notes, fourth round). 10 fF spreads the flip over a few steps. A first fix put 41 fF on railb and on the en
+* input's Schmitt output; on the en Schmitt it made a 15 ns ramp at ss_cold (its weak series stack at 1.08 V)
+* into the next inverter, which stopped the run at the sleep's entry (design notes); railb's own ramp with
+* 41 fF was not dissected, and it was cut to 10 fF for the same reason.
 XRC1 railb vss cap_cmim w=2.58u l=2.58u
 XRC2 rs1 vss cap_cmim w=2.58u l=2.58u
 XRC3 rs2 vss cap_cmim w=2.58u l=2.58u
