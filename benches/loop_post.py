@@ -14,6 +14,7 @@ cm_err_mv      largest |output common mode - vcm| of either OTA at the end of ea
 cm1_rel_mv, cm2_rel_mv, bias_rel_mv       R7: each OTA's output common-mode error and the bias nodes' error
 cm1_valid_mv, cm2_valid_mv, bias_valid_mv  at hold release and at data-valid, the worse of the two wakes
 sum_cm_lo_mv, sum_cm_hi_mv   range of integrator 1's summing-node common mode about vcm over the 400 cycles (R2)
+sum_cm_end_lo_mv, sum_cm_end_hi_mv   the same at the end of each phase 1 and phase 2 (settled)
 r5_ideal_err   the estimate's own pairing of dout and x1 run on the exact difference equations (must be < 1e-6)
 r5_shift_pct   how far the estimate moves when N grows by one cycle (a slip would move it by 1/N of full scale)
 r5_slips       cycles whose dout(n + 1) differs from the comparator's v(n)
@@ -132,6 +133,9 @@ def main():
     # Integrator 1's summing-node common mode over the 400 cycles, every time point (R2).
     w = (t >= run.end_phase1(m0)) & (t <= run.end_phase1(m0 + N))
     scm = (c["v(xdut.xcore.xi1.sump)"][w] + c["v(xdut.xcore.xi1.sumn)"][w]) / 2 - c["v(vcm)"][w]
+    # The same at the end of each phase (the settled charge transfer, where OTA1's gain sets the integrators' error).
+    ends = np.concatenate([run.end_phase1(np.arange(m0, m0 + N)), run.end_phase2(np.arange(m0, m0 + N))])
+    scm_end = (run.at("v(xdut.xcore.xi1.sump)", ends) + run.at("v(xdut.xcore.xi1.sumn)", ends)) / 2 - run.at("v(vcm)", ends)
 
     wake_us = [(tv - te) * 1e6 for te, tv in wakes]
     bs.print_figure("wake_us", max(wake_us))
@@ -153,6 +157,8 @@ def main():
         bs.print_figure(key, val)
     bs.print_figure("sum_cm_lo_mv", float(scm.min()) * 1e3)
     bs.print_figure("sum_cm_hi_mv", float(scm.max()) * 1e3)
+    bs.print_figure("sum_cm_end_lo_mv", float(scm_end.min()) * 1e3)
+    bs.print_figure("sum_cm_end_hi_mv", float(scm_end.max()) * 1e3)
     bs.print_figure("x1_peak", float(np.max(np.abs(x1[m0:m0 + N]))))
     bs.print_figure("x2_peak", float(np.max(np.abs(x2[m0:m0 + N]))))
     bs.print_figure("r5_slips", slips)

@@ -92,4 +92,10 @@ XCx1 x1 vss cap_cmim w=5.77u l=5.77u
 XCx2 x2 vss cap_cmim w=5.77u l=5.77u
 XCs s vss cap_cmim w=2.58u l=2.58u
 XCr r vss cap_cmim w=2.58u l=2.58u
+* 20 fF (3.65 um square) on the SR latch's nodes qi and qbi: unloaded (gates and junctions only, a few fF) they
+*     and the output buffers flipped within one step after the decision (qi falling 2.9 V/ns, r rising 4.8 V/ns),
+*     and a whole-loop run at tt, vin 0.75 VDD stopped there at 223.5 us (design notes, fourth round). With 20 fF
+*     the 0.3 um NMOS pull-down takes about 2 ns, inside phase 2's first 10 ns.
+XCq qi vss cap_cmim w=3.65u l=3.65u
+XCqb qbi vss cap_cmim w=3.65u l=3.65u
 .ends comp
