@@ -641,6 +641,28 @@ scratch configuration that includes `signoff/bismod.toml` (kept out of git).
   the integrators' DAC gates, all within the failed step. Proposed fix for the next round: load qi and qbi
   (about 20 fF each) so that the SR latch's flip spans several steps, as the StrongARM's nodes already are;
   then the comp bench and a whole tt run.
+- **The fix, fifth round (commit 1efe60b): 20 fF on qi and qbi** (cap_cmim 3.65 um square each,
+  cells/comp.spice). `signoff sim` of `comp` at four corners, 2026-12-24: 0 wrong decisions; the largest delay
+  from p1's fall to q (`resolve_ns`) 6.71 ns at tt, 8.94 at ss_cold, 12.37 at ss_hot, 5.57 at ff_hot, within
+  phase 2's 460 ns. `signoff sim` of `loop_dc` at tt, both inputs, on the same circuit (schematic, d_cosim
+  logic, four runs side by side with two helpers' runs on the machine): **both ran all 462 us** (2103 and 2136 s
+  of analysis). vin 0.25: err_pct 0.25, wake_err_pct 0.33, DC estimate within 0.088 % FS, coefficients within
+  0.26 %, cm_err 22.9 mV; vin 0.75: err_pct 0, wake_err_pct 0, within 0.028 % FS and 0.21 %, cm_err 22.7 mV;
+  wakes 17.303 us; 137.0 uW. Every loop row met at tt in that run.
+
+## R2: the loop at vin 2 % and 98 % of VDD
+
+- **Run:** `loop_dc` at tt with vin 0.02 and 0.98 VDD (the deck of `make r2`, run as a scratch entry of the same
+  deck, commit 1efe60b, schematic, d_cosim logic, 2026-12-24). Both ran all 462 us (2103 and 2059 s of analysis).
+  vin 0.02: density 0.0225, err_pct 0.25, DC estimate within 0.113 % FS, coefficients within 0.15 %, cm_err
+  25.6 mV; vin 0.98: density 0.9775, err_pct 0.25, DC estimate within 0.006 % FS, coefficients within 0.11 %,
+  cm_err 25.6 mV. The loop converts at both ends of the input range.
+- **Summing nodes' common mode about vcm** (`loop_post.py`; at every time point, and at the end of every phase 1
+  and phase 2 of the 400 cycles, where the charge transfer has settled and OTA1's gain sets the error):
+  every point -1098 to +916 mV (the peaks are the edges' kicks while the OTA slews); at the phase ends -424 to
+  +567 mV (vin 0.02: -34 to +566 mV; 0.98: -424 to +46 mV; 0.25: -177 to +390 mV; 0.75: -244 to +188 mV).
+  `ota1_ac` shows the gain at vcm -0.4, vcm and vcm +0.6 V: the settled range lies inside it except vin 0.98's
+  low end, 24 mV below -0.4 V. Open: `ota1_ac`'s low case to cover it.
 
 ## reltol switch against 1e-4 at every corner
 
