@@ -285,6 +285,11 @@ set num_threads=1
 * (18 s under the fault). The gmin stepping is ngspice's adaptive one: its fixed-count form (gminsteps > 1) and
 * fixed-count source stepping both failed at the first step on this deck, with and without the fault.
 option method=gear reltol=1e-4 noopiter itl1=100 itl2=50 itl4=10
+* ngspice's last fallback of an operating point, a transient from the cold state (optran), is deselected
+* (step 0): its stops are not bounded by a count, and under the planted fault at ss_cold it ran into
+* "timestep too small" in the .op of the static states, then again in every later analysis, past the 30 minutes
+* (R15). The first field keeps noopiter, the next two keep the adaptive gmin and source stepping.
+optran 0 1 1 0 1u 0
 * ---- clocked transient to 12 us, at most 13000 accepted points (3344 to 8 us at ss_cold)
 stop after 13000
 tran 10n 12u uic
@@ -384,6 +389,13 @@ alter vk_p1 dc = $k_p1
 alter vk_p2 dc = $k_p2
 alter vk_h2 dc = $k_h2
 op
+* a failed .op leaves an empty plot: stop here (R15) rather than repeat the search in every later analysis
+let opn = 0
+let opn = length(v(xp1v.cmo))
+if opn < 1
+  echo "error: no operating point for the static states: no gain or phase-margin figure"
+  quit
+end
 let r3 = abs(v(xp1v.cmo) - $t_cm_p1)
 let e = abs(v(xp2v.cmo) - $t_cm_p2)
 if e > r3

@@ -346,6 +346,31 @@ Scratch and `signoff sim` runs of `ota1_ac`, ss_cold unless named, 2026-12-23; a
   stepping and went to "Transient op started", still running after 12 minutes when this was written: an
   analysis not bounded by count (R15). To do: a bounded start for that `.op`.
 
+- **The fault's ss_cold .op of the static states (R15), 2026-12-24, second look: bounded, not yet converged.**
+  Cut-down scratch decks (the CI run's netlist at ss_cold, the transient replaced by its printed DC-path targets,
+  straight to the static-state `.op`; ngspice run directly, one thread): unpatched, the `.op` converges in 6 s;
+  under the fault it fails dynamic gmin, true gmin and source stepping (58 s with the transient-op fallback
+  off, 92 to 108 s with it on, where this deck's transient op happened to end). Cause, as far as found: with the
+  fault, vbnc sits at 0.71 V and vbn at 2.93 V, the output sinks are in deep triode and the NMOS cascodes (not
+  ctrl) set the sink current, so the CMFB has no authority and the output common mode is set by the input pair's
+  weak-inversion current against the fold sources: an exponential function of the summing-node CM (0.676 V put
+  the outputs at 2.96 V, 0.739 V at 0.19 V). Only the phase-2 copies fail (p2v and p2i; phase 1, hold and the
+  servo converge alone), and they fail at the last step of the dynamic gmin stepping (1e-12 S on every node
+  removed), where one Newton attempt runs to thousands of volts and then NaN (node vcm is the first printed,
+  a symptom: every copy hangs on it). One trigger is the CMFB sampling capacitor's bias-side plates (sbp, sbn):
+  in phase 2 their switch to ctrl is the only DC path, and with the wild iterates of ctrl it turns off; a
+  bench-only 1 Gohm from each Cs plate to the node its closed switch joins it to made p2v alone converge (1.3 s),
+  but p2v with p2i still failed, with and without a shared vcm network: the convergence is marginal, not one
+  floating node. Not in the bench yet (not run at the four corners).
+  Fix for the time-out (bench only): ngspice's transient-op fallback is deselected (`optran 0 1 1 0 1u 0`, the
+  same noopiter, gmin and source stepping as before), and a failed static-state `.op` ends the run at once with
+  an "error:" line instead of repeating the search in every later analysis. Still open: an operating point for
+  the faulty OTA's phase-2 copies at ss_cold, so that the fault's run prints gain_db rather than stopping.
+  Runs (`signoff sim ... ota1_ac --corner ss_cold`, schematic, 2026-12-24, two side by side): unpatched
+  gain_db 74.2326, pm_deg 85.7808, r3_op_err_mv 1.27, step 0.175 % (the same as the CI run of 288391c), 750 s;
+  under the fault the run stopped after the clocked transient with the error line, 294 s, rows ota1_gain and
+  ota1_pm without a value. tt, ss_hot and ff_hot not rerun with this change.
+
 ## R11: the logic off in sleep (cells/wake_aon.spice)
 
 Runs of 2026-12-23 on the helper branch, schematic, one thread a run; `signoff sim` runs name their bench and
