@@ -10,7 +10,8 @@
 * runs free with C2 shorted.
 * R3: in a static state the summing nodes and the CMFB control node see only capacitors and off switches. Each
 * gets a bench-only DC path of 1 Gohm (open above a few hundred Hz): the summing nodes to their common mode from
-* a settled clocked transient (with the differential part fed back, so the output sits at zero), the CMFB
+* a settled clocked transient (with the differential part fed back, so the output sits at zero; the common mode
+* is also held through 1 Mohm that carries no differential current, see subcircuit st), the CMFB
 * control node to V(ctrl) - vbn = out CM - vcm + k, where k is the charge that the CMFB switches leave on ctrl
 * (and Cs's charge sharing), read from the same transient at the end of each phase: with k = 0 (the ideal SC
 * CMFB) the .op put the output CM 15 mV from the transient's. The bench runs that clocked transient first (the
@@ -132,6 +133,15 @@ Rdp sump edp {sdc ? 1e9 : 1e15}
 Rdn sumn edn {sdc ? 1e9 : 1e15}
 Bdp edp 0 v = v(vsum) + 0.5*(v(bp)-v(bn))
 Bdn edn 0 v = v(vsum) - 0.5*(v(bp)-v(bn))
+* the summing nodes' common mode is held at vsum through 1 Mohm that carries common-mode current only (each
+* source follows half the summing nodes' difference, so no differential current flows and the gain and loop
+* are those of the 1 Gohm paths above). Through 1 Gohm alone, the 1e-12 S that the .op's gmin stepping puts on
+* each of the summing node's ten-odd nodes pulled its CM about 8 mV low until the last step; the planted
+* fault's output CM moves exponentially with it (design notes), and the last step at ss_cold failed (R15)
+Bcp ecp 0 v = v(vsum) + 0.5*(v(sump)-v(sumn))
+Bcn ecn 0 v = v(vsum) - 0.5*(v(sump)-v(sumn))
+Rcp sump ecp {sdc ? 1e6 : 1e15}
+Rcn sumn ecn {sdc ? 1e6 : 1e15}
 Rdc xo.ctrl ectl 1g
 Bctl ectl 0 v = v(xo.vbn) + 0.5*(v(bp)+v(bn)) - v(vcm) + v(vk)
 * observers

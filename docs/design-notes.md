@@ -371,6 +371,30 @@ Scratch and `signoff sim` runs of `ota1_ac`, ss_cold unless named, 2026-12-23; a
   under the fault the run stopped after the clocked transient with the error line, 294 s, rows ota1_gain and
   ota1_pm without a value. tt, ss_hot and ff_hot not rerun with this change.
 
+- **The fault's ss_cold .op of the static states (R15), 2026-12-24, third look: converged.** Cause: the summing
+  nodes' only DC path was the bench's 1 Gohm to their target, and each summing node is ten-odd nodes (the
+  node, the internal node of each C2 and C1 unit, C1's right plate). During ngspice's dynamic gmin stepping the
+  1e-12 S on each of them pulls about 10 x 1e-12 S x 0.75 V = 8 pA through the 1 Gohm: the summing CM sat about
+  8 mV below its target until the last step removed that gmin. Under the fault the output CM is an exponential
+  function of the summing CM (previous entry): a scratch .op with rshunt 1e12 (the state at the last gmin step)
+  put the phase-2 outputs at 0.19 V and the fold nodes at 1.34 V, the solution at 1e-14 S at 3e-8 V and 0.83 V,
+  so the last step had to move the whole output stage in one Newton solve, which ran to NaN (p2v and p2i
+  together; alone or in other pairs the same jump happened to converge, hence the "marginal" behaviour above).
+  A bench-only 1 Gohm from node nt (the NAND stack node that floats in phase 2) changed nothing, nor did
+  clamping the ctrl path's target to the rails. Fix (bench only): the summing nodes' common mode is held at its
+  target through 1 Mohm that carries common-mode current only (two sources that follow half the summing
+  nodes' difference), so gmin moves it by microvolts; the differential DC path (1 Gohm, output fed back) is
+  unchanged, and the AC figures are differential. Scratch .op (the CI netlist at ss_cold, all copies and the
+  servo, ngspice direct): under the fault converged in 12.8 s, unpatched in 6.9 s with the summing CM within
+  0.3 uV of its target (was 0.33 mV).
+  Runs (`signoff sim ... ota1_ac`, schematic, 2026-12-24, two side by side): under the fault at ss_cold
+  gain_db -149.47 dB (row ota1_gain missed, as it must), no pm_deg (the loop never reaches 1), the step ended,
+  269.5 s; unpatched at ss_cold gain_db 74.232, pm_deg 85.7808, r3_op_err_mv 1.269 (was 74.2326, 85.7808,
+  1.27), gain_swing_db 72.5911 (72.5912), ein_cubic_uv 16.23 (16.24), step 0.175 % (the same), 800.5 s; unpatched
+  at tt gain_db 74.8972, pm_deg 84.4652, r3_op_err_mv 1.376 (CI run of 288391c: 74.8974, 84.4652, 1.378), 288.3 s;
+  under the fault at tt -150.93 dB (257.9 s), ss_hot -145.78 dB (242.1 s), ff_hot -151.92 dB (226.6 s): row ota1_gain missed at all four corners. Unpatched ss_hot and ff_hot not
+  rerun with this change.
+
 ## R11: the logic off in sleep (cells/wake_aon.spice)
 
 Runs of 2026-12-23 on the helper branch, schematic, one thread a run; `signoff sim` runs name their bench and

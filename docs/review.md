@@ -31,7 +31,7 @@ named in the design notes ("Simulation budget and stops, second round").
 | R12 | the simulation budget was a guess | `make rate` (benches/rate.sp: 20 us after data-valid at tt and ss_cold, s/us and points a cycle and an edge) | clock path redrawn (one delay line: 281 points a cycle at reltol 1e-3 on the clock-path bench against 761 at 1e-4 before); 70 us loop runs at about 3.1 s/us at four corners side by side; the loop runs of the CI run took 4.3 s/us under a full machine (ss_hot 0.75: 437.5 us in 1993 s) `make rate` on commit 599d631 (2026-12-24, machine shared with six to eight runs): 5.25 s/us at tt, 4.77 at ss_cold, 320 points a cycle: the 4 s/us budget not met (design notes). |
 | R13 | runs stop at slow ramps through logic thresholds | every long run ends at every corner | the clock generator's slow ramps are gone; stops dissected and fixed: a weak-inverter ramp into a NOR3, the comparator metastable on the held zero input, a 0.2 ns latch-clock edge. Third round (design notes): every stop seen since is one Newton attempt that diverges to NaN inside a step holding a whole switching cascade, after which ngspice retries every smaller step from that NaN iterate (the kit's OSDI models have no limiting). The comparator now decides over several steps (slow latch clock, 50 fF on its latch nodes): the comparator and clock generator alone ran 1000 decisions at tt and ss_cold without a stop, against stops within 68 to 116 decisions before; but the whole loop still stops (`signoff sim` of `loop_dc`, 2026-12-23, before the R11 merge: tt 147.5 and 322.6 us, ss_hot 100.5 us, ss_cold 151.7 and 103.6 us, ff_hot 163.5 us) (open) Fourth round (2026-12-24, design notes): OTA1 and OTA2 fold current above tail current (the ss_cold slew-end stop), stack order in the clock generator, rail-select gates and comparator latch clock (ff_hot), loads on the rail detector's Schmitt (tt), the d_cosim view's bridges (ss_hot time reversals), the bench clock's lost breakpoint (wake_cells): on commit 8369217 seven of the eight 400-cycle `loop_dc` runs ended; tt 0.75 stopped at 223.5 us (open). |
 | R14 | a separate wake bench doubles the long runs | the wake rows are figures of `loop_dc` (two wakes, then 400 cycles); the `wake` bench is gone | in the 70 us scratch runs both wakes took 17.3 us at all four corners; no loop_dc run has ended in CI yet. `wake_cells` is not built (pending `wake_cells`) 2026-12-24 (commit 8369217): both wakes 17.30 to 17.31 us in the seven runs that ended, wake_err_pct 0.33 (vin 0.25) and 0 (0.75); tt 0.75 stopped at 223.5 us, so wake_time and wake_dc_error stay pending. |
-| R15 | a planted fault can run past its time-out | every analysis of `ota1_ac` and `ota2_ac` bounded by count (no plain-Newton start of each .op, transients capped by accepted points, swing sweeps only where the servo holds) | `signoff sim` on a copy with the fault, 2026-12-23: gain_db -148.4 (tt), -143.0 (ss_hot), -147.4 (ss_cold), -149.2 dB (ff_hot), each run 227 to 252 s; the unpatched bench 255 to 683 s. The one search not bounded by a count is ngspice's adaptive gmin stepping inside one .op (its fixed-count forms failed at their first step on this deck). 2026-12-24: under the fault at ss_cold the static-state .op failed and fell into ngspice's transient-op fallback in every analysis, past 30 minutes; the fallback is now deselected and a failed .op stops the run with an error line (patched ss_cold 294 s, no gain figure: open; unpatched ss_cold unchanged, gain_db 74.23, pm_deg 85.78, 750 s; tt, ss_hot, ff_hot not rerun) |
+| R15 | a planted fault can run past its time-out | every analysis of `ota1_ac` and `ota2_ac` bounded by count (no plain-Newton start of each .op, transients capped by accepted points, swing sweeps only where the servo holds) | `signoff sim` on a copy with the fault, 2026-12-23: gain_db -148.4 (tt), -143.0 (ss_hot), -147.4 (ss_cold), -149.2 dB (ff_hot), each run 227 to 252 s; the unpatched bench 255 to 683 s. The one search not bounded by a count is ngspice's adaptive gmin stepping inside one .op (its fixed-count forms failed at their first step on this deck). 2026-12-24: under the fault at ss_cold the static-state .op failed and fell into ngspice's transient-op fallback in every analysis, past 30 minutes; the fallback is now deselected and a failed .op stops the run with an error line (patched ss_cold 294 s, no gain figure: open; unpatched ss_cold unchanged, gain_db 74.23, pm_deg 85.78, 750 s; tt, ss_hot, ff_hot not rerun). 2026-12-24, later: cause found (the 1 Gohm summing-node path let gmin stepping hold the summing CM about 8 mV low until its last step, and the fault's output CM is exponential in it); the summing CM is now held through a common-mode-only 1 Mohm path (design notes). `signoff sim`: under the fault gain_db -149.47 dB at ss_cold (269.5 s) and -150.93 dB at tt (257.9 s), row ota1_gain missed; unpatched ss_cold gain_db 74.232, pm_deg 85.7808, r3_op_err_mv 1.269 (800.5 s); tt gain_db 74.8972, pm_deg 84.4652 (288.3 s); under the fault also ss_hot -145.78 dB, ff_hot -151.92 dB (226.6 s): caught at all four corners; unpatched ss_hot and ff_hot not rerun |
 | R16 | a flat drawn first integrator leaves OTA1's rows nothing to probe | ota1 and int1_sc drawn as two leaves | not drawn yet (pending `layout_int1`) |
 
 ## Cases of the second review
