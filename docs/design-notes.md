@@ -391,9 +391,9 @@ Scratch and `signoff sim` runs of `ota1_ac`, ss_cold unless named, 2026-12-23; a
   gain_db -149.47 dB (row ota1_gain missed, as it must), no pm_deg (the loop never reaches 1), the step ended,
   269.5 s; unpatched at ss_cold gain_db 74.232, pm_deg 85.7808, r3_op_err_mv 1.269 (was 74.2326, 85.7808,
   1.27), gain_swing_db 72.5911 (72.5912), ein_cubic_uv 16.23 (16.24), step 0.175 % (the same), 800.5 s; unpatched
-  at tt gain_db 74.8972, pm_deg 84.4652, r3_op_err_mv 1.376 (CI run of 288391c: 74.8974, 84.4652, 1.378), 288.3 s;
-  under the fault at tt -150.93 dB (257.9 s), ss_hot -145.78 dB (242.1 s), ff_hot -151.92 dB (226.6 s): row ota1_gain missed at all four corners. Unpatched ss_hot and ff_hot not
-  rerun with this change.
+  at tt gain_db 74.8972, pm_deg 84.4652, r3_op_err_mv 1.376 (the earlier CI run: 74.8974, 84.4652, 1.378),
+  288.3 s; under the fault at tt -150.93 dB (257.9 s), ss_hot -145.78 dB (242.1 s), ff_hot -151.92 dB
+  (226.6 s): row ota1_gain missed at all four corners. Unpatched ss_hot and ff_hot not rerun with this change.
 
 ## R11: the logic off in sleep (cells/wake_aon.spice)
 
