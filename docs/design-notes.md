@@ -388,7 +388,7 @@ Scratch and `signoff sim` runs of `ota1_ac`, ss_cold unless named, 2026-12-23; a
   servo, ngspice direct): under the fault converged in 12.8 s, unpatched in 6.9 s with the summing CM within
   0.3 uV of its target (was 0.33 mV).
   Runs (`signoff sim ... ota1_ac`, schematic, 2026-12-24, two side by side): under the fault at ss_cold
-  gain_db -149.47 dB (row ota1_gain missed, as it must), no pm_deg (the loop never reaches 1), the step ended,
+  gain_db -149.47 dB (row ota1_gain missed, as it must), no pm_deg (the loop never reaches 1),
   269.5 s; unpatched at ss_cold gain_db 74.232, pm_deg 85.7808, r3_op_err_mv 1.269 (was 74.2326, 85.7808,
   1.27), gain_swing_db 72.5911 (72.5912), ein_cubic_uv 16.23 (16.24), step 0.175 % (the same), 800.5 s; unpatched
   at tt gain_db 74.8972, pm_deg 84.4652, r3_op_err_mv 1.376 (the earlier CI run: 74.8974, 84.4652, 1.378),
