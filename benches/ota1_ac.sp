@@ -10,7 +10,8 @@
 * runs free with C2 shorted.
 * R3: in a static state the summing nodes and the CMFB control node see only capacitors and off switches. Each
 * gets a bench-only DC path of 1 Gohm (open above a few hundred Hz): the summing nodes to their common mode from
-* a settled clocked transient (with the differential part fed back, so the output sits at zero), the CMFB
+* a settled clocked transient (with the differential part fed back, so the output sits at zero; the common mode
+* is also held through 1 Mohm that carries no differential current, see subcircuit st), the CMFB
 * control node to V(ctrl) - vbn = out CM - vcm + k, where k is the charge that the CMFB switches leave on ctrl
 * (and Cs's charge sharing), read from the same transient at the end of each phase: with k = 0 (the ideal SC
 * CMFB) the .op put the output CM 15 mV from the transient's. The bench runs that clocked transient first (the
@@ -132,6 +133,15 @@ Rdp sump edp {sdc ? 1e9 : 1e15}
 Rdn sumn edn {sdc ? 1e9 : 1e15}
 Bdp edp 0 v = v(vsum) + 0.5*(v(bp)-v(bn))
 Bdn edn 0 v = v(vsum) - 0.5*(v(bp)-v(bn))
+* the summing nodes' common mode is held at vsum through 1 Mohm that carries common-mode current only (each
+* source follows half the summing nodes' difference, so no differential current flows and the gain and loop
+* are those of the 1 Gohm paths above). Through 1 Gohm alone, the 1e-12 S that the .op's gmin stepping puts on
+* each of the summing node's ten-odd nodes pulled its CM about 8 mV low until the last step; the planted
+* fault's output CM moves exponentially with it (design notes), and the last step at ss_cold failed (R15)
+Bcp ecp 0 v = v(vsum) + 0.5*(v(sump)-v(sumn))
+Bcn ecn 0 v = v(vsum) - 0.5*(v(sump)-v(sumn))
+Rcp sump ecp {sdc ? 1e6 : 1e15}
+Rcn sumn ecn {sdc ? 1e6 : 1e15}
 Rdc xo.ctrl ectl 1g
 Bctl ectl 0 v = v(xo.vbn) + 0.5*(v(bp)+v(bn)) - v(vcm) + v(vk)
 * observers
@@ -285,6 +295,11 @@ set num_threads=1
 * (18 s under the fault). The gmin stepping is ngspice's adaptive one: its fixed-count form (gminsteps > 1) and
 * fixed-count source stepping both failed at the first step on this deck, with and without the fault.
 option method=gear reltol=1e-4 noopiter itl1=100 itl2=50 itl4=10
+* ngspice's last fallback of an operating point, a transient from the cold state (optran), is deselected
+* (step 0): its stops are not bounded by a count, and under the planted fault at ss_cold it ran into
+* "timestep too small" in the .op of the static states, then again in every later analysis, past the 30 minutes
+* (R15). The first field keeps noopiter, the next two keep the adaptive gmin and source stepping.
+optran 0 1 1 0 1u 0
 * ---- clocked transient to 12 us, at most 13000 accepted points (3344 to 8 us at ss_cold)
 stop after 13000
 tran 10n 12u uic
@@ -384,6 +399,13 @@ alter vk_p1 dc = $k_p1
 alter vk_p2 dc = $k_p2
 alter vk_h2 dc = $k_h2
 op
+* a failed .op leaves an empty plot: stop here (R15) rather than repeat the search in every later analysis
+let opn = 0
+let opn = length(v(xp1v.cmo))
+if opn < 1
+  echo "error: no operating point for the static states: no gain or phase-margin figure"
+  quit
+end
 let r3 = abs(v(xp1v.cmo) - $t_cm_p1)
 let e = abs(v(xp2v.cmo) - $t_cm_p2)
 if e > r3
