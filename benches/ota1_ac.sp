@@ -1,7 +1,8 @@
 * ota1_ac: OTA1 on the first integrator's capacitor network, in phase 1, phase 2 and hold.
 *
 * Rows: ota1_gain (gain_db, least open-loop DC gain over the three states and over the input common mode
-* vcm - 0.4, vcm, vcm + 0.6 V of R2) and ota1_pm (pm_deg, least phase margin over the three states, R4).
+* vcm - 0.45, vcm, vcm + 0.6 V: R2's plan of -0.4 to +0.6 V, widened below to the -0.424 V that the summing nodes
+* reach at the end of a phase in the loop at vin 0.98 VDD, design notes, R2) and ota1_pm (pm_deg, least phase margin over the three states, R4).
 * Loop gain: Tian's two injections at the OTA output (a series voltage source and a shunt current source,
 * differential), T = (Tv Ti - 1) / (Tv + Ti + 2); the open-loop gain A is read at the OTA's own pins in the same
 * run, A = v(out) / v(in) at 1 Hz. PM is cross-checked by a closed-loop step in phase 1 (the state of least
@@ -46,7 +47,7 @@ Ccm vcm 0 100p
 * ---- DC-path targets: summing-node CM for each static state and input-CM case (set from the transient)
 Vs_p1 vs_p1 0 {vdd/2}
 Vs_p2 vs_p2 0 {vdd/2}
-Vs_lo vs_lo 0 {vdd/2-0.4}
+Vs_lo vs_lo 0 {vdd/2-0.45}
 Vs_hi vs_hi 0 {vdd/2+0.6}
 Vs_sw vs_sw 0 {vdd/2}
 Vtgt tgt 0 0
@@ -159,7 +160,7 @@ Xh1v avdd vcm vs_p1 0 0 vk_p1 st ph1=1 hd=1 vi=1 ii=0 sdc=0
 Xh1i avdd vcm vs_p1 0 0 vk_p1 st ph1=1 hd=1 vi=0 ii=1 sdc=0
 Xh2v avdd vcm vs_p2 0 0 vk_h2 st ph1=0 hd=1 vi=1 ii=0 sdc=0
 Xh2i avdd vcm vs_p2 0 0 vk_h2 st ph1=0 hd=1 vi=0 ii=1 sdc=0
-* input common mode at vcm - 0.4 and vcm + 0.6 V (R2), phase 1 and phase 2
+* input common mode at vcm - 0.45 and vcm + 0.6 V (R2), phase 1 and phase 2
 Xp1lo avdd vcm vs_lo 0 0 vk_p1 st ph1=1 hd=0 vi=1 ii=0
 Xp1hi avdd vcm vs_hi 0 0 vk_p1 st ph1=1 hd=0 vi=1 ii=0
 Xp2lo avdd vcm vs_lo 0 0 vk_p2 st ph1=0 hd=0 vi=1 ii=0
@@ -565,7 +566,7 @@ if nopm = 0
   echo "ugf_hold_mhz = $&ugf_hold_mhz"
 end
 
-* ---- open-loop gain against output swing (servo), input CM vcm - 0.4, vcm, vcm + 0.6 V (from the .op above).
+* ---- open-loop gain against output swing (servo), input CM vcm - 0.45, vcm, vcm + 0.6 V (from the .op above).
 * Each sweep starts at zero swing (the .op's point) and walks out to +1.6 V, then to -1.6 V: continuation from
 * a solved point keeps Newton on the servo's high loop gain. Six sweeps of 17 points each; a sweep that stops
 * before its 17th point (no operating point) ends the swing part: the later sweeps are skipped and no swing
