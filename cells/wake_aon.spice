@@ -10,10 +10,11 @@
 *   gclk_i, pd_i, hold_i   to the level shifters; dout, valid   the pins
 * Sequence. en low: ready falls within a few ns (isolation on: pd_i = hold_i = 1, gclk_i = dout = valid = 0,
 *   the logic in reset), then the header opens and the clamp pulls vsw to vss in tens of ns. en high: the
-*   header closes, vsw rises in ns; a Schmitt detector sees it up; ready rises a fixed chain of eight gate
-*   delays (tens of ns) later, releasing the logic's reset and the isolation together. A fall of en at any time,
-*   even a glitch, resets the whole delay chain at once (every stage has s or sb as a second input), so ready
-*   is either low for at least the chain's delay or never fell: a wake restarts, never ends half-way.
+*   header closes, vsw rises as an RC through the soft-start resistor (tens of ns); a Schmitt detector sees it
+*   up; ready rises a fixed chain of eight gate delays (tens of ns) later, releasing the logic's reset and the
+*   isolation together. A fall of en at any time, even a glitch, resets the whole delay chain at once (every
+*   stage has s or sb as a second input), so ready is either low for at least the chain's delay or never fell:
+*   a wake restarts, never ends half-way.
 * Devices: sg13_hv throughout: at 85 C on the fast corner an off hv NMOS or PMOS leaks about 0.01 nA a um
 *   against 2 to 3 nA a um for sg13_lv (scratch device bench at ff_hot), and every gate here is biased in sleep.
 *   hv PMOS are twice the NMOS width for their weaker drive at 1.08 V and -40 C.
@@ -34,9 +35,18 @@ XEN1 enf enb_s vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1
 XHP hdr_g enf dvdd dvdd sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XHN hdr_g enf vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * --- header: hv PMOS 40/0.4 um (four 10 um fingers): 0.5 nA off at ff_hot with its gate at dvdd; about 600 ohm
-*     on at ss_cold (scratch device bench: 20 uA a 10 um at 50 mV), so the rail's decap refills in ns after each
-*     clock edge, and rises from 0 V in about 10 ns. The logic takes 0.34 uA on average. ---
-XPH vsw hdr_g dvdd dvdd sg13_hv_pmos w=40u l=0.4u ng=4 as=13.6p ad=13.6p ps=82.7u pd=82.7u
+*     on at ss_cold (scratch device bench: 20 uA a 10 um at 50 mV), small against the soft-start resistor below,
+*     which sets the rail's rise and refill. The logic takes 0.34 uA on average. ---
+XPH vhd hdr_g dvdd dvdd sg13_hv_pmos w=40u l=0.4u ng=4 as=13.6p ad=13.6p ps=82.7u pd=82.7u
+* --- soft start: rppd 2/40 um (about 5.5 kohm) from the header to the rail, so that the rail rises on an RC
+*     curve with the decap below (10 to 90 % in about 38 ns at ss_cold) at every corner, instead of a straight
+*     ramp at the header's saturation current (0.1 V/ns at ss_cold). On that straight ramp the time step
+*     doubled up to 2.4 ns and one step took vsw from 0.46 to 0.70 V, through the turn-on of all 33 cells on
+*     it, whose Newton iterations diverged (wake_cells at ss_cold stopped 8.7 ns after en's rise, design
+*     notes). On a curve each step is a fraction of the time constant. It also bounds the in-rush from dvdd
+*     to about 0.2 mA at every corner. In operation the logic's edges draw from the decap; the mean 0.34 uA
+*     drops 2 mV across the resistor. ---
+XRH vhd vsw vss rppd w=2u l=20u b=1
 * --- clamp: with the header it is an inverter whose output is the rail. It pulls vsw to vss in tens of ns
 *     once en is low, so the logic's rail is at a defined 0 V in sleep (no floating rail held up by the header's
 *     leakage) and its collapse is quick, not a slow ramp through the logic's thresholds. ---
@@ -143,21 +153,32 @@ XTN3 rst_l rn vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u 
 *     clock charge into a rail at 0 V, no coupling onto it), and the logic's clock gate gets a clean edge from
 *     a gate on the stiff dvdd. With the pin driving the logic's clock gate directly, every run with the logic
 *     on its switched rail stopped with "timestep too small" 0.6 ns into a clock edge (design notes, R11). ---
-XKP1 ck1 clk dvdd dvdd sg13_hv_pmos w=1.2u l=0.4u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XKP2 ck1 ready dvdd dvdd sg13_hv_pmos w=1.2u l=0.4u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XKN1 ck1 clk ck2 vss sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XKN2 ck2 ready vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XKP1 ck1 clk dvdd dvdd sg13_hv_pmos w=2.4u l=0.4u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XKP2 ck1 ready dvdd dvdd sg13_hv_pmos w=2.4u l=0.4u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XKN1 ck1 clk ck2 vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XKN2 ck2 ready vss vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XKP3 clk_l ck1 dvdd dvdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XKN3 clk_l ck1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* ck1 carries 41 fF (cap_cmim 5.2 um square) and clk_l 9.4 fF (2.5 um square): the pin's edge is a straight
-* ramp on which the time step grows to nearly 1 ns, and the hv nand trips only near 0.7 V of it; unloaded, ck1,
-* clk_l, the logic's clock gate and its ten flip-flops' clock inverters all switched inside one such step,
-* whose Newton iterations diverged (every retry then fails: wake_cells stopped 1.05 ns into a rising edge,
-* design notes, R11). Loaded (wake_cells at tt, 10 to 90 %): ck1 falls in 1.8 ns and rises in 2.7 ns, clk_l's
-* edges take 0.95 ns, so each node of the cascade moves over several steps; the pin's rising edge reaches gclk_i
-* 3.3 ns after its mid-point (half a clock period is 500 ns).
+* ck1 carries 41 fF (cap_cmim 5.2 um square) and clk_l 9.4 fF (2.5 um square): the pin's edge is a straight ramp
+* on which the time step grows to nearly 1 ns, and the hv nand trips only near 0.7 V of it; unloaded, ck1, clk_l,
+* the logic's clock gate and its ten flip-flops' clock inverters all switched inside one such step, whose Newton
+* iterations diverged (every retry then fails: wake_cells stopped 1.05 ns into a rising edge, design notes, R11).
+* Loaded, with the first 1.2 um nand (wake_cells at tt, 10 to 90 %): ck1 falls in 1.8 ns and rises in 2.7 ns,
+* clk_l's edges take 0.95 ns, so each node of the cascade moves over several steps; the pin's rising edge reaches
+* gclk_i 3.3 ns after its mid-point (half a clock period is 500 ns). The nand's devices are 2.4 um (1.2 um at
+* first): with 1.2 um, ck1 rose at 0.15 V/ns at ss_cold (a 7 ns ramp, the hv PMOS near its threshold at 1.08 V and
+* -40 C) and fell at 0.24 V/ns at ss_hot; the step grew to 1.3 ns on that ramp and was still 0.4 ns when clk_l
+* crossed the kit clock gate's threshold, and that step, holding the clock gate's whole edge, diverged (wake_cells
+* at ss_cold stopped 8.5 ns after a falling clock edge, design notes). 2.4 um doubles the drive into the same 41
+* fF (ck1's edges not yet measured at each corner).
 XKC1 ck1 vss cap_cmim w=5.2u l=5.2u
 XKC2 clk_l vss cap_cmim w=2.5u l=2.5u
+* gclk_l (the logic's clock gate output, into its ten flip-flops and the pass gate below) carries 41 fF
+* (cap_cmim 5.2 um square): unloaded, the kit clock gate's output edge and the ten flip-flops' clock inverters
+* and latches followed clk_l inside one 0.39 ns step, whose Newton iterations diverged (wake_cells at ss_hot
+* stopped 6 ns after a rising clock edge, design notes). Loaded, the flip-flops' part of the edge comes after
+* the clock gate's, over several steps.
+XKC3 gclk_l vss cap_cmim w=5.2u l=5.2u
 * --- clock: a pass gate (no added switching stage in the clock path, whose edges set the run's cost) with a
 *     pull-down while ready is low. The logic's clock gate opens only on a clock low after ready has risen, so
 *     the first counted edge is whole; a part pulse can pass only while the logic still gives pd (at ready's

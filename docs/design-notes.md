@@ -690,3 +690,67 @@ every phase 2's end (one unit = VDD/4 a side).
   accepted points a microsecond. Switched, the two runs that ended: 451 and 456 s, 3.8 s a microsecond, about
   290 points a microsecond: the 1e-4 runs cost 2.5 times as much (about 5.7 s more a simulated microsecond).
   At that rate a whole 462 us `loop_dc` at 1e-4 would take about 75 minutes a run on this shared machine.
+
+## wake_cells at ss_cold and ss_hot: the rail's rise and the logic's clock edge (R11, R13)
+
+Runs of 2026-12-24 on helper branch hG, schematic, one thread a run, at most two runs side by side on a machine
+shared with two other helpers' runs. `signoff sim signoff/bismod.toml wake_cells` runs name their corner and
+force; "copy" runs are the same deck under another bench name in a scratch configuration (two runs of one bench
+may not share a worktree). Dissections: the run folder's deck with `.save all` and a `write` right after `run`
+(same `.tran 20n {tstop} uic` line, same end), the last accepted points read from the raw file; where named, the
+same deck under the scratch ngspice 45 build that prints the nodes moving most in each Newton iteration (third
+round; scratch only, not used by any bench).
+- **ss_cold, both forces, 2.7098 us: the logic's rail rose as a straight ramp.** Reproduced under `signoff sim`
+  (force = 0: "timestep too small" at 2.70977 us, 8.7 ns after en's mid-point) and by the saved copy (same
+  time). The header, an hv PMOS at |Vgs| = 1.08 V and -40 C, turns on only when hdr_g is below about 0.15 V and
+  then runs in saturation: vsw rose at a constant 0.10 V/ns into the 2 pF decap, and on that straight ramp the
+  step doubled (0.11, 0.12, 0.16, 0.19, 0.25, 0.34, 0.54, 1.07, 1.57 ns). The diagnostic build stopped at the
+  same time; its failed step was 2.41 ns from vsw = 0.457 V (to about 0.70 V): iteration 2 put the flip-flops'
+  stack nodes net7 at 1.36 V, iteration 3 sync1 at 3.4 V, iteration 4 n36 at 40 V, then NaN: the turn-on of the
+  33 cells on the rail inside one step. Cause: a slow straight ramp through the thresholds of every cell on the
+  rail; on a straight ramp the step grows by doubling, so each step moves the rail by about half of its present
+  value whatever the ramp's speed, and a faster header alone would not remove it. Fix (cells/wake_aon.spice): a
+  soft-start resistor, rppd 2/40 um (about 5.5 kohm), from the header to the rail, so that the rail rises on an
+  RC curve at every corner (the resistor, not the header's saturation current, now sets most of the rise): on a
+  curve the step is a fraction of the time constant. The logic's edges still draw from the decap, the mean 0.34
+  uA drops 2 mV across the resistor, and the in-rush from dvdd is bounded to about 0.2 mA. The 4 us copy at
+  ss_cold (force = 0), saved: vsw 10 % at 2.7071, 50 % at 2.7169, 90 % at 2.7448 us (the logic draws about 7 uA
+  while it powers up, which slows the top of the curve), the largest move of vsw in one accepted step below 1.0
+  V 0.115 V (0.24 V in the failed step before), ready at 2.7736 us (72 ns after en's mid-point, before the next
+  clock edge at 3.0 us, so the wake time does not move).
+- **ss_hot, force = 1, 6.006 us: the logic's clock edge.** Reproduced under a copy (6.00614 us) and by the saved
+  copy (same time), 6.1 ns after the rising clock edge: clk_l (wake_aon's clock inverter, 9.4 fF) rising at 0.49
+  V/ns through 0.48 V, the kit clock gate's (sg13g2_lgcp_1) stack node net5 falling 0.66 V/ns, its clkb starting
+  to fall, in 0.39 ns steps. The diagnostic build did not stop there (its trajectory differs slightly; it passed
+  6.0065 us and was ended; it converged the step in eight iterations with net5 at -2.6 V, net3 at -1.5 V, gclk
+  at 0.88 V and the ten flip-flops' clkneg and clkpos swinging to -0.25 and +1.56 V within it): the failed step
+  held clk_l's crossing, the clock gate's whole edge and the flip-flops' clock inverters. Fix
+  (cells/wake_aon.spice): 41 fF of cap_cmim on gclk_l, the clock gate's output into the ten flip-flops (and the
+  clock's pass gate), so that the flip-flops' part of the edge follows the clock gate's over several steps. Seen
+  at ss_cold (saved run below, a falling edge at 30.5 us): clkb rose in 0.5 ns, then gclk_l fell in 0.8 ns, then
+  the flip-flops' clkneg rose, in steps of 30 to 70 ps. Not shown: that this load by itself removes the 6.006 us
+  stop (the soft-start resistor moved the trajectory too).
+- **After these two: ss_hot ran, ss_cold stopped at 31.5085 us, 8.5 ns after a falling clock edge (force = 0).**
+  `signoff sim` ss_cold force = 0: stop at 31.5085 us (wake A 17.307 us, no error up to it); copy ss_hot force =
+  1 and force = 0: both ran 41 us (below). Saved copy of the ss_cold run: the same stop; over the last points
+  ck1 (wake_aon's clock nand, 41 fF) rose at 0.15 V/ns, a 7 ns ramp (the 1.2 um hv PMOS near its threshold at
+  1.08 V and -40 C), on which the step grew to 1.3 ns; clk_l then fell, reaching 0.58 V with 0.41 ns steps. The
+  diagnostic build stopped at another falling edge, 12.5085 us (same offset); there the step from clk_l = 0.587
+  V doubled to 0.78 ns, and in its iterations clk_l fell to 0 V, the clock gate's clkb went to 1.88 V and clkbb
+  to -1.8 V, gclk_l fell, the clock shifter's input went to -1.35 V and the flip-flops' clkneg to -4.2 V, then
+  NaN: again the clock gate's and flip-flops' edge inside one step, entered with a step grown on ck1's slow
+  ramp. At ss_hot ck1 had fallen at 0.24 V/ns before the 6.006 us stop too. Fix (cells/wake_aon.spice): the
+  clock nand's four devices from 1.2 to 2.4 um, which halves ck1's edges at every corner (41 fF kept, so at tt
+  they stay near 1 ns and the pin's straight edge does not drive the cascade, the 6.001 us stop of the R11
+  section).
+- **Runs on the final circuit** (soft start, gclk_l load, 2.4 um clock nand), each 41 us with no stop; wall
+  times with one other run beside it. `signoff sim ... wake_cells --corner ss_cold --at force=0` (1001 s): wake
+  A 17.306 us, wake B 17.298 us, wake_us 17.306 (at most 25, met), errors 0 (val_early_a 0.22 mV, val_early_b
+  0.08 mV, pd at least 3.0 V, hold at least 2.890 V), vdip_v 1.055 V. Copy at ss_cold, force = 1 (987 s):
+  wake_us 17.306 (wake B 17.298), errors 0 (val_early_a 0.66 mV), vdip_v 1.055 V. Copy at ss_hot, force = 1 (994
+  s): wake_us 17.306 (wake B 17.298), errors 0 (val_early_a 0.99 mV, hold at least 2.896 V), vdip_v 1.055 V.
+  ss_hot force = 0 was run only on the circuit before the clock nand's change (next item). tt and ff_hot: below.
+- **Still open.** vdip_v is 1.055 V at both corners: the 8 ns sleep barely moves the rail (the clamp is 2 um and
+  the header's gate must first rise), so the short sleep still does not test a rail caught part-way down (open
+  since the R11 section). The pd bench (sleep current with the new resistor and loads) and `loop_dc` are not
+  rerun here.
