@@ -749,8 +749,12 @@ round; scratch only, not used by any bench).
   0.08 mV, pd at least 3.0 V, hold at least 2.890 V), vdip_v 1.055 V. Copy at ss_cold, force = 1 (987 s):
   wake_us 17.306 (wake B 17.298), errors 0 (val_early_a 0.66 mV), vdip_v 1.055 V. Copy at ss_hot, force = 1 (994
   s): wake_us 17.306 (wake B 17.298), errors 0 (val_early_a 0.99 mV, hold at least 2.896 V), vdip_v 1.055 V.
-  ss_hot force = 0 was run only on the circuit before the clock nand's change (next item). tt and ff_hot: below.
-- **Still open.** vdip_v is 1.055 V at both corners: the 8 ns sleep barely moves the rail (the clamp is 2 um and
-  the header's gate must first rise), so the short sleep still does not test a rail caught part-way down (open
-  since the R11 section). The pd bench (sleep current with the new resistor and loads) and `loop_dc` are not
-  rerun here.
+  ss_hot force = 0 was run only on the circuit before the clock nand's change (next item). `signoff sim ...
+  --corner tt --at force=1` (1137 s): wake_us 17.303 (wake B 17.295), errors 0 (val_early_a 0.72 mV, val_early_b
+  0.63 mV, pd at least 3.2999 V, hold at least 3.179 V), vdip_v 0.889 V. Copy at ff_hot, force = 1 (1134 s):
+  wake_us 17.302 (wake B 17.294), errors 0, vdip_v 0.839 V. Not run on the final circuit: ss_hot force = 0, tt
+  and ff_hot force = 0.
+- **Still open.** vdip_v is 1.055 V at ss_cold and ss_hot (0.89 V at tt, 0.84 V at ff_hot): at the slow corners
+  the 8 ns sleep barely moves the rail (the clamp is 2 um and the header's gate must first rise), so the short
+  sleep still does not test a rail caught part-way down (open since the R11 section). The pd bench (sleep
+  current with the new resistor and loads) and `loop_dc` are not rerun here.
