@@ -711,7 +711,9 @@ scratch configuration that includes `signoff/bismod.toml` (kept out of git).
   every point -1098 to +916 mV (the peaks are the edges' kicks while the OTA slews); at the phase ends -424 to
   +567 mV (vin 0.02: -34 to +566 mV; 0.98: -424 to +46 mV; 0.25: -177 to +390 mV; 0.75: -244 to +188 mV).
   `ota1_ac` shows the gain at vcm -0.4, vcm and vcm +0.6 V: the settled range lies inside it except vin 0.98's
-  low end, 24 mV below -0.4 V. Open: `ota1_ac`'s low case to cover it.
+  low end, 24 mV below -0.4 V. `ota1_ac`'s low case is now vcm -0.45 V (`signoff sim` at four corners,
+  2026-12-24, schematic): least gain over the three common modes 74.84 dB at tt, 73.95 at ss_hot, 74.15 at
+  ss_cold, 75.27 at ff_hot (the low case the least at every corner), phase margin 83.2 to 85.8 deg.
 
 ## reltol switch against 1e-4 at every corner
 

@@ -10,7 +10,7 @@ are runs made while designing, outside `signoff`; they are evidence for the desi
 | id | finding | test or run here | result so far |
 |---|---|---|---|
 | R1 | integrator 2's DAC coefficient | C3:C4:C5 = 8:24:3 units of 25 fF per side with the differential DAC (cells/int2_sc.spice); `loop_dc` fits a1, b1, c1 and a2 per cycle (`coef_err_pct`, row diffeq_error) | no 400-cycle `loop_dc` run has completed yet (R9). Scratch: both networks on a bench-only amplifier, 24 cycles at tt: c1 = 0.33328, a2 = 0.24997 (within 0.1 %); the whole macro at tt for 30 us (scratch run of `loop_dc` cut to 30 us) moved x2 by c1 x1 - a2 v within 0.002 per cycle |
-| R2 | OTA1's input common mode moves every cycle | `ota1_ac` prints the least gain over an input common mode of vcm -0.4, vcm and vcm +0.6 V (`gain_db`, `gain_cm_lo_db`, `gain_cm_hi_db`); `loop_dc` prints the summing-node common-mode range (`sum_cm_lo_mv`, `sum_cm_hi_mv`); an NMOS input pair (a PMOS pair had no tail headroom at vcm +0.6 V at ss_cold) | `ota1_ac`: least gain over that range 77.1 dB (ss_hot) to 78.3 dB (ff_hot) over the four corners. Scratch network run at tt: summing nodes from vcm -0.40 to +0.44 V. The recorded runs at vin of 2 % and 98 % of VDD are not made yet (pending `r2_rail_inputs`) 2026-12-24, `signoff sim` of `loop_dc` at four corners (commit 8369217): the summing nodes' common mode reached -811 to +743 mV about vcm (peaks), beyond the range over which `ota1_ac` proves the gain (open, pending `r2_rail_inputs`); `make r2` added, not run. |
+| R2 | OTA1's input common mode moves every cycle | `ota1_ac` prints the least gain over an input common mode of vcm -0.4, vcm and vcm +0.6 V (`gain_db`, `gain_cm_lo_db`, `gain_cm_hi_db`); `loop_dc` prints the summing-node common-mode range (`sum_cm_lo_mv`, `sum_cm_hi_mv`); an NMOS input pair (a PMOS pair had no tail headroom at vcm +0.6 V at ss_cold) | `ota1_ac`: least gain over that range 77.1 dB (ss_hot) to 78.3 dB (ff_hot) over the four corners. Scratch network run at tt: summing nodes from vcm -0.40 to +0.44 V. The recorded runs at vin of 2 % and 98 % of VDD are not made yet (pending `r2_rail_inputs`) 2026-12-24, `signoff sim` of `loop_dc` at four corners (commit 8369217): the summing nodes' common mode reached -811 to +743 mV about vcm (peaks), beyond the range over which `ota1_ac` proves the gain (open, pending `r2_rail_inputs`); `make r2` added, not run. 2026-12-24, fifth round: the loop at vin 0.02 and 0.98 VDD (the deck of `make r2` as a scratch entry, tt, commit 1efe60b, schematic) ran all 462 us: err_pct 0.25 at both, DC estimate within 0.113 and 0.006 % FS, coefficients within 0.15 and 0.11 %. `loop_post.py` now also prints the common mode at the end of each phase (`sum_cm_end_lo_mv`, `sum_cm_end_hi_mv`), where the charge transfer has settled: -424 to +567 mV over the four inputs (every point: -1098 to +916 mV, the edges' kicks). `ota1_ac`'s low case widened to vcm -0.45 V to cover it: `signoff sim` at four corners (2026-12-24, schematic) gain_db 74.84 (tt), 73.95 (ss_hot), 74.15 (ss_cold), 75.27 dB (ff_hot), the least over the three common modes; pm_deg 84.47, 85.16, 85.78, 83.24 deg. |
 | R3 | the AC benches have no DC operating point | `ota1_ac`, `ota2_ac`: each floating node has a bench-only DC path; `r3_op_err_mv` is the largest difference between the .op and a settled clocked transient; phase margin cross-checked by a closed-loop step (`step_overshoot_pct`) | within 0.2 to 7.8 mV at all four corners (`ota1_ac`, `ota2_ac`, 2026-12-23), after the bench's CMFB-node path took the switch-charge offset read from the transient (15.5 and 30.9 mV at tt with an ideal-CMFB path); step overshoot 0.2 to 0.4 %, and OTA1's step, from the bench bounded by count (`signoff sim`, 2026-12-23), 0.175 / 0.192 / 0.173 / 0.214 % at ss_cold / tt / ss_hot / ff_hot |
 | R4 | stability checked in the easy phase only | `ota1_ac`, `ota2_ac`: loop gain in phase 1, phase 2 and hold; `pm_deg` is the least of the three (rows ota1_pm, ota2_pm) | met at all four corners: least 81.9 deg for OTA1 (ff_hot) and 81.4 deg for OTA2; at tt OTA1 89.1 / 87.2 / 83.2 deg in phase 1 / phase 2 / hold |
 | R5 | the DC estimate can pair the wrong bits with the residue | `loop_dc` and `offset` print `r5_ideal_err` (the benches' own pairing of bits and x1 on the exact difference equations, below 1e-6) and the estimate's move when N grows by one (`r5_shift_pct`, `r5_shift_mv`); `loop_dc` also counts cycles where dout(n+1) differs from the comparator's v(n) (`r5_slips`) | both post scripts compute the self-check on the ideal equations, but they run only after a completed transistor run, and none has completed yet |
