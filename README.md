@@ -42,88 +42,59 @@ ready, and the isolation that keeps pd = hold = 1 and dout = valid = 0 while the
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), by `signoff sim` runs of the benches named, at the
-corners named, on 2026-12-23; `signoff/pending` lists every row not met or not yet measured, with its reason.
-The table is filled from those runs' `spec/table.md`.
-
-Rows of the sign-off configuration, measured by `signoff sim signoff/bismod.toml BENCH --corner
-tt,ss_hot,ss_cold,ff_hot` (run folder `build/blocks`, 2026-12-23), schematic:
+All figures are from the schematic (no block is drawn yet) with the wake-up control's synchronous logic as
+d_cosim of its RTL in the whole-loop runs, from the clean-clone CI run of commit 587c460 (2026-12-24, `.ci/run`
+with an empty HOME, `signoff run signoff/bismod.toml`: SIGNOFF OPEN, 19 of 26 rows met, the planted fault
+caught at all four corners; `make test` took 4544 s). The table is filled from that run's `spec/table.md` and
+the run logs of each corner. `signoff/pending` lists every row not met or not yet built, with its reason.
+Every transistor row is met at every corner; the seven open rows are the model's and the logic's own benches
+(later work).
 
 | row | bench figure | limit | tt | ss_hot | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
+| dc_error_typ | loop_dc.err_pct (vin 0.25 / 0.75 VDD) | at most 1.5 % FS at tt | 0.25 / 0 | | | | met |
+| dc_error | loop_dc.err_pct | at most 2.5 % FS | 0.25 / 0 | 0.25 / 0 | 0.25 / 0 | 0.25 / 0 | met |
+| diffeq_error | loop_dc.coef_err_pct | at most 5 % at tt | 0.26 / 0.21 | 0.20 / 0.19 | 0.18 / 0.15 | 0.30 / 0.25 | met |
+| cm_error | loop_dc.cm_err_mv | at most 50 mV | 23.3 / 23.2 | 18.9 / 18.8 | 18.7 / 18.6 | 20.5 / 20.1 | met |
+| power | loop_dc.power_uw | at most 200 uW at tt | 137.0 / 137.0 | 121.5 | 95.6 | 195.4 (3.6 V) | met |
+| wake_time | loop_dc.wake_us | at most 25 us | 17.30 | 17.30 | 17.30 | 17.30 | met |
+| wake_dc_error | loop_dc.wake_err_pct | at most 1.5 % FS | 0.33 / 0 | 0.33 / 0 | 0.33 / 0 | 0.33 / 0 | met |
+| ota1_gain | ota1_ac.gain_db | at least 60 dB | 74.84 | 73.95 | 74.15 | 75.27 | met |
+| ota1_pm | ota1_ac.pm_deg | at least 60 deg | 84.47 | 85.16 | 85.78 | 83.24 | met |
+| ota2_gain | ota2_ac.gain_db | at least 60 dB | 75.47 | 74.51 | 75.23 | 75.64 | met |
+| ota2_pm | ota2_ac.pm_deg | at least 60 deg | 82.93 | 83.74 | 82.81 | 82.85 | met |
 | ref_start | ref_start.start_us | at most 10 us | 0.36 | 0.40 | 0.38 | 0.34 | met |
+| offset | offset (20 samples at tt) | within +/-15 mV | -8.78 to +6.00 | | | | met |
+| pd_current | pd.i_na | at most 200 nA (stretch 50) at ff_hot | | | | 7.33 | met with the stretch |
 | shifters (R8, own row) | shifters.errors | 0 | 0 | 0 | 0 | 0 | met |
-| clkgen_nonoverlap (own row) | clkgen.nonoverlap_ns | at least 5 ns | 19.4 | 29.1 | 20.4 | 18.3 | met |
+| clkgen_nonoverlap (own row) | clkgen.nonoverlap_ns | at least 5 ns | 11.57 | 16.39 | 10.46 | 12.32 | met |
 | comp_decisions (own row) | comp.errors | 0 | 0 | 0 | 0 | 0 | met |
+| wake_cells (R11, own row) | wake_cells.wake_us (force 0 / 1) | at most 25 us | 17.303 / 17.303 | 17.306 / 17.306 | 17.306 / 17.306 | 17.302 / 17.302 | met |
+| wake_cells_isolation (own row) | wake_cells.errors | 0 | 0 | 0 | 0 | 0 | met |
+| sndr, sndr_stretch, model_match | model | | | | | | not built (pending) |
+| logic_bench, logic_reset, flow_* | logic, flow | | | | | | not built (pending) |
 
-Other block figures of those runs: reference currents ib1 = ib2 = 0.99 uA at tt (0.74 at ss_cold, 1.31 at
-ff_hot), reference supply current 2.9 uA at tt; worst lvlup delay 5.2 ns (ss_hot), shifter leakage 0.65 nA
-(ff_hot); comparator decisions in 0.7 to 1.7 ns at 1 mV (before its change of 2026-12-23 below). The clock generator was redrawn since (one delay
-line of ten equal stages; `signoff sim signoff/bismod.toml clkgen` at tt, ss_cold, ss_hot and ff_hot,
-2026-12-23, schematic, before the comparator's clock change): non-overlap 11.9, 10.9, 15.9 (the line's first
-sizing) and 12.7 ns, 2.9 uA at tt, phases of 483 ns.
+Other figures of the same run. `loop_dc` (400 cycles after the second wake, both wakes in each run, 462 us
+simulated, 2278 to 2381 s of analysis each with eight runs side by side): the DC estimate (bit density plus the
+residue term, R5) within 0.016 to 0.097 % FS of vin/VDD; err_pct 0.25 at vin 0.25 is one bit in 400 (density
+0.2525). Summing nodes' common mode about vcm at the end of each phase -267 to +427 mV (every point, with the
+edges' kicks, -810 to +743 mV); `ota1_ac`'s gain row covers vcm -0.45 to +0.6 V (R2). Offset: 20 fixed-seed
+samples, all completed, -5.57 to +3.30 mV, sigma 2.46 mV, mean -1.39 mV. Power-down at ff_hot: avdd 2.41 nA,
+dvdd 4.91 nA, read once the switched logic rail had settled, the clock running at the pin. Comparator: p1's fall
+to q at 1 mV in 6.7 (tt), 12.4 (ss_hot), 8.9 (ss_cold) and 5.6 ns (ff_hot). The OTA rows are to be judged on
+the extracted OTA1 once the first integrator is drawn.
 
-OTA rows, `signoff sim signoff/bismod.toml ota1_ac ota2_ac` (run folders `build/otas14` for tt and ss_cold,
-`build/otas14b` for ss_hot and ff_hot, 2026-12-23), schematic, each OTA on its integrator's network in phase 1,
-phase 2 and hold, least over the input common modes vcm -0.4, vcm and vcm +0.6 V:
+R2's runs at the ends of the input range (`loop_dc` at tt with vin 0.02 and 0.98 VDD, the deck of `make r2` as
+a scratch entry of the same deck on commit 1efe60b, before the wake_aon change of this round, schematic): both
+ran all 462 us; err_pct 0.25 at both, DC estimate within 0.113 and 0.006 % FS, coefficients within 0.15 and
+0.11 %; summing nodes' common mode at the phase ends -424 to +567 mV (design notes, R2).
 
-| row | bench figure | limit | tt | ss_hot | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|---|---|
-| ota1_gain | ota1_ac.gain_db | at least 60 dB | 78.0 | 77.1 | 77.4 | 78.3 | met |
-| ota1_pm | ota1_ac.pm_deg | at least 60 deg | 83.1 | 84.0 | 84.5 | 81.9 | met |
-| ota2_gain | ota2_ac.gain_db | at least 60 dB | 78.7 | 77.7 | 78.4 | 78.8 | met |
-| ota2_pm | ota2_ac.pm_deg | at least 60 deg | 81.5 | 82.4 | 81.4 | 81.4 | met |
-
-Since then (2026-12-24) both OTAs carry a fold current above their tail current (design notes, fourth round):
-`signoff sim` of `ota1_ac` and `ota2_ac` at tt and ss_cold, schematic: OTA1 gain 74.9 and 74.2 dB, phase margin
-84.5 and 85.8 deg; OTA2 75.5 and 75.2 dB, 82.9 and 82.8 deg (ss_hot and ff_hot not rerun; the CI run gives
-them). The table above is of the first cut.
-
-Other figures of those runs: the .op against the settled clocked transient (R3) within 0.2 to 7.8 mV; OTA1's
-least incremental gain at +/-0.8 V per side 74.7 to 75.8 dB and the cubic part of its input error at 0.8 V peak
-11 to 28 uV (second review, case 1); closed-loop step overshoot 0.2 to 0.4 % (OTA1 at ss_cold: 0.175 %, from the
-bench bounded by count, a `signoff sim` run of 2026-12-23); loop unity-gain frequency 23 to 36 MHz for OTA1, 8 to
-20 MHz for OTA2. The OTA rows are to be judged on the extracted OTA1 once the first integrator is drawn.
-
-Comparator (`signoff sim signoff/bismod.toml comp` at tt, ss_cold and ff_hot, 2026-12-23, schematic, after its
-latch was slowed so that a transient resolves each decision over several steps): 0 wrong decisions; 1 mV decided
-in 5.5 (tt), 8.5 (ss_cold) and 6.5 ns (ff_hot) from p1's fall; 1.09 uA from AVDD at tt. With its latch clock's
-stack reordered (2026-12-24, `signoff sim` at tt and ff_hot): 0 wrong decisions, p1's fall to q in 4.0 to 6.1 ns.
-
-Power-down (row pd_current, `signoff sim signoff/bismod.toml pd --corner ff_hot`, 2026-12-23, schematic, the
-logic's rail switched off in sleep, R11; rerun on commit 8369217, 2026-12-24: 7.30 nA, avdd 2.39, dvdd 4.91): 7.49 nA against 200 (and the 50 nA stretch): avdd 2.61 nA, dvdd 4.87
-nA, read once the switched rail had settled (1 uV), the clock running at the pin. 351.7 nA before R11, in the
-clean-clone CI run of commit 5d074c0.
-
-Offset (row offset, `signoff sim signoff/bismod.toml offset --corner tt`, 2026-12-23, after the comparator's
-change, 20 fixed-seed mismatch samples, schematic): every sample completed; offsets from -5.47 to +2.86 mV, sigma
-2.31 mV, mean +/- 3 sigma -8.54 to +5.35 mV against +/-15 mV.
-
-The rows of the whole loop (`loop_dc`: dc_error_typ, dc_error, diffeq_error, cm_error, power, wake_time,
-wake_dc_error) are not signed off yet: `loop_dc` carries both wakes (from power-on and from a sleep entered
-mid-conversion with the clock running) and then 400 cycles, about 462 us, with the wake-up control's
-synchronous logic as d_cosim of its RTL and the run at reltol 1e-3 after the power-up. `signoff sim` of
-`loop_dc` at the four corners on commit 8369217 (2026-12-24, schematic, eight runs side by side with up to ten
-on the machine): seven of the eight runs ran all 462 us; tt at vin 0.75 VDD stopped at 223.5 us ("timestep too
-small", not dissected yet), so every loop row lacks that one run and stays pending. Figures of the seven:
-
-| figure | tt 0.25 | ss_hot 0.25 / 0.75 | ss_cold 0.25 / 0.75 | ff_hot 0.25 / 0.75 | limit |
-|---|---|---|---|---|---|
-| err_pct (% FS) | 0.25 | 0.25 / 0 | 0.25 / 0 | 0.25 / 0 | 1.5 at tt, 2.5 |
-| wake_err_pct (% FS) | 0.33 | 0.33 / 0 | 0.33 / 0 | 0.33 / 0 | 1.5 |
-| DC estimate error (% FS) | 0.087 | 0.070 / 0.028 | 0.070 / 0.017 | 0.098 / 0.036 | (R5) |
-| coef_err_pct (%) | 0.26 | 0.20 / 0.19 | 0.19 / 0.16 | 0.30 / 0.24 | 5 at tt |
-| cm_err_mv | 22.9 | 18.0 / 17.7 | 16.6 / 16.6 | 21.9 / 21.8 | 50 |
-| wake_us | 17.30 | 17.31 / 17.31 | 17.31 / 17.31 | 17.30 / 17.30 | 25 |
-| power_uw | 136.9 | 121.4 / 121.4 | 95.5 / 95.5 | 195.2 / 195.3 | 200 at tt, 3.3 V |
-
-(err_pct is the bit density's distance from vin/VDD over 400 cycles: 0.2525 for 0.25, one bit in 400; the DC
-estimate corrects it with the residue term, R5.) On the commit before (7a843cb, before the clock nand's loads,
-the comparator's stack order and the clock fixture's fix) both tt runs ran all 462 us (vin 0.75: err_pct 0,
-DC estimate within 0.028 % FS, coefficients within 0.21 %, 136.9 uW), and ff_hot 0.25 stopped at 413.5 us:
-every change moves the trajectory, and a stop falls where a step holds a whole switching event (design notes,
-"Stops of the fourth round"). The summing nodes' common mode reached -811 to +743 mV about vcm in these runs,
-beyond the -0.4 to +0.6 V over which `ota1_ac` shows the gain (R2, pending).
+Simulation budget (R12): `make rate` on commit 30d4b8f (2026-12-24, schematic, run as the CI run's last bench
+finished, the machine otherwise idle): 4.88 s a simulated microsecond at tt and 4.63 at ss_cold, 326 and 327
+accepted points a cycle (130 and 127 in the 60 ns after the rising edge, 148 and 151 after the falling one, 49
+in the rest): the 4 s/us budget is not met (pending `r12_rate`, design notes). The CI run took 4544 s against
+the 60 minutes that the plan asks (pending `ci_time`): the eight `loop_dc` runs (about 39 minutes side by side)
+and then the eight `wake_cells` runs (about 15 minutes) are the long part.
 
 ## Use
 

@@ -831,3 +831,28 @@ round; scratch only, not used by any bench).
   the 8 ns sleep barely moves the rail (the clamp is 2 um and the header's gate must first rise), so the short
   sleep still does not test a rail caught part-way down (open since the R11 section). The pd bench (sleep
   current with the new resistor and loads) and `loop_dc` are not rerun here.
+
+## Fifth round: every long run ends (R13), and the budget still missed (R12)
+
+- **The clean-clone CI run of commit 587c460** (2026-12-24, `.ci/run` with an empty HOME; the comparator's SR
+  latch loads, OTA1 bench's bounded start under the fault, the wake_aon soft start of the R11 section, all in):
+  all eight `loop_dc` runs ran their 462 us (2278 to 2381 s of analysis each, eight side by side), all eight
+  `wake_cells` runs their 41 us (887 to 940 s), the 20 offset samples and `pd`; every transistor row met at
+  every corner; the planted fault caught at all four (SIGNOFF OPEN, 19 of 26 rows met, the other seven the
+  model's and the logic's benches, not built). `make test` took 4544 s, against the plan's 60 minutes.
+- **The simulation budget, three attempts and what each cost** (seconds of one core a simulated microsecond of
+  the whole loop; budget 4):
+  1. The synchronous logic as d_cosim in the long runs (R9's fallback): 25 s/us with the logic on transistors
+     (30 us scratch run, 2026-12-23) to 10 to 14 s/us.
+  2. The clock path redrawn as one delay line of equal stages, and reltol 1e-3 after the power-up at 1e-4
+     (second round; the switch shown to agree with 1e-4, "reltol switch" below): `make rate` 3.42 s/us at tt on a
+     lightly shared machine (2026-12-23), 304 points a cycle; the ss_cold run stopped.
+  3. The stop fixes of the third to fifth rounds (loads on every regenerative node so that each switching
+     event spans several steps): these add points at each edge. `make rate` on commit 599d631 5.25 (tt) and 4.77
+     s/us (ss_cold) with six to eight runs on the machine, 320 points a cycle; on commit 30d4b8f (2026-12-24,
+     as the CI run's last bench finished, otherwise idle) 4.88 and 4.63 s/us, 326 and 327 points a cycle (130
+     and 127 in the 60 ns after the rising edge, 148 and 151 after the falling one, 49 in the rest).
+  The budget is not met (pending `r12_rate`). What is left: the two edge windows hold 85 % of a cycle's points,
+  each the sequence of the clock's shifter, the clock generator's line, the switch drivers, the comparator and
+  the OTAs' first slew; fewer sequential events per edge, not faster ones, is what the first measurements
+  (second round) say lowers the count.
