@@ -8,7 +8,9 @@
 * plates); en rises at 0.2 us (wake) and falls at 4.2 us: the last check is that all phases sit low (complements
 * high) while clk is high. Figures: nonoverlap_ns, the least gap over both edges from the last switch of one phase
 * off (NMOS gate below 10 %, PMOS gate above 90 % of AVDD) to the first of the other turning on; p1d_lag_ns, the
-* least of p1 fall to p1d fall and p2 fall to p2d fall; phase1_ns and phase2_ns, the widths at half AVDD.
+* least of p1 fall to p1d fall and p2 fall to p2d fall; phase1_ns and phase2_ns, the widths at half AVDD;
+* decide_window_ns, p1's fall to p2d's rise; right_lead_ns, the least of p1 rise to p1d rise and p2 rise to p2d
+* rise (the right-plate switches close before the left-plate ones).
 Vsup avdd_s 0 pwl(0 0 0.1u {vdd})
 Rsup avdd_s avdd 1
 XCsup avdd 0 cparasitic c=2p
@@ -71,6 +73,11 @@ meas tran d2 trig v(p2) val=vh fall=1 td=2.45u targ v(p2d) val=vh fall=1 td=2.45
 * phase widths at half AVDD: phase 1 from 1.5 us, phase 2 from 2.0 us
 meas tran w1 trig v(p1) val=vh rise=1 td=1.45u targ v(p1) val=vh fall=1 td=1.45u
 meas tran w2 trig v(p2) val=vh rise=1 td=1.95u targ v(p2) val=vh fall=1 td=1.95u
+* p1 fall to p2d rise (the comparator decides in this window, before the DAC's rail switches move) and the
+* right-plate lead at each phase start (p2 rise to p2d rise, p1 rise to p1d rise), at half AVDD
+meas tran dw trig v(p1) val=vh fall=1 td=1.95u targ v(p2d) val=vh rise=1 td=1.95u
+meas tran l2 trig v(p2) val=vh rise=1 td=1.95u targ v(p2d) val=vh rise=1 td=1.95u
+meas tran l1 trig v(p1) val=vh rise=1 td=2.45u targ v(p1d) val=vh rise=1 td=2.45u
 * clk fall to p1 fall: the comparator decides as p1 falls
 meas tran df trig v(clk) val=vh fall=1 td=1.95u targ v(p1) val=vh fall=1 td=1.95u
 * complement skew: p1 rise to p1b fall
@@ -100,6 +107,9 @@ let p1d_lag_ns = lag*1e9
 let phase1_ns = w1*1e9
 let phase2_ns = w2*1e9
 let p1_fall_delay_ns = df*1e9
+let decide_window_ns = dw*1e9
+let lead = (l1 + l2 - abs(l1 - l2))/2
+let right_lead_ns = lead*1e9
 let complement_skew_ns = sk*1e9
 let i_avdd_ua = -iav*1e6
 let i_loads_ua = -ilo*1e6
@@ -109,6 +119,8 @@ echo "p1d_lag_ns = $&p1d_lag_ns"
 echo "phase1_ns = $&phase1_ns"
 echo "phase2_ns = $&phase2_ns"
 echo "p1_fall_delay_ns = $&p1_fall_delay_ns"
+echo "decide_window_ns = $&decide_window_ns"
+echo "right_lead_ns = $&right_lead_ns"
 echo "complement_skew_ns = $&complement_skew_ns"
 echo "i_avdd_ua = $&i_avdd_ua"
 echo "i_loads_ua = $&i_loads_ua"

@@ -1,18 +1,17 @@
-* clkgen: BISMOD's non-overlapping two-phase clock, with early (p1, p2) and delayed-fall (p1d, p2d) phases.
+* clkgen: BISMOD's non-overlapping two-phase clock, with early (p1, p2) and delayed (p1d, p2d) phases.
 * clk high = phase 1. Ports: avdd vss clk en p1 p1b p1d p1db p2 p2b p2d p2db
 *
-* Designed to be simulated as well as built (the architecture, "Simulation budget"). One delay line of N equal
-* inverters carries each clock edge once; every phase is a gate of the clock, a tap of the line and its end:
-*   p1  = clk  . cd  . en       p1d = ck . cd . en        (ck: the line after K stages, cd: after N stages)
-*   p2  = !clk . !cd . en       p2d = !ck . !cd . en
-* At clk falling, p1 ends at once, p1d K stages later (the bottom-plate lag), and p2 and p2d start when the edge
-* leaves the line (the non-overlap: N - K stages); the rising edge is the mirror image. So each clock edge is
-* N + 4 sequential switching events in this block, with no node slower than an inverter's own edge: a
-* transient pays for each event in sequence, about the same number of time points whatever its speed, and a
-* slow ramp into a logic gate (the first cut's 20 to 40 ns delay cells, a second cut's 10 ns weak-inverter
-* ramps) is where loose-tolerance runs stopped with "timestep too small" (design notes).
-* The line's stages are all alike (each drives the next, no added capacitor), so every input edge is about as
-* fast as the output edge it makes.
+* One delay line of N = 6 equal inverters carries each clock edge once; taps ck (K = 2 stages), ca (A = 4) and cd
+* (N = 6) are in phase with clk. Every phase is a gate of the clock and two taps:
+*   p1  = clk  . ca . en        p1d = ck . cd . en
+*   p2  = !clk . !ca . en       p2d = !ck . !cd . en
+* At each clock edge: the ending early phase falls at once, its delayed phase K stages later (bottom-plate lag);
+* the starting early phase rises after A stages (non-overlap A - K) and its delayed phase after N (the right-plate
+* switches close N - A stages before the left-plate ones, so C1's right plate never floats while its left plate
+* moves). Each edge is N + 4 sequential switching events (the line, one NAND or NOR and one driver per phase); a
+* transient pays for each event in sequence, about the same number of time points whatever its speed, so the line
+* has few slow stages rather than many fast ones, and no node slower than an inverter's own edge (no slow ramp
+* into a logic gate).
 * en = 0 holds all phases low and their complements high, whatever the clock does.
 * Load per phase line: int1_sc, int2_sc, the comparator (p1, p2) and both OTAs' SC-CMFB switches, about 20 to 40 fF
 * of gate per line, plus 30 fF of wire. Only dynamic current; all gates static CMOS on avdd.
@@ -24,36 +23,33 @@ XP y a avdd avdd sg13_hv_pmos w=1.2u l={lsp} as=0.6p ad=0.6p ps=3.4u pd=3.4u
 .ends clkgen_inv
 
 .subckt clkgen avdd vss clk en p1 p1b p1d p1db p2 p2b p2d p2db
-.param lst=3u
+* line stage: L = 5 um, 3 to 5 ns a stage over the corners (delay rises with L^2, no added capacitor): two stages
+* give the non-overlap and the right-plate lead, 6.3 ns at least; six stages from p1's fall to p2d's rise, 26 ns
+* at least, the comparator's decision window
+.param lst=5u
 * enb for phase 2's NOR gates
 XIen enb en vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XIep enb en avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
-* ---- the delay line: N = 10 stages, tap ck after K = 2
+* ---- the delay line: N = 6 stages, taps ck after K = 2, ca after A = 4, cd at the end
 XL1 avdd vss clk d1 clkgen_inv lsn={lst} lsp={lst}
 XL2 avdd vss d1 ck clkgen_inv lsn={lst} lsp={lst}
 XL3 avdd vss ck d3 clkgen_inv lsn={lst} lsp={lst}
-XL4 avdd vss d3 d4 clkgen_inv lsn={lst} lsp={lst}
-XL5 avdd vss d4 d5 clkgen_inv lsn={lst} lsp={lst}
-XL6 avdd vss d5 d6 clkgen_inv lsn={lst} lsp={lst}
-XL7 avdd vss d6 d7 clkgen_inv lsn={lst} lsp={lst}
-XL8 avdd vss d7 d8 clkgen_inv lsn={lst} lsp={lst}
-XL9 avdd vss d8 d9 clkgen_inv lsn={lst} lsp={lst}
-XL10 avdd vss d9 cd clkgen_inv lsn={lst} lsp={lst}
-* ---- phase 1: p1b = NAND3(clk, cd, en) drives the p1b line itself; p1 = not p1b
+XL4 avdd vss d3 ca clkgen_inv lsn={lst} lsp={lst}
+XL5 avdd vss ca d5 clkgen_inv lsn={lst} lsp={lst}
+XL6 avdd vss d5 cd clkgen_inv lsn={lst} lsp={lst}
+* ---- phase 1: p1b = NAND3(clk, ca, en) drives the p1b line itself; p1 = not p1b
 *      three series NMOS 1.8 um so that the NAND falls about as fast as its 1.2 um PMOS pull it up.
-*      Stack order in all four gates: the input that arrives last (cd, the line's end) is the device at the
-*      output, en at the rail. So the stack's inner nodes already sit at the rail when cd switches the output,
-*      and no small inner node jumps together with the phase line (with cd in the middle, a whole-loop transient
-*      at ff_hot stopped at phase 2's start: in one 0.7 ns step the NOR3's inner node ran to 5 V in the Newton
-*      iterations, p2d rose whole and the rail-select gates after it diverged; design notes, fourth round).
+*      Stack order in all four gates: the input that arrives last (ca or cd, a tap of the line) is the device
+*      at the output, en at the rail. So the stack's inner nodes already sit at the rail when cd switches the output,
+*      and no small inner node jumps together with the phase line (design notes, fourth round).
 XA1a p1b clk avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
-XA1b p1b cd avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XA1b p1b ca avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
 XA1c p1b en avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
-XA1d p1b cd a1_1 vss sg13_hv_nmos w=1.8u l=0.45u as=0.9p ad=0.9p ps=4.6u pd=4.6u
+XA1d p1b ca a1_1 vss sg13_hv_nmos w=1.8u l=0.45u as=0.9p ad=0.9p ps=4.6u pd=4.6u
 XA1e a1_1 clk a1_2 vss sg13_hv_nmos w=1.8u l=0.45u as=0.9p ad=0.9p ps=4.6u pd=4.6u
 XA1f a1_2 en vss vss sg13_hv_nmos w=1.8u l=0.45u as=0.9p ad=0.9p ps=4.6u pd=4.6u
-* p1 = not p1b (line driver 0.6/1.2 um: about 3 kohm, edges near 1 ns on the line's 100 fF; the first cut's
-* 1.5/3 um drivers gave 0.2 ns edges, which stopped the whole-loop transient)
+* p1 = not p1b (line driver 0.6/1.2 um: about 3 kohm, edges near 1 ns on the line's 100 fF; not stronger: edges
+* of 0.2 ns stopped the whole-loop transient, design notes)
 XD1n p1 p1b vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XD1p p1 p1b avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
 * p1db = NAND3(ck, cd, en), p1d = not p1db: as p1, from the tap
@@ -65,13 +61,13 @@ XB1e b1_1 ck b1_2 vss sg13_hv_nmos w=1.8u l=0.45u as=0.9p ad=0.9p ps=4.6u pd=4.6
 XB1f b1_2 en vss vss sg13_hv_nmos w=1.8u l=0.45u as=0.9p ad=0.9p ps=4.6u pd=4.6u
 XE1n p1d p1db vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XE1p p1d p1db avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
-* ---- phase 2: p2 = NOR3(clk, cd, enb) drives the p2 line itself; p2b = not p2
+* ---- phase 2: p2 = NOR3(clk, ca, enb) drives the p2 line itself; p2b = not p2
 *      three series PMOS 3.6 um so that the NOR rises about as fast as its 0.6 um NMOS pull it down
 XC2a c2_1 enb avdd avdd sg13_hv_pmos w=3.6u l=0.4u as=1.8p ad=1.8p ps=8.2u pd=8.2u
 XC2b c2_2 clk c2_1 avdd sg13_hv_pmos w=3.6u l=0.4u as=1.8p ad=1.8p ps=8.2u pd=8.2u
-XC2c p2 cd c2_2 avdd sg13_hv_pmos w=3.6u l=0.4u as=1.8p ad=1.8p ps=8.2u pd=8.2u
+XC2c p2 ca c2_2 avdd sg13_hv_pmos w=3.6u l=0.4u as=1.8p ad=1.8p ps=8.2u pd=8.2u
 XC2d p2 clk vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-XC2e p2 cd vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XC2e p2 ca vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XC2f p2 enb vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XD2n p2b p2 vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XD2p p2b p2 avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u

@@ -856,3 +856,53 @@ round; scratch only, not used by any bench).
   each the sequence of the clock's shifter, the clock generator's line, the switch drivers, the comparator and
   the OTAs' first slew; fewer sequential events per edge, not faster ones, is what the first measurements
   (second round) say lowers the count.
+
+## R19 and R17: C1p's right plate at the phase starts, and the clock generator's line
+
+Runs of 2026-12-24, schematic, one thread a run, on branch hI: "before" is the clock generator of commit 75bf568,
+"after" the circuit of this section's commit. Every run is `signoff sim signoff/bismod.toml BENCH --corner X`
+(int1_edges with `--at vin_frac=0.02` or `0.98`); the points counts are a scratch copy of the clkgen bench (below).
+- **The bench (benches/int1_edges.sp).** Integrator 1 (ota1 + int1_sc) on the real clkgen, biased from `ref`,
+  loaded as in the core (int2_sc on x1 and on the phase lines, the comparator, 20 fF for OTA2's CMFB switches, 30 fF
+  of wire a line); v/vb from AVDD-level sources through 1 kohm, the bits of an ideal first-order loop at the input
+  (one rare bit in 50, in the first cycle after hold's release), so x1 stays within about 0.8 V. The figure is the
+  channel charge (PSP's ids, integrated) through the off switches on C1p's right plate: the summing-node switch
+  while p2 is low (the phase-1 start), the vcm switch through phase 2 (C1p's sample). A first version read the
+  change of x1 across each phase-1 start; after the cycle with the 0.8 V step the OTA's settling tail moved x1 by
+  0.3 to 0.4 mV there and hid the charge, so it was dropped. A first load of 50 fF lumped on each phase line
+  (no int2_sc, no comparator) gave r1p only -0.06 to -0.10 V and 2 to 6 uV: the real loads slow p1 against p1d,
+  and the bench now carries them.
+- **Before (p1 and p1d rising on the same tap):** vin 0.02 VDD: r1p -0.765 to 3.451 V at ff_hot, -0.729 to 3.385 V
+  at ss_cold; at the phase-1 start after the v = 1 phase 2 the off summing-node NMOS (gate 0 V, source at r1p)
+  took 5.68 fC from sump at ff_hot, 3.00 fC at ss_cold: q_loss_uv 22732 and 11983 (budget 10). vin 0.98 at ff_hot:
+  r1p -0.052 to 3.793 V, q_sum_uv 7.7 (r1p's rise at the phase-1 start went into the junctions, C1p's old charge);
+  its q_vcm_uv of 215690 counted the vcm switch as it closed at the phase-1 start, a window error of that first
+  version (the window now ends before the clock rise), so vin 0.98 before has no valid q_vcm figure; ss_cold 0.98
+  before was not run.
+- **Fix (cells/clkgen.spice):** the early phases take their rising edge from a tap A = 4 stages down a line of
+  N = 6 (p1 = clk . ca . en, p2 = !clk . !ca . enb), the delayed ones from the line's end as before (p1d = ck . cd,
+  p2d = !ck . !cd, K = 2): at each phase start the right-plate switches close N - A = 2 stages before the
+  left-plate ones, the non-overlap is A - K = 2 stages, the phase ends keep their order (p1 at the clock edge,
+  p1d K stages later). The line is six stages at L = 5 um (3 to 5 ns a stage) for ten at L = 3 um.
+- **After:** vin 0.02: r1p 0.598 to 3.446 V at ff_hot, q_loss_uv 2.43; r1p 0.397 to 2.870 V at ss_cold, q_loss_uv
+  15.13 (3.78 aC through the summing-node switch in the cycle after the v = 1 phase 2; not dissected: r1p no
+  longer goes below 0.39 V, so it is not the R19 conduction; open). vin 0.98: r1p -0.057 to 2.901 V at ff_hot,
+  q_loss_uv 0.65; -0.161 to 2.578 V at ss_cold, q_loss_uv 0.00014. The remaining low excursion at 0.98 is at the
+  phase-2 start with the left plate falling 3.5 V onto a right plate already on sump (the OTA's kick), not a float.
+- **clkgen bench after, four corners** (nonoverlap_ns, p1d_lag_ns, decide_window_ns = p1's fall to p2d's rise,
+  right_lead_ns, p1_fall_delay_ns, i_avdd_ua): tt 6.69, 9.99, 27.87, 7.29, 1.41, 3.38; ss_cold 6.26, 9.19, 25.93,
+  6.70, 1.64, 2.70; ff_hot 6.92, 10.60, 29.35, 7.74, 1.23, 4.28; ss_hot 9.73, 13.91, 39.10, 10.09, 1.92, 2.89;
+  en_low_stops 1 at all four. Before: non-overlap 11.57 (tt), 10.46 (ss_cold), 12.32 (ff_hot), 16.39 (ss_hot);
+  p1d lag 3.71, 3.32, 4.00, 5.19; p1's fall to p2d's rise about p1d lag plus non-overlap, 13.8 to 21.6 ns, so the
+  comparator's window is longer after at every corner. AVDD current up 0.4 uA at tt (the longer stages' gates).
+- **R17: points per edge, not lowered.** Method: a scratch copy of the clkgen bench with its measures replaced by
+  a count of accepted time points (the length of the time vector in windows) and the loop's step limit (`tran
+  0.5n 5u 0 20n`), over cycles 2 to 4: points in the 60 ns after each rising and each falling clock edge, and per
+  cycle. Before (ten 3 um stages): tt 261 / 257 per edge, 588 a cycle; ss_cold 268 / 259, 597 (ff_hot 260 / 250,
+  580). After (six 5 um stages): tt 261 / 276, 609; ss_cold 261 / 279, 613. Fewer, slower stages did not cut the
+  points here: in this bench the edge windows' points are set by the edges of the loads and phase lines as much
+  as by the line's stages, and the slower line spreads the edge over 25 ns. The count of sequential events per
+  edge fell from 14 to 10; the points did not. R17 stays open; the change is kept for R19, which needs the third
+  tap and gains from the longer comparator window.
+- **Not run:** the whole loop on this clock generator (the lead's), `comp` with the new phase timing, int1_edges at
+  tt and ss_hot, and ss_cold 0.98 before.
