@@ -2,12 +2,14 @@
 * The latch's clock ck = NOR(p1, h): ck low (p1 high, phase 1) resets it (o1, o2, x1, x2 precharged to AVDD,
 * tail off); ck high: it regenerates and one of o1, o2 falls, so it decides as p1 falls. The SR latch holds q
 * while both o1 and o2 are high (reset, s = r = 0), through phase 2 and the next phase 1, until the next decision.
-* Deterministic first decision (the wake): h is hold, set at once when hold rises and cleared by the first
-* phase 2 after hold falls. While h = 1 the latch stays in reset and the SR latch is forced to q = 0 (v = -1):
-* through the hold cycles, in sleep, and in the first free cycle, whose x2 is exactly the reset state (zero),
-* so that the first decision taken is on x2 = a2 after that cycle's phase 2, never on a zero input. (Clocked on
-* x2 = 0, the first cut sat metastable in every hold cycle, and a whole-loop transient at ss_cold stopped there
-* with "timestep too small", design notes.)
+* Deterministic first decision (the wake): h, set at once when hold rises, is cleared by the phase 1 that follows
+* the first whole phase 2 after hold falls (w1 set by a phase 1 with hold low, w2 by the next phase 2, h cleared
+* by the next phase 1; hold resets all three). While h = 1 the latch stays in reset and the SR latch is forced to
+* q = 0 (v = -1): through the hold cycles, in sleep, and through the first free cycle, whose phase 2 integrates
+* from the reset state. h falls inside the next phase 1, so ck first rises as that p1 falls: the first decision
+* is on x2 = a2 after a whole phase 2, never on the held zero input (a metastable latch, design notes) and never
+* inside phase 2, where the rail-select gates act on v. w1 starts the sequence at a phase 1: hold falls at a
+* rising clock edge, as p2 ends, and an arm set by p2 alone could catch p2's tail.
 * No static current: with ck low the tail is off; once decided, the low side has its PMOS off and the high side
 * its NMOS off, so only the edges draw charge.
 * Inputs (integrator 2's outputs, vcm +/- 0.4 V): NMOS pair 2/0.5 um, about 5 fF of gate each (kickback small
@@ -15,15 +17,35 @@
 * Devices: sg13_hv, junctions drawn as W x 0.5 um diffusion.
 * Ports: avdd vss inp inn p1 p2 hold q qb
 .subckt comp avdd vss inp inn p1 p2 hold q qb
-* --- h: hold until the first phase 2 after its release. Set by hold through a 1.2 um PMOS (gate hb), cleared by
-*     a series pair gated by p2 and hb; a keeper (NMOS 0.6/1 um holds it low against the latch clock's
-*     coupling, PMOS 0.3/2 um holds it high; both sized narrower or longer than the path that flips them, the
-*     ratio not simulated on its own) holds it between.
+* --- hold's sequence: hb = not hold; three set-reset nodes, each set high by hold through a 1.2 um PMOS (gate hb)
+*     and cleared by a series NMOS stack, each with a keeper. Stack order: the phase (switches each cycle) at the
+*     node, the previous step's flag next, hb (static) at the rail, so no inner node jumps with the phase line.
+*     Keepers: NMOS 0.6/1 um holds a node low (on h, against the latch clock's coupling), PMOS 0.3/2 um holds it
+*     high; both narrower or longer than the path that flips them, the ratio not simulated on its own.
 XHi hb hold vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XHip hb hold avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
+* w1b: low once a phase 1 has come with hold low; series NMOS 1 um (p1, hb)
+XW1s w1b hb avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XW1c1 w1b p1 w1c vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+XW1c2 w1c hb vss vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+XW1i w1 w1b vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XW1ip w1 w1b avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XW1f w1b w1 vss vss sg13_hv_nmos w=0.6u l=1u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XW1fp w1b w1 avdd avdd sg13_hv_pmos w=0.3u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* w2b: low once a phase 2 has come after w1 (the arm); series NMOS 1 um (p2, w1, hb)
+XW2s w2b hb avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XW2c1 w2b p2 w2c vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+XW2c2 w2c w1 w2d vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+XW2c3 w2d hb vss vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+XW2i w2 w2b vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XW2ip w2 w2b avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XW2f w2b w2 vss vss sg13_hv_nmos w=0.6u l=1u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XW2fp w2b w2 avdd avdd sg13_hv_pmos w=0.3u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* h: cleared by the phase 1 after the arm; series NMOS 1 um (p1, w2, hb)
 XHs h hb avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
-XHc1 h p2 hc vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
-XHc2 hc hb vss vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+XHc1 h p1 hc vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+XHc2 hc w2 hd vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+XHc3 hd hb vss vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
 XKi hn h vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XKip hn h avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
 XKf h hn vss vss sg13_hv_nmos w=0.6u l=1u as=0.3p ad=0.3p ps=2.2u pd=2.2u
@@ -92,6 +114,10 @@ XCx1 x1 vss cap_cmim w=5.77u l=5.77u
 XCx2 x2 vss cap_cmim w=5.77u l=5.77u
 XCs s vss cap_cmim w=2.58u l=2.58u
 XCr r vss cap_cmim w=2.58u l=2.58u
+* 10 fF (2.58 um square) on w1b and w2b: with only gates and junctions (about 5 fF, against h's 17 fF of latch-clock
+*     gates) each flag's flip with its keeper would take a fraction of a step; 10 fF spreads it over about 1 ns.
+XCw1 w1b vss cap_cmim w=2.58u l=2.58u
+XCw2 w2b vss cap_cmim w=2.58u l=2.58u
 * 20 fF (3.65 um square) on the SR latch's nodes qi and qbi: unloaded (gates and junctions only, a few fF) they
 *     and the output buffers flipped within one step after the decision (qi falling 2.9 V/ns, r rising 4.8 V/ns),
 *     and a whole-loop run at tt, vin 0.75 VDD stopped there at 223.5 us (design notes, fourth round). With 20 fF

@@ -9,7 +9,8 @@ Xclk avdd vss aclk aen p1 p1b p1d p1db p2 p2b p2d p2db clkgen
 Xi1 avdd vss pd ib1 vcm vin v vb p1 p1b p1d p1db p2 p2b p2d p2db hold x1p x1n int1
 Xi2 avdd vss pd ib2 vcm x1p x1n v vb p1 p1b p1d p1db p2 p2b p2d p2db hold x2p x2n int2
 * The comparator resets while phase 1 is high and latches as it falls, while x2 is still; hold keeps it reset
-* with v = 0 until the first phase 2 after hold's release (its deterministic first decision).
+* with v = 0 until the end of the phase 1 that follows the first whole phase 2 after hold's release, so its first
+* decision is on x2 = a2 (deterministic).
 Xcmp avdd vss x2p x2n p1 p2 hold v vb comp
 Xwp1 p1 vss cparasitic c=30f
 Xwp1b p1b vss cparasitic c=30f

@@ -43,8 +43,9 @@ The clock's high half is phase 1 and its low half phase 2, less the non-overlap.
   in phase 1 and, in phase 2, at AVDD when v = 1, VSS when v = 0; C5n goes to the opposite rail (R1).
 - The comparator's `inp` is integrator 2's outp, `inn` its outn; q = 1 (v = +1) when V(inp) > V(inn).
   It takes `p1`, `p2` and `hold`: it resets while p1 is high and latches as p1 falls, while x2 is still. While
-  `hold` is high, and until the first phase 2 after it falls, it stays in reset with v = 0 (v = -1), so the first
-  decision after a wake is on x2 = a2, never on the reset state's zero input. The SR latch holds
+  `hold` is high, and after it falls until the end of the phase 1 that follows the first whole phase 2, it stays in
+  reset with v = 0 (v = -1), so the first decision after a wake is taken as that p1 falls, on x2 = a2, never on
+  the reset state's zero input and never inside phase 2. The SR latch holds
   v through phase 2 and the next phase 1. `q` is `v`, `qb` is `vb`.
 - dout is v registered by the logic at the rising clock edge that starts the next cycle (R5).
 

@@ -856,3 +856,48 @@ round; scratch only, not used by any bench).
   each the sequence of the clock's shifter, the clock generator's line, the switch drivers, the comparator and
   the OTAs' first slew; fewer sequential events per edge, not faster ones, is what the first measurements
   (second round) say lowers the count.
+
+## The comparator's first decision after hold, and its margin to p2d (R18, R21)
+
+Runs of 2026-12-24, schematic, `signoff sim signoff/bismod.toml comp --corner X`, one thread a run, on the tree
+of this section's commit (parent 75bf568).
+- **What was wrong (R18).** h (the comparator's hold) was cleared by the first p2 after hold fell, and ck =
+  NOR(p1, h) rose as soon as h fell, since p1 is low then: the first decision after a wake was taken inside
+  phase 2 (the design review saw ck rise 1.5 ns after p2d in the loop), on x2 still moving, while the rail-select
+  gates act on v. The new bench (below) found a second way: hold falls at a rising clock edge, while p2 is
+  still ending (p2 falls one gate after the clock, p1 rises ten stages later), so p2's tail cleared h at once
+  and ck rose in the non-overlap gap, 1.5 us before the intended decision, on the held zero input.
+- **Fix (cells/comp.spice).** h is cleared by a three-step sequence, each step a set-reset node with a keeper,
+  set by hold and cleared by a series NMOS stack (the phase at the node, hb at the rail): w1 by a phase 1 with
+  hold low, w2 (the arm) by the next phase 2, h by the next phase 1. h falls inside that phase 1, so ck first
+  rises as it ends: the first decision is on x2 after a whole phase 2. w1 is there because an arm set by p2
+  alone while hold is low (the first plan) catches the same p2 tail as the old circuit, and would clear h on
+  the very next phase 1, a decision on x2 = 0. 16 MOS added (two sequence nodes with keepers, a third stack device on
+  h) and 10 fF (cap_cmim) on each of w1b and w2b so that each flag flips over about 1 ns.
+- **Bench (scripts/gen_comp_bench.py, benches/comp.sp).** The comparator now takes p1 and p2 from the
+  clock generator (fed and loaded as in the clkgen bench: both switch networks, 30 to 50 fF of wire a line),
+  hold through 1 kohm, falling with the clock's rise at 3 us; inputs at vcm while held and through the first
+  free phase 1, then +VDD/8 differential (x2 = +a2, the loop's first state after a release) in that phase 2.
+  New figures: first_ck_ns, first_phase2_decisions, margin_ns (p2d at 10 % of AVDD less q within 10 % of its
+  rail, least over the eight 0.1 mV decisions), with its parts settle01_ns and p2d_ns. The first decision and
+  q held at 0 through the release (three readings) join `errors`.
+- **Runs, new circuit:**
+
+  | corner | first_ck_ns | first_phase2_decisions | margin_ns | settle01_ns | p2d_ns | resolve_ns | errors | min_mv | offset_mv | i_avdd_ua |
+  |---|---|---|---|---|---|---|---|---|---|---|
+  | tt | 1.255 | 0 | 9.07 | 7.67 | 16.74 | 6.82 | 0 | 0.1 | 0 | 1.012 |
+  | ss_cold | 1.25 | 0 | 5.11 | 10.20 | 15.31 | 9.08 | 0 | 0.1 | 0 | 0.918 |
+  | ss_hot | 1.733 | 0 | 9.32 | 14.24 | 23.56 | 12.61 | 0 | 0.1 | 0 | 0.940 |
+  | ff_hot | 1.266 | 0 | 11.34 | 6.42 | 17.76 | 5.67 | 0 | 0.1 | 0 | 1.112 |
+
+  The least margin is at every corner the -0.1 mV decision at input common mode vcm - 0.4 V (settling 10.2 ns
+  at ss_cold against 5.6 to 6.7 ns at the other two common modes): the input pair's low overdrive there slows
+  the StrongARM's first (integrating) part; the latch and the SR latch after it take the same time at every
+  common mode. ss_hot is the slowest decision (14.2 ns) but its phases are slower too (p2d at 23.6 ns).
+- **The old circuit on the new bench** (scratch copy of the tree with the parent's cells/comp.spice, tt):
+  first_ck_ns -1499.44 (ck rose at 3.003 us, 2 ns after hold fell), first_phase2_decisions 1, errors 2 (q set to
+  1 in the release cycle on the zero input); the other figures within 0.05 ns of the new circuit's. Before the
+  bench change, the old bench on the old circuit at tt: resolve_ns 6.71, errors 0, min_mv 0.1, i_avdd_ua 0.99.
+- **Not run:** the whole loop (`loop_dc`, the first bits after hold, R18's second test) on the new comparator;
+  `comp` under mismatch (`--samples`); ss_cold's margin under mismatch. The bench costs about 3 minutes at tt
+  and 6 at ss_cold (60 us of clock generator, switch networks and comparator).
