@@ -898,6 +898,14 @@ of this section's commit (parent 75bf568).
   first_ck_ns -1499.44 (ck rose at 3.003 us, 2 ns after hold fell), first_phase2_decisions 1, errors 2 (q set to
   1 in the release cycle on the zero input); the other figures within 0.05 ns of the new circuit's. Before the
   bench change, the old bench on the old circuit at tt: resolve_ns 6.71, errors 0, min_mv 0.1, i_avdd_ua 0.99.
-- **Not run:** the whole loop (`loop_dc`, the first bits after hold, R18's second test) on the new comparator;
-  `comp` under mismatch (`--samples`); ss_cold's margin under mismatch. The bench costs about 3 minutes at tt
+- **The whole macro through its first wake** (scratch copy of `loop_dc` cut to 28 us, vin 0.25 VDD, d_cosim
+  logic, its own step settings, run by `signoff sim` of a scratch configuration at tt and ss_cold, new circuit):
+  both ran to the end. hold fell at 18.007 us, the first p2 after it rose at 18.526 us, and ck first rose 1.26 ns
+  (tt) and 1.24 ns (ss_cold) after the p1 fall at 19.508 us that ends the next phase 1. x2 just before that
+  decision: +0.412 V (tt, VDD/8 = 0.4125) and +0.375 V (ss_cold at 3.0 V, VDD/8 = 0.375), that is x2 = +a2; the
+  next five: +0.068, -0.482, -0.414, -0.278, -0.073 V at tt, and the first six bits +1 +1 -1 -1 -1 -1 at both
+  corners, as the difference equations give from the reset state with v = -1 forced in the first free cycle
+  (x2 = 0.25, 0.042, -0.292 state units for the first three, a state being VDD/2 differential).
+- **Not run:** the whole `loop_dc` (both wakes, 400 cycles) and `wake_cells` on the new comparator; `comp` under
+  mismatch (`--samples`); ss_cold's margin under mismatch; the scratch wake at ss_hot and ff_hot. The bench costs about 3 minutes at tt
   and 6 at ss_cold (60 us of clock generator, switch networks and comparator).
