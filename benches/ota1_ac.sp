@@ -2,7 +2,15 @@
 *
 * Rows: ota1_gain (gain_db, least open-loop DC gain over the three states and over the input common mode
 * vcm - 0.45, vcm, vcm + 0.6 V: R2's plan of -0.4 to +0.6 V, widened below to the -0.424 V that the summing nodes
-* reach at the end of a phase in the loop at vin 0.98 VDD, design notes, R2) and ota1_pm (pm_deg, least phase margin over the three states, R4).
+* reach at the end of a phase in the loop at vin 0.98 VDD, design notes, R2) and ota1_pm (pm_deg, least phase
+* margin over the three states, R4).
+* Two circuits, one after the other (R17): this deck's clocked transient (five int1 copies), then the static
+* states (benches/ota1_ac_states.cir: sixteen OTAs on their networks), which the control section puts behind
+* this run's own header (benches/ota1_ac_states.sh) and loads with `source`. With both in one circuit every
+* transient point evaluated the static OTAs and every .op, AC, sweep and step point the clocked copies.
+* Bias (R20): every OTA takes its ib from the reference leaf (ref) at the corner, pd low through 1 kohm; each
+* ref's ib1 and ib2 (equal mirrors) bias two OTA copies, a spare output a diode-connected PMOS 4/2 um (an OTA's
+* bias input). The .op prints the bias current it found (ib_ua).
 * Loop gain: Tian's two injections at the OTA output (a series voltage source and a shunt current source,
 * differential), T = (Tv Ti - 1) / (Tv + Ti + 2); the open-loop gain A is read at the OTA's own pins in the same
 * run, A = v(out) / v(in) at 1 Hz. PM is cross-checked by a closed-loop step in phase 1 (the state of least
@@ -12,22 +20,22 @@
 * R3: in a static state the summing nodes and the CMFB control node see only capacitors and off switches. Each
 * gets a bench-only DC path of 1 Gohm (open above a few hundred Hz): the summing nodes to their common mode from
 * a settled clocked transient (with the differential part fed back, so the output sits at zero; the common mode
-* is also held through 1 Mohm that carries no differential current, see subcircuit st), the CMFB
-* control node to V(ctrl) - vbn = out CM - vcm + k, where k is the charge that the CMFB switches leave on ctrl
-* (and Cs's charge sharing), read from the same transient at the end of each phase: with k = 0 (the ideal SC
-* CMFB) the .op put the output CM 15 mV from the transient's. The bench runs that clocked transient first (the
-* whole int1, ota1 + int1_sc, with integrator 2's input switches and C3), sets the DC paths from it, and prints
-* the largest .op-to-transient difference of output and summing-node CM.
-* The clocked copies have their own supply, vcm and bias, ramped from 0 over 0.5 us (transient with uic): their
-* .op is never needed, and in the later .op (for the AC runs) they rest unpowered (a PWL source's DC value is
-* its value at t = 0). Every node also gets a bench-only 1e14 ohm shunt (rshunt, 10 fS, open at every measured
-* frequency): at ss_cold the static states' .op found no solution with 1e16 ohm beside the clocked copies, and
-* 1e12 ohm pulled the .op 17 to 48 mV from the transient (R3).
-* R7: in the same transient, two more int1 copies start with OTA1's CMFB node ctrl and both plates of each
-* CMFB sampling capacitor at vss (xlo) and at avdd (xhi), held with their clocks stopped, then are released at
-* 1.49 us straight into free running, so that the precharge never acts; the output CM is read at the end of
-* each phase, and cmfb_*_settle_us is the time from the release until it stays within 10 mV of vcm (21 phase
-* ends to 11.94 us; cmfb_*_settled = 0 and cmfb_*_end_mv say when it has not).
+* is also held through 1 Mohm that carries no differential current), the CMFB control node to
+* V(ctrl) - vbn = out CM - vcm + k, where k is the charge that the CMFB switches leave on ctrl (and Cs's charge
+* sharing), read from the same transient at the end of each phase. The bench runs that clocked transient first
+* (the whole int1, ota1 + int1_sc, with integrator 2's input switches and C3), sets the DC paths from it, and
+* prints the largest .op-to-transient difference of output and summing-node CM (r3_op_err_mv).
+* R7, unaided: two int1 copies start with OTA1's CMFB node ctrl and both plates of each CMFB sampling capacitor
+* at vss (xlo) and at avdd (xhi), held with their clocks stopped, then are released at 1.49 us straight into free
+* running, so that the precharge never acts; the output CM is read at the end of each phase, and
+* cmfb_*_settle_us is the time from the release until it stays within 10 mV of vcm (21 phase ends to 11.94 us;
+* cmfb_*_settled = 0 and cmfb_*_end_mv say when it has not).
+* R7, precharged (the wake's own start): two more copies (plo, phi) start the same way at vss and at avdd, are
+* released at 0.98 us into N_HOLD = 14 clock cycles with hold high (the precharge pre = pd OR (hold AND p1)
+* clamps in each phase 1), hold falls at 14.98 us and data-valid is two cycles later (N_FREE = 2). Printed: the
+* output CM error at hold release (pre_*_rel_mv), at data-valid (pre_*_valid_mv), and the worst at the four
+* phase ends between them (pre_*_max_mv), and at data-valid the distance from the settled copy xref at the same
+* instant (pre_*_valid_dev_mv: what is left of the start, apart from the CMFB's own offset at that point).
 * R15: every analysis ends after a fixed count (the .control section says how), so that a broken OTA still ends
 * within the bench's time-out.
 * Gain against output swing (second review case): a servo copy forces the differential output from -1.6 to
@@ -38,42 +46,7 @@
 .include cells/int1.spice
 .option rshunt=1e14
 
-.param vcmv = {vdd/2}
-Vavdd avdd 0 {vdd}
-Vcms vcm_s 0 {vdd/2}
-Rcm vcm_s vcm 1k
-Ccm vcm 0 100p
-
-* ---- DC-path targets: summing-node CM for each static state and input-CM case (set from the transient)
-Vs_p1 vs_p1 0 {vdd/2}
-Vs_p2 vs_p2 0 {vdd/2}
-Vs_lo vs_lo 0 {vdd/2-0.45}
-Vs_hi vs_hi 0 {vdd/2+0.6}
-Vs_sw vs_sw 0 {vdd/2}
-Vtgt tgt 0 0
-* CMFB charge offsets k for phase 1, phase 2 and hold's phase 2 (set from the transient)
-Vk_p1 vk_p1 0 0
-Vk_p2 vk_p2 0 0
-Vk_h2 vk_h2 0 0
-* step for the closed-loop cross-check (10 fF into each summing node)
-Vstp stp 0 pwl(0 0 1u 0 1.001u 1)
-Bstn stn 0 v = -v(stp)
-
-* ---- capacitor arrays (cap_cmim units; separate instances)
-.subckt c125x8 a b
-XC1 a b cap_cmim w=9.1u l=9.1u
-XC2 a b cap_cmim w=9.1u l=9.1u
-XC3 a b cap_cmim w=9.1u l=9.1u
-XC4 a b cap_cmim w=9.1u l=9.1u
-XC5 a b cap_cmim w=9.1u l=9.1u
-XC6 a b cap_cmim w=9.1u l=9.1u
-XC7 a b cap_cmim w=9.1u l=9.1u
-XC8 a b cap_cmim w=9.1u l=9.1u
-.ends c125x8
-.subckt c125x2 a b
-XC1 a b cap_cmim w=9.1u l=9.1u
-XC2 a b cap_cmim w=9.1u l=9.1u
-.ends c125x2
+* capacitor array of integrator 2's C3 (cap_cmim units; separate instances)
 .subckt c25x8 a b
 XC1 a b cap_cmim w=4.03u l=4.03u
 XC2 a b cap_cmim w=4.03u l=4.03u
@@ -84,113 +57,11 @@ XC6 a b cap_cmim w=4.03u l=4.03u
 XC7 a b cap_cmim w=4.03u l=4.03u
 XC8 a b cap_cmim w=4.03u l=4.03u
 .ends c25x8
-
-* ---- one static state of the integrator around OTA1. ph1 = 1: phase 1 (C3 on the outputs, C1 off the summing
-* nodes); ph1 = 0: phase 2 (C1 on the summing nodes). hd = 1: hold (C2 shorted by the hold gates).
-* vi, ii: Tian's injections (vi = 1: voltage run; ii = 1: current run). sdc = 1: summing-node DC path.
-.subckt st avdd vcm vsum stp stn vk params: ph1=1 hd=0 vi=0 ii=0 sdc=1
-Iib ib 0 1u
-Xo avdd 0 0 ib vcm sumn sump ap an q1 q1b q2 q2b qh ota1
-Vq1 q1 0 {ph1*vdd}
-Vq1b q1b 0 {(1-ph1)*vdd}
-Vq2 q2 0 {(1-ph1)*vdd}
-Vq2b q2b 0 {ph1*vdd}
-Vqh qh 0 {hd*vdd}
-* Tian's probe, differential: bp - ap = vi, bn - an = -vi; current ii into bp, -ii into bn
-VTp bp ap dc 0 ac {vi}
-VTn bn an dc 0 ac {vi} 180
-ITp 0 bp dc 0 ac {ii}
-ITn 0 bn dc 0 ac {ii} 180
-* feedback capacitors C2 (8 x 125 fF) and wires
-XC2p sump bp c125x8
-XC2n sumn bn c125x8
-Xwsp sump 0 cparasitic c=6f
-Xwsn sumn 0 cparasitic c=6f
-Xwop bp 0 cparasitic c=15f
-Xwon bn 0 cparasitic c=15f
-* phase 1: integrator 2 samples the outputs on C3 (8 x 25 fF) through its two gates
-R3ap bp l3p {ph1 ? 6e3 : 1e12}
-XC3p l3p r3p c25x8
-R3bp r3p vcm 6k
-R3an bn l3n {ph1 ? 6e3 : 1e12}
-XC3n l3n r3n c25x8
-R3bn r3n vcm 6k
-* phase 2: C1 (2 x 125 fF) from the summing node through its right-plate gate, left plate on a rail
-R1ap sump r1p {ph1 ? 1e12 : 3.6e3}
-XC1p l1p r1p c125x2
-R1bp l1p vcm 1.5k
-R1an sumn r1n {ph1 ? 1e12 : 3.6e3}
-XC1n l1n r1n c125x2
-R1bn l1n vcm 1.5k
-* hold gates across C2
-Rhp sump bp {hd ? 8e3 : 1e12}
-Rhn sumn bn {hd ? 8e3 : 1e12}
-* step injection (closed-loop cross-check)
-Cstp sump stp 10f
-Cstn sumn stn 10f
-* bench-only DC paths (1 Gohm): summing nodes to vsum with the differential output fed back; CMFB control
-* node to the SC CMFB's steady-state value
-Rdp sump edp {sdc ? 1e9 : 1e15}
-Rdn sumn edn {sdc ? 1e9 : 1e15}
-Bdp edp 0 v = v(vsum) + 0.5*(v(bp)-v(bn))
-Bdn edn 0 v = v(vsum) - 0.5*(v(bp)-v(bn))
-* the summing nodes' common mode is held at vsum through 1 Mohm that carries common-mode current only (each
-* source follows half the summing nodes' difference, so no differential current flows and the gain and loop
-* are those of the 1 Gohm paths above). Through 1 Gohm alone, the 1e-12 S that the .op's gmin stepping puts on
-* each of the summing node's ten-odd nodes pulled its CM about 8 mV low until the last step; the planted
-* fault's output CM moves exponentially with it (design notes), and the last step at ss_cold failed (R15)
-Bcp ecp 0 v = v(vsum) + 0.5*(v(sump)-v(sumn))
-Bcn ecn 0 v = v(vsum) - 0.5*(v(sump)-v(sumn))
-Rcp sump ecp {sdc ? 1e6 : 1e15}
-Rcn sumn ecn {sdc ? 1e6 : 1e15}
-Rdc xo.ctrl ectl 1g
-Bctl ectl 0 v = v(xo.vbn) + 0.5*(v(bp)+v(bn)) - v(vcm) + v(vk)
-* observers
-Bcmo cmo 0 v = 0.5*(v(ap)+v(an))
-Bcms cms 0 v = 0.5*(v(sump)+v(sumn))
-.ends st
-
-* phase 1, phase 2, hold in phase 1 (outputs clamped: CMFB precharge), hold in phase 2 (free, C2 shorted):
-* voltage and current runs
-Xp1v avdd vcm vs_p1 0 0 vk_p1 st ph1=1 hd=0 vi=1 ii=0
-Xp1i avdd vcm vs_p1 0 0 vk_p1 st ph1=1 hd=0 vi=0 ii=1
-Xp2v avdd vcm vs_p2 0 0 vk_p2 st ph1=0 hd=0 vi=1 ii=0
-Xp2i avdd vcm vs_p2 0 0 vk_p2 st ph1=0 hd=0 vi=0 ii=1
-Xh1v avdd vcm vs_p1 0 0 vk_p1 st ph1=1 hd=1 vi=1 ii=0 sdc=0
-Xh1i avdd vcm vs_p1 0 0 vk_p1 st ph1=1 hd=1 vi=0 ii=1 sdc=0
-Xh2v avdd vcm vs_p2 0 0 vk_h2 st ph1=0 hd=1 vi=1 ii=0 sdc=0
-Xh2i avdd vcm vs_p2 0 0 vk_h2 st ph1=0 hd=1 vi=0 ii=1 sdc=0
-* input common mode at vcm - 0.45 and vcm + 0.6 V (R2), phase 1 and phase 2
-Xp1lo avdd vcm vs_lo 0 0 vk_p1 st ph1=1 hd=0 vi=1 ii=0
-Xp1hi avdd vcm vs_hi 0 0 vk_p1 st ph1=1 hd=0 vi=1 ii=0
-Xp2lo avdd vcm vs_lo 0 0 vk_p2 st ph1=0 hd=0 vi=1 ii=0
-Xp2hi avdd vcm vs_hi 0 0 vk_p2 st ph1=0 hd=0 vi=1 ii=0
-* closed-loop step, phase 1
-Xstep avdd vcm vs_p1 stp stn vk_p1 st ph1=1 hd=0 vi=0 ii=0
-
-* ---- servo copy for gain against output swing: the inputs are driven so that V(op) - V(on) = V(tgt) with a
-* servo gain v(gk) of 10 (loop gain 10 A: at A = 100 the output reaches 99.9 % of the target). The gain is read
-* from the measured input and output, so the servo gain does not enter it; an open servo (gk = 0) left the .op
-* with an open-loop OTA, and a servo gain of 1000 left Newton without a solution at ss_cold
-Iibs ibs 0 1u
-Xos avdd 0 0 ibs vcm sip sin sop son avdd 0 0 avdd 0 ota1
-Xwsop sop 0 cparasitic c=15f
-Xwson son 0 cparasitic c=15f
-Vgk gk 0 10
-* the servo's drive is limited to +/-0.3 V (tanh, slope 1 at zero): a working OTA needs a few mV, so the limit
-* never acts on it, and a broken OTA (gain near zero) leaves the inputs within 0.15 V of their common mode
-* instead of driving them volts past the rails, where each sweep point took minutes of Newton iterations (R15)
-Bse se 0 v = 0.3*tanh(v(gk)*(v(tgt) - (v(sop)-v(son)))/0.3)
-Bsip sip 0 v = v(vs_sw) + 0.5*v(se)
-Bsin sin 0 v = v(vs_sw) - 0.5*v(se)
-Rsdc xos.ctrl esct 1g
-Bsct esct 0 v = v(xos.vbn) + 0.5*(v(sop)+v(son)) - v(vcm) + v(vk_p1)
-
 * ---- clocked transient: int1 (ota1 + int1_sc) with integrator 2's input switches and C3, vin = vcm, v toggling
 * each cycle. Phase 1 is the clock's high half (0 to 0.46 us of each cycle: the run starts in phase 1, so
-* every switched plate has a DC path at t = 0); p1d/p2d fall 5 ns after p1/p2; 2 ns edges. Three copies:
+* every switched plate has a DC path at t = 0); p1d/p2d fall 5 ns after p1/p2; 2 ns edges. Five copies:
 * xref, held 0 to 3.98 us (the product's reset, with the precharge), gives the settled values for the DC paths
-* (R3); xlo and xhi are the R7 starts (below).
+* (R3); xlo and xhi are the unaided R7 starts, plo and phi the precharged ones (below).
 Vp1 p1_r 0 pulse({vdd} 0 462n 2n 2n 536n 1u)
 Vp1b p1b_r 0 pulse(0 {vdd} 462n 2n 2n 536n 1u)
 Vp1d p1d_r 0 pulse({vdd} 0 467n 2n 2n 531n 1u)
@@ -203,12 +74,9 @@ Vv v_r 0 pulse(0 {vdd} 480n 2n 2n 998n 2u)
 Vvb vb_r 0 pulse({vdd} 0 480n 2n 2n 998n 2u)
 * hold released in the non-overlap before the phase 1 that starts at 4 us
 Vhold hold_r 0 pwl(0 {vdd} 3.98u {vdd} 3.982u 0)
-* every clocked-copy stimulus is scaled by the supply ramp (0 at t = 0): in the .op of the AC runs the clocked
-* copies rest with every node at 0 (with the clocks at AVDD on unpowered switches the .op found no solution).
-* run = 0 keeps them unpowered for the whole of the later step transient, which then costs no clock edges.
-Vrun run 0 1
+* every stimulus is scaled by the supply ramp (0 at t = 0, the run is uic)
 Von on_r 0 pwl(0 0 0.5u 1)
-Bon on 0 v = v(on_r)*v(run)
+Bon on 0 v = v(on_r)
 Bp1 p1 0 v = v(p1_r)*v(on)
 Bp1b p1b 0 v = v(p1b_r)*v(on)
 Bp1d p1d 0 v = v(p1d_r)*v(on)
@@ -220,14 +88,20 @@ Bp2db p2db 0 v = v(p2db_r)*v(on)
 Bv v 0 v = v(v_r)*v(on)
 Bvb vb 0 v = v(vb_r)*v(on)
 Bhold hold 0 v = v(hold_r)*v(on)
-* the clocked copies' own supply, vcm (1 kohm, 100 pF) and bias, ramped from 0 over 0.5 us (the run is uic)
+* supply and vcm (1 kohm, 100 pF) ramped from 0 over 0.5 us; bias from three references on that supply, pd low
+* through 1 kohm (R20): ib1/ib2 of xr1 to xref and xlo, of xr2 to xhi and plo, of xr3 to phi and a diode-connected
+* PMOS 4/2 um (an OTA's bias input); ammeters on xlo's and plo's bias
 Bavddt avddt 0 v = {vdd}*v(on)
 Bcmts vcmt_s 0 v = {vdd/2}*v(on)
 Rcmt vcmt_s vcmt 1k
 Ccmt vcmt 0 100p
-Biref ibref 0 i = 1u*v(on)
-Biblo iblo 0 i = 1u*v(on)
-Bibhi ibhi 0 i = 1u*v(on)
+Rpdt pdt 0 1k
+Xr1 avddt 0 pdt ibref iblo_r ref
+Xr2 avddt 0 pdt ibhi ibplo_r ref
+Xr3 avddt 0 pdt ibphi ibsp ref
+XLsp ibsp ibsp avddt avddt sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Vmlo iblo iblo_r 0
+Vmplo ibplo ibplo_r 0
 Xref avddt 0 0 ibref vcmt vcmt v vb p1 p1b p1d p1db p2 p2b p2d p2db hold orp orn int1
 * R7: the CMFB started far from its operating point, as after a long sleep with the precharge not yet
 * effective. Until the release at 1.49 us (in the non-overlap before the phase 2 that starts at 1.5 us) the
@@ -239,7 +113,7 @@ Xref avddt 0 0 ibref vcmt vcmt v vb p1 p1b p1d p1db p2 p2b p2d p2db hold orp orn
 * so the OTA's own CMFB must bring the output common mode back. The forcing is a bench stimulus on the nodes,
 * not part of the product.
 Vgo go_r 0 pwl(0 0 1.490u 0 1.492u 1)
-Bgo go 0 v = v(go_r)*v(run)
+Bgo go 0 v = v(go_r)
 Bfrc frc 0 v = (1 - v(go_r))*v(on)
 Bq1 q1g 0 v = v(p1)*v(go)
 Bq1b q1bg 0 v = v(p1b)*v(go) + v(avddt)*(1 - v(go))
@@ -285,6 +159,41 @@ Bcmr cmr 0 v = 0.5*(v(orp)+v(orn))
 Bcml cml 0 v = 0.5*(v(olp)+v(oln))
 Bcmh cmh 0 v = 0.5*(v(ohp)+v(ohn))
 Bcsr csr 0 v = 0.5*(v(xref.sump)+v(xref.sumn))
+* R7, precharged: plo and phi are forced like xlo and xhi (ctrl and both plates of each Cs at vss or avdd, clocks
+* stopped, hold high) until 0.98 us, then the paths open and the clocks start with phase 1 at 1 us while hold
+* stays high for N_HOLD = 14 cycles (the precharge clamps in each phase 1, the OTA runs free with C2 shorted in
+* each phase 2, as in the wake); hold falls at 14.98 us, in the non-overlap before phase 1, and data-valid is
+* two cycles later, at 16.98 us.
+Vgp gp_r 0 pwl(0 0 0.980u 0 0.982u 1)
+Vholdp holdp_r 0 pwl(0 {vdd} 14.98u {vdd} 14.982u 0)
+Bfrp frp 0 v = (1 - v(gp_r))*v(on)
+Bu1 u1g 0 v = v(p1)*v(gp_r)
+Bu1b u1bg 0 v = v(p1b)*v(gp_r) + v(avddt)*(1 - v(gp_r))
+Bu1d u1dg 0 v = v(p1d)*v(gp_r)
+Bu1db u1dbg 0 v = v(p1db)*v(gp_r) + v(avddt)*(1 - v(gp_r))
+Bu2 u2g 0 v = v(p2)*v(gp_r)
+Bu2b u2bg 0 v = v(p2b)*v(gp_r) + v(avddt)*(1 - v(gp_r))
+Bu2d u2dg 0 v = v(p2d)*v(gp_r)
+Bu2db u2dbg 0 v = v(p2db)*v(gp_r) + v(avddt)*(1 - v(gp_r))
+Buh holdu 0 v = v(holdp_r)*v(on)
+Xplo avddt 0 0 ibplo vcmt vcmt v vb u1g u1bg u1dg u1dbg u2g u2bg u2dg u2dbg holdu plp pln int1
+Xphi avddt 0 0 ibphi vcmt vcmt v vb u1g u1bg u1dg u1dbg u2g u2bg u2dg u2dbg holdu php phn int1
+Bfpc xplo.xota.ctrl 0 i = v(frp)*v(xplo.xota.ctrl)/1k
+Bfps1 xplo.xota.sap 0 i = v(frp)*v(xplo.xota.sap)/1k
+Bfps2 xplo.xota.sbp 0 i = v(frp)*v(xplo.xota.sbp)/1k
+Bfps3 xplo.xota.san 0 i = v(frp)*v(xplo.xota.san)/1k
+Bfps4 xplo.xota.sbn 0 i = v(frp)*v(xplo.xota.sbn)/1k
+Bfqc xphi.xota.ctrl 0 i = v(frp)*(v(xphi.xota.ctrl) - v(avddt))/1k
+Bfqs1 xphi.xota.sap 0 i = v(frp)*(v(xphi.xota.sap) - v(avddt))/1k
+Bfqs2 xphi.xota.sbp 0 i = v(frp)*(v(xphi.xota.sbp) - v(avddt))/1k
+Bfqs3 xphi.xota.san 0 i = v(frp)*(v(xphi.xota.san) - v(avddt))/1k
+Bfqs4 xphi.xota.sbn 0 i = v(frp)*(v(xphi.xota.sbn) - v(avddt))/1k
+XLpp avddt plp vcmt u1g u1bg u1dg u1dbg u2g u2bg u2dg u2dbg c3load
+XLpn avddt pln vcmt u1g u1bg u1dg u1dbg u2g u2bg u2dg u2dbg c3load
+XLqp avddt php vcmt u1g u1bg u1dg u1dbg u2g u2bg u2dg u2dbg c3load
+XLqn avddt phn vcmt u1g u1bg u1dg u1dbg u2g u2bg u2dg u2dbg c3load
+Bcmpl cmpl 0 v = 0.5*(v(plp)+v(pln))
+Bcmph cmph 0 v = 0.5*(v(php)+v(phn))
 .control
 set num_threads=1
 * Every analysis the bench runs ends after a fixed count (R15), whatever the circuit does: transients by
@@ -301,14 +210,14 @@ option method=gear reltol=1e-4 noopiter itl1=100 itl2=50 itl4=10
 * "timestep too small" in the .op of the static states, then again in every later analysis, past the 30 minutes
 * (R15). The first field keeps noopiter, the next two keep the adaptive gmin and source stepping.
 optran 0 1 1 0 1u 0
-* ---- clocked transient to 12 us, at most 13000 accepted points (3344 to 8 us at ss_cold)
-stop after 13000
-tran 10n 12u uic
+* ---- clocked transient to 17 us, at most 20000 accepted points (4956 to 12 us at tt with three copies)
+stop after 20000
+tran 10n 17u uic
 delete all
 let ntr = length(time)
 let ttr = time[ntr-1]
 echo "clocked transient: $&ntr points to $&ttr s"
-if ttr < 11.99e-6
+if ttr < 16.99e-6
   echo "error: the clocked transient ended at $&ttr s (point limit or a stop): no figure from it is valid"
   quit
 end
@@ -393,6 +302,73 @@ echo "cmfb_hi_end_mv = $&cmfb_hi_end_mv"
 echo "cmfb_lo_max_mv = $&cmfb_lo_max_mv"
 echo "cmfb_hi_max_mv = $&cmfb_hi_max_mv"
 
+* R7, precharged: output CM error of plo and phi at hold release (14.98 us), at data-valid (16.98 us), and the
+* worst of the four phase ends between them (15.44, 15.94, 16.44, 16.94 us)
+meas tran pl_rel find v(cmpl) at=14.98u
+meas tran ph_rel find v(cmph) at=14.98u
+meas tran pl_val find v(cmpl) at=16.98u
+meas tran ph_val find v(cmph) at=16.98u
+let pre_lo_rel_mv = 1000*abs(pl_rel - t_vcm)
+let pre_hi_rel_mv = 1000*abs(ph_rel - t_vcm)
+let pre_lo_valid_mv = 1000*abs(pl_val - t_vcm)
+let pre_hi_valid_mv = 1000*abs(ph_val - t_vcm)
+let plw = 0
+let phw = 0
+let k = 0
+while k < 4
+  let tk = 15.44u + k*0.5u
+  meas tran cpl find v(cmpl) at=$&tk
+  meas tran cph find v(cmph) at=$&tk
+  if abs(cpl - t_vcm) > plw
+    let plw = abs(cpl - t_vcm)
+  end
+  if abs(cph - t_vcm) > phw
+    let phw = abs(cph - t_vcm)
+  end
+  let k = k + 1
+end
+let pre_lo_max_mv = 1000*plw
+let pre_hi_max_mv = 1000*phw
+* against the settled copy at the same instant (xref, free since 3.98 us): what is left of the start itself at
+* data-valid, apart from the CMFB's own steady-state offset at that point of the cycle
+meas tran rf_val find v(cmr) at=16.98u
+let pre_lo_valid_dev_mv = 1000*abs(pl_val - rf_val)
+let pre_hi_valid_dev_mv = 1000*abs(ph_val - rf_val)
+* the same copies in the hold's first cycle (end of its first phase 2, 1.94 us) and the starts themselves
+meas tran pl_h1 find v(cmpl) at=1.94u
+meas tran ph_h1 find v(cmph) at=1.94u
+let pre_lo_h1_mv = 1000*abs(pl_h1 - t_vcm)
+let pre_hi_h1_mv = 1000*abs(ph_h1 - t_vcm)
+echo "pre_lo_rel_mv = $&pre_lo_rel_mv"
+echo "pre_hi_rel_mv = $&pre_hi_rel_mv"
+echo "pre_lo_valid_mv = $&pre_lo_valid_mv"
+echo "pre_hi_valid_mv = $&pre_hi_valid_mv"
+echo "pre_lo_max_mv = $&pre_lo_max_mv"
+echo "pre_hi_max_mv = $&pre_hi_max_mv"
+echo "pre_lo_valid_dev_mv = $&pre_lo_valid_dev_mv"
+echo "pre_hi_valid_dev_mv = $&pre_hi_valid_dev_mv"
+echo "pre_lo_h1_mv = $&pre_lo_h1_mv"
+echo "pre_hi_h1_mv = $&pre_hi_h1_mv"
+* the reference's current from xlo's and plo's bias input (R20): at each copy's release and settled (the end of the run)
+let ibx = i(vmlo)
+let ibp = i(vmplo)
+meas tran ib_lo_rel find ibx at=1.49u
+meas tran ib_plo_rel find ibp at=0.98u
+meas tran ib_end find ibx at=16.98u
+let ib_t_rel_lo_ua = ib_lo_rel*1e6
+let ib_t_rel_pre_ua = ib_plo_rel*1e6
+let ib_t_ua = ib_end*1e6
+echo "ib_t_rel_lo_ua = $&ib_t_rel_lo_ua"
+echo "ib_t_rel_pre_ua = $&ib_t_rel_pre_ua"
+echo "ib_t_ua = $&ib_t_ua"
+
+* ---- the second circuit: the static states (benches/ota1_ac_states.cir) behind this run's own header; the
+* options are the circuit's, so they are set again
+shell sh $ROOT/benches/ota1_ac_states.sh
+source ota1_ac_states.sp
+option method=gear reltol=1e-4 noopiter itl1=100 itl2=50 itl4=10
+optran 0 1 1 0 1u 0
+
 * ---- static states: DC paths from the transient, then .op; R3 check
 alter vs_p1 dc = $t_cs_p1
 alter vs_p2 dc = $t_cs_p2
@@ -430,6 +406,9 @@ if e > r3
 end
 let r3_op_err_mv = 1000*r3
 echo "r3_op_err_mv = $&r3_op_err_mv"
+* the bias current that the .op found in the phase-1 copy (from its reference's ib1)
+let ib_ua = -i(v.xp1v.vib)*1e6
+echo "ib_ua = $&ib_ua"
 let vx = v(xp1v.cmo)
 set op_cm = "$&vx"
 let vx = v(xp1lo.cms)
@@ -437,7 +416,7 @@ set op_lo = "$&vx"
 let vx = v(xp1hi.cms)
 set op_hi = "$&vx"
 print v(xp1v.cmo) v(xp1v.cms) v(xp2v.cmo) v(xp2v.cms) v(xh1v.cmo) v(xh2v.cmo) v(xp1lo.cms) v(xp1hi.cms)
-print v(xp1v.xo.ctrl) v(xp1v.xo.vbn) v(xp1v.xo.fp) v(xp1v.xo.sp) v(xp1v.xo.tail) v(xp1v.xo.vbnc) v(xp1v.xo.vbpc) v(xp1v.ib)
+print v(xp1v.xo.ctrl) v(xp1v.xo.vbn) v(xp1v.xo.fp) v(xp1v.xo.sp) v(xp1v.xo.tail) v(xp1v.xo.vbnc) v(xp1v.xo.vbpc) v(xp1v.ibo)
 print v(xp1lo.xo.tail) v(xp1hi.xo.tail) v(xp1hi.xo.fp)
 
 * ---- loop gain and open-loop gain
@@ -566,126 +545,160 @@ if nopm = 0
   echo "ugf_hold_mhz = $&ugf_hold_mhz"
 end
 
-* ---- open-loop gain against output swing (servo), input CM vcm - 0.45, vcm, vcm + 0.6 V (from the .op above).
-* Each sweep starts at zero swing (the .op's point) and walks out to +1.6 V, then to -1.6 V: continuation from
-* a solved point keeps Newton on the servo's high loop gain. Six sweeps of 17 points each; a sweep that stops
-* before its 17th point (no operating point) ends the swing part: the later sweeps are skipped and no swing
-* figure is printed.
-set gsw = 1000
-set k3max = 0
-set swok = 1
-* The servo reaches its target only while the OTA has gain (its loop gain is 10 A): a sweep runs only where the
-* small-signal gain at that input CM is at least 40 dB (A = 100: 99.9 % of the target); below that the swing is
+* ---- open-loop gain against output swing (servo), input CM vcm - 0.45, vcm, vcm + 0.6 V (from the .op above),
+* one servo copy each (xs1, xs2, xs3). Each sweep starts at zero swing (the .op's point) and walks out to +1.6 V,
+* then a second one to -1.6 V: continuation from a solved point keeps Newton on the servo's high loop gain. Two
+* sweeps of 17 points each; a sweep that stops before its 17th point (no operating point) ends the swing part,
+* and no swing figure is printed.
+* The servo reaches its target only while the OTA has gain (its loop gain is 10 A): the sweeps run only where the
+* small-signal gain at each input CM is at least 40 dB (A = 100: 99.9 % of the target); below that the swing is
 * not measurable and no swing figure is printed (under the planted fault, gain near -147 dB, every point of
 * each sweep fell back to an 18 s .op search, 5 minutes a sweep).
-set ci = 0
-foreach vs $op_lo $op_cm $op_hi
-  let cix = $ci + 1
-  set ci = "$&cix"
-  if $ci = 1
-    set gpre = $g_lo
+alter vs_swl dc = $op_lo
+alter vs_sw dc = $op_cm
+alter vs_swh dc = $op_hi
+set swok = 1
+if $g_lo < 40
+  set swok = 0
+end
+if $g_mid < 40
+  set swok = 0
+end
+if $g_hi < 40
+  set swok = 0
+end
+if $swok = 0
+  echo "note: small-signal gain $g_lo, $g_mid, $g_hi dB at the three input CMs: the swing is not measurable, no swing figure"
+end
+set gsw = 1000
+set k3max = 0
+if $swok = 1
+  * the sums for the odd least-squares fit e = k1 x + k3 x^3 (x = swing per side), one set per input CM (copy),
+  * over both sweeps
+  set s2_1 = 0
+  set s4_1 = 0
+  set s6_1 = 0
+  set b1_1 = 0
+  set b3_1 = 0
+  set s2_2 = 0
+  set s4_2 = 0
+  set s6_2 = 0
+  set b1_2 = 0
+  set b3_2 = 0
+  set s2_3 = 0
+  set s4_3 = 0
+  set s6_3 = 0
+  set b1_3 = 0
+  set b3_3 = 0
+  foreach dir 1.6 -1.6
+    let vend = $dir
+    let vstp = vend/16
+    dc vtgt 0 $&vend $&vstp
+    let nn = length(v(xs1.sop))
+    if nn < 17
+      echo "note: swing sweep to $dir V stopped after $&nn of 17 points: no swing figure"
+      set swok = 0
+      break
+    end
+    let vo = v(xs1.sop) - v(xs1.son)
+    let ein = v(xs1.sip) - v(xs1.sin)
+    let ainc = deriv(vo)/deriv(ein)
+    let gend = db(abs(ainc[nn-1]))
+    let gm = $gsw
+    if gend < gm
+      let gm = gend
+    end
+    set gsw = "$&gm"
+    echo "swing, servo copy 1, $dir V end: incremental gain $&gend dB"
+    let x = vo/2
+    let t2 = $s2_1 + mean(x*x)*nn
+    let t4 = $s4_1 + mean(x*x*x*x)*nn
+    let t6 = $s6_1 + mean(x*x*x*x*x*x)*nn
+    let u1 = $b1_1 + mean(ein*x)*nn
+    let u3 = $b3_1 + mean(ein*x*x*x)*nn
+    set s2_1 = "$&t2"
+    set s4_1 = "$&t4"
+    set s6_1 = "$&t6"
+    set b1_1 = "$&u1"
+    set b3_1 = "$&u3"
+    let vo = v(xs2.sop) - v(xs2.son)
+    let ein = v(xs2.sip) - v(xs2.sin)
+    let ainc = deriv(vo)/deriv(ein)
+    let gend = db(abs(ainc[nn-1]))
+    let gm = $gsw
+    if gend < gm
+      let gm = gend
+    end
+    set gsw = "$&gm"
+    echo "swing, servo copy 2, $dir V end: incremental gain $&gend dB"
+    let x = vo/2
+    let t2 = $s2_2 + mean(x*x)*nn
+    let t4 = $s4_2 + mean(x*x*x*x)*nn
+    let t6 = $s6_2 + mean(x*x*x*x*x*x)*nn
+    let u1 = $b1_2 + mean(ein*x)*nn
+    let u3 = $b3_2 + mean(ein*x*x*x)*nn
+    set s2_2 = "$&t2"
+    set s4_2 = "$&t4"
+    set s6_2 = "$&t6"
+    set b1_2 = "$&u1"
+    set b3_2 = "$&u3"
+    let vo = v(xs3.sop) - v(xs3.son)
+    let ein = v(xs3.sip) - v(xs3.sin)
+    let ainc = deriv(vo)/deriv(ein)
+    let gend = db(abs(ainc[nn-1]))
+    let gm = $gsw
+    if gend < gm
+      let gm = gend
+    end
+    set gsw = "$&gm"
+    echo "swing, servo copy 3, $dir V end: incremental gain $&gend dB"
+    let x = vo/2
+    let t2 = $s2_3 + mean(x*x)*nn
+    let t4 = $s4_3 + mean(x*x*x*x)*nn
+    let t6 = $s6_3 + mean(x*x*x*x*x*x)*nn
+    let u1 = $b1_3 + mean(ein*x)*nn
+    let u3 = $b3_3 + mean(ein*x*x*x)*nn
+    set s2_3 = "$&t2"
+    set s4_3 = "$&t4"
+    set s6_3 = "$&t6"
+    set b1_3 = "$&u1"
+    set b3_3 = "$&u3"
   end
-  if $ci = 2
-    set gpre = $g_mid
-  end
-  if $ci = 3
-    set gpre = $g_hi
-  end
-  if $gpre < 40
-    echo "note: small-signal gain $gpre dB at input CM $vs: the swing is not measurable there, no swing figure"
-    set swok = 0
-  end
-  if $swok = 0
-    echo "note: swing sweeps at input CM $vs skipped"
-    continue
-  end
-  alter vs_sw dc = $vs
-  set s2 = 0
-  set s4 = 0
-  set s6 = 0
-  set b1 = 0
-  set b3 = 0
-  * sums for the odd least-squares fit e = k1 x + k3 x^3, x = swing per side (both sweeps together)
-  dc vtgt 0 1.6 0.1
-  let vo = v(sop) - v(son)
-  let ein = v(sip) - v(sin)
-  let nn = length(vo)
-  if nn < 17
-    echo "note: swing sweep at input CM $vs stopped after $&nn of 17 points: no swing figure"
-    set swok = 0
-    continue
-  end
-  let ainc = deriv(vo)/deriv(ein)
-  let gend = db(abs(ainc[nn-1]))
-  let gm = $gsw
-  if gend < gm
-    let gm = gend
-  end
-  set gsw = "$&gm"
-  echo "swing at input CM $vs, +0.8 V end: incremental gain $&gend dB"
-  let x = vo/2
-  let t2 = $s2 + mean(x*x)*nn
-  let t4 = $s4 + mean(x*x*x*x)*nn
-  let t6 = $s6 + mean(x*x*x*x*x*x)*nn
-  let u1 = $b1 + mean(ein*x)*nn
-  let u3 = $b3 + mean(ein*x*x*x)*nn
-  set s2 = "$&t2"
-  set s4 = "$&t4"
-  set s6 = "$&t6"
-  set b1 = "$&u1"
-  set b3 = "$&u3"
-  dc vtgt 0 -1.6 -0.1
-  let vo = v(sop) - v(son)
-  let ein = v(sip) - v(sin)
-  let nn = length(vo)
-  if nn < 17
-    echo "note: swing sweep at input CM $vs stopped after $&nn of 17 points: no swing figure"
-    set swok = 0
-    continue
-  end
-  let ainc = deriv(vo)/deriv(ein)
-  let gend = db(abs(ainc[nn-1]))
-  let gm = $gsw
-  if gend < gm
-    let gm = gend
-  end
-  set gsw = "$&gm"
-  echo "swing at input CM $vs, -0.8 V end: incremental gain $&gend dB"
-  let x = vo/2
-  let t2 = $s2 + mean(x*x)*nn
-  let t4 = $s4 + mean(x*x*x*x)*nn
-  let t6 = $s6 + mean(x*x*x*x*x*x)*nn
-  let u1 = $b1 + mean(ein*x)*nn
-  let u3 = $b3 + mean(ein*x*x*x)*nn
-  set s2 = "$&t2"
-  set s4 = "$&t4"
-  set s6 = "$&t6"
-  set b1 = "$&u1"
-  set b3 = "$&u3"
-  let k3 = ($s2*$b3 - $s4*$b1)/($s2*$s6 - $s4*$s4)
+end
+if $swok = 1
+  let k3 = ($s2_1*$b3_1 - $s4_1*$b1_1)/($s2_1*$s6_1 - $s4_1*$s4_1)
   let c3 = abs(k3*0.512)
   let cm3 = $k3max
   if c3 > cm3
     let cm3 = c3
   end
   set k3max = "$&cm3"
-  echo "swing at input CM $vs: k3 = $&k3 V/V^3"
-end
-let gain_swing_db = $gsw
-let ein_cubic_uv = $k3max*1e6
-if $swok = 1
+  echo "swing, servo copy 1: k3 = $&k3 V/V^3"
+  let k3 = ($s2_2*$b3_2 - $s4_2*$b1_2)/($s2_2*$s6_2 - $s4_2*$s4_2)
+  let c3 = abs(k3*0.512)
+  let cm3 = $k3max
+  if c3 > cm3
+    let cm3 = c3
+  end
+  set k3max = "$&cm3"
+  echo "swing, servo copy 2: k3 = $&k3 V/V^3"
+  let k3 = ($s2_3*$b3_3 - $s4_3*$b1_3)/($s2_3*$s6_3 - $s4_3*$s4_3)
+  let c3 = abs(k3*0.512)
+  let cm3 = $k3max
+  if c3 > cm3
+    let cm3 = c3
+  end
+  set k3max = "$&cm3"
+  echo "swing, servo copy 3: k3 = $&k3 V/V^3"
+  let gain_swing_db = $gsw
+  let ein_cubic_uv = $k3max*1e6
   echo "gain_swing_db = $&gain_swing_db"
   echo "ein_cubic_uv = $&ein_cubic_uv"
 end
 
-* ---- closed-loop step (phase 1), from the .op of the static states: overshoot of the differential output
-* R4 at ss_cold: this transient's own operating point (the same circuit as the .op above, with the clocked
-* copies at rest) started with plain Newton, which ran into a NaN at node vcm before the gmin stepping; it now
-* goes straight to the gmin stepping (noopiter, above). run = 0 keeps the clocked copies unpowered for the whole run, so the step costs no clock
-* edges (with them clocking, this 3 us run took 8 minutes at ss_cold). Time step at most 2 ns (the clock edges
-* no longer set it: left free it took 510 points and read 1.6 % against 0.26 % with them); at most 6000
-* accepted points.
-alter vrun dc = 0
+* ---- closed-loop step (phase 1), from the .op of the static states: overshoot of the differential output.
+* Time step at most 2 ns (left free it took 510 points and read 1.6 % against 0.26 % with small steps); at most
+* 6000 accepted points.
 stop after 6000
 tran 1n 3u 0 2n
 delete all

@@ -17,6 +17,9 @@
 * at t = 0). Every node also gets a bench-only 1e14 ohm shunt (rshunt, 10 fS, open at every measured frequency):
 * at ss_cold the static states' .op of ota1_ac found no solution with 1e16 ohm beside the clocked copies, and
 * 1e12 ohm pulled the .op 17 to 48 mV from the transient (R3).
+* Bias (R20): every OTA takes its ib from the reference leaf (ref) at the corner, pd low through 1 kohm; each
+* ref's ib1 and ib2 (equal mirrors) bias two OTA copies, a spare output a diode-connected PMOS 4/2 um (an OTA's
+* bias input). The .op prints the bias current it found (ib_ua).
 * Switch on-resistances (int2_sc at tt): 0.6/1.2 um gates 6 kohm, rail switches 1.5 kohm, hold gates 8 kohm.
 * Wires: 4 fF a summing node, 10 fF an output, and the comparator's input (10 fF).
 .include cells/int2.spice
@@ -87,9 +90,10 @@ XC3 a b cap_cmim w=4.03u l=4.03u
 * ---- one static state of the integrator around OTA2. ph1 = 1: phase 1 (C3 and C5 off the summing nodes);
 * ph1 = 0: phase 2 (C3 + C5 on the summing nodes through their right-plate gate, left plates on vcm / a rail).
 * hd = 1: hold (C4 shorted by the hold gates). vi, ii: Tian's injections. sdc = 1: summing-node DC path.
-.subckt st avdd vcm vsum stp stn vk params: ph1=1 hd=0 vi=0 ii=0 sdc=1
-Iib ib 0 1u
-Xo avdd 0 0 ib vcm sumn sump ap an q1 q1b q2 q2b qh ota2
+.subckt st avdd vcm vsum stp stn vk ib params: ph1=1 hd=0 vi=0 ii=0 sdc=1
+* bias from the reference's output ib (ammeter Vib: the bias current the .op found)
+Vib ib ibo 0
+Xo avdd 0 0 ibo vcm sumn sump ap an q1 q1b q2 q2b qh ota2
 Vq1 q1 0 {ph1*vdd}
 Vq1b q1b 0 {(1-ph1)*vdd}
 Vq2 q2 0 {(1-ph1)*vdd}
@@ -138,23 +142,34 @@ Bcmo cmo 0 v = 0.5*(v(ap)+v(an))
 Bcms cms 0 v = 0.5*(v(sump)+v(sumn))
 .ends st
 
+* ---- bias: the reference leaf at the corner, pd low through 1 kohm; one ref for each pair of copies below
+Rpd pdr 0 1k
+Xr1 avdd 0 pdr ib_p1v ib_p1i ref
+Xr2 avdd 0 pdr ib_p2v ib_p2i ref
+Xr3 avdd 0 pdr ib_h1v ib_h1i ref
+Xr4 avdd 0 pdr ib_h2v ib_h2i ref
+Xr5 avdd 0 pdr ib_p1lo ib_p1hi ref
+Xr6 avdd 0 pdr ib_p2lo ib_p2hi ref
+Xr7 avdd 0 pdr ibsp ib_step ref
+XLsp ibsp ibsp avdd avdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
 * phase 1, phase 2, hold in phase 1 (outputs clamped: CMFB precharge), hold in phase 2 (free, C4 shorted):
 * voltage and current runs
-Xp1v avdd vcm vs_p1 0 0 vk_p1 st ph1=1 hd=0 vi=1 ii=0
-Xp1i avdd vcm vs_p1 0 0 vk_p1 st ph1=1 hd=0 vi=0 ii=1
-Xp2v avdd vcm vs_p2 0 0 vk_p2 st ph1=0 hd=0 vi=1 ii=0
-Xp2i avdd vcm vs_p2 0 0 vk_p2 st ph1=0 hd=0 vi=0 ii=1
-Xh1v avdd vcm vs_p1 0 0 vk_p1 st ph1=1 hd=1 vi=1 ii=0 sdc=0
-Xh1i avdd vcm vs_p1 0 0 vk_p1 st ph1=1 hd=1 vi=0 ii=1 sdc=0
-Xh2v avdd vcm vs_p2 0 0 vk_h2 st ph1=0 hd=1 vi=1 ii=0 sdc=0
-Xh2i avdd vcm vs_p2 0 0 vk_h2 st ph1=0 hd=1 vi=0 ii=1 sdc=0
+Xp1v avdd vcm vs_p1 0 0 vk_p1 ib_p1v st ph1=1 hd=0 vi=1 ii=0
+Xp1i avdd vcm vs_p1 0 0 vk_p1 ib_p1i st ph1=1 hd=0 vi=0 ii=1
+Xp2v avdd vcm vs_p2 0 0 vk_p2 ib_p2v st ph1=0 hd=0 vi=1 ii=0
+Xp2i avdd vcm vs_p2 0 0 vk_p2 ib_p2i st ph1=0 hd=0 vi=0 ii=1
+Xh1v avdd vcm vs_p1 0 0 vk_p1 ib_h1v st ph1=1 hd=1 vi=1 ii=0 sdc=0
+Xh1i avdd vcm vs_p1 0 0 vk_p1 ib_h1i st ph1=1 hd=1 vi=0 ii=1 sdc=0
+Xh2v avdd vcm vs_p2 0 0 vk_h2 ib_h2v st ph1=0 hd=1 vi=1 ii=0 sdc=0
+Xh2i avdd vcm vs_p2 0 0 vk_h2 ib_h2i st ph1=0 hd=1 vi=0 ii=1 sdc=0
 * input common mode at vcm - 0.2 and vcm + 0.2 V, phase 1 and phase 2
-Xp1lo avdd vcm vs_lo 0 0 vk_p1 st ph1=1 hd=0 vi=1 ii=0
-Xp1hi avdd vcm vs_hi 0 0 vk_p1 st ph1=1 hd=0 vi=1 ii=0
-Xp2lo avdd vcm vs_lo 0 0 vk_p2 st ph1=0 hd=0 vi=1 ii=0
-Xp2hi avdd vcm vs_hi 0 0 vk_p2 st ph1=0 hd=0 vi=1 ii=0
+Xp1lo avdd vcm vs_lo 0 0 vk_p1 ib_p1lo st ph1=1 hd=0 vi=1 ii=0
+Xp1hi avdd vcm vs_hi 0 0 vk_p1 ib_p1hi st ph1=1 hd=0 vi=1 ii=0
+Xp2lo avdd vcm vs_lo 0 0 vk_p2 ib_p2lo st ph1=0 hd=0 vi=1 ii=0
+Xp2hi avdd vcm vs_hi 0 0 vk_p2 ib_p2hi st ph1=0 hd=0 vi=1 ii=0
 * closed-loop step, phase 1
-Xstep avdd vcm vs_p1 stp stn vk_p1 st ph1=1 hd=0 vi=0 ii=0
+Xstep avdd vcm vs_p1 stp stn vk_p1 ib_step st ph1=1 hd=0 vi=0 ii=0
 
 * ---- clocked transient: int2 (ota2 + int2_sc) with the comparator's input as load, inputs at vcm, v toggling
 * each cycle. Phase 1 is the clock's high half (0 to 0.46 us of each cycle: the run starts in phase 1, so
@@ -188,12 +203,16 @@ Bp2db p2db 0 v = v(p2db_r)*v(on)
 Bv v 0 v = v(v_r)*v(on)
 Bvb vb 0 v = v(vb_r)*v(on)
 Bhold hold 0 v = v(hold_r)*v(on)
-* the clocked copy's own supply, vcm (1 kohm, 100 pF) and bias, ramped from 0 over 0.5 us (the run is uic)
+* the clocked copy's own supply and vcm (1 kohm, 100 pF), ramped from 0 over 0.5 us (the run is uic); its bias
+* from a reference on that supply (ib2, OTA2's output in the product; ib1 on a diode-connected PMOS 4/2 um, an
+* OTA's bias input), pd low through 1 kohm
 Bavddt avddt 0 v = {vdd}*v(on)
 Bcmts vcmt_s 0 v = {vdd/2}*v(on)
 Rcmt vcmt_s vcmt 1k
 Ccmt vcmt 0 100p
-Bibt ibt 0 i = 1u*v(on)
+Rpdt pdt 0 1k
+Xrt avddt 0 pdt ibts ibt ref
+XLts ibts ibts avddt avddt sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xt avddt 0 0 ibt vcmt vcmt vcmt v vb p1 p1b p1d p1db p2 p2b p2d p2db hold otp otn int2
 Xctp otp 0 cparasitic c=10f
 Xctn otn 0 cparasitic c=10f
@@ -277,8 +296,11 @@ if e > r3
 end
 let r3_op_err_mv = 1000*r3
 echo "r3_op_err_mv = $&r3_op_err_mv"
+* the bias current that the .op found in the phase-1 copy (from its reference's ib1)
+let ib_ua = -i(v.xp1v.vib)*1e6
+echo "ib_ua = $&ib_ua"
 print v(xp1v.cmo) v(xp1v.cms) v(xp2v.cmo) v(xp2v.cms) v(xh1v.cmo) v(xh2v.cmo) v(xp1lo.cms) v(xp1hi.cms)
-print v(xp1v.xo.ctrl) v(xp1v.xo.vbn) v(xp1v.xo.fp) v(xp1v.xo.sp) v(xp1v.xo.tail) v(xp1v.xo.vbnc) v(xp1v.xo.vbpc) v(xp1v.ib)
+print v(xp1v.xo.ctrl) v(xp1v.xo.vbn) v(xp1v.xo.fp) v(xp1v.xo.sp) v(xp1v.xo.tail) v(xp1v.xo.vbnc) v(xp1v.xo.vbpc) v(xp1v.ibo)
 
 * ---- loop gain and open-loop gain
 ac dec 20 1 10g

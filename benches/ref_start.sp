@@ -1,6 +1,10 @@
 * ref_start: start-up of the current reference (row ref_start: start_us at most 10 us at every corner)
 * Four copies of the reference in one transient, each with its own supply through 0.5 ohm of bond wire,
-* each output loaded as in the core: a diode-connected sg13_hv_pmos W/L = 4u/2u from avdd (an OTA's ib input).
+* each output loaded as in the core (R20): ib1 by the ota1 leaf, ib2 by the ota2 leaf, each in the wake's hold
+* (hold high, clocks stopped in phase 1, so the precharge clamps its outputs to vcm and its CMFB node to vbn),
+* with pd shared with the reference; vcm is AVDD/2 through 1 kohm (100 pF), the OTA inputs on vcm. The OTAs'
+* bias inputs are the real load: OTA1's ib pin carries about 184 um2 of PMOS gate, and in power-down each OTA
+* pulls its ib to avdd, from where the reference must pull it down at the pd release.
 *  (a) pd release: AVDD at {vdd} from t = 0, pd high (AVDD level, 2 ns edges through 1 kohm, as from the pd
 *      shifter) until 20 us, then released. Origin: pd at half swing.
 *  (b) AVDD ramps from 0 with pd held low (the hardest case for the start-up: no pd edge to kick it), from
@@ -19,8 +23,11 @@ VMA avdda avdda_ref 0
 VPA spa 0 PWL(0 {vdd} 20u {vdd} 20.002u 0)
 RPA spa pda 1k
 XREFA avdda_ref 0 pda ib1a ib2a ref
-XLA1 nla1 nla1 avdda avdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XLA2 nla2 nla2 avdda avdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Bvca vcsa 0 v = 0.5*v(avdda)
+Rvca vcsa vca 1k
+Cvca vca 0 100p
+XO1A avdda 0 pda nla1 vca vca vca o1pa o1na avdda 0 0 avdda avdda ota1
+XO2A avdda 0 pda nla2 vca vca vca o2pa o2na avdda 0 0 avdda avdda ota2
 VM1A nla1 ib1a 0
 VM2A nla2 ib2a 0
 
@@ -30,8 +37,11 @@ VA sa 0 PWL(0 0 1u 0 {1u+tr} {vdd})
 RB sa a 0.5
 RP a0 0 1k
 XREF a 0 a0 nb1 nb2 ref
-XL1 nl1 nl1 a a sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XL2 nl2 nl2 a a sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Bvc vcs 0 v = 0.5*v(a)
+Rvc vcs vc 1k
+Cvc vc 0 100p
+XO1 a 0 a0 nl1 vc vc vc o1p o1n a 0 0 a a ota1
+XO2 a 0 a0 nl2 vc vc vc o2p o2n a 0 0 a a ota2
 VM1 nl1 nb1 0
 VM2 nl2 nb2 0
 * sink currents copied out to the top level (zero-impedance readouts: no load on the circuit)

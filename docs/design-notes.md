@@ -856,3 +856,70 @@ round; scratch only, not used by any bench).
   each the sequence of the clock's shifter, the clock generator's line, the switch drivers, the comparator and
   the OTAs' first slew; fewer sequential events per edge, not faster ones, is what the first measurements
   (second round) say lowers the count.
+
+## OTA and reference benches on the real bias (R20), ota1_ac's cost (R17), the precharge's start (R7)
+
+Runs: `signoff sim signoff/bismod.toml BENCH --corner C` on this branch's benches (working tree on commit
+75bf568, before this section's commit), 2026-12-24, schematic, two runs side by side on the shared machine.
+- **R20, the bias.** `ota1_ac` and `ota2_ac` took each OTA's 1 uA from an ideal source. Every OTA copy is now
+  biased by the `ref` leaf at the corner (pd low through 1 kohm), one ref for two copies (ib1 and ib2 are equal
+  mirrors), a spare output on a diode-connected PMOS 4/2 um; the clocked copies' refs start on their own supply
+  ramp. `ref_start` loads ib1 with the `ota1` leaf and ib2 with the `ota2` leaf (in hold, clocks stopped in
+  phase 1, pd shared with the reference, vcm = AVDD/2 through 1 kohm) in place of one diode each. Bias found:
+  ib_ua 0.988 (tt), 0.745 (ss_cold), 0.975 (ss_hot), 1.310 uA (ff_hot), the same in the clocked copies.
+- **ota1_ac on that bias** (tt / ss_cold / ss_hot / ff_hot): gain_db 74.84 / 74.00 / 73.91 / 75.46, pm_deg 84.42
+  / 84.58 / 85.07 / 84.13, gbw_mhz 70.9 / 61.5 / 53.7 / 86.0, step_overshoot_pct 0.192 / 0.174 / 0.173 / 0.215,
+  r3_op_err_mv 1.35 / 1.07 / 1.16 / 8.64, gain_swing_db 72.39 / 72.39 / 71.70 / 71.84, ein_cubic_uv 24.8 / 16.7 /
+  21.97 / 37.7. Before (ideal 1 uA, tt, same day): gain_db 74.845, pm_deg 84.465, step 0.192 %.
+- **R17, where ota1_ac's time went.** The deck instrumented with `rusage` after each analysis (ngspice direct,
+  the tt and ss_cold netlists of commit 75bf568): at tt the clocked transient 166 s (4956 points), the .op 4 s,
+  the AC 5 s, each of the six swing sweeps 6 s, the step 25 s, 234 s in all; at ss_cold the transient 185 s
+  (5085 points), .op 4 s, AC 4 s, and the first two swing sweeps 75 and 98 s (the run was stopped there; the six
+  make about 500 s of the 800 s). One circuit carried everything: every transient point evaluated the fourteen
+  static OTAs (about two thirds of the devices), and every .op, AC, sweep and step point the three clocked
+  int1 copies. Fix: two circuits run one after the other in the same ngspice run. The deck holds the clocked
+  transient; its control section then writes `ota1_ac_states.sp` in the run folder (this run's own header, so
+  the same corner, models and leaf cells, followed by `benches/ota1_ac_states.cir`, by
+  `benches/ota1_ac_states.sh`), loads it with `source` and runs the .op, AC, swing sweeps and step on it. The
+  swing sweeps: one servo copy for each input CM, swept together (two sweeps, each with one .op, in place of
+  six); the same sweep points and fit, and the same figures (tt: gain_swing_db 72.3936 and the three k3 values
+  equal to the old bench's to six digits). Every analysis is still bounded by count (transient 20000 points,
+  step 6000, sweeps 17 points).
+  Wall time per run, before / after: tt 263 s (today, beside one other run) / 174 s; ss_cold 800 s (design
+  notes above, 2026-12-24; 27.5 min in the last CI) / 649 s; ss_hot 255 s / 157 s and ff_hot 261 s / 134 s
+  (before: the 2026-12-23 runs above). Four corners 1579 s before, 1114 s (18.6 core-minutes) after, with two
+  more int1 copies in a transient 5 us longer (the precharged starts, below). **Still open:** ss_cold is
+  dominated by the two swing sweeps (about 3.5 and 4 minutes with three servos). A scratch run of one sweep at
+  ss_cold (the states circuit, ngspice direct): 1040 Newton iterations for its .op and 17 points, 97 of its
+  115 s in the LU factorisation (tt: about 6 s a sweep), so at ss_cold each sweep's gmin-stepped .op and its
+  points cost 15 times tt's. Not found yet why the factorisation is that slow at ss_cold (pivoting on the 1e-14
+  S shunts at -40 C is a guess, not a measurement).
+- **R7, the precharge's own start.** Two more int1 copies in the transient (plo, phi): CMFB node and both
+  plates of each Cs forced to vss / avdd with the clocks stopped until 0.98 us, then N_HOLD = 14 cycles with
+  hold high and the clocks running (pre = pd OR (hold AND p1)), hold falls at 14.98 us, data-valid at 16.98 us.
+  Output CM error from vcm (tt / ss_cold / ss_hot / ff_hot): at hold release pre_lo_rel_mv = pre_hi_rel_mv =
+  16.48 / 11.58 / 10.48 / 22.18; at data-valid 11.26 / 7.85 / 7.35 / 15.80; the worst of the four phase ends
+  between them 16.84 / 11.93 / 10.81 / 22.63 mV. The start from vss and the start from avdd give the same value
+  to the printed digit at every corner: the first clamp erases the start. The error is the CMFB's own
+  steady-state offset plus the release step, not the start: at data-valid the precharged copies are
+  2.84 / 2.51 / 1.96 / 3.54 mV from the settled copy xref at the same instant (pre_*_valid_dev_mv). In the first
+  hold cycle (1.94 us) the two starts still differ (30.7 and 7.0 mV at tt). The reference's current at the
+  release was already settled (ib_t_rel_pre_ua 0.989 uA at tt, 0.746 at ss_cold). The unaided starts, on the
+  real bias: 0.06 and 12.0 mV from settled at the window's end at tt, 0.46 and 8.9 at ss_cold, 0.19 and 9.4 at
+  ss_hot, 0.29 and 16.5 at ff_hot.
+- **The planted fault** (tests/faults/ota1_cascode_triode.patch: it patches `cells/ota1.spice`, which this
+  change leaves alone; its hunk header moved from line 45 to 50, where the line has been since earlier changes
+  to the cell, so the patch applied with an offset; the header now names line 50). In a scratch copy with the
+  patch applied, on these benches: tt gain_db -150.82 dB, row ota1_gain missed, no pm_deg (the loop never
+  reaches 1), the swing sweeps skipped by their 40 dB condition, 150 s; ss_cold -146.81 dB (157 s), ss_hot
+  -145.55 dB (152 s), ff_hot -154.02 dB (160 s): caught at all four corners.
+- **Pending row r7_cmfb_start goes**: the precharge's own start from either rail is now shown at every corner
+  (the figures above). The unaided starts stay in the bench as the reason the wake needs the precharge.
+- **ota2_ac on the reference's bias** (tt / ss_cold / ss_hot / ff_hot): gain_db 75.46 / 75.11 / 74.48 / 75.82,
+  pm_deg 82.95 / 83.13 / 83.76 / 82.49, gbw_mhz 23.6 / 20.5 / 17.7 / 28.7, step 0.319 / 0.288 / 0.286 / 0.356 %,
+  r3_op_err_mv 0.57 / 0.47 / 0.26 / 7.67, cm_err_mv 6.5 / 4.6 / 4.0 / 9.7; 109 / 92 / 113 / 121 s a run (115 s at
+  tt on 2026-12-23 with the ideal source).
+- **ref_start on the OTAs' bias inputs** (tt / ss_cold / ss_hot / ff_hot): start_us 0.374 / 0.406 / 0.414 / 0.353
+  (all from the pd release; on the diode load at tt 0.362), start_ramp_us 0.205 / 0.193 / 0.210 / 0.187, ib1_ua
+  0.988 / 0.745 / 0.975 / 1.310, i_pd_na 0.001 / 0.101 / 0.006 / 0.123, i_run_ua 2.92 / 2.20 / 2.89 / 3.87;
+  73 / 114 / 80 / 64 s a run (11 s at tt on the diode load).

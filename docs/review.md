@@ -15,7 +15,7 @@ are runs made while designing, outside `signoff`; they are evidence for the desi
 | R4 | stability checked in the easy phase only | `ota1_ac`, `ota2_ac`: loop gain in phase 1, phase 2 and hold; `pm_deg` is the least of the three (rows ota1_pm, ota2_pm) | met at all four corners: least 81.9 deg for OTA1 (ff_hot) and 81.4 deg for OTA2; at tt OTA1 89.1 / 87.2 / 83.2 deg in phase 1 / phase 2 / hold |
 | R5 | the DC estimate can pair the wrong bits with the residue | `loop_dc` and `offset` print `r5_ideal_err` (the benches' own pairing of bits and x1 on the exact difference equations, below 1e-6) and the estimate's move when N grows by one (`r5_shift_pct`, `r5_shift_mv`); `loop_dc` also counts cycles where dout(n+1) differs from the comparator's v(n) (`r5_slips`) | both post scripts compute the self-check on the ideal equations, but they run only after a completed transistor run, and none has completed yet |
 | R6 | power-down fails while the clock runs | `pd`: sleep entered from a running conversion, clock running at the pin; avdd and dvdd currents printed apart (`i_avdd_na`, `i_dvdd_na`); the clock is gated by sg13g2_lgcp_1 ahead of the synchroniser and the shifters (rtl/wake_ctrl.sv), behind an always-on AND of the pin's clock with ready (cells/wake_aon.spice, R11), so that in sleep no gate on the switched rail is clocked | met: 7.49 nA at ff_hot (`signoff sim` of `pd`, 2026-12-23; avdd 2.61, dvdd 4.87 nA) with the logic's rail switched off in sleep (R11); 351.7 nA before, in the clean-clone CI run of commit 5d074c0 |
-| R7 | the wake count does not cover what it waits for | N_HOLD 14, N_FREE 2 (wake 18 us by design); the OTAs' CMFB capacitors are precharged while pd or hold is high; `loop_dc` wakes from power-on and from a real sleep and prints the common-mode and bias errors at hold release and data-valid (cm1_rel_mv and the rest); `ota1_ac` runs the CMFB node started at vss and at avdd (`cmfb_lo_settle_us`, `cmfb_hi_settle_us`) | scratch whole-macro run at tt: en at 2.7 us, pd low 2 cycles later, hold released 14 cycles after that, valid 2 cycles later, as designed. The CMFB-start runs in `ota1_ac` now start the CMFB node and capacitors at vss and at avdd with no precharge: within 10 mV after 8.45 and 9.95 us at ss_cold, not settled by the run's end at ff_hot, so the wake relies on the precharge (pending `r7_cmfb_start`). no `loop_dc` run has ended in CI yet; in a 70 us scratch run at tt: cm1_rel_mv 14.3, cm2_rel_mv 36.0, bias errors below 0.2 uV of the run's end 2026-12-24 (commit 8369217, seven 400-cycle runs that ended): cm1_rel_mv 11.8 to 23.0, cm2_rel_mv 29.8 to 53.2, bias errors below 5 uV at hold release; the CMFB-start runs after OTA1's fold-current change end 1.2 and 10.9 mV from settled at tt (pending). |
+| R7 | the wake count does not cover what it waits for | N_HOLD 14, N_FREE 2 (wake 18 us by design); the OTAs' CMFB capacitors are precharged while pd or hold is high; `loop_dc` wakes from power-on and from a real sleep and prints the common-mode and bias errors at hold release and data-valid (cm1_rel_mv and the rest); `ota1_ac` runs the CMFB node started at vss and at avdd (`cmfb_lo_settle_us`, `cmfb_hi_settle_us`) | scratch whole-macro run at tt: en at 2.7 us, pd low 2 cycles later, hold released 14 cycles after that, valid 2 cycles later, as designed. The CMFB-start runs in `ota1_ac` now start the CMFB node and capacitors at vss and at avdd with no precharge: within 10 mV after 8.45 and 9.95 us at ss_cold, not settled by the run's end at ff_hot, so the wake relies on the precharge (pending `r7_cmfb_start`). no `loop_dc` run has ended in CI yet; in a 70 us scratch run at tt: cm1_rel_mv 14.3, cm2_rel_mv 36.0, bias errors below 0.2 uV of the run's end 2026-12-24 (commit 8369217, seven 400-cycle runs that ended): cm1_rel_mv 11.8 to 23.0, cm2_rel_mv 29.8 to 53.2, bias errors below 5 uV at hold release; the CMFB-start runs after OTA1's fold-current change end 1.2 and 10.9 mV from settled at tt (pending). Latest (branch hJ, `signoff sim ... ota1_ac`, 2026-12-24, schematic, on the reference's bias): two more copies start the CMFB node and capacitors at vss and at avdd, then 14 hold cycles with the precharge, hold release, 2 cycles: output CM error at hold release 16.5 / 11.6 / 10.5 / 22.2 mV (tt / ss_cold / ss_hot / ff_hot), at data-valid 11.3 / 7.9 / 7.3 / 15.8 mV, the same from either rail, and 2.8 / 2.5 / 2.0 / 3.5 mV from a settled copy at the same instant (`pre_*_rel_mv`, `pre_*_valid_mv`, `pre_*_valid_dev_mv`); pending `r7_cmfb_start` removed. |
 | R8 | the level shifters' worst supply pairing is in no corner | `shifters` (the project's row `shifters`): lvlup and lvldn at 3.0/1.08, 3.0/1.32, 3.6/1.08 and 3.6/1.32 V and the corner's own pair, and AVDD ramps with dvdd at 0 that must leave out = 1 (pd asserted) | met at tt, ss_hot, ss_cold and ff_hot (`signoff sim`, run folder `build/blocks`, 2026-12-23): 0 wrong outputs over the five supply pairings and the four ramps; worst lvlup delay 5.2 ns; one lvlup and one lvldn leak 0.65 nA at ff_hot |
 | R9 | the CI time is unmeasured | measured in scratch runs (BISMOD design notes, "Run time (R9)"); CI prints each run's time | the whole macro simulates at about 25 s a simulated microsecond (800 time points a microsecond): a 400-cycle run takes about 3 hours, against the 6 minutes that the plan assumed. The full CI therefore takes hours on 8 cores. R9's fallback (d_cosim of the logic in the long loop benches) is built and measured, 2.6 times faster (about 67 minutes a run), but not used yet (pending `r9_cosim`); the long runs also stop at random fast events (design notes) |
 | R10 | the reference is the supply, and its noise is in no budget | waits for the model (pending `r10_supply_noise`) | not built yet |
