@@ -1,17 +1,15 @@
 * clkgen: BISMOD's non-overlapping two-phase clock, with early (p1, p2) and delayed (p1d, p2d) phases.
 * clk high = phase 1. Ports: avdd vss clk en p1 p1b p1d p1db p2 p2b p2d p2db
 *
-* One delay line of N = 6 equal inverters carries each clock edge once; taps ck (K = 2 stages), ca (A = 4) and cd
-* (N = 6) are in phase with clk. Every phase is a gate of the clock and two taps:
+* One delay line of N = 12 equal inverters carries each clock edge once; taps ck (K = 2 stages), ca (A = 8) and cd
+* (N = 12) are in phase with clk. Every phase is a gate of the clock and two taps:
 *   p1  = clk  . ca . en        p1d = ck . cd . en
 *   p2  = !clk . !ca . en       p2d = !ck . !cd . en
 * At each clock edge: the ending early phase falls at once, its delayed phase K stages later (bottom-plate lag);
-* the starting early phase rises after A stages (non-overlap A - K) and its delayed phase after N (the right-plate
-* switches close N - A stages before the left-plate ones, so C1's right plate never floats while its left plate
-* moves). Each edge is N + 4 sequential switching events (the line, one NAND or NOR and one driver per phase); a
-* transient pays for each event in sequence, about the same number of time points whatever its speed, so the line
-* has few slow stages rather than many fast ones, and no node slower than an inverter's own edge (no slow ramp
-* into a logic gate).
+* the starting early phase rises after A stages (non-overlap A - K = 6 stages) and its delayed phase after N (the
+* right-plate switches close N - A = 4 stages before the left-plate ones, so C1's right plate never floats while
+* its left plate moves, R19). Each stage is a fast inverter (edges of 1 to 2 ns): no node slower than an
+* inverter's own edge, no slow ramp into a logic gate.
 * en = 0 holds all phases low and their complements high, whatever the clock does.
 * Load per phase line: int1_sc, int2_sc, the comparator (p1, p2) and both OTAs' SC-CMFB switches, about 20 to 40 fF
 * of gate per line, plus 30 fF of wire. Only dynamic current; all gates static CMOS on avdd.
@@ -23,20 +21,25 @@ XP y a avdd avdd sg13_hv_pmos w=1.2u l={lsp} as=0.6p ad=0.6p ps=3.4u pd=3.4u
 .ends clkgen_inv
 
 .subckt clkgen avdd vss clk en p1 p1b p1d p1db p2 p2b p2d p2db
-* line stage: L = 5 um, 3 to 5 ns a stage over the corners (delay rises with L^2, no added capacitor): two stages
-* give the non-overlap and the right-plate lead, 6.3 ns at least; six stages from p1's fall to p2d's rise, 26 ns
-* at least, the comparator's decision window
-.param lst=5u
+* line stage: L = 3 um, about 1.3 to 2 ns a stage over the corners, edges of the same order (L = 5 um stages made
+* 7 ns ramps into the phase gates, where whole-loop runs stopped, design notes)
+.param lst=3u
 * enb for phase 2's NOR gates
 XIen enb en vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XIep enb en avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
-* ---- the delay line: N = 6 stages, taps ck after K = 2, ca after A = 4, cd at the end
+* ---- the delay line: N = 12 stages, taps ck after K = 2, ca after A = 8, cd at the end
 XL1 avdd vss clk d1 clkgen_inv lsn={lst} lsp={lst}
 XL2 avdd vss d1 ck clkgen_inv lsn={lst} lsp={lst}
 XL3 avdd vss ck d3 clkgen_inv lsn={lst} lsp={lst}
-XL4 avdd vss d3 ca clkgen_inv lsn={lst} lsp={lst}
-XL5 avdd vss ca d5 clkgen_inv lsn={lst} lsp={lst}
-XL6 avdd vss d5 cd clkgen_inv lsn={lst} lsp={lst}
+XL4 avdd vss d3 d4 clkgen_inv lsn={lst} lsp={lst}
+XL5 avdd vss d4 d5 clkgen_inv lsn={lst} lsp={lst}
+XL6 avdd vss d5 d6 clkgen_inv lsn={lst} lsp={lst}
+XL7 avdd vss d6 d7 clkgen_inv lsn={lst} lsp={lst}
+XL8 avdd vss d7 ca clkgen_inv lsn={lst} lsp={lst}
+XL9 avdd vss ca d9 clkgen_inv lsn={lst} lsp={lst}
+XL10 avdd vss d9 d10 clkgen_inv lsn={lst} lsp={lst}
+XL11 avdd vss d10 d11 clkgen_inv lsn={lst} lsp={lst}
+XL12 avdd vss d11 cd clkgen_inv lsn={lst} lsp={lst}
 * ---- phase 1: p1b = NAND3(clk, ca, en) drives the p1b line itself; p1 = not p1b
 *      three series NMOS 1.8 um so that the NAND falls about as fast as its 1.2 um PMOS pull it up.
 *      Stack order in all four gates: the input that arrives last (ca or cd, a tap of the line) is the device

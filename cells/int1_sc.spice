@@ -42,7 +42,7 @@ XS2pp r1p p2b sump avdd sg13_hv_pmos w=2u l=0.4u as=1p ad=1p ps=5u pd=5u
 * at AVDD when phase 2 starts. (With 0.4/0.45 um gates and p2db at the rail, the rail-select gates snapped
 * within 0.2 ns of p2d's rise and a whole-loop transient diverged there at ff_hot; design notes, fourth
 * round.) Their turn-off at phase 2's end, one gate delay of about 1 ns after p2d falls, comes well before
-* p1d rises, four delay stages later. Load on v, vb: about 20 fF of gate each from this block (hand estimate).
+* p1d rises, ten delay stages later. Load on v, vb: about 20 fF of gate each from this block (hand estimate).
 * gpp = NAND(p2d, v): low (PMOS to AVDD on) in phase 2 when v = 1
 XNA1p gpp p2d avdd avdd sg13_hv_pmos w=0.6u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XNA2p gpp v avdd avdd sg13_hv_pmos w=0.6u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u

@@ -19,17 +19,18 @@ behind it is the architecture (sections "Loop, scaling and timing" and "Blocks a
 The clock's high half is phase 1 and its low half phase 2, less the non-overlap.
 
     clk   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|________________________|‾‾‾‾‾‾
-    p1    __|‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_____________________________|‾‾‾   rises A = 4 line stages after clk
+    p1    __|‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_____________________________|‾‾‾   rises A = 8 line stages after clk
     p1d   ____|‾‾‾‾‾‾‾‾‾‾‾‾‾‾|___________________________|‾   rises after p1; falls K = 2 stages after p1
     p2    _____________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|______   rises A - K stages after p1d's fall (non-overlap)
-    p2d   _______________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|____   rises N - A = 2 stages after p2; falls after p2
+    p2d   _______________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|____   rises N - A = 4 stages after p2; falls after p2
 
 - `p1`, `p2`: early phases, for the right-plate (summing-node and vcm) switches; `p1d`, `p2d`: delayed phases,
   for the left-plate switches. `p1b`, `p1db`, `p2b`, `p2db` are their complements (transmission gates).
 - Order at each clock edge: the ending early phase falls, then its delayed phase (bottom-plate lag); after the
   non-overlap the starting early phase rises, then its delayed phase. So at every phase start the right plates
   are on their vcm or summing node before the left plates move (design review R19), and at every phase end the
-  right plates open first. The comparator decides between p1's fall and p2d's rise (26 to 39 ns over the corners).
+  right plates open first. The comparator decides between p1's fall and p2d's rise (twelve stages; figures in
+  the clkgen bench, `decide_window_ns`).
 
 ## Loop and signs
 
