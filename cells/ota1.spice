@@ -24,12 +24,13 @@
 * across out/ctrl in phase 2. In steady state the charge on both gives V(ctrl) - vbn = out CM - vcm; ctrl drives
 * the whole output sink, and the bias mirror is cascoded on both sides (MPBK, MNBK), so the sinks balance with
 * ctrl within a few mV of vbn and the output CM sits within a few mV of vcm.
-* Precharge (R7): pre = pd OR (hold AND p1). While pre is high, the outputs are clamped to vcm and ctrl to vbn:
-* Cc and Cs hold exactly their operating-point charge (vcm - vbn). The integrator is in reset then anyway
-* (its hold gates join each output to its summing node), so the clamp is the reset state; in hold's phase 2
-* the OTA runs free with C2 shorted, and at hold release every CMFB capacitor is at its operating point.
-* (A first cut that instead left ctrl floating on the sink gates while Cc was precharged lost the output CM by
-* 0.28 V in each phase 1: the charge of the disconnecting switch moved ctrl, and nothing held the CM.)
+* Precharge (R7): pre = pd OR (hold AND p1). While pre is high, the outputs are clamped to vcm and ctrl to vbn.
+* In pd the bias is off (vbn and ctrl at vss, no phases): Cc holds vcm and Cs floats. In each phase 1 of the
+* hold cycles, with the bias running, the clamp gives Cc and Cs (sampled on vcm and vbn) exactly their
+* operating-point charge, vcm - vbn; the integrator is in reset then anyway (its hold gates join each output to
+* its summing node), so the clamp is the reset state. In hold's phase 2 the OTA runs free with C2 shorted, and
+* at hold release every CMFB capacitor is at its operating point. ctrl is clamped too, not left on the sink gates
+* (design notes, R7).
 * pd = 1: every bias gate to its off rail (no current), the outputs clamped to vcm by the same switches.
 *
 * Multi-finger devices use ng (fingers of one device), never m: with m on the kit's sg13_hv subcircuits
