@@ -47,11 +47,14 @@ test: rtl cosim
 	  echo "=== signoff run $$c"; \
 	  signoff run $$c || status=1; \
 	done; \
-	echo "=== run time of each bench run (wall seconds, from its deck to its log's last write)"; \
-	find build/signoff -name run.sp | sort | while read -r f; do \
+	echo "=== run time of each bench run (wall seconds, from its deck to its log's last write; one core a run)"; \
+	total=0; \
+	while read -r f; do \
 	  d=$$(dirname "$$f"); [ -f "$$d/run.log" ] || continue; \
-	  echo "$$(( $$(stat -c %Y "$$d/run.log") - $$(stat -c %Y "$$f") )) s  $${d#build/signoff/}"; \
-	done; \
+	  s=$$(( $$(stat -c %Y "$$d/run.log") - $$(stat -c %Y "$$f") )); total=$$(( total + s )); \
+	  echo "$$s s  $${d#build/signoff/}"; \
+	done < <(find build/signoff -name run.sp | sort); \
+	echo "=== bench runs in all: $$(( total / 60 )) core-minutes (budget 240, the architecture's \"Simulation budget\")"; \
 	echo "=== signoff/pending (rows not met yet, and parts not built yet)"; \
 	cat signoff/pending; \
 	exit $$status

@@ -18,6 +18,9 @@ sum_cm_end_lo_mv, sum_cm_end_hi_mv   the same at the end of each phase 1 and pha
 r5_ideal_err   the estimate's own pairing of dout and x1 run on the exact difference equations (must be < 1e-6)
 r5_shift_pct   how far the estimate moves when N grows by one cycle (a slip would move it by 1/N of full scale)
 r5_slips       cycles whose dout(n + 1) differs from the comparator's v(n)
+first_bits_err R18: over both wakes, the first two decisions after hold's release that differ from the designed
+               ones: v = 0 (bit -1, forced) in the first free cycle, whose phase 2 moves x2 from its reset state
+               to +a2, then v = 1, decided as that cycle's following phase 1 falls
 """
 import numpy as np
 
@@ -121,6 +124,11 @@ def main():
         tt = run.end_phase1(m)
         return max(abs(run.at(f"v(xdut.xcore.{b})", tt) - c[f"v(xdut.xcore.{b})"][-1]) * 1e3 for b in ("ib1", "ib2"))
 
+    first_bits_err = 0
+    for t_en, _ in wakes:
+        rel = int(np.argmax((hold == 0) & (e1 > t_en)))
+        first_bits_err += int(vcore[rel] != 0) + int(vcore[rel + 1] != 1)
+
     r7 = {k: 0.0 for k in ("cm1_rel_mv", "cm2_rel_mv", "bias_rel_mv", "cm1_valid_mv", "cm2_valid_mv", "bias_valid_mv")}
     for t_en, t_val in wakes:
         rel = int(np.argmax((hold == 0) & (e1 > t_en)))       # first free cycle after this wake
@@ -161,6 +169,7 @@ def main():
     bs.print_figure("sum_cm_end_hi_mv", float(scm_end.max()) * 1e3)
     bs.print_figure("x1_peak", float(np.max(np.abs(x1[m0:m0 + N]))))
     bs.print_figure("x2_peak", float(np.max(np.abs(x2[m0:m0 + N]))))
+    bs.print_figure("first_bits_err", first_bits_err)
     bs.print_figure("r5_slips", slips)
     bs.print_figure("r5_ideal_err", r5_ideal)
     bs.print_figure("r5_shift_pct", r5_shift_pct)

@@ -1026,3 +1026,59 @@ Runs: `signoff sim signoff/bismod.toml BENCH --corner C` on this branch's benche
   (all from the pd release; on the diode load at tt 0.362), start_ramp_us 0.205 / 0.193 / 0.210 / 0.187, ib1_ua
   0.988 / 0.745 / 0.975 / 1.310, i_pd_na 0.001 / 0.101 / 0.006 / 0.123, i_run_ua 2.92 / 2.20 / 2.89 / 3.87;
   73 / 114 / 80 / 64 s a run (11 s at tt on the diode load).
+
+## Step control of the long runs, the clock generator's line and the clock shifter's edge (R17, R12, R13)
+
+Runs of 2026-12-24 on the main tree (schematic, d_cosim logic where the bench has it), `signoff sim` of scratch
+configurations that include the project's and add copies of a bench under another name: "A" is `loop_dc` cut to
+120 us with its committed step control (reltol 1e-4 to 6 us, then 1e-3, xtrtol 7, `.tran 20n`); "B" is A with
+`.tran 100n` and `set xtrtol=20` from 59.2 us (after the second wake's data-valid at 58.0 us); "C" is A with
+xtrtol 20 from 59.2 us only. Compared over the 59 cycles after the second data-valid; x1 in state units.
+- **Rate.** `rate` (20 us after data-valid, tt, the two runs side by side, commit 75bf568's circuit): 4.63 s a
+  simulated microsecond and 326 points a cycle as committed, 2.74 s/us and 180 points with B's settings (rise
+  75, fall 86, rest 18). On the final circuit (below) A holds 343 to 354 points a cycle after the switch time and C
+  217 to 224 (rise 78 to 83, fall 90 to 93, rest 48 to 49) at the four corners.
+- **Stops with xtrtol 20, each dissected** (the run folder's deck with `.save all` and `write` after the run,
+  rerun with the same `.spiceinit`; the last accepted points read):
+  1. Commit 75bf568's circuit, B at ff_hot, 113.505 us, 5 ns after a falling clock edge: the clock shifter's
+     latch node qb rising through its weak PMOS (0.28, 0.75, 1.22 V in steps of 0.28, 0.53, 0.63 ns), aclk
+     starting to fall (3.51 to 2.84 V in the last accepted step); the failed step held aclk's whole fall and the
+     clock generator's first gates. Same mechanism, same place, in C at ff_hot on the 12-stage line, 88.505 us.
+  2. The six-stage line of L = 5 um (branch hI), B at tt 84.016, ss_cold 68.017, ff_hot 71.025 us, each 16 to 25
+     ns after a rising clock edge (tt dissected): the tap ck rising at 0.3 to 0.4 V/ns (a 7 ns ramp of the slow
+     stages) into p2d's NOR3, the step grown to 1.3 ns, p2d falling 2.8 to 1.7 V in the last accepted step with
+     p2db and the rail-select gates of both integrators about to switch. The slow stages did not stop A.
+  3. `.tran 100n`, B at ss_cold on the 12-stage line, 42.21 us, 0.21 us after the second wake's pd release, at
+     xtrtol 7 (before the switch): the step limit of 100 ns reached in the sleep, and the bias start of the
+     reference and OTAs taken in a few steps, as in the stop after pd release recorded above ("reltol switch");
+     not reproduced with `.tran 20n` (C). The 100 ns limit is not used.
+- **Fixes.** (1) cells/lvlup.spice: 20 fF (cap_cmim) from each output to the latch node that it follows, so
+  the output switched by a fast-falling latch node kicks the other, slowly rising node up by about 1.4 V: both
+  latch nodes now move fast on both edges. `shifters` at the four corners afterwards (`signoff sim`, each its own
+  folder): errors 0, delay_ns 3.28 (tt), 3.52 (ss_cold), 4.63 (ss_hot), 3.07 (ff_hot), ramp_out_v 3 (every ramp
+  with dvdd absent ends with pd asserted), leak_na 0.09 / 0.02 / 0.05 / 0.65. (2) cells/clkgen.spice: the line
+  back to fast stages (L = 3 um, edges of 1 to 2 ns), twelve of them with the taps of R19 at 2, 8 and 12: clkgen
+  bench at tt nonoverlap_ns 8.54, right_lead_ns 6.13, p1d_lag_ns 3.68; at ss_cold 7.69, 5.59, 3.28.
+- **Agreement, final circuit (12-stage line, kicked shifter, R18 comparator), A against C at four corners:**
+  every run ended (120 us). tt: the same bits; DC estimates -0.0904 and -0.0755 % FS (x1 apart by up to 4.5e-3
+  after the switch), b1 0.25069 / 0.25055, a1 0.24976 / 0.24978, c1 0.33331 / 0.33328, a2 0.24993 / 0.24992.
+  ss_cold: the bits part at cycle 81's decision (10 of 117 differ after it; x1 then differs by up to 0.5 as two
+  valid sequences), DC estimates -0.0705 / -0.0659, b1 0.25049 / 0.25045. ss_hot: parted at cycle 81 (8 differ),
+  -0.0707 / -0.0652, b1 0.25054 / 0.25048. ff_hot: parted at cycle 105 (4 differ), -0.0995 / -0.0921, b1 0.25079 /
+  0.25074. Over 59 cycles the DC estimates agree within 0.015 % FS (the rows allow 1.5 and 2.5 %), the fitted
+  coefficients within 0.06 % (the row allows 5 %); the round's condition of the earlier switch (same bits, or
+  estimates within 0.01 % FS and coefficients within 0.05 %) is met at tt by the bits, and at the other three
+  only to 0.0074 % FS and 0.024 %. Analysis time of the 120 us copies: A 488 to 536 s, C 408 to 434 s.
+  loop_dc and rate now switch to xtrtol 20 after the second data-valid (rate: from 21 us).
+- **wake_cells at the loop's step control: not shown, kept at 1e-4.** Copies of wake_cells at 1e-3 from 6 us
+  (and `.tran 100n`): tt force 1 stopped at 14.0254 us (25 ns after a rising clock edge, "trouble with node avdd"),
+  ss_cold force 0 at 6.00368 us. The ss_cold stop dissected: 3.7 ns after the rising clock edge at 6 us, clk_l
+  (wake_aon's clock inverter) rising 0.13 to 0.33 V in a 0.34 ns step into the kit clock gate (its clkb, net3, net5
+  about to switch), ck1 already fallen: the clock gate's edge inside one step at the looser tolerance, the
+  mechanism of the 1e-4 stops recorded above (R11), which the loads on ck1 and gclk_l fixed at 1e-4 only. The kit
+  cell itself can't be loaded inside; not fixed this round. A copy at 1e-4 with `.tran 100n` stopped at 22 ns
+  (power-up, ss_cold). wake_cells keeps reltol 1e-4 and `.tran 20n`.
+- **offset at the reltol switch.** The offset deck at 1e-4 throughout against 1e-3 from 2.5 us (before hold's
+  release), two fixed-seed samples at tt, on the tree with the six-stage line and the
+  previous comparator: -4.809 / -4.759 mV and -2.798 / -2.726 mV (0.05 and 0.07 mV apart;
+  the estimate's own R5 shift is up to 0.2 mV); 113 s against 60 s a sample. The offset bench switches.
