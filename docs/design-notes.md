@@ -1069,7 +1069,19 @@ xtrtol 20 from 59.2 us only. Compared over the 59 cycles after the second data-v
   coefficients within 0.06 % (the row allows 5 %); the round's condition of the earlier switch (same bits, or
   estimates within 0.01 % FS and coefficients within 0.05 %) is met at tt by the bits, and at the other three
   only to 0.0074 % FS and 0.024 %. Analysis time of the 120 us copies: A 488 to 536 s, C 408 to 434 s.
-  loop_dc and rate now switch to xtrtol 20 after the second data-valid (rate: from 21 us).
+  `make rate` with that switch (tt and ss_cold, seven runs on the machine): 3.73 and 3.76 s/us, 224 and 220 points
+  a cycle.
+- **The clean-clone CI run with xtrtol 20 (commit c81149b, 2026-12-24) stopped two of its eight loop_dc runs**,
+  both at vin 0.75: ss_cold at 90.574 us, 74 ns into phase 2 of a v = 0 cycle, and ss_hot at 206.515 us, 15 ns
+  after a falling clock edge; the other six were still running past 150 us when the run was ended (it could only
+  fail). ss_cold dissected (the run folder's deck, `.save all`): the cycle's phase-2 kick (C1p's left plate from
+  vin = 2.25 V to vss) took sump to 0.24 V and x1p to 0.52 V through C2, and OTA1 was slewing x1p back up (0.52 to
+  1.29 V over the last 40 ns) in steps grown to 7, 8 and 10.5 ns; the failed step holds the end of that slew (the
+  CMFB plates sap and sbp and the summing node moving with it). The same slew runs at xtrtol 7 in every earlier
+  run. ss_hot not dissected. So xtrtol 20 is not kept: it agreed over 60 cycles at each corner but is not robust
+  over 400, and the end of OTA1's slew at ss_cold is a fast event that a larger step takes whole. loop_dc and rate
+  keep reltol 1e-3 at xtrtol 7 (R12 stays open, pending r12_rate); a smoother slew end in OTA1, or OTA1's slew
+  rate against the phase-2 kick, is the next attempt.
 - **wake_cells at the loop's step control: not shown, kept at 1e-4.** Copies of wake_cells at 1e-3 from 6 us
   (and `.tran 100n`): tt force 1 stopped at 14.0254 us (25 ns after a rising clock edge, "trouble with node avdd"),
   ss_cold force 0 at 6.00368 us. The ss_cold stop dissected: 3.7 ns after the rising clock edge at 6 us, clk_l
