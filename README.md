@@ -43,58 +43,58 @@ ready, and the isolation that keeps pd = hold = 1 and dout = valid = 0 while the
 ## Results
 
 All figures are from the schematic (no block is drawn yet) with the wake-up control's synchronous logic as
-d_cosim of its RTL in the whole-loop runs, from the clean-clone CI run of commit 587c460 (2026-12-24, `.ci/run`
-with an empty HOME, `signoff run signoff/bismod.toml`: SIGNOFF OPEN, 19 of 26 rows met, the planted fault
-caught at all four corners; `make test` took 4544 s). The table is filled from that run's `spec/table.md` and
-the run logs of each corner. `signoff/pending` lists every row not met or not yet built, with its reason.
-Every transistor row is met at every corner; the seven open rows are the model's and the logic's own benches
-(later work).
+d_cosim of its RTL in the whole-loop runs, from the clean-clone CI run of commit 49c1cde (2026-12-24, `.ci/run`
+with an empty HOME, `signoff run signoff/bismod.toml`: SIGNOFF OPEN, 24 of 32 rows met, the planted fault caught
+at all four corners; `make test` took 4582 s and 553 core-minutes). The table is filled from that run's
+`spec/values.csv` and run logs. `signoff/pending` lists every row not met or not yet built, with its reason.
+Every transistor row of the specification is met at every corner; the project's own row `int1_edges` (R19) is
+missed at ss_cold, and seven rows wait for the model and the logic's own benches (later work).
 
 | row | bench figure | limit | tt | ss_hot | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
 | dc_error_typ | loop_dc.err_pct (vin 0.25 / 0.75 VDD) | at most 1.5 % FS at tt | 0.25 / 0 | | | | met |
 | dc_error | loop_dc.err_pct | at most 2.5 % FS | 0.25 / 0 | 0.25 / 0 | 0.25 / 0 | 0.25 / 0 | met |
-| diffeq_error | loop_dc.coef_err_pct | at most 5 % at tt | 0.26 / 0.21 | 0.20 / 0.19 | 0.18 / 0.15 | 0.30 / 0.25 | met |
-| cm_error | loop_dc.cm_err_mv | at most 50 mV | 23.3 / 23.2 | 18.9 / 18.8 | 18.7 / 18.6 | 20.5 / 20.1 | met |
-| power | loop_dc.power_uw | at most 200 uW at tt | 137.0 / 137.0 | 121.5 | 95.6 | 195.4 (3.6 V) | met |
+| diffeq_error | loop_dc.coef_err_pct | at most 5 % at tt | 0.27 / 0.21 | | | | met |
+| cm_error | loop_dc.cm_err_mv | at most 50 mV | 22.0 / 22.4 | 18.2 / 17.6 | 20.2 / 19.8 | 19.1 / 19.5 | met |
+| power | loop_dc.power_uw | at most 200 uW at tt | 137.9 / 137.9 | | | | met |
 | wake_time | loop_dc.wake_us | at most 25 us | 17.30 | 17.30 | 17.30 | 17.30 | met |
 | wake_dc_error | loop_dc.wake_err_pct | at most 1.5 % FS | 0.33 / 0 | 0.33 / 0 | 0.33 / 0 | 0.33 / 0 | met |
-| ota1_gain | ota1_ac.gain_db | at least 60 dB | 74.84 | 73.95 | 74.15 | 75.27 | met |
-| ota1_pm | ota1_ac.pm_deg | at least 60 deg | 84.47 | 85.16 | 85.78 | 83.24 | met |
-| ota2_gain | ota2_ac.gain_db | at least 60 dB | 75.47 | 74.51 | 75.23 | 75.64 | met |
-| ota2_pm | ota2_ac.pm_deg | at least 60 deg | 82.93 | 83.74 | 82.81 | 82.85 | met |
-| ref_start | ref_start.start_us | at most 10 us | 0.36 | 0.40 | 0.38 | 0.34 | met |
-| offset | offset (20 samples at tt) | within +/-15 mV | -8.78 to +6.00 | | | | met |
-| pd_current | pd.i_na | at most 200 nA (stretch 50) at ff_hot | | | | 7.33 | met with the stretch |
+| ota1_gain | ota1_ac.gain_db | at least 60 dB | 74.84 | 73.91 | 74.00 | 75.46 | met |
+| ota1_pm | ota1_ac.pm_deg | at least 60 deg | 84.42 | 85.07 | 84.58 | 84.13 | met |
+| ota2_gain | ota2_ac.gain_db | at least 60 dB | 75.46 | 74.48 | 75.11 | 75.82 | met |
+| ota2_pm | ota2_ac.pm_deg | at least 60 deg | 82.95 | 83.76 | 83.13 | 82.49 | met |
+| ref_start | ref_start.start_us | at most 10 us | 0.374 | 0.414 | 0.406 | 0.353 | met |
+| offset | offset.offset_mv: mean +/- 3 sigma of 20 samples at tt | within +/-15 mV | -8.49 to +3.24 | | | | met |
+| pd_current | pd.i_na | at most 200 nA (stretch 50) at ff_hot | | | | 7.45 | met with the stretch |
+| power_cells (R22, own row) | pd.power_uw, logic on transistors | at most 200 uW at tt | 138.3 | | | | met |
 | shifters (R8, own row) | shifters.errors | 0 | 0 | 0 | 0 | 0 | met |
-| clkgen_nonoverlap (own row) | clkgen.nonoverlap_ns | at least 5 ns | 11.57 | 16.39 | 10.46 | 12.32 | met |
+| clkgen_nonoverlap (own row) | clkgen.nonoverlap_ns | at least 5 ns | 8.54 | 12.15 | 7.69 | 9.10 | met |
+| clkgen_right_lead (R19, own row) | clkgen.right_lead_ns | at least 3 ns | 6.13 | 8.58 | 5.59 | 6.54 | met |
+| int1_edges (R19, own row) | int1_edges.q_loss_uv (vin 0.02 / 0.98 VDD) | at most 10 uV | 11.2 / 0.03 | 12.4 / 0.19 | 14.9 / 0.0001 | 2.6 / 0.60 | missed (pending) |
 | comp_decisions (own row) | comp.errors | 0 | 0 | 0 | 0 | 0 | met |
-| wake_cells (R11, own row) | wake_cells.wake_us (force 0 / 1) | at most 25 us | 17.303 / 17.303 | 17.306 / 17.306 | 17.306 / 17.306 | 17.302 / 17.302 | met |
+| comp_first_decision (R18, own row) | comp.first_phase2_decisions | 0 | 0 | 0 | 0 | 0 | met |
+| comp_first_ck (R18, own row) | comp.first_ck_ns | 0 to 5 ns | 1.26 | 1.73 | 1.25 | 1.27 | met |
+| comp_margin (R21, own row) | comp.margin_ns | at least 0 ns | 12.73 | 14.50 | 8.44 | 15.23 | met |
+| wake_cells (R11, own row) | wake_cells.wake_us (force 0 / 1) | at most 25 us | 17.30 / 17.30 | 17.31 / 17.31 | 17.31 / 17.31 | 17.30 / 17.30 | met |
 | wake_cells_isolation (own row) | wake_cells.errors | 0 | 0 | 0 | 0 | 0 | met |
 | sndr, sndr_stretch, model_match | model | | | | | | not built (pending) |
 | logic_bench, logic_reset, flow_* | logic, flow | | | | | | not built (pending) |
 
 Other figures of the same run. `loop_dc` (400 cycles after the second wake, both wakes in each run, 462 us
-simulated, 2278 to 2381 s of analysis each with eight runs side by side): the DC estimate (bit density plus the
-residue term, R5) within 0.016 to 0.097 % FS of vin/VDD; err_pct 0.25 at vin 0.25 is one bit in 400 (density
-0.2525). Summing nodes' common mode about vcm at the end of each phase -267 to +427 mV (every point, with the
-edges' kicks, -810 to +743 mV); `ota1_ac`'s gain row covers vcm -0.45 to +0.6 V (R2). Offset: 20 fixed-seed
-samples, all completed, -5.57 to +3.30 mV, sigma 2.46 mV, mean -1.39 mV. Power-down at ff_hot: avdd 2.41 nA,
-dvdd 4.91 nA, read once the switched logic rail had settled, the clock running at the pin. Comparator: p1's fall
-to q at 1 mV in 6.7 (tt), 12.4 (ss_hot), 8.9 (ss_cold) and 5.6 ns (ff_hot). The OTA rows are to be judged on
-the extracted OTA1 once the first integrator is drawn.
+simulated, 2128 to 2339 s each, eight side by side): the DC estimate (bit density plus the residue term, R5)
+within 0.016 to 0.101 % FS of vin/VDD; err_pct 0.25 at vin 0.25 is one bit in 400; the first two decisions after
+each hold release as designed in every run (`first_bits_err` 0, R18). Summing nodes' common mode about vcm at
+the phase ends -267 to +427 mV (every point, with the edges' kicks, -816 to +753 mV). Offset: 20 fixed-seed
+samples, -6.44 to +0.60 mV, mean -2.62 mV, sigma 1.95 mV. Power-down at ff_hot: avdd 2.54 nA, dvdd 4.91 nA, read
+once the switched logic rail had settled, the clock running at the pin. OTA benches biased from the reference at
+each corner (0.745 uA at ss_cold to 1.310 uA at ff_hot, R20). The OTA rows are to be judged on the extracted OTA1
+once the first integrator is drawn.
 
-R2's runs at the ends of the input range (`loop_dc` at tt with vin 0.02 and 0.98 VDD, the deck of `make r2` as
-a scratch entry of the same deck on commit 1efe60b, before the wake_aon change of this round, schematic): both
-ran all 462 us; err_pct 0.25 at both, DC estimate within 0.113 and 0.006 % FS, coefficients within 0.15 and
-0.11 %; summing nodes' common mode at the phase ends -424 to +567 mV (design notes, R2).
-
-Simulation budget (R12): `make rate` on commit 30d4b8f (2026-12-24, schematic, run as the CI run's last bench
-finished, the machine otherwise idle): 4.88 s a simulated microsecond at tt and 4.63 at ss_cold, 326 and 327
-accepted points a cycle (130 and 127 in the 60 ns after the rising edge, 148 and 151 after the falling one, 49
-in the rest): the 4 s/us budget is not met (pending `r12_rate`, design notes). The CI run took 4544 s against
-the 60 minutes that the plan asks (pending `ci_time`): the eight `loop_dc` runs (about 39 minutes side by side)
-and then the eight `wake_cells` runs (about 15 minutes) are the long part.
+Simulation budget (R12, R17), not met: the loop runs hold 343 to 354 accepted points a cycle at reltol 1e-3
+(120 us copies of `loop_dc`, four corners, this round); `make rate` gave 4.63 s a simulated microsecond on
+commit 75bf568's circuit against the plan's 4 s/us, and 3.73 s/us at tt with xtrtol 20 after data-valid, a
+setting that stopped two of eight 400-cycle runs and is not used (design notes, step control). The CI run took 4582
+s against the plan's 60 minutes (pending `ci_time`): loop_dc 295 core-minutes, wake_cells 138.
 
 ## Use
 
@@ -106,13 +106,10 @@ Two commands, from the project's root:
                  # then prints signoff/pending
 
 `make sim VIN_FRAC=0.6` converts another DC input; `make r2` runs the loop at vin 2 % and 98 % of VDD (design
-review R2; not run yet). `make rate` measures what a simulated microsecond of the whole loop costs at tt and
-ss_cold: on commit 599d631 (2026-12-24, schematic, six to eight runs on the machine's eight cores) 5.25 s a
-simulated microsecond at tt and 4.77 at ss_cold, 320 accepted points a cycle (about 127 in the 60 ns after the
-rising edge, 146 after the falling one, 46 in the rest); the budget is 4 s (design notes). A whole `loop_dc`
-run took 2128 to 2254 s of analysis (35 to 38 minutes) with ten to sixteen runs on the machine (2026-12-24);
-`make sim` (vin 0.3 VDD, tt) has not been run on this commit, and a run that stops ("timestep too small")
-prints no DC estimate.
+review R2; last run as a scratch entry of the same deck on commit 1efe60b). `make rate` measures what a simulated
+microsecond of the whole loop costs at tt and ss_cold (figures above and in the design notes). A whole `loop_dc` run took 2128 to 2339 s of analysis with eight runs on the machine (CI run
+of commit 49c1cde); `make sim` (vin 0.3 VDD, tt) has not been run on this commit, and a run that stops
+("timestep too small") prints no DC estimate.
 
 ## Tools
 
@@ -134,6 +131,6 @@ prints no DC estimate.
 ## Documents
 
 In `docs/`: "BISMOD blocks: ports, levels and timing" (the ports, clock phases and signs that the leaves
-share); "BISMOD review table" (the review's findings R1 to R10 and the second review's cases, each with its
-test or run and its result); "BISMOD design notes" (each design failure met on the way, with its cause and
+share); "BISMOD review table" (the reviews' findings R1 to R23 and the second review's cases, each with its
+test or run and its latest result); "BISMOD design notes" (each design failure met on the way, with its cause and
 fix, and the measured run times); "BISMOD loop model: what it must take" (rules for the model, not built yet).

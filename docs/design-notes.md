@@ -1094,3 +1094,13 @@ xtrtol 20 from 59.2 us only. Compared over the 59 cycles after the second data-v
   release), two fixed-seed samples at tt, on the tree with the six-stage line and the
   previous comparator: -4.809 / -4.759 mV and -2.798 / -2.726 mV (0.05 and 0.07 mV apart;
   the estimate's own R5 shift is up to 0.2 mV); 113 s against 60 s a sample. The offset bench switches.
+- **The clean-clone CI run of commit 49c1cde** (2026-12-24, `.ci/run` with an empty HOME, loop_dc at xtrtol 7):
+  SIGNOFF OPEN, 24 of 32 rows met, the fault caught at all four corners; every long run ended. `make test` 4582 s,
+  553 core-minutes by the Makefile's count: loop_dc 295 (eight runs of 2128 to 2339 s, started first, side by
+  side), wake_cells 138 (967 to 1083 s a run), offset 26 (20 samples), comp 20, pd 18, ota1_ac 18 (ss_cold 574 s),
+  the fault 9, int1_edges 9, ota2_ac 8, ref_start 6, clkgen 4, shifters 4. signoff took the runs in the order of
+  the rows: after loop_dc, the two ff_hot wake_cells runs and then pd at tt (the last row, power_cells) ran with
+  cores idle beside them, so the wall time is about 20 minutes longer than the core-minutes over eight cores.
+  What is left for R17: the loop's cost a cycle (the end of OTA1's slew at ss_cold under a larger step; the clock
+  shifter and line are now fast on both edges), wake_cells at 1e-4 (the kit clock gate's edge at 1e-3), and the
+  order of the project's rows (the long ones first).
