@@ -1100,7 +1100,8 @@ xtrtol 20 from 59.2 us only. Compared over the 59 cycles after the second data-v
   side), wake_cells 138 (967 to 1083 s a run), offset 26 (20 samples), comp 20, pd 18, ota1_ac 18 (ss_cold 574 s),
   the fault 9, int1_edges 9, ota2_ac 8, ref_start 6, clkgen 4, shifters 4. signoff took the runs in the order of
   the rows: after loop_dc, the two ff_hot wake_cells runs and then pd at tt (the last row, power_cells) ran with
-  cores idle beside them, so the wall time is about 20 minutes longer than the core-minutes over eight cores.
+  cores idle beside them: the wall time (76 minutes) is about 7 minutes longer than the core-minutes over eight
+  cores (69).
   What is left for R17: the loop's cost a cycle (the end of OTA1's slew at ss_cold under a larger step; the clock
   shifter and line are now fast on both edges), wake_cells at 1e-4 (the kit clock gate's edge at 1e-3), and the
   order of the project's rows (the long ones first).
