@@ -2,9 +2,9 @@
 * loop_dc's circuit, fixture, supplies, sequence to its first data-valid and time-step control (reltol 1e-4 for the
 * power-up, 1e-3 from 6 us), then 20 us of conversion.
 * The deck marks the wall clock at ta = 22 us and at tb = 42 us (ngspice's shell) and writes the time points;
-* benches/rate_post.py prints s_per_us (wall seconds a simulated microsecond over ta to tb, one thread), pts_cycle (accepted time points a
-* clock cycle) and pts_rise_win, pts_fall_win (points in the 60 ns after each clock edge, a cycle), and
-* pts_settled (the rest). Run by `make rate` at tt and ss_cold.
+* benches/rate_post.py prints s_per_us (wall seconds a simulated microsecond over ta to tb, one thread),
+* pts_cycle (accepted time points a clock cycle) and pts_rise_win, pts_fall_win (points in the 60 ns after each
+* clock edge, a cycle), and pts_settled (the rest). Run by `make rate` at tt and ss_cold.
 .param vin_frac=0.25
 .param tclk0=1u
 .param ten1=2.7u

@@ -38,11 +38,10 @@ XCQ avdd q cap_cmim w=1.5u l=1.5u
 XCQB qb vss cap_cmim w=1.5u l=1.5u
 * --- edge kicks: 20 fF (cap_cmim 3.65 um square) from each output to the latch node that it follows. A latch node
 *     falls fast (its 6 um pull-down) and rises slowly (its weak PMOS); the other output, switched by the fast
-*     fall, kicks the rising node up by about 1.4 V at 3.6 V, so both nodes move fast on both edges and the
-*     output's edge is not the end of a smooth slow ramp. (Unkicked, qb's ramp let a whole-loop step grow to 0.6 ns
-*     and the next step held the clock output's whole fall and the clock generator's first gates: ff_hot runs
-*     stopped 5 ns after a falling clock edge, design notes.) At power-up with dvdd absent out rises with avdd
-*     (qb low) and kicks q up: the same way as the asymmetry below. No static current. ---
+*     fall, kicks the rising node up (about 1.4 V at 3.6 V by hand estimate), so neither output's edge ends a
+*     smooth slow ramp, where a whole-loop step grew and then took the clock's whole fall (design notes, step
+*     control). At power-up with dvdd absent out rises with avdd (qb low) and kicks q up, the same way as the
+*     asymmetry above. No static current. ---
 XKQ out q cap_cmim w=3.65u l=3.65u
 XKQB outb qb cap_cmim w=3.65u l=3.65u
 * --- output buffers on avdd: out = not qb, outb = not q. Each latch node falls fast (its NMOS) and rises
