@@ -4,11 +4,14 @@
 * the last phase 2 to vin; phase 2: from vin to the rail). If the left-plate switch closes while the right plate
 * floats, the right plate r1p follows it, and where it passes a switch's threshold an off switch conducts. The
 * deck integrates the channel current (the PSP model's ids, drain to source) of the off switches on r1p:
-*   qs: through the summing-node switch (S2pn + S2pp) while p2 is below 10 % of AVDD, the phase-1 start included:
-*       charge taken from or given to sump, which moves x1 (phase 1 holds x1 on C2);
-*   qv: through the vcm switch (S1pcn + S1pcp) from p1's fall below 10 % to 2 ns before the next clock rise: the
-*       charge that C1p's sample loses before phase 2 delivers it (what r1p loses at the phase-1 start, before
-*       C1p samples again, moves nothing, and is left out);
+*   qs: through the summing-node switch (S2pn + S2pp) while both its halves are off (p2 below 10 % and p2b above
+*       90 % of AVDD), the phase-1 start included: charge taken from or given to sump, which moves x1 (phase 1
+*       holds x1 on C2);
+*   qv: through the vcm switch (S1pcn + S1pcp) from the later of p1's fall below 10 % and p1b's rise above 90 % to
+*       2 ns before the next clock rise: the charge that C1p's sample loses before phase 2 delivers it (what r1p
+*       loses at the phase-1 start, before C1p samples again, moves nothing, and is left out);
+*   (p2b is p2 through an inverter, so S2pp turns off about a gate delay after S2pn: until then phase 2's transfer
+*   still runs through it, and that is not off-switch charge.)
 * each per cycle, m = 1..7 after hold's release; q_sum_uv and q_vcm_uv are the largest |q| / C1 (C1 = 250 fF, so
 * 2.5 aC is 10 uV, the review's budget), q_loss_uv the larger of the two. Junction currents are not in ids; charge
 * that r1p sends into a junction at the phase-1 start is C1p's old charge and moves nothing. (A first version took
@@ -105,7 +108,7 @@ XW8 p2db 0 cparasitic c=30f
 .csparam c1=250f
 .csparam vdd={vdd}
 .control
-save x1p x1n xi1.xsc.r1p p1 p2
+save x1p x1n xi1.xsc.r1p p1 p2 p1b p2b
 save @n.xi1.xsc.xs2pn.nsg13_hv_nmos[ids] @n.xi1.xsc.xs2pp.nsg13_hv_pmos[ids]
 save @n.xi1.xsc.xs1pcn.nsg13_hv_nmos[ids] @n.xi1.xsc.xs1pcp.nsg13_hv_pmos[ids]
 tran 1n 11.9u 0 20n
@@ -115,25 +118,41 @@ let r1p = v(xi1.xsc.r1p)
 let isum = @n.xi1.xsc.xs2pn.nsg13_hv_nmos[ids] + @n.xi1.xsc.xs2pp.nsg13_hv_pmos[ids]
 let ivcm = @n.xi1.xsc.xs1pcn.nsg13_hv_nmos[ids] + @n.xi1.xsc.xs1pcp.nsg13_hv_pmos[ids]
 let vl = 0.1*vdd
+let vh = 0.9*vdd
 * r1p over the whole cycles after hold's release (from its clock rise)
 let t0 = th - 5n
 meas tran r1lo min r1p from=$&t0 to=11.8u
 meas tran r1hi max r1p from=$&t0 to=11.8u
 meas tran x1lo min x1 from=$&t0 to=11.8u
 meas tran x1hi max x1 from=$&t0 to=11.8u
-* per cycle m = 1..7 after release: qs, the charge through the summing-node switch while it is off (p2 below 10 %
-* of AVDD: from the phase-1 start to the phase-2 start); qv, through the vcm switch while it is off in phase 2
-* (from p1's fall below 10 % to 2 ns before the next clock rise: C1p's sample; the charge that r1p loses at the
-* phase-1 start, before C1p samples again, moves nothing)
+* per cycle m = 1..7 after release: qs, the charge through the summing-node switch while both halves are off (p2
+* below 10 % and p2b above 90 % of AVDD: from the phase-1 start to the phase-2 start); qv, through the vcm switch
+* while both halves are off in phase 2 (from p1 below 10 % and p1b above 90 % to 2 ns before the next clock rise:
+* C1p's sample; the charge that r1p loses at the phase-1 start, before C1p samples again, moves nothing)
 let qs = 0*vector(8)
 let qv = 0*vector(8)
 let m = 1
 while m le 7
   let tr = th + m*1u - 2n
   let tf = th + m*1u + 0.5u - 2n
-  meas tran ta when v(p2)=$&vl fall=1 td=$&tr
-  meas tran tb when v(p2)=$&vl rise=1 td=$&tr
-  meas tran tc when v(p1)=$&vl fall=1 td=$&tf
+  meas tran ta1 when v(p2)=$&vl fall=1 td=$&tr
+  meas tran ta2 when v(p2b)=$&vh rise=1 td=$&tr
+  meas tran tb1 when v(p2)=$&vl rise=1 td=$&tr
+  meas tran tb2 when v(p2b)=$&vh fall=1 td=$&tr
+  meas tran tc1 when v(p1)=$&vl fall=1 td=$&tf
+  meas tran tc2 when v(p1b)=$&vh rise=1 td=$&tf
+  let ta = ta1
+  if ta2 gt ta1
+    let ta = ta2
+  end
+  let tb = tb1
+  if tb2 lt tb1
+    let tb = tb2
+  end
+  let tc = tc1
+  if tc2 gt tc1
+    let tc = tc2
+  end
   let td = th + m*1u + 1u - 2n
   meas tran qa integ isum from=$&ta to=$&tb
   meas tran qb integ ivcm from=$&tc to=$&td
