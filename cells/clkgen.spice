@@ -1,19 +1,16 @@
-* clkgen: BISMOD's non-overlapping two-phase clock, with early (p1, p2) and delayed (p1d, p2d) phases.
-* clk high = phase 1. Ports: avdd vss clk en p1 p1b p1d p1db p2 p2b p2d p2db
-*
-* One delay line of N = 12 equal inverters carries each clock edge once; taps ck (K = 2 stages), ca (A = 8) and cd
-* (N = 12) are in phase with clk. Every phase is a gate of the clock and two taps:
+* clkgen: BISMOD's two-phase non-overlapping clock, early (p1, p2) and delayed (p1d, p2d) phases
+* Ports: avdd vss clk en p1 p1b p1d p1db p2 p2b p2d p2db
+* Phases: clk high = phase 1; en = 0 holds every phase low and its complement high
+* Line: N = 12 equal inverters, taps ck (K = 2), ca (A = 8), cd (N = 12), all in phase with clk
 *   p1  = clk  . ca . en        p1d = ck . cd . en
 *   p2  = !clk . !ca . en       p2d = !ck . !cd . en
-* At each clock edge: the ending early phase falls at once, its delayed phase K stages later (bottom-plate lag);
-* the starting early phase rises after A stages (non-overlap A - K = 6 stages) and its delayed phase after N (the
-* right-plate switches close N - A = 4 stages before the left-plate ones, so C1's right plate never floats while
-* its left plate moves, R19). Each stage is a fast inverter (edges of 1 to 2 ns): no node slower than an
-* inverter's own edge, no slow ramp into a logic gate.
-* en = 0 holds all phases low and their complements high, whatever the clock does.
-* Load per phase line: int1_sc, int2_sc, the comparator (p1, p2) and both OTAs' SC-CMFB switches, about 20 to 40 fF
-* of gate per line, plus 30 fF of wire. Only dynamic current; all gates static CMOS on avdd.
-* hv junction areas: as=ad=W*0.5u, ps=pd=2*(W+0.5u).
+* Edges: the ending early phase falls at once, its delayed phase K stages later (bottom-plate lag); the starting
+*   early phase rises after A stages (non-overlap A - K = 6), its delayed phase after N (right plates close
+*   N - A = 4 stages before left plates, so C1's right plate never floats while its left plate moves, R19)
+* Load: a phase line drives int1_sc, int2_sc, the comparator (p1, p2) and both OTAs' CMFB switches, about 20 to
+*   40 fF of gate, plus 30 fF of wire
+* Current: dynamic only, static CMOS on avdd
+* Devices: sg13_hv, as = ad = W x 0.5 um, ps = pd = 2 (W + 0.5 um)
 .subckt clkgen_inv avdd vss a y lsn=1.5u lsp=1.5u
 * one stage of the delay line: 0.6/lsn NMOS, 1.2/lsp PMOS (the PMOS twice as wide for about equal edges)
 XN y a vss vss sg13_hv_nmos w=0.6u l={lsn} as=0.3p ad=0.3p ps=2.2u pd=2.2u
@@ -21,8 +18,8 @@ XP y a avdd avdd sg13_hv_pmos w=1.2u l={lsp} as=0.6p ad=0.6p ps=3.4u pd=3.4u
 .ends clkgen_inv
 
 .subckt clkgen avdd vss clk en p1 p1b p1d p1db p2 p2b p2d p2db
-* line stage: L = 3 um, about 1.3 to 2 ns a stage over the corners, edges of the same order (L = 5 um stages made
-* 7 ns ramps into the phase gates, where whole-loop runs stopped, design notes)
+* line stage L = 3 um: about 1.3 to 2 ns a stage over the corners, edges of the same order, so no gate sees a
+* slow ramp at its input
 .param lst=3u
 * enb for phase 2's NOR gates
 XIen enb en vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
@@ -41,18 +38,17 @@ XL10 avdd vss d9 d10 clkgen_inv lsn={lst} lsp={lst}
 XL11 avdd vss d10 d11 clkgen_inv lsn={lst} lsp={lst}
 XL12 avdd vss d11 cd clkgen_inv lsn={lst} lsp={lst}
 * ---- phase 1: p1b = NAND3(clk, ca, en) drives the p1b line itself; p1 = not p1b
-*      three series NMOS 1.8 um so that the NAND falls about as fast as its 1.2 um PMOS pull it up.
-*      Stack order in all four gates: the input that arrives last (ca or cd, a tap of the line) is the device
-*      at the output, en at the rail. So the stack's inner nodes already sit at the rail when cd switches the output,
-*      and no small inner node jumps together with the phase line (design notes, fourth round).
+*      series NMOS 1.8 um: the NAND falls about as fast as one 1.2 um PMOS pulls it up
+*      stack order in all four gates: the last-arriving input (ca or cd, a tap) at the output, en at the rail,
+*      so the inner nodes already sit at the rail when the tap switches the line
 XA1a p1b clk avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
 XA1b p1b ca avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
 XA1c p1b en avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
 XA1d p1b ca a1_1 vss sg13_hv_nmos w=1.8u l=0.45u as=0.9p ad=0.9p ps=4.6u pd=4.6u
 XA1e a1_1 clk a1_2 vss sg13_hv_nmos w=1.8u l=0.45u as=0.9p ad=0.9p ps=4.6u pd=4.6u
 XA1f a1_2 en vss vss sg13_hv_nmos w=1.8u l=0.45u as=0.9p ad=0.9p ps=4.6u pd=4.6u
-* p1 = not p1b (line driver 0.6/1.2 um: about 3 kohm, edges near 1 ns on the line's 100 fF; not stronger: edges
-* of 0.2 ns stopped the whole-loop transient, design notes)
+* p1 = not p1b; line driver 0.6/1.2 um: about 3 kohm, edges near 1 ns on the line's 100 fF (no stronger: the
+* switches' edges must span several transient steps)
 XD1n p1 p1b vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XD1p p1 p1b avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
 * p1db = NAND3(ck, cd, en), p1d = not p1db: as p1, from the tap

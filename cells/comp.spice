@@ -1,21 +1,15 @@
-* comp: BISMOD's latched comparator, a StrongARM latch feeding a NOR SR latch through two inverters, q = 1 when V(inp) > V(inn).
-* The latch's clock ck = NOR(p1, h): ck low (p1 high, phase 1) resets it (o1, o2, x1, x2 precharged to AVDD,
-* tail off); ck high: it regenerates and one of o1, o2 falls, so it decides as p1 falls. The SR latch holds q
-* while both o1 and o2 are high (reset, s = r = 0), through phase 2 and the next phase 1, until the next decision.
-* Deterministic first decision (the wake): h, set at once when hold rises, is cleared by the phase 1 that follows
-* the first whole phase 2 after hold falls (w1 set by a phase 1 with hold low, w2 by the next phase 2, h cleared
-* by the next phase 1; hold resets all three). While h = 1 the latch stays in reset and the SR latch is forced to
-* q = 0 (v = -1): through the hold cycles, in sleep, and through the first free cycle, whose phase 2 integrates
-* from the reset state. h falls inside the next phase 1, so ck first rises as that p1 falls: the first decision
-* is on x2 = a2 after a whole phase 2, never on the held zero input (a metastable latch, design notes) and never
-* inside phase 2, where the rail-select gates act on v. w1 starts the sequence at a phase 1: hold falls at a
-* rising clock edge, as p2 ends, and an arm set by p2 alone could catch p2's tail.
-* No static current: with ck low the tail is off; once decided, the low side has its PMOS off and the high side
-* its NMOS off, so only the edges draw charge.
-* Inputs (integrator 2's outputs, vcm +/- 0.4 V): NMOS pair 2/0.5 um, about 5 fF of gate each (kickback small
-* against OTA2's output and C4's 600 fF); offset here is divided by the loop gain (architecture, offset budget).
-* Devices: sg13_hv, junctions drawn as W x 0.5 um diffusion.
+* comp: BISMOD's latched comparator, StrongARM latch into a NOR SR latch; q = 1 when V(inp) > V(inn)
 * Ports: avdd vss inp inn p1 p2 hold q qb
+* Clock: ck = NOR(p1, h); ck low (phase 1) resets o1, o2, x1, x2 to AVDD, tail off; ck high regenerates, so
+*   the latch decides as p1 falls; the SR latch holds q (s = r = 0 in reset) until the next decision
+* Wake: h is set when hold rises and cleared by the phase 1 after the first whole phase 2 after hold falls
+*   (w1 by a phase 1 with hold low, w2 by the next phase 2, h by the next phase 1; hold resets all three);
+*   while h = 1 the latch stays in reset and q = 0 (v = -1), so the first decision is on x2 = a2, never on the
+*   held zero input (where the latch sits metastable) and never inside phase 2, where the rail-select gates act
+*   on v; w1 starts at a phase 1 because hold falls as p2 ends, and an arm set by p2 alone could catch its tail
+* Current: none static (tail off in reset; once decided each side has one device off); edges only
+* Inputs: integrator 2's outputs, vcm +/- 0.4 V; offset is divided by the loop gain (the architecture, "Budgets")
+* Devices: sg13_hv, junctions drawn as W x 0.5 um diffusion
 .subckt comp avdd vss inp inn p1 p2 hold q qb
 * --- hold's sequence: hb = not hold; three set-reset nodes, each set high by hold through a 1.2 um PMOS (gate hb)
 *     and cleared by a series NMOS stack, each with a keeper. Stack order: the phase (switches each cycle) at the
@@ -50,15 +44,11 @@ XKi hn h vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XKip hn h avdd avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
 XKf h hn vss vss sg13_hv_nmos w=0.6u l=1u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XKfp h hn avdd avdd sg13_hv_pmos w=0.3u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-* --- the latch's clock: ck = NOR(p1, h), driving the tail and four resets (about 15 fF): long-channel devices
-*     (series PMOS 1/2 um, NMOS 0.3/2 um) for edges of a few ns, so that the tail turns on over several time
-*     steps of a transient (a 2.4 um NOR gave 0.2 ns edges and stopped a whole-loop transient at ff_hot; the
-*     1/0.4 um NOR, 0.5 ns edges, let a whole-loop step take the whole decision at once, design notes). The
-*     comparator has most of phase 2's first 10 ns to decide, so a few ns of edge cost no accuracy.
-*     Stack order: p1, the input that switches ck each cycle, drives the PMOS at the output and h (static
-*     through a conversion) the one at the rail, so the stack node ck_1 already sits at AVDD when p1 falls; with
-*     p1 at the rail, ck_1 swung from 0.4 to 4.85 V within a Newton iteration of a whole-loop step at ff_hot
-*     (design notes, fourth round), the clock generator's failure.
+* --- the latch's clock: ck = NOR(p1, h), driving the tail and four resets (about 15 fF); series PMOS 1/2 um,
+*     NMOS 0.3/2 um: edges of a few ns, so the tail turns on over several transient steps; the comparator has
+*     most of phase 2's first 10 ns to decide, so a few ns of edge cost no accuracy
+*     stack order: p1 (switches every cycle) at the output, h (static through a conversion) at the rail, so the
+*     stack node ck_1 already sits at AVDD when p1 falls
 XC1 ck_1 h avdd avdd sg13_hv_pmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
 XC2 ck p1 ck_1 avdd sg13_hv_pmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
 XC3 ck p1 vss vss sg13_hv_nmos w=0.3u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
@@ -102,26 +92,21 @@ XB1n q qbi vss vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
 XB1p q qbi avdd avdd sg13_hv_pmos w=2u l=0.4u as=1p ad=1p ps=5u pd=5u
 XB2n qb qi vss vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
 XB2p qb qi avdd avdd sg13_hv_pmos w=2u l=0.4u as=1p ad=1p ps=5u pd=5u
-* --- regeneration slowed to a fraction of a nanosecond, so that a transient resolves it over several steps:
-*     50 fF (cap_cmim 5.77 um square) on o1, o2, x1 and x2, and 10 fF (2.58 um square) on s and r. With only
-*     their few fF of junctions, the latch and its inverters flipped inside one 0.3 ns step; the Newton
-*     iterations of that step ran the nodes to -3 V and +10 V and then to NaN, and ngspice restarts each smaller
-*     step from that last iterate, so the run stopped with "timestep too small" (design notes, third round).
-*     Cost: about 2.5 uW of switching at 1 MHz; the integrating phase is longer, which lowers the noise.
+* --- regeneration spread over a fraction of a ns, several transient steps: 50 fF (cap_cmim 5.77 um square) on
+*     o1, o2, x1 and x2, 10 fF (2.58 um square) on s and r; cost about 2.5 uW at 1 MHz, and the longer
+*     integration lowers the noise
 XCo1 o1 vss cap_cmim w=5.77u l=5.77u
 XCo2 o2 vss cap_cmim w=5.77u l=5.77u
 XCx1 x1 vss cap_cmim w=5.77u l=5.77u
 XCx2 x2 vss cap_cmim w=5.77u l=5.77u
 XCs s vss cap_cmim w=2.58u l=2.58u
 XCr r vss cap_cmim w=2.58u l=2.58u
-* 10 fF (2.58 um square) on w1b and w2b: with only gates and junctions (about 5 fF, against h's 17 fF of latch-clock
-*     gates) each flag's flip with its keeper would take a fraction of a step; 10 fF spreads it over about 1 ns.
+* 10 fF (2.58 um square) on w1b and w2b: spreads each flag's flip against its keeper over about 1 ns (gates and
+*     junctions alone are about 5 fF)
 XCw1 w1b vss cap_cmim w=2.58u l=2.58u
 XCw2 w2b vss cap_cmim w=2.58u l=2.58u
-* 20 fF (3.65 um square) on the SR latch's nodes qi and qbi: unloaded (gates and junctions only, a few fF) they
-*     and the output buffers flipped within one step after the decision (qi falling 2.9 V/ns, r rising 4.8 V/ns),
-*     and a whole-loop run at tt, vin 0.75 VDD stopped there at 223.5 us (design notes, fourth round). With 20 fF
-*     the 0.3 um NMOS pull-down takes about 2 ns, inside phase 2's first 10 ns.
+* 20 fF (3.65 um square) on the SR latch's nodes qi and qbi: its flip and the output buffers' span several
+*     transient steps; the 0.3 um NMOS pull-down takes about 2 ns, inside phase 2's first 10 ns
 XCq qi vss cap_cmim w=3.65u l=3.65u
 XCqb qbi vss cap_cmim w=3.65u l=3.65u
 .ends comp

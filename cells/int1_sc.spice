@@ -1,48 +1,43 @@
-* int1_sc: switches and capacitors of BISMOD's first integrator (ratiometric pseudo-differential).
-*
-* C1p (2 x 125 fF) samples vin in phase 1 (left plate on p1d, right plate to vcm on p1) and in phase 2 takes
-* AVDD when v = 1 or VSS when v = 0 (left plate, p2d gated by v), right plate to sump on p2. The same capacitor
-* carries input and feedback, so b1 = a1 = C1/C2 = 1/4 exactly. C1n (2 x 125 fF) takes vcm on its left plate in
-* both phases through the same switch set as C1p, so it mirrors C1p's parasitics and switch charge; its right
-* plate goes to vcm on p1 and to sumn on p2. C2p (8 x 125 fF) joins sump and outp, C2n sumn and outn; hold = 1
-* shorts each C2 (the integrator is reset). Per cycle: V(outp) - V(outn) moves by (C1/C2)(vin - Vrail).
-*
-* Devices: sg13_hv, L = 0.45 um (nmos) / 0.40 um (pmos), junctions drawn as W x 0.5 um diffusion.
-* Switch sizes: a 1/2 um transmission gate is 3.6 kohm at tt, 4.9 kohm at ss_cold worst over 0..AVDD (mid-rail).
-* Sampling (phase 1): two such gates in series with 250 fF, tau = 2.5 ns, 9.2 tau (1e-4) = 23 ns << 460 ns.
-* Phase 2: switch tau 250 fF x (rail switch + sum switch) ~ 1.5 ns << the OTA's closed-loop tau of about 25 ns
-* (8 MHz GBW, feedback factor 0.8), so the switches add no pole that matters. The right-plate (summing-node)
-* switches carry the charge injection: their channels hold about 2 fC each, NMOS and PMOS of opposite sign,
-* and the C1n side holds the same switches, so only the mismatch of those charges is differential.
+* int1_sc: switches and capacitors of BISMOD's first integrator (ratiometric pseudo-differential)
 * Ports: avdd vss vin vcm v vb p1 p1b p1d p1db p2 p2b p2d p2db hold sump sumn outp outn
+* Phase 1: C1p's left plate on vin (p1d), right plate on vcm (p1)
+* Phase 2: C1p's left plate on AVDD if v = 1, VSS if v = 0 (p2d), right plate on sump (p2)
+* C1n: the same switch set with its left plate on vcm in both phases (C1p's parasitics and switch charge), right
+*   plate on vcm (p1) and sumn (p2)
+* Capacitors: C1 = 2 x 125 fF, C2 = 8 x 125 fF a side; one capacitor for input and feedback, so b1 = a1 = C1/C2
+*   = 1/4 exactly; per cycle V(outp) - V(outn) moves by (C1/C2)(vin - Vrail)
+* Hold: hold = 1 shorts C2p and C2n (integrator reset)
+* Devices: sg13_hv, switches at L = 0.45 um (nmos) / 0.40 um (pmos), junctions drawn as W x 0.5 um diffusion
+* Switches: a 1/2 um transmission gate is 3.6 kohm at tt, 4.9 kohm at ss_cold (worst, mid-rail)
 .subckt int1_sc avdd vss vin vcm v vb p1 p1b p1d p1db p2 p2b p2d p2db hold sump sumn outp outn
 
 * ---- C1p: 2 x 125 fF units (9.1 um square, 125.7 fF at tt), separate instances for independent mismatch
 XC1pa l1p r1p cap_cmim w=9.1u l=9.1u
 XC1pb l1p r1p cap_cmim w=9.1u l=9.1u
 * left plate to vin in phase 1 (p1d: opens after the right plate, bottom-plate sampling); rail-to-rail input,
-* so a full transmission gate, 1/2 um: 4.9 kohm worst at mid-rail at ss_cold
+* so a full transmission gate, 1/2 um: 4.9 kohm worst at mid-rail at ss_cold; two in series with 250 fF,
+* tau 2.5 ns, 9.2 tau (1e-4) = 23 ns << 460 ns
 XSvpn vin p1d l1p vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
 XSvpp vin p1db l1p avdd sg13_hv_pmos w=2u l=0.4u as=1p ad=1p ps=5u pd=5u
 * left plate to the rail in phase 2: a PMOS to AVDD (v = 1) and an NMOS to VSS (v = 0); each sees the full
 * gate drive (3.0 V at least), 1 um PMOS / 0.6 um NMOS are near 1.5 kohm
 XSrp avdd gpp l1p avdd sg13_hv_pmos w=1u l=0.4u as=0.5p ad=0.5p ps=3u pd=3u
 XSrn l1p gnp vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-* right plate to vcm in phase 1 and to sump in phase 2; 1/2 um gates, 4.9 kohm worst at vcm (ss_cold),
-* channel charge about 2 fC a device with opposite signs (NMOS / PMOS)
+* right plate to vcm in phase 1 and to sump in phase 2; 1/2 um gates, 4.9 kohm worst at vcm (ss_cold); phase 2
+* tau about 1.5 ns << the OTA's closed-loop 25 ns (8 MHz GBW, feedback factor 0.8); channel charge about 2 fC
+* a device, opposite signs (NMOS / PMOS), the same on C1n's side, so only its mismatch is differential
 XS1pcn r1p p1 vcm vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
 XS1pcp r1p p1b vcm avdd sg13_hv_pmos w=2u l=0.4u as=1p ad=1p ps=5u pd=5u
 XS2pn r1p p2 sump vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
 XS2pp r1p p2b sump avdd sg13_hv_pmos w=2u l=0.4u as=1p ad=1p ps=5u pd=5u
 
-* ---- rail-select logic on avdd (static CMOS, dynamic current only), one gate a rail switch. Long-channel
-* devices (0.6/2 um, NOR pull-down 0.3/2 um) give the switch gates edges near 1 ns, so that a left plate
-* moves to its rail over several time steps of a transient, not inside the step that holds p2d's rise; in
-* each NOR the p2db device sits at the output (p2db arrives last, v is settled), so the stack's inner node is
-* at AVDD when phase 2 starts. (With 0.4/0.45 um gates and p2db at the rail, the rail-select gates snapped
-* within 0.2 ns of p2d's rise and a whole-loop transient diverged there at ff_hot; design notes, fourth
-* round.) Their turn-off at phase 2's end, one gate delay of about 1 ns after p2d falls, comes well before
-* p1d rises, ten delay stages later. Load on v, vb: about 20 fF of gate each from this block (hand estimate).
+* ---- rail-select logic on avdd, one static CMOS gate a rail switch, dynamic current only
+*      0.6/2 um (NOR pull-down 0.3/2 um): switch-gate edges near 1 ns, so a left plate moves to its rail over
+*      several transient steps, not inside the step that holds p2d's rise
+*      p2db's device at each NOR's output (p2db arrives last, v is settled): the inner node sits at AVDD as
+*      phase 2 starts
+*      turn-off about 1 ns after p2d falls, ten line stages before p1d rises; load on v, vb about 20 fF of gate
+*      each (hand estimate)
 * gpp = NAND(p2d, v): low (PMOS to AVDD on) in phase 2 when v = 1
 XNA1p gpp p2d avdd avdd sg13_hv_pmos w=0.6u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XNA2p gpp v avdd avdd sg13_hv_pmos w=0.6u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u

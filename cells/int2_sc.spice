@@ -1,18 +1,13 @@
-* int2_sc: switches and capacitors of BISMOD's second integrator, with a differential DAC (R1).
-*
-* C3:C4:C5 = 8:24:3 units of 25 fF per side (cap_cmim 4.03 um square, 25.0 fF at tt), every unit its own
-* instance. C3p samples inp (integrator 1's outp) in phase 1 and dumps onto sump in phase 2 (left plate to vcm);
-* C3n the same with inn and sumn. DAC: C5p's left plate is at vcm in phase 1 and, in phase 2, at AVDD when v = 1,
-* VSS when v = 0; C5n takes the opposite rail, so the DAC moves no common-mode charge. C3 and C5 share their
-* right plate (to vcm on p1, to the summing node on p2). C4p joins sump and outp, C4n sumn and outn, with hold
-* switches across them. Per cycle: x2 += (8/24) x1 - 2 (3/24) v, i.e. c1 = 1/3, a2 = 1/4.
-* Unit: 25 fF, the least the architecture allows; the right-plate switches are small (0.6/1.2 um) so their
-* channel charge, about 1 fC a device and of opposite sign NMOS/PMOS, is a few mV on the 275 fF right plate, common
-* mode to first order, and any residue is shaped by the first integrator's gain in the loop.
-* Switches: 0.6/1.2 um transmission gates, about 8 kohm worst (ss_cold, mid-rail); sampling tau 2 x 8 k x 200 fF
-* = 3.2 ns, 9.2 tau = 30 ns << 460 ns; phase 2: 8 k x 275 fF = 2.2 ns << OTA2's closed-loop tau (about 50 ns).
-* Devices: sg13_hv, L = 0.45 um (nmos) / 0.40 um (pmos), junctions drawn as W x 0.5 um diffusion.
+* int2_sc: switches and capacitors of BISMOD's second integrator, with a differential DAC (R1)
 * Ports: avdd vss inp inn vcm v vb p1 p1b p1d p1db p2 p2b p2d p2db hold sump sumn outp outn
+* Phase 1: C3p's left plate on inp (integrator 1's outp, p1d), C5p's on vcm; shared right plate on vcm (p1)
+* Phase 2: C3p's left plate on vcm; C5p's on AVDD if v = 1, VSS if v = 0, C5n's on the opposite rail (no
+*   common-mode charge from the DAC); right plate on sump (p2); side n the same with inn and sumn
+* Capacitors: C3:C4:C5 = 8:24:3 units of 25 fF a side (cap_cmim 4.03 um square, 25.0 fF at tt), one instance a
+*   unit; unit 25 fF, the least the architecture allows; per cycle x2 += (8/24) x1 - 2 (3/24) v: c1 = 1/3, a2 = 1/4
+* Hold: hold = 1 shorts C4p and C4n
+* Devices: sg13_hv, switches at L = 0.45 um (nmos) / 0.40 um (pmos), junctions drawn as W x 0.5 um diffusion
+* Switches: 0.6/1.2 um transmission gates, about 8 kohm worst (ss_cold, mid-rail)
 .subckt int2_sc avdd vss inp inn vcm v vb p1 p1b p1d p1db p2 p2b p2d p2db hold sump sumn outp outn
 * ==== side p: C3p 8 x 25 fF (left l3p), C5p 3 x 25 fF (left l5p), shared right plate rp
 XC3p1 l3p rp cap_cmim w=4.03u l=4.03u
@@ -26,12 +21,16 @@ XC3p8 l3p rp cap_cmim w=4.03u l=4.03u
 XC5p1 l5p rp cap_cmim w=4.03u l=4.03u
 XC5p2 l5p rp cap_cmim w=4.03u l=4.03u
 XC5p3 l5p rp cap_cmim w=4.03u l=4.03u
-* C3p left plate: inp on p1d (opens after the right plate: bottom-plate sampling), vcm on p2d
+* C3p left plate: inp on p1d (opens after the right plate: bottom-plate sampling), vcm on p2d; sampling tau
+* 2 x 8 kohm x 200 fF = 3.2 ns, 9.2 tau = 30 ns << 460 ns
 XS3ipn inp p1d l3p vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XS3ipp inp p1db l3p avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
 XS3cpn vcm p2d l3p vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XS3cpp vcm p2db l3p avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
-* right plate: vcm on p1, sump on p2 (the only switches whose charge reaches the integrator)
+* right plate: vcm on p1, sump on p2 (the only switches whose charge reaches the integrator); small, so their
+* channel charge (about 1 fC a device, NMOS and PMOS of opposite sign) is a few mV on the 275 fF plate, common
+* mode to first order, any residue shaped by integrator 1's gain in the loop; phase 2 tau 8 kohm x 275 fF =
+* 2.2 ns << OTA2's closed-loop 50 ns
 XSr1pn rp p1 vcm vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 XSr1pp rp p1b vcm avdd sg13_hv_pmos w=1.2u l=0.4u as=0.6p ad=0.6p ps=3.4u pd=3.4u
 XSr2pn rp p2 sump vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u

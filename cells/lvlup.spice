@@ -1,13 +1,12 @@
 * lvlup: dvdd (1.2 V) to AVDD level shifter, no static current (BISMOD)
 * Ports: avdd dvdd vss in out outb
-*   out = in at AVDD level, outb = not in. With dvdd absent (in = inb = 0) the latch powers up with
-*   q = 1: out = 1, outb = 0, the sleep state of every control signal (R8).
-* Topology: inb from an inverter on dvdd (hv NMOS, lv PMOS: see below); two hv NMOS pull-downs driven by
-* in and inb; a cross-coupled hv latch with long, narrow PMOS, so that 1.08 V on an NMOS gate overcomes
-* 3.6 V on a PMOS gate at ss -40 C (R8); AVDD inverters buffer both latch nodes onto out and outb.
-* Power-up asymmetry (sets q = 1 when neither NMOS conducts): MK1 (holds qb low) is 4 times MK2 in W/L,
-* and q is coupled to avdd and qb to vss by cap_cmim.
-* hv junction areas: as=ad=W*0.34u, ps=pd=2*(W+0.34u) a finger.
+* Logic: out = in at AVDD level, outb = not in
+* Power-up: with dvdd absent (in = inb = 0) the latch comes up with q = 1: out = 1, outb = 0, the sleep state of
+*   every control signal (R8); set by MK1 at 4 times MK2's W/L and by cap_cmim from q to avdd and qb to vss
+* Topology: inb from an inverter on dvdd; hv NMOS pull-downs on in and inb; a cross-coupled hv latch with long,
+*   narrow PMOS (1.08 V on an NMOS gate overcomes 3.6 V on a PMOS gate at ss -40 C, R8); AVDD inverters
+*   buffer both latch nodes onto out and outb
+* Devices: hv junction areas as = ad = W x 0.34 um, ps = pd = 2 (W + 0.34 um) a finger
 .subckt lvlup avdd dvdd vss in out outb
 * --- inb on dvdd, an inverter with the least leakage at ff_hot (it leaks whenever dvdd is up, sleep too):
 *     pull-down an hv NMOS (20 pA off; 1.08 V on its gate drives MN2's 6 fF gate in under 1 ns, as MN1
@@ -38,10 +37,9 @@ XCQ avdd q cap_cmim w=1.5u l=1.5u
 XCQB qb vss cap_cmim w=1.5u l=1.5u
 * --- edge kicks: 20 fF (cap_cmim 3.65 um square) from each output to the latch node that it follows. A latch node
 *     falls fast (its 6 um pull-down) and rises slowly (its weak PMOS); the other output, switched by the fast
-*     fall, kicks the rising node up (about 1.4 V at 3.6 V by hand estimate), so neither output's edge ends a
-*     smooth slow ramp, where a whole-loop step grew and then took the clock's whole fall (design notes, step
-*     control). At power-up with dvdd absent out rises with avdd (qb low) and kicks q up, the same way as the
-*     asymmetry above. No static current. ---
+*     fall, kicks the rising node up (about 1.4 V at 3.6 V by hand estimate), so both latch nodes move fast on
+*     both edges and no output edge ends a slow ramp. At power-up with dvdd absent out rises with avdd (qb low)
+*     and kicks q up, the same way as the asymmetry above. No static current. ---
 XKQ out q cap_cmim w=3.65u l=3.65u
 XKQB outb qb cap_cmim w=3.65u l=3.65u
 * --- output buffers on avdd: out = not qb, outb = not q. Each latch node falls fast (its NMOS) and rises

@@ -1,42 +1,21 @@
-* ota1: the first integrator's OTA. Fully differential folded cascode, NMOS input pair, switched-capacitor
-* common-mode feedback to vcm, CMFB capacitors precharged while pd or hold is high (R7).
-*
-* Why an NMOS pair: the summing nodes move from vcm - 0.4 to vcm + 0.6 V (R2), i.e. 1.1 to 2.1 V at 3.0 V. An
-* sg13_hv PMOS takes 0.89 V of source-gate voltage at 4 uA and -40 C (ss), which leaves 0.01 V for its tail at
-* 2.1 V; an NMOS pair (0.75 V in weak inversion) keeps about 0.3 V for its tail at 1.1 V, and its fold
-* nodes sit near AVDD - 0.3 V, far above the highest input.
-*
-* Currents: ib 1 uA (the reference sinks it through MPB), three 1 uA bias branches and the fold sources
-* 2 x 10 uA (each: 4 uA of the 8 uA tail through its pair half, 6 uA down its output branch) = 24 uA from avdd
-* (the budget's 20 uA plus 4 uA from its margin, for the reason below).
-* Output branch 6 uA, sunk under ctrl (the CMFB node).
-* Fold current above the tail current (10 against 8 uA): when a large phase-2 step steers the whole tail into
-* one fold node, that side's cascode still carries 2 uA, so the fold node stays within a few hundred mV of its
-* operating point. With fold = tail (8 uA, the first cut) the cascode cut off, the fold node fell 1.2 V while the
-* OTA slewed, and the end of the slew was a 1 V jump of that node in about 14 ns: at ss_cold that event stopped
-* the whole-loop transient (design notes, fourth round). Slew current is unchanged (tail / 2 = 4 uA a side).
-* Small signal: gm1 about 100 uS (4 uA, weak inversion): GBW = gm1 / (2 pi C) is about 60 MHz on the 0.23 pF
-* of phase 2, well above the 8 MHz budget; the fold-node pole (MPC, about 90 uS on ~70 fF at 6 uA) sets the phase.
-* Headroom (3.0 V, -40 C, ss): output from about 0.5 V (two NMOS Vds near 0.2 V) to about AVDD - 0.55 V,
-* covering vcm +/- 0.8 V.
-*
-* SC CMFB: Cc (100 fF) from each output to ctrl, Cs (100 fF) sampled between vcm and vbn in phase 1 and put
-* across out/ctrl in phase 2. In steady state the charge on both gives V(ctrl) - vbn = out CM - vcm; ctrl drives
-* the whole output sink, and the bias mirror is cascoded on both sides (MPBK, MNBK), so the sinks balance with
-* ctrl within a few mV of vbn and the output CM sits within a few mV of vcm.
-* Precharge (R7): pre = pd OR (hold AND p1). While pre is high, the outputs are clamped to vcm and ctrl to vbn.
-* In pd the bias is off (vbn and ctrl at vss, no phases): Cc holds vcm and Cs floats. In each phase 1 of the
-* hold cycles, with the bias running, the clamp gives Cc and Cs (sampled on vcm and vbn) exactly their
-* operating-point charge, vcm - vbn; the integrator is in reset then anyway (its hold gates join each output to
-* its summing node), so the clamp is the reset state. In hold's phase 2 the OTA runs free with C2 shorted, and
-* at hold release every CMFB capacitor is at its operating point. ctrl is clamped too, not left on the sink gates
-* (design notes, R7).
-* pd = 1: every bias gate to its off rail (no current), the outputs clamped to vcm by the same switches.
-*
-* Multi-finger devices use ng (fingers of one device), never m: with m on the kit's sg13_hv subcircuits
-* the whole-loop transient stopped with "timestep too small" (design notes).
-* Devices: sg13_hv, junctions drawn as W x 0.5 um diffusion per finger (as = ad = 0.5 W, ps = pd = W + 1 um).
+* ota1: the first integrator's OTA, fully differential folded cascode, NMOS pair, switched-capacitor CMFB
 * Ports: avdd vss pd ib vcm inp inn outp outn p1 p1b p2 p2b hold
+* Currents: ib 1 uA in (the reference sinks it through MPB), three 1 uA bias branches, fold sources 2 x 10 uA
+*   (4 uA of the 8 uA tail through each pair half, 6 uA down each output branch) = 24 uA from avdd (the
+*   budget's 20 uA plus 4 uA of its margin, for fold above tail); slew tail / 2 = 4 uA a side
+* Small signal: gm1 about 100 uS (4 uA, weak inversion), GBW = gm1 / (2 pi C) about 60 MHz on phase 2's
+*   0.23 pF (budget 8 MHz); the fold-node pole (MPC, about 90 uS on ~70 fF at 6 uA) sets the phase margin
+* Swing (3.0 V, -40 C, ss): outputs from about 0.5 V (two NMOS Vds near 0.2 V) to AVDD - 0.55 V, vcm +/- 0.8 V
+* CMFB: Cc (100 fF) from each output to ctrl; Cs (100 fF) on vcm and vbn in phase 1, across out/ctrl in phase 2;
+*   steady state V(ctrl) - vbn = out CM - vcm; ctrl drives the whole output sink and the bias mirror is
+*   cascoded on both sides (MPBK, MNBK), so the output CM sits within a few mV of vcm
+* Precharge (R7): pre = pd OR (hold AND p1) clamps the outputs to vcm and ctrl to vbn; in each hold phase 1
+*   this gives Cc and Cs their operating-point charge, vcm - vbn (the integrator is in reset then); in hold's
+*   phase 2 the OTA runs free with C2 shorted
+* Power-down: pd = 1 takes every bias gate to its off rail (vbn, ctrl at vss): no current, outputs clamped to
+*   vcm, Cc holds vcm, Cs floats
+* Fingers: ng (one device of N fingers), never m (m on the kit's sg13_hv subcircuits stops the transient)
+* Devices: sg13_hv, junctions drawn as W x 0.5 um diffusion per finger (as = ad = 0.5 W, ps = pd = W + 1 um)
 .subckt ota1 avdd vss pd ib vcm inp inn outp outn p1 p1b p2 p2b hold
 
 * ---- bias from ib (1 uA in). ib is vbp, the gate of every PMOS current source.
@@ -52,24 +31,28 @@ XMNBK vbn vbnc xb vss sg13_hv_nmos w=1u l=0.5u as=0.5p ad=0.5p ps=2u pd=2u
 XMNB xb vbn vss vss sg13_hv_nmos w=4u l=2u as=2p ad=2p ps=5u pd=5u
 * vbnc: weak diode (W/L = 1/8) so that vbnc = Vgs(cascode) + about 0.25 V of Vds for the sinks
 XMNBC vbnc vbnc vss vss sg13_hv_nmos w=1u l=8u as=0.5p ad=0.5p ps=2u pd=2u
-* vbpc: 1 uA sunk by a unit NMOS from a weak PMOS diode (1/3): vbpc = AVDD - (Vsg(cascode) + about 0.3 V);
-* at 1/8 the fold nodes sat 0.53 V below AVDD, too much for the top of the output swing
+* vbpc: 1 uA sunk by a unit NMOS from a weak PMOS diode (1/3): vbpc = AVDD - (Vsg(cascode) + about 0.3 V),
+* fold nodes about 0.3 V below AVDD, room for the top of the output swing
 XMNM3 vbpc vbn vss vss sg13_hv_nmos w=4u l=2u as=2p ad=2p ps=5u pd=5u
 XMPBC vbpc vbpc avdd avdd sg13_hv_pmos w=1u l=3u as=0.5p ad=0.5p ps=2u pd=2u
 
 * ---- input pair: 40/1 um each (4 fingers of 10 um; deep weak inversion at 4 uA: most gm per uA and the
 * least Vgs, which the tail needs at the lowest input CM);
 * separate instances so that each half mismatches on its own. inp pulls the fold node of outn.
+* NMOS, not PMOS: the summing nodes span vcm - 0.4 to vcm + 0.6 V (R2), 1.1 to 2.1 V at 3.0 V; an hv PMOS
+* needs 0.89 V of Vsg at 4 uA, -40 C (ss), 0.01 V left for its tail at 2.1 V; this pair (Vgs 0.75 V) leaves about
+* 0.3 V at 1.1 V, and its fold nodes sit near AVDD - 0.3 V, far above the highest input
 XMN1 fn inp tail vss sg13_hv_nmos w=40u l=1u ng=4 as=20p ad=20p ps=44u pd=44u
 XMN2 fp inn tail vss sg13_hv_nmos w=40u l=1u ng=4 as=20p ad=20p ps=44u pd=44u
 * tail 8 uA: 8 units of the NMOS mirror; Vds about 0.3 V at the lowest input CM (1.1 V, ss_cold)
 XMNT tail vbn vss vss sg13_hv_nmos w=32u l=2u ng=8 as=16p ad=16p ps=40u pd=40u
 
-* ---- fold sources, 10 uA each: 10 PMOS units (4/2 um) from vbp
+* ---- fold sources, 10 uA each: 10 PMOS units (4/2 um) from vbp; above the 8 uA tail, so a phase-2 step that
+* steers the whole tail into one fold node leaves 2 uA in that side's cascode and the fold node near its
+* operating point (within a few hundred mV)
 XMPF1 fp ib avdd avdd sg13_hv_pmos w=40u l=2u ng=10 as=20p ad=20p ps=50u pd=50u
 XMPF2 fn ib avdd avdd sg13_hv_pmos w=40u l=2u ng=10 as=20p ad=20p ps=50u pd=50u
 * PMOS cascodes, 6 uA: 12/0.5 um (2 fingers), short for a high fold-node pole (gm/C), wide for a small Vsd,sat
-* (the first cut's 8 um at 4 uA, same current density)
 XMPC1 outp vbpc fp avdd sg13_hv_pmos w=12u l=0.5u ng=2 as=6p ad=6p ps=14u pd=14u
 XMPC2 outn vbpc fn avdd sg13_hv_pmos w=12u l=0.5u ng=2 as=6p ad=6p ps=14u pd=14u
 * NMOS cascodes, 6 uA: 6/0.5 um (six times MNBK, so the sinks see MNB's Vds)
@@ -79,9 +62,8 @@ XMNC2 outn vbnc sn vss sg13_hv_nmos w=6u l=0.5u as=3p ad=3p ps=7u pd=7u
 XMS1 sp ctrl vss vss sg13_hv_nmos w=24u l=2u ng=6 as=12p ad=12p ps=30u pd=30u
 XMS2 sn ctrl vss vss sg13_hv_nmos w=24u l=2u ng=6 as=12p ad=12p ps=30u pd=30u
 
-* ---- SC CMFB capacitors (cap_cmim, 1.5 fF/um2): Cc = Cs = 100 fF (8.16 um squares), large against the 0.3 pF
-* of sink gates on ctrl in the first cut (0.45 pF with the 6 uA sinks), so that a cycle corrects a large part
-* of a CM error (first cut: about 40 %; with Cc 50 / Cs 25 fF: 10 %)
+* ---- SC CMFB capacitors (cap_cmim, 1.5 fF/um2): Cc = Cs = 100 fF (8.16 um squares), large against the
+* 0.45 pF of sink gates on ctrl, so that a cycle corrects a large part of a CM error
 XCcp outp ctrl cap_cmim w=8.16u l=8.16u
 XCcn outn ctrl cap_cmim w=8.16u l=8.16u
 XCsp sap sbp cap_cmim w=8.16u l=8.16u
@@ -101,8 +83,7 @@ XS2aq sap p2b outp avdd sg13_hv_pmos w=2u l=0.4u as=1p ad=1p ps=3u pd=3u
 XS2an san p2 outn vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=2u pd=2u
 XS2ar san p2b outn avdd sg13_hv_pmos w=2u l=0.4u as=1p ad=1p ps=3u pd=3u
 * the ctrl-side switches are small (0.6/0.45 um, about 8 kohm, 1 ns on 100 fF) and carry a half-size dummy
-* each (drain and source on ctrl, gate p2b), which takes back the channel charge they leave on ctrl as p2 falls:
-* with 1 um switches and no dummy, 4.5 fC on ctrl lifted the output CM by 70 to 80 mV in every phase 1
+* each (drain and source on ctrl, gate p2b), which takes back the channel charge they leave on ctrl as p2 falls
 XS2bp sbp p2 ctrl vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=1.6u pd=1.6u
 XS2bn sbn p2 ctrl vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=1.6u pd=1.6u
 XS2dp ctrl p2b ctrl vss sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.3u pd=1.3u

@@ -1,24 +1,16 @@
-* ota2: the second integrator's OTA. The circuit of ota1 (fully differential folded cascode, NMOS input pair,
-* switched-capacitor CMFB to vcm, outputs and CMFB clamped to their operating point while pd or hold-and-phase-1
-* is high), scaled to 10 uA, with output compensation for its light load.
-*
-* The second integrator's summing nodes stay near vcm (C3 samples a differential signal and the DAC is
-* differential, R1); the NMOS pair keeps ota1's input range at no cost.
-* Currents: ib 1 uA through MPB, three 1 uA bias branches, fold sources 2 x 4 uA (each: 1.5 uA of the 3 uA tail
-* through its pair half, 2.5 uA down its output branch) = 12 uA from avdd (the budget's 10 uA plus 2 uA from its
-* margin). Fold current above the tail current, as in ota1: a large step that steers the whole tail into one
-* fold node leaves that side's cascode 1 uA, so the fold node does not collapse and jump back at the end of the
-* slew (with fold = tail, the first cut, it fell 1 V at ss_cold; design notes, fourth round).
-* Load: C4 = 600 fF feedback, C3 + C5 = 275 fF at the input in phase 2, the comparator (10 fF) and 10 fF of wire.
-* In phase 1 and in hold the feedback factor is near 1 and the load is only the comparator and wire, so each
-* output carries a 150 fF compensation capacitor (cap_cmim) to vss: it keeps the unity-gain frequency below the
-* fold-node pole in that state (R4). Slew: 1.5 uA on about 0.35 pF, about 4 V/us a side.
-* SC CMFB: Cc = Cs = 50 fF; V(ctrl) - vbn = out CM - vcm in steady state.
-*
-* Multi-finger devices use ng (fingers of one device), never m: with m on the kit's sg13_hv subcircuits
-* the whole-loop transient stopped with "timestep too small" (design notes).
-* Devices: sg13_hv, junctions drawn as W x 0.5 um diffusion per finger (as = ad = 0.5 W, ps = pd = W + 1 um).
+* ota2: the second integrator's OTA, ota1's circuit scaled to 10 uA, with output compensation for its light load
 * Ports: avdd vss pd ib vcm inp inn outp outn p1 p1b p2 p2b hold
+* Circuit: as ota1 (folded cascode, NMOS pair, SC CMFB to vcm, outputs and ctrl clamped while pd or hold and
+*   phase 1); the summing nodes stay near vcm (C3 samples a differential signal, the DAC is differential, R1),
+*   so the NMOS pair costs nothing here
+* Currents: ib 1 uA in through MPB, three 1 uA bias branches, fold sources 2 x 4 uA (1.5 uA of the 3 uA tail
+*   through each pair half, 2.5 uA down each output branch) = 12 uA from avdd (the budget's 10 uA plus 2 uA of
+*   its margin, for fold above tail)
+* Load: C4 = 600 fF feedback, C3 + C5 = 275 fF at the input in phase 2, the comparator (10 fF), 10 fF of wire
+* Slew: 1.5 uA on about 0.35 pF, about 4 V/us a side
+* CMFB: Cc = Cs = 50 fF; steady state V(ctrl) - vbn = out CM - vcm
+* Fingers: ng (one device of N fingers), never m (m on the kit's sg13_hv subcircuits stops the transient)
+* Devices: sg13_hv, junctions drawn as W x 0.5 um diffusion per finger (as = ad = 0.5 W, ps = pd = W + 1 um)
 .subckt ota2 avdd vss pd ib vcm inp inn outp outn p1 p1b p2 p2b hold
 
 * ---- bias from ib (1 uA in). ib is vbp, the gate of every PMOS current source.
@@ -34,8 +26,8 @@ XMNBK vbn vbnc xb vss sg13_hv_nmos w=1u l=0.5u as=0.5p ad=0.5p ps=2u pd=2u
 XMNB xb vbn vss vss sg13_hv_nmos w=4u l=2u as=2p ad=2p ps=5u pd=5u
 * vbnc: weak diode (W/L = 1/8) so that vbnc = Vgs(cascode) + about 0.25 V of Vds for the sinks
 XMNBC vbnc vbnc vss vss sg13_hv_nmos w=1u l=8u as=0.5p ad=0.5p ps=2u pd=2u
-* vbpc: 1 uA sunk by a unit NMOS from a weak PMOS diode (1/3): vbpc = AVDD - (Vsg(cascode) + about 0.3 V);
-* at 1/8 the fold nodes sat 0.53 V below AVDD, too much for the top of the output swing
+* vbpc: 1 uA sunk by a unit NMOS from a weak PMOS diode (1/3): vbpc = AVDD - (Vsg(cascode) + about 0.3 V),
+* fold nodes about 0.3 V below AVDD, room for the top of the output swing
 XMNM3 vbpc vbn vss vss sg13_hv_nmos w=4u l=2u as=2p ad=2p ps=5u pd=5u
 XMPBC vbpc vbpc avdd avdd sg13_hv_pmos w=1u l=3u as=0.5p ad=0.5p ps=2u pd=2u
 
@@ -46,7 +38,8 @@ XMN2 fp inn tail vss sg13_hv_nmos w=20u l=1u ng=2 as=10p ad=10p ps=22u pd=22u
 * tail 3 uA: 3 units of the NMOS mirror
 XMNT tail vbn vss vss sg13_hv_nmos w=12u l=2u ng=3 as=6p ad=6p ps=15u pd=15u
 
-* ---- fold sources, 4 uA each: 4 PMOS units (4/2 um) from vbp
+* ---- fold sources, 4 uA each: 4 PMOS units (4/2 um) from vbp; above the 3 uA tail, so a step that steers the
+* whole tail into one fold node leaves 1 uA in that side's cascode and the fold node does not collapse
 XMPF1 fp ib avdd avdd sg13_hv_pmos w=16u l=2u ng=4 as=8p ad=8p ps=20u pd=20u
 XMPF2 fn ib avdd avdd sg13_hv_pmos w=16u l=2u ng=4 as=8p ad=8p ps=20u pd=20u
 * PMOS cascodes, 2.5 uA: 5/0.5 um (the current density of ota1's)
@@ -59,7 +52,9 @@ XMNC2 outn vbnc sn vss sg13_hv_nmos w=2.5u l=0.5u as=1.25p ad=1.25p ps=3.5u pd=3
 XMS1 sp ctrl vss vss sg13_hv_nmos w=10u l=2u as=5p ad=5p ps=11u pd=11u
 XMS2 sn ctrl vss vss sg13_hv_nmos w=10u l=2u as=5p ad=5p ps=11u pd=11u
 
-* ---- compensation: 150 fF (10 um square, cap_cmim) from each output to vss, for phase 1 and hold (R4)
+* ---- compensation: 150 fF (10 um square, cap_cmim) from each output to vss: in phase 1 and hold the feedback
+* factor is near 1 and the load only the comparator and wire; this keeps the unity-gain frequency below the
+* fold-node pole there (R4)
 XCop outp vss cap_cmim w=10u l=10u
 XCon outn vss cap_cmim w=10u l=10u
 
@@ -84,8 +79,7 @@ XS2aq sap p2b outp avdd sg13_hv_pmos w=2u l=0.4u as=1p ad=1p ps=3u pd=3u
 XS2an san p2 outn vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=2u pd=2u
 XS2ar san p2b outn avdd sg13_hv_pmos w=2u l=0.4u as=1p ad=1p ps=3u pd=3u
 * the ctrl-side switches are small (0.6/0.45 um, about 8 kohm, 1 ns on 100 fF) and carry a half-size dummy
-* each (drain and source on ctrl, gate p2b), which takes back the channel charge they leave on ctrl as p2 falls:
-* with 1 um switches and no dummy, 4.5 fC on ctrl lifted the output CM by 70 to 80 mV in every phase 1
+* each (drain and source on ctrl, gate p2b), which takes back the channel charge they leave on ctrl as p2 falls
 XS2bp sbp p2 ctrl vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=1.6u pd=1.6u
 XS2bn sbn p2 ctrl vss sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=1.6u pd=1.6u
 XS2dp ctrl p2b ctrl vss sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.3u pd=1.3u

@@ -1,13 +1,14 @@
 * ref: self-biased beta-multiplier current reference, start-up and power-down (BISMOD)
 * Ports: avdd vss pd ib1 ib2
-*   pd  = 1 (AVDD level): off, both outputs off, start-up held off; pd = 0: running.
-*   ib1, ib2: NMOS mirror outputs, each SINKS 1 uA from an OTA's diode-connected PMOS (OTA1, OTA2).
-* Core: NMOS beta multiplier, K = 4, rppd in the source of the wide device, 0.5 uA a branch in moderate
-* inversion (I ~ 1/R^1.5 here); outputs mirror the diode device 2:1. Supply current 2.9 uA running at tt
-* (budget 4 uA), none for the start-up once running. Constant-gm: the current rises with temperature, so
-* that the OTAs' gm holds (simulated 0.75 uA a sink at ss_cold, 0.97 at ss_hot, 0.99 at tt, 1.31 at ff_hot;
-* +3 % from 3.0 to 3.6 V at tt); rppd's TC is about +170 ppm/K. Start: about 0.4 us from pd release.
-* Junction areas: as=ad=W*0.34u, ps=pd=2*(W+0.34u) a finger.
+* pd: 1 (AVDD level) = off, both outputs and the start-up off; 0 = running
+* Outputs: ib1, ib2 NMOS mirrors, each sinks 1 uA from an OTA's diode-connected PMOS (OTA1, OTA2)
+* Core: NMOS beta multiplier, K = 4, rppd in the wide device's source, 0.5 uA a branch in moderate inversion
+*   (I ~ 1/R^1.5 here); outputs mirror the diode device 2:1
+* Constant-gm: the current rises with temperature so that the OTAs' gm holds (simulated: 0.75 uA a sink at
+*   ss_cold, 0.97 ss_hot, 0.99 tt, 1.31 ff_hot; +3 % from 3.0 to 3.6 V at tt); rppd's TC about +170 ppm/K
+* Supply: 2.9 uA running at tt (budget 4 uA), none for the start-up once running; starts about 0.4 us after pd
+*   falls
+* Devices: junction areas as = ad = W x 0.34 um, ps = pd = 2 (W + 0.34 um) a finger
 .subckt ref avdd vss pd ib1 ib2
 * --- core: equal long devices (L = 4u) for matching and low channel-length modulation ---
 XM3 vbp vbp avdd avdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -1105,3 +1105,26 @@ xtrtol 20 from 59.2 us only. Compared over the 59 cycles after the second data-v
   What is left for R17: the loop's cost a cycle (the end of OTA1's slew at ss_cold under a larger step; the clock
   shifter and line are now fast on both edges), wake_cells at 1e-4 (the kit clock gate's edge at 1e-3), and the
   order of the project's rows (the long ones first).
+
+## Netlist history moved from the cells (R23)
+
+On 2026-12-24 the comments of the leaves in cells/ (all but wake_aon, which another change holds) were cut to one
+short opening line, bare labels and the reason for each size beside its device, as the review's R23 asks; no
+device line changed. The history that those comments carried is recorded in the sections above (the clock
+generator's line and drivers, its stack order, the comparator's latch clock, loads and SR latch, the OTAs' fold
+currents, cascode bias, CMFB capacitors and switch charge, the shifter's edge kicks, `m=` against `ng`), except
+for the following points, moved here from the netlists' comments on 2026-12-24 in plain words.
+- **int1_sc and int2_sc, rail-select gates.** Before the fourth round's change the gates were built at the
+  minimum lengths (0.6 um wide, L = 0.4 um PMOS and 0.45 um NMOS, the NOR's PMOS 1.2 um wide) with p2db's device
+  at the rail: they switched within 0.2 ns of p2d's rise, and the whole-loop run at ff_hot diverged there
+  (75.5 us, "Stops of the fourth round").
+- **comp, latch clock.** Between the first 2.4 um NOR and the L = 2 um one, the NOR was 1 um PMOS / 0.3 um NMOS
+  at the minimum lengths; the netlist's comment gave its edges as 0.5 ns, short enough that a whole-loop step
+  took the whole decision at once (the third round's stops).
+- **ota1, PMOS cascodes.** The first cut's cascodes were 8/0.5 um at 4 uA; the 12/0.5 um devices at 6 uA keep that
+  current density.
+- **ota1, CMFB capacitors.** With Cc = Cs = 100 fF against the first cut's 0.3 pF of sink gates on ctrl, a cycle
+  corrected about 40 % of a common-mode error (10 % with Cc 50 fF and Cs 25 fF); the 6 uA sinks raised the gate
+  load to 0.45 pF, for which the netlist gave no figure.
+- **ota2, fold current.** With fold current equal to the tail (3 uA, the first cut), OTA2's fold node fell about
+  1 V at ss_cold in a fully steered slew, as OTA1's did.
