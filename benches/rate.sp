@@ -1,6 +1,7 @@
 * rate: what a microsecond of the whole-loop transient costs (the architecture, "Simulation budget"; R12).
 * loop_dc's circuit, fixture, supplies, sequence to its first data-valid and time-step control (reltol 1e-4 for the
-* power-up, 1e-3 from 6 us), then 20 us of conversion.
+* power-up, 1e-3 from 6 us, xtrtol 12 from 21 us, after data-valid, as loop_dc after its second), then 20 us of
+* conversion.
 * The deck marks the wall clock at ta = 22 us and at tb = 42 us (ngspice's shell) and writes the time points;
 * benches/rate_post.py prints s_per_us (wall seconds a simulated microsecond over ta to tb, one thread),
 * pts_cycle (accepted time points a clock cycle) and pts_rise_win, pts_fall_win (points in the 60 ns after each
@@ -21,6 +22,10 @@ Vvin vin_s 0 pwl(0 0 {tdv} 0 {tdv+tramp} {vin_frac*vdd})
 stop when time > 6u
 run
 option reltol=1e-3
+delete all
+stop when time > 21u
+resume
+set xtrtol=12
 delete all
 stop when time > 22u
 resume

@@ -1128,3 +1128,57 @@ for the following points, moved here from the netlists' comments on 2026-12-24 i
   load to 0.45 pF, for which the netlist gave no figure.
 - **ota2, fold current.** With fold current equal to the tail (3 uA, the first cut), OTA2's fold node fell about
   1 V at ss_cold in a fully steered slew, as OTA1's did.
+
+## Sixth round: int1_edges's window, and the CI's time (R19, R17)
+
+### int1_edges's window (R19)
+- **The miss, dissected.** The clean-clone CI run of commit 49c1cde gave int1_edges.q_loss_uv 14.9 uV at ss_cold
+  (11.2 tt, 12.4 ss_hot, 2.6 ff_hot) at vin 0.02 VDD, all of it in qs of cycle m = 2, the phase-1 start after the
+  one v = 1 phase 2. Rerun of that CI's ss_cold run folder with p1, p1b, p2, p2b, r1p, l1p, sump and the switches'
+  ids saved (scratch, 2026-12-24, schematic): as p2 falls through 10 % of AVDD (the window's start), p2b is at
+  0.61 V, so S2pp (the PMOS half of the summing-node switch, gate p2b) is still on, carrying 0.14 uA of phase 2's
+  transfer with 13 mV across it (r1p 1.780 V, sump 1.767 V); 0.07 ns later, at p2b 0.80 V, it is 0.2 nA, and from
+  p2b above 90 % to the next phase-2 start the charge through the switch is 3e-35 C. p2b is p2 through an
+  inverter, so S2pp turns off a gate delay after S2pn; the window counted that gate delay's conduction, which is
+  phase 2's own transfer through a switch that is on, not charge through an off switch. r1p's lowest point was
+  0.39 V, with both switches' gates well clear of it, so no off switch conducted: the R19 float does not happen.
+  The figure depended on where the time steps fell in that 0.1 ns (1.3e-18 C in the rerun against 3.7e-18 C in
+  CI's run).
+- **The fix is in the bench.** Each window now opens once both halves of the switch are off (p2 below 10 % and p2b
+  above 90 %; for the vcm switch p1 below 10 % and p1b above 90 %) and closes when either turns on. Runs of the
+  new deck (`signoff sim signoff/bismod.toml int1_edges --corner X --at vin_frac=0.02`, 2026-12-24, schematic):
+  q_loss_uv 1.6e-10 (ss_cold), 3.5e-6 (tt), 1.4e-4 (ss_hot), 9.2e-4 uV (ff_hot), all the vcm switch's (C1p's
+  sample); r1p 0.39 to 2.87 V (ss_cold) and 0.59 to 3.45 V (ff_hot). The bench names q_loss_uv in `as_printed`:
+  signoff otherwise reads a figure this small as one that lacks its unit's prefix. The row is met at those corners;
+  0.98 VDD is not rerun (0.6 uV at most before, over a wider window).
+
+### xtrtol 12 after the second data-valid (R17, R12)
+- **The setting.** loop_dc keeps reltol 1e-4 to 6 us and 1e-3 after it, and from tsw2 = ten2 + 18.5 us (after
+  the second wake's data-valid) sets xtrtol 12 (7 before), by ngspice's stop, `set xtrtol=12`, `delete all`,
+  `resume`; rate does the same from 21 us. xtrtol 20 (the last round) stopped two 400-cycle runs at the end of
+  OTA1's slew after a phase-2 kick; 12 is the step the issue measured between the two (234 points a cycle there).
+- **Every run ended.** The eight 462 us runs of the deck with xtrtol 12 (worktree of commit 917d4d9 with the
+  change, `signoff sim signoff/bismod.toml loop_dc --corner X --at vin_frac=Y`, one run each, all eight side by
+  side with two or three other runs on the 8-core machine, 2026-12-24, schematic) all ended, 2220 to 2359 s of
+  analysis each (at about 80 % of a core), every loop row met as before: err_pct 0.25 / 0, wake_us 17.30,
+  wake_err_pct 0.33 / 0, coef_err_pct 0.16 to 0.31 %, cm_err 16.0 to 22.6 mV, power 137.9 uW at tt.
+- **Agreement with xtrtol 7** (the clean-clone CI run of commit 49c1cde, the same eight runs; the scratch compare
+  script reads both loop.dat files; over the 60 cycles after the second data-valid, that is 120 us of each run):
+  | corner, vin | bits | DC estimate (error, % FS) 7 / 12 | b1 7 / 12 |
+  |---|---|---|---|
+  | tt 0.25 | same dout (v differs in the last cycle) | -0.0909 / -0.0851 | 0.25069 / 0.25064 |
+  | tt 0.75 | same | -0.0277 / -0.0269 | 0.24947 / 0.24949 |
+  | ss_hot 0.25 | part at cycle 81 (8 differ) | -0.0711 / -0.0651 | 0.25054 / 0.25048 |
+  | ss_hot 0.75 | same | -0.0277 / -0.0267 | 0.24953 / 0.24955 |
+  | ss_cold 0.25 | part at cycle 113 (3 differ) | -0.0711 / -0.0716 | 0.25049 / 0.25050 |
+  | ss_cold 0.75 | same | -0.0163 / -0.0165 | 0.24961 / 0.24960 |
+  | ff_hot 0.25 | part at cycle 105 (4 differ) | -0.0998 / -0.0972 | 0.25079 / 0.25077 |
+  | ff_hot 0.75 | same | -0.0375 / -0.0371 | 0.24937 / 0.24938 |
+  Where the bits part, the DC estimates agree within 0.0060 % FS and every fitted coefficient (b1, a1, c1, a2)
+  within 0.024 %: the condition (the same bits, or within 0.01 % FS and 0.05 %) holds at every corner. Over all
+  400 cycles the estimates agree within 0.006 % FS and the coefficients within 0.03 %.
+- **Cost.** Accepted points a cycle after the second data-valid (from the same loop.dat files): 343 to 355 with
+  xtrtol 7, 270 to 282 with 12. `make rate` (commit of this section, tt and ss_cold side by side with one other
+  run on the machine, 2026-12-24): 3.39 s/us at tt and 3.78 s/us at ss_cold, 282 and 280 points a cycle (109 and
+  108 in the 60 ns after the rising edge, 125 and 124 after the falling one, 48 in the rest), within the plan's 4
+  s/us (R12): a 450 us run at ss_cold in about 28 minutes of one core.
