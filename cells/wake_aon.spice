@@ -159,19 +159,17 @@ XKN1 ck1 clk ck2 vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.4
 XKN2 ck2 ready vss vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XKP3 clk_l ck1 dvdd dvdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XKN3 clk_l ck1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* ck1 carries 41 fF (cap_cmim 5.2 um square) and clk_l 9.4 fF (2.5 um square): the pin's edge is a straight ramp
-* on which the time step grows to nearly 1 ns, and the hv nand trips only near 0.7 V of it; unloaded, ck1, clk_l,
-* the logic's clock gate and its ten flip-flops' clock inverters all switched inside one such step, whose Newton
-* iterations diverged (every retry then fails: wake_cells stopped 1.05 ns into a rising edge, design notes, R11).
-* Loaded, with the first 1.2 um nand (wake_cells at tt, 10 to 90 %): ck1 falls in 1.8 ns and rises in 2.7 ns,
-* clk_l's edges take 0.95 ns, so each node of the cascade moves over several steps; the pin's rising edge reaches
-* gclk_i 3.3 ns after its mid-point (half a clock period is 500 ns). The nand's devices are 2.4 um (1.2 um at
-* first): with 1.2 um, ck1 rose at 0.15 V/ns at ss_cold (a 7 ns ramp, the hv PMOS near its threshold at 1.08 V and
-* -40 C) and fell at 0.24 V/ns at ss_hot; the step grew to 1.3 ns on that ramp and was still 0.4 ns when clk_l
-* crossed the kit clock gate's threshold, and that step, holding the clock gate's whole edge, diverged (wake_cells
-* at ss_cold stopped 8.5 ns after a falling clock edge, design notes). 2.4 um doubles the drive into the same 41
-* fF (ck1's edges not yet measured at each corner).
-XKC1 ck1 vss cap_cmim w=5.2u l=5.2u
+* ck1 carries 10 fF (cap_cmim 2.5 um square) and clk_l 9.4 fF (2.5 um square), so that each node of the clock
+* cascade moves over several time steps. Unloaded, ck1, clk_l, the kit clock gate and its ten flip-flops' clock
+* inverters switched inside one step grown on the pin's straight 2 ns ramp, whose Newton iterations diverged
+* (design notes, R11). 10 fF, not more: with 41 fF, ck1 rose at ss_cold as a straight 3 ns ramp (the 2.4 um hv
+* PMOS near its threshold at 1.08 V and -40 C) that outlasted the pin's edge, the step doubled on it to 1 ns, and
+* clk_l then took the kit clock gate through its threshold inside one such step (wake_cells at reltol 1e-3 stopped
+* there at tt and ss_cold: design notes, R17). With 10 fF (10 to 90 %, wake_cells without the analog core, tt,
+* ss_cold, ss_hot): ck1 falls in 0.56 to 1.23 ns and rises in 0.70 to 1.14 ns (3 ns at ss_cold with 41 fF), clk_l
+* rises in 0.96 to 1.44 ns and falls in 0.49 to 0.95 ns.
+* The nand's devices are 2.4 um: with 1.2 um, ck1's slow ramps at ss_cold and ss_hot stopped runs at 1e-4 as well.
+XKC1 ck1 vss cap_cmim w=2.5u l=2.5u
 XKC2 clk_l vss cap_cmim w=2.5u l=2.5u
 * gclk_l (the logic's clock gate output, into its ten flip-flops and the pass gate below) carries 41 fF
 * (cap_cmim 5.2 um square): unloaded, the kit clock gate's output edge and the ten flip-flops' clock inverters

@@ -1105,3 +1105,75 @@ xtrtol 20 from 59.2 us only. Compared over the 59 cycles after the second data-v
   What is left for R17: the loop's cost a cycle (the end of OTA1's slew at ss_cold under a larger step; the clock
   shifter and line are now fast on both edges), wake_cells at 1e-4 (the kit clock gate's edge at 1e-3), and the
   order of the project's rows (the long ones first).
+
+## wake_cells at reltol 1e-3 (R17)
+
+Runs of 2026-12-24 and 25 on the helper branch hK (parent 917d4d9), schematic, one thread a run, two runs side by side
+beside the lead's eight loop_dc runs. `signoff sim signoff/bismod.toml wake_cells --corner C --at force=F` with
+the deck switched as loop_dc is (`stop when time > 5.75u`, `run`, `option reltol=1e-3`, `delete all`, `resume`;
+5.75 us is the middle of a clock low half, 250 ns from any edge, after pd's release at 4 us). Seconds are each
+run's wall time (run folder's deck to its log; the switched runs' rusage analysis time is 2 s less).
+- **Stop 1: the clock edge into the kit clock gate.** Circuit as on main: tt force 1 stopped at 11.5033 us (3.3
+  ns after the pin's falling edge at 11.5 us, 181 s), ss_cold force 0 at 6.50439 us (4.4 ns after the falling
+  edge at 6.5 us, 109 s), both "trouble with node avdd". Dissected on copies of the two run folders with `.save
+  all` (same stop times), last accepted points. ss_cold: ck1 (wake_aon's clock nand, 41 fF) rising as a straight
+  ramp of 0.28 V/ns, 0.07 to 0.71 V over the last ten points, the step doubling 31, 33, 41, 50, 66, 91, 144, 272,
+  544, 1034 ps; clk_l still at 1.09 V and the kit clock gate (clkb, net3, net5) at rest: the failed step (about 2
+  ns) holds clk_l's fall and the clock gate's whole edge. tt: ck1 0.23 to 1.05 V with the step grown to 326 ps,
+  clk_l 1.22 to 0.64 V in the last step, clkb, net3 and net5 starting to move. Cause: ck1's 41 fF on the 2.4 um hv
+  PMOS (near its threshold at 1.08 V and -40 C) made a 3 ns rise (10 to 90 %, ss_cold) that outlasts the pin's 2 ns
+  edge; the small steps after the pin's last breakpoint double on that straight ramp, and at 1e-3 they reach
+  0.3 to 1 ns by the time clk_l takes the clock gate through its threshold. The 1e-4 fixes (R11 section above)
+  hold only while the step stays about half as long.
+- **A quick copy for the trials.** The run folder's deck with the analog core replaced by a 10 kohm tie on v (the
+  logic, wake_aon, the shifters and the fixture kept): it stopped at the same 6.50439 us at ss_cold in 30 s, so
+  the stop is the logic's clock path's alone. Trials on it (ss_cold force 0): two more inverters after clk_l's
+  (the last 4/2 um, unloaded: a fast edge into the kit cell) stopped at 6.50593 us, the same ck1 ramp with the
+  fast stages inside one step; the nand's PMOS at 9.6 um stopped at 6.00379 us on ck1's fall (steps 0.35 to 0.4
+  ns); ck1's load cut to 10 fF ran past every clock edge to 21.7 us at ss_cold, ss_hot and tt.
+- **Fix (cells/wake_aon.spice): ck1 carries 10 fF** (cap_cmim 2.5 um square, 41 fF before). On the copy (1e-3, 10
+  to 90 %): ck1 falls in 0.56 to 1.23 ns and rises in 0.70 to 1.14 ns, clk_l rises in 0.96 to 1.44 ns and falls
+  in 0.49 to 0.95 ns (tt, ss_cold, ss_hot); ck1's rise at ss_cold is 1.14 ns against 3 ns. The full deck at 1e-3:
+  tt force 1 ran its 41 us in 490 s (below); ss_cold force 0 ran every clock edge and stopped at stop 2.
+- **Stop 2 (open): ready's rise in wake B.** ss_cold force 0 stopped at 21.7428 us (full deck, 293 s), 35 ns
+  after en's second rise; the copy at 21.7393 us (ss_cold), 21.7265 us (tt) and 21.7247 us (ss_hot). Dissected
+  on the ss_cold copy with `.save all`: y5 fallen, y6 risen, y7 (the delay chain's last slow stage) falling 1.06,
+  0.77, 0.35 V in steps of 1.4 to 1.5 ns (the chain's straight 3.3 ns ramps), y8, readyb and ready at rest: the
+  failed step holds y8's rise, readyb, ready, rst_l and, in the logic, awake_n (en AND rst_n) with the ten
+  flip-flops' reset release and the clock gate's latch (open, the clock being low). At tt ready rose 0.30 to 0.79
+  V in the last (350 ps) step. Wake A's ready rise is the same event at 1e-4. Tried on the copy at ss_cold, none
+  removes it: 9.4 fF on y8 (21.7468 us), 41 fF on ready (21.7456 us: ready's own rise then a straight ramp with
+  0.5 to 0.85 ns steps), rst_l through two RC and inverter stages (21.7511 us, not dissected). The chain's delay
+  is made of its slow ramps, and the logic's release comes inside a step grown on them. Next: release the logic's
+  reset (awake_n) in step with the clock, where the pin's breakpoints keep the step small (costs up to a cycle of
+  wake time), or a delay whose last edge into the logic is fast and follows a short stage.
+- **The glitch at 22.2 us now restarts wake B at tt and ff_hot.** With the fix, tt force 1 gives wake B 18.2947 us
+  (valid at 40.004 us: the 2 ns glitch restarted the wake) at 1e-4 and at 1e-3 alike, and ff_hot force 1 (1e-4)
+  18.2939 us, against 17.2953 and 17.2943 us (went on) on the circuit before. The row allows both outcomes, whole
+  wakes with no error; wake_us at those two is now 18.29 us (at most 25). ss_cold force 0 went on as before. Not
+  found yet why a clock-path load changes the glitch's outcome (the clock is low and settled 200 ns before it);
+  the outcome of a 2 ns low on en is near the loaded en Schmitt's filtering threshold (see the ss_cold item in the
+  R11 section), so it may turn on small changes.
+- **`pd` at tt with the fix** (`signoff sim signoff/bismod.toml pd --corner tt`, 494 s, 1e-4 as the deck has it):
+  ran to its end, power_uw 138.28 (138.33 in the CI run), valid at 20.004 us, i_na 0.149 nA (0.152), vsw in sleep
+  0.47 uV. loop_dc and offset (also on wake_aon) not run here.
+- **Agreement and time.** 1e-4: the CI run of 49c1cde (old circuit) and this branch's runs (fix); 1e-3: this
+  branch's switched runs.
+
+  | corner, force | circuit | reltol | wake_a_us | wake_b_us | vdip_v | errors | end | seconds |
+  |---|---|---|---|---|---|---|---|---|
+  | tt, 1 | before | 1e-4 (CI) | 17.3033 | 17.2953 | 0.8868 | 0 | 41 us | 1083 |
+  | tt, 1 | before | 1e-3 | | | | | stop 11.5033 us | 181 |
+  | tt, 1 | fix | 1e-4 | 17.3027 | 18.2947 | 0.8868 | 0 | 41 us | 866 |
+  | tt, 1 | fix | 1e-3 | 17.3027 | 18.2947 | 0.8823 | 0 | 41 us | 490 |
+  | ff_hot, 1 | before | 1e-4 (CI) | 17.3023 | 17.2943 | 0.8393 | 0 | 41 us | 967 |
+  | ff_hot, 1 | fix | 1e-4 | 17.3019 | 18.2939 | 0.8392 | 0 | 41 us | 734 |
+  | ss_cold, 0 | before | 1e-4 (CI) | 17.3056 | 17.2976 | 1.0552 | 0 | 41 us | 1073 |
+  | ss_cold, 0 | before | 1e-3 | | | | | stop 6.50439 us | 109 |
+  | ss_cold, 0 | fix | 1e-4 | 17.3047 | 17.2967 | 1.0552 | 0 | 41 us | 908 |
+  | ss_cold, 0 | fix | 1e-3 | 17.3047 | | | | stop 21.7428 us | 293 |
+
+  Where both ran to the end (tt, force 1, the fix), the switched run agrees with 1e-4 to 0.01 ns in wake A and B
+  and 4.5 mV in vdip, in 0.57 of the time (490 s against 866 s); at ss_cold wake A agrees to 0.01 ns. Not shown:
+  the other six corner and force pairs at 1e-3, since stop 2 stops them. **wake_cells keeps reltol 1e-4 throughout** (the deck is unchanged); the fix to ck1 is kept for its own
+  sake (a 1 ns clock edge at ss_cold in place of 3 ns) and as the first of the two steps to the switch.

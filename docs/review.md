@@ -26,7 +26,7 @@ the runs before, are in the design notes.
 
 | id | finding | test or run here | latest result |
 |---|---|---|---|
-| R11 | the logic leaks past the power-down row, and switching it off breaks the sleep state | `wake_aon` (header, clamp, ready, isolation); `pd` after the rail settles; `wake_cells` (project rows wake_cells, wake_cells_isolation): all the logic on transistors, wakes from the rail at 0 V and after an 8 ns sleep, flip-flops powered up both ways, a glitch on en | the CI run: `pd` as R6; `wake_cells` at the four corners and both power-up states: wake 17.302 to 17.306 us, 0 isolation and reset errors. Open: the 8 ns sleep takes the rail to 0.84 to 0.96 V at tt and ff_hot but only to 1.055 V at ss_cold and ss_hot, so the slow corners do not test a rail caught part-way down (design notes) |
+| R11 | the logic leaks past the power-down row, and switching it off breaks the sleep state | `wake_aon` (header, clamp, ready, isolation); `pd` after the rail settles; `wake_cells` (project rows wake_cells, wake_cells_isolation): all the logic on transistors, wakes from the rail at 0 V and after an 8 ns sleep, flip-flops powered up both ways, a glitch on en | the CI run: `pd` as R6; `wake_cells` at the four corners and both power-up states: wake 17.302 to 17.306 us, 0 isolation and reset errors. With ck1's load cut to 10 fF (design notes, "wake_cells at reltol 1e-3 (R17)"; runs of 2026-12-24 on a helper branch, 1e-4): tt force 1 wake_us 18.295 us and ff_hot force 1 18.294 us (the glitch now restarts wake B: a whole wake, allowed), ss_cold force 0 17.305 us, errors 0; the other five runs not rerun; `pd` at tt 138.28 uW. Open: the 8 ns sleep takes the rail to 0.84 to 0.96 V at tt and ff_hot but only to 1.055 V at ss_cold and ss_hot, so the slow corners do not test a rail caught part-way down (design notes) |
 | R12 | the simulation budget was a guess | `make rate`: 20 us after data-valid at tt and ss_cold | not met (pending `r12_rate`): the loop runs keep xtrtol 7, 343 to 354 accepted points a cycle on this circuit, 4.63 s/us by `make rate` on commit 75bf568's circuit; with xtrtol 20 after data-valid `make rate` gave 3.73 (tt) and 3.76 s/us (ss_cold), but that setting stopped two of eight 400-cycle runs (design notes, step control) |
 | R13 | runs stop at slow ramps through logic thresholds | every long run ends at every corner | the CI run: every long run ended at every corner (eight 462 us loop_dc runs, eight 41 us wake_cells runs, twenty offset samples, pd at two corners). The xtrtol 20 trial stopped at the end of OTA1's slew (ss_cold), at the clock shifter's slow latch node (ff_hot, fixed with edge kicks) and at a slow line stage (fixed): design notes |
 | R14 | a separate wake bench doubles the long runs | the wake rows are figures of `loop_dc` (both wakes, then 400 cycles) | the CI run: both wakes in every loop_dc run, 17.302 to 17.305 us (row wake_time met); wake_err_pct 0.33 (vin 0.25) and 0 (0.75) (row wake_dc_error met) |
@@ -44,7 +44,7 @@ the runs before, are in the design notes.
 
 | id | finding | test or run here | latest result |
 |---|---|---|---|
-| R17 | CI takes over an hour and does not fit a smaller machine | CI prints its wall time and each run's time and the core-minutes in all; the loop runs' step settings each kept only where the loop agrees at every corner; `ota1_ac` split into a clocked circuit and a static-states circuit; `offset` at reltol 1e-3 after the bias start; `wake_cells` tried at the loop's control | not met (pending `ci_time`): the CI run took 4582 s for `make test` and 553 core-minutes (loop_dc 295, wake_cells 138, offset 26, comp 20, pd 18, ota1_ac 18, the fault 9, int1_edges 9, ota2_ac 8, the rest 13). `ota1_ac` at ss_cold 574 s (27.5 minutes before); offset 1.3 minutes a sample. xtrtol 20 in the loop runs and the reltol switch in wake_cells both stopped runs and are not used (design notes) |
+| R17 | CI takes over an hour and does not fit a smaller machine | CI prints its wall time and each run's time and the core-minutes in all; the loop runs' step settings each kept only where the loop agrees at every corner; `ota1_ac` split into a clocked circuit and a static-states circuit; `offset` at reltol 1e-3 after the bias start; `wake_cells` tried at the loop's control | not met (pending `ci_time`): the CI run took 4582 s for `make test` and 553 core-minutes (loop_dc 295, wake_cells 138, offset 26, comp 20, pd 18, ota1_ac 18, the fault 9, int1_edges 9, ota2_ac 8, the rest 13). `ota1_ac` at ss_cold 574 s (27.5 minutes before); offset 1.3 minutes a sample. xtrtol 20 in the loop runs stopped runs and is not used. `wake_cells` at loop_dc's switch (1e-3 from 5.75 us): its stop at the kit clock gate's edge is fixed in `wake_aon` (ck1 10 fF; tt force 1 then ran 41 us in 490 s against 866 s at 1e-4, figures within 0.01 ns), but the next stop, at ready's rise in wake B (21.74 us, ss_cold), is open, so wake_cells keeps 1e-4 (design notes) |
 | R18 | the comparator's first decision after hold is taken inside phase 2 | comp: h cleared by a sequence (a phase 1 with hold low, the next phase 2, the next phase 1); `comp` on the clock generator releases hold at a clock rise (project rows comp_first_decision, comp_first_ck); `loop_dc` counts the first two decisions after each release that differ from v = 0, 1 (`first_bits_err`) | the CI run: `comp` at the four corners: no latch-clock rise in phase 2 after the release, the first rise 1.25 to 1.73 ns after the intended p1 fall (rows comp_first_decision, comp_first_ck met); `loop_dc` `first_bits_err` 0 in all eight runs (both wakes: v = 0, then 1) |
 | R19 | C1p's right plate floats at the start of each phase | `int1_edges` (integrator 1 on the clock generator and the reference, loaded as in the core): r1p's range and the charge through the off switches on r1p as input-referred uV (project row int1_edges, vin 0.02 and 0.98 VDD); the clock generator's early phases from a tap four stages before the delayed ones (project row clkgen_right_lead) | the CI run: `clkgen` right-plate lead 5.59 (ss_cold) to 8.58 ns (row clkgen_right_lead met); `int1_edges`: r1p between -0.16 and 3.45 V (it reached -0.77 V at ff_hot before the edge order, branch hI); charge at vin 0.98 at most 0.6 uV, at vin 0.02 2.6 (ff_hot), 11.2 (tt), 12.4 (ss_hot) and 14.9 uV (ss_cold) against 10: row int1_edges missed (pending), the remaining charge not the float (not dissected yet) |
 | R20 | the OTA benches use an ideal 1 uA; `ref_start` loads the reference with one small diode | `ota1_ac`, `ota2_ac` biased from the `ref` leaf at the corner; `ref_start` loaded by the ota1 and ota2 leaves' bias inputs | the CI run: the reference gives 0.745 (ss_cold) to 1.310 uA (ff_hot) to the OTA benches; every OTA row met on it (R2, R4 above); `ref_start` on the OTAs' bias inputs 0.353 to 0.414 us (row ref_start met) |
