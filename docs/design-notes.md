@@ -1154,6 +1154,13 @@ run's wall time (run folder's deck to its log; the switched runs' rusage analysi
   found yet why a clock-path load changes the glitch's outcome (the clock is low and settled 200 ns before it);
   the outcome of a 2 ns low on en is near the loaded en Schmitt's filtering threshold (see the ss_cold item in the
   R11 section), so it may turn on small changes.
+- **More copies without the core, with the fix.** At 1e-3 from 5.75 us, 41 us, no stop: ff_hot force 1 (wake A
+  17.3019, wake B 18.2939 us, errors 0, 123 s) and tt force 0 (17.3027, 18.2947 us, errors 0, 115 s), so stop 2 is
+  not met at every corner. To read the glitch, the tt force 1 copy was run at 1e-4 throughout (its `stop when` moved
+  past the end): it stopped at 2.70826 us with ck1 at 10 fF and at 41 fF alike, vsw at 0.25 to 0.38 V at the
+  rail's start with the step doubling to 1.85 ns and the flip-flops' net3 nodes moving with it (the soft-start
+  item above); the same copy with the stop at 5.75 us passed that point. Not dissected further; not seen in any run
+  of the deck with the core.
 - **`pd` at tt with the fix** (`signoff sim signoff/bismod.toml pd --corner tt`, 494 s, 1e-4 as the deck has it):
   ran to its end, power_uw 138.28 (138.33 in the CI run), valid at 20.004 us, i_na 0.149 nA (0.152), vsw in sleep
   0.47 uV. loop_dc and offset (also on wake_aon) not run here.
