@@ -1259,5 +1259,31 @@ run's wall time (run folder's deck to its log; the switched runs' rusage analysi
 
   Where both ran to the end (tt, force 1, the fix), the switched run agrees with 1e-4 to 0.01 ns in wake A and B
   and 4.5 mV in vdip, in 0.57 of the time (490 s against 866 s); at ss_cold wake A agrees to 0.01 ns. Not shown:
-  the other six corner and force pairs at 1e-3, since stop 2 stops them. **wake_cells keeps reltol 1e-4 throughout** (the deck is unchanged); the fix to ck1 is kept for its own
-  sake (a 1 ns clock edge at ss_cold in place of 3 ns) and as the first of the two steps to the switch.
+  the other six corner and force pairs at 1e-3, since stop 2 stops them. The fix to ck1 is kept for its own sake (a 1 ns clock edge at ss_cold in place of 3 ns) and as the first
+  of the two steps to the switch.
+- **The switch with stop 2 left at 1e-4.** Stop 2 is the switched rail's start in wake B (the rail, the Schmitt
+  detector, ready's chain and the logic's reset release), the same kind of event as the power-up that loop_dc
+  and this deck already take at 1e-4. The deck now runs 1e-4 to 5.75 us, 1e-3 to 21.6 us (100 ns after a falling
+  clock edge, 100 ns before the short sleep), 1e-4 to 22.75 us (over the short sleep, wake B's ready rise and the
+  glitch at 22.2 us with its ready fall and rise; 250 ns from the clock edges), then 1e-3 to the end. A circuit
+  that removes stop 2 (the logic's reset released in step with the clock, above) stays the next step. Runs of
+  the merged circuit (ck1 at 10 fF; `signoff sim signoff/bismod.toml wake_cells --corner C --at force=F`, all
+  eight side by side with two loop_dc runs on the 8-core machine, 2026-12-25, schematic): every run ended its
+  41 us, 575 to 613 s of analysis each (the CI run of 49c1cde: 967 to 1083 s at 1e-4).
+
+  | corner, force | wake_a_us | wake_b_us | vdip_v | errors | s | 1e-4 (fix) / 1e-4 (CI, before) wake_b_us |
+  |---|---|---|---|---|---|---|
+  | tt, 0 | 17.303 | 18.295 | 0.9553 | 0 | 583 | - / 17.2952 |
+  | tt, 1 | 17.303 | 18.295 | 0.8868 | 0 | 600 | 18.2947 / 17.2953 |
+  | ss_hot, 0 | 17.305 | 17.297 | 1.0557 | 0 | 584 | - / 17.2979 |
+  | ss_hot, 1 | 17.305 | 17.297 | 1.0552 | 0 | 575 | - / 17.2980 |
+  | ss_cold, 0 | 17.305 | 17.297 | 1.0552 | 0 | 613 | 17.2967 / 17.2976 |
+  | ss_cold, 1 | 17.305 | 17.297 | 1.0547 | 0 | 610 | - / 17.2977 |
+  | ff_hot, 0 | 17.302 | 18.294 | 0.8931 | 0 | 594 | - / 17.2943 |
+  | ff_hot, 1 | 17.302 | 18.294 | 0.8417 | 0 | 585 | 18.2939 / 17.2943 |
+
+  Against the same circuit at 1e-4 (three pairs run) the wake times agree to 0.01 ns and vdip_v to 0.1 mV, except
+  ff_hot force 1 (0.8417 against 0.8392 V); against the CI run (the circuit before), wake A agrees everywhere to
+  0.01 ns and vdip_v to 0.1 mV except that same run (2.5 mV) and wake B differs only where the glitch now
+  restarts it (tt and ff_hot, both forces), which the 1e-4 runs of the fix show as well: a change of the
+  circuit, not of the tolerance. wake_us is 18.29 us at tt and ff_hot (row wake_cells, at most 25).
