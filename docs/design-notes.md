@@ -1181,7 +1181,9 @@ for the following points, moved here from the netlists' comments on 2026-12-24 i
   xtrtol 7, 270 to 282 with 12. `make rate` (commit of this section, tt and ss_cold side by side with one other
   run on the machine, 2026-12-24): 3.39 s/us at tt and 3.78 s/us at ss_cold, 282 and 280 points a cycle (109 and
   108 in the 60 ns after the rising edge, 125 and 124 after the falling one, 48 in the rest), within the plan's 4
-  s/us (R12): a 450 us run at ss_cold in about 28 minutes of one core.
+  s/us (R12): a 450 us run at ss_cold in about 28 minutes of one core. Again on the merged circuit (ck1 at 10 fF,
+  commit 1884f5d, with two loop_dc runs beside it, 2026-12-25): 2.95 s/us at tt and 3.17 at ss_cold, 278 and 281
+  points a cycle.
 
 ## wake_cells at reltol 1e-3 (R17)
 
