@@ -1,5 +1,4 @@
-* wake_aon: the wake-up control's always-on part (BISMOD, R11): the logic's rail switch, its ready signal and
-* the isolation between the switched logic and everything that it drives. All on dvdd, on in sleep.
+* wake_aon: the wake-up control's always-on part (rail switch, ready, isolation), on dvdd, on in sleep
 * Ports: dvdd vss en rst_n clk vsw ready rst_l clk_l gclk_l pd_l hold_l dout_l valid_l gclk_i pd_i hold_i dout
 *   valid
 *   en, rst_n, clk   the macro's pins (1.2 V logic); en is the one input that acts in sleep
@@ -8,17 +7,14 @@
 *   clk_l        into the logic's clock: clk AND ready
 *   *_l          the logic's outputs, undefined while vsw is down or rising
 *   gclk_i, pd_i, hold_i   to the level shifters; dout, valid   the pins
-* Sequence. en low: ready falls within a few ns (isolation on: pd_i = hold_i = 1, gclk_i = dout = valid = 0,
-*   the logic in reset), then the header opens and the clamp pulls vsw to vss in tens of ns. en high: the
-*   header closes, vsw rises as an RC through the soft-start resistor (tens of ns); a Schmitt detector sees it
-*   up; ready rises a fixed chain of eight gate delays (tens of ns) later, releasing the logic's reset and the
-*   isolation together. A fall of en at any time, even a glitch, resets the whole delay chain at once (every
-*   stage has s or sb as a second input), so ready is either low for at least the chain's delay or never fell:
-*   a wake restarts, never ends half-way.
-* Devices: sg13_hv throughout: at 85 C on the fast corner an off hv NMOS or PMOS leaks about 0.01 nA a um
-*   against 2 to 3 nA a um for sg13_lv (scratch device bench at ff_hot), and every gate here is biased in sleep.
-*   hv PMOS are twice the NMOS width for their weaker drive at 1.08 V and -40 C.
-* hv junction areas: as=ad=W*0.34u, ps=pd=2*(W+0.34u) a finger.
+* en low: ready falls in a few ns (isolation on: pd_i = hold_i = 1, gclk_i = dout = valid = 0, logic in reset),
+*   then the header opens and the clamp pulls vsw to vss
+* en high: the header closes, vsw rises through the soft-start resistor, a Schmitt detector sees it up, ready
+*   rises eight gate delays later (logic's reset and isolation released together); any fall of en, even a
+*   glitch, resets the whole chain at once, so a wake restarts, never ends half-way
+* Devices: sg13_hv throughout (an off hv device leaks about 0.01 nA a um at ff_hot against 2 to 3 nA for sg13_lv,
+*   and every gate here is biased in sleep); hv PMOS twice the NMOS width (weak drive at 1.08 V, -40 C)
+* Junctions: as=ad=W*0.34u, ps=pd=2*(W+0.34u) a finger
 .subckt wake_aon dvdd vss en rst_n clk vsw ready rst_l clk_l gclk_l pd_l hold_l dout_l valid_l gclk_i pd_i hold_i
 + dout valid
 * --- en input: a Schmitt inverter (the pin may come slowly or with noise; its hysteresis gives ready's chain
@@ -38,14 +34,9 @@ XHN hdr_g enf vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u 
 *     on at ss_cold (scratch device bench: 20 uA a 10 um at 50 mV), small against the soft-start resistor below,
 *     which sets the rail's rise and refill. The logic takes 0.34 uA on average. ---
 XPH vhd hdr_g dvdd dvdd sg13_hv_pmos w=40u l=0.4u ng=4 as=13.6p ad=13.6p ps=82.7u pd=82.7u
-* --- soft start: rppd 2/40 um (about 5.5 kohm) from the header to the rail, so that the rail rises on an RC
-*     curve with the decap below (10 to 90 % in about 38 ns at ss_cold) at every corner, instead of a straight
-*     ramp at the header's saturation current (0.1 V/ns at ss_cold). On that straight ramp the time step
-*     doubled up to 2.4 ns and one step took vsw from 0.46 to 0.70 V, through the turn-on of all 33 cells on
-*     it, whose Newton iterations diverged (wake_cells at ss_cold stopped 8.7 ns after en's rise, design
-*     notes). On a curve each step is a fraction of the time constant. It also bounds the in-rush from dvdd
-*     to about 0.2 mA at every corner. In operation the logic's edges draw from the decap; the mean 0.34 uA
-*     drops 2 mV across the resistor. ---
+* --- soft start: rppd 2/40 um (about 5.5 kohm): the rail rises on an RC curve with the decap (10 to 90 % in
+*     about 38 ns at ss_cold), not a straight ramp at the header's saturation current, so that no time step
+*     takes the 33 cells' turn-on whole; in-rush about 0.2 mA; the logic's mean 0.34 uA drops 2 mV ---
 XRH vhd vsw vss rppd w=2u l=20u b=1
 * --- clamp: with the header it is an inverter whose output is the rail. It pulls vsw to vss in tens of ns
 *     once en is low, so the logic's rail is at a defined 0 V in sleep (no floating rail held up by the header's
@@ -66,13 +57,8 @@ XRP3 rs1 railb vss dvdd sg13_hv_pmos w=0.6u l=0.4u ng=1 as=0.204p ad=0.204p ps=1
 XRN1 rs2 vsw vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XRN2 railb vsw rs2 vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XRN3 rs2 railb dvdd vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* railb and the stack nodes rs1, rs2 carry 10 fF each (cap_cmim 2.58 um squares). Unloaded, the Schmitt's
-* regenerative flip (railb, rs1, rs2 and railok) fell inside one time step as vsw came up at 0.28 V/ns, whose
-* Newton iterations diverged: the whole-loop transient at tt stopped 6.5 ns after en's second rise (design
-* notes, fourth round). 10 fF spreads the flip over a few steps. A first fix put 41 fF on railb and on the en
-* input's Schmitt output; on the en Schmitt it made a 15 ns ramp at ss_cold (its weak series stack at 1.08 V)
-* into the next inverter, which stopped the run at the sleep's entry (design notes); railb's own ramp with
-* 41 fF was not dissected, and it was cut to 10 fF for the same reason.
+* railb, rs1, rs2: 10 fF each (cap_cmim 2.58 um squares), so the Schmitt's regenerative flip spans a few time
+* steps; not more, or railb's flip becomes a slow ramp into railok's inverter
 XRC1 railb vss cap_cmim w=2.58u l=2.58u
 XRC2 rs1 vss cap_cmim w=2.58u l=2.58u
 XRC3 rs2 vss cap_cmim w=2.58u l=2.58u
@@ -148,34 +134,22 @@ XTN1 rn rst_n tn1 vss sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.
 XTN2 tn1 ready vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XTP3 rst_l rn dvdd dvdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XTN3 rst_l rn vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* --- the logic's clock: clk_l = clk AND ready (nand, inverter). The pin's clock reaches the switched logic only
-*     once ready is up: in sleep the pin toggles only this nand's gate, not the dead logic's clock gate (no
-*     clock charge into a rail at 0 V, no coupling onto it), and the logic's clock gate gets a clean edge from
-*     a gate on the stiff dvdd. With the pin driving the logic's clock gate directly, every run with the logic
-*     on its switched rail stopped with "timestep too small" 0.6 ns into a clock edge (design notes, R11). ---
+* --- the logic's clock: clk_l = clk AND ready (nand, inverter): in sleep the pin toggles only this nand's
+*     gate, not the dead logic's clock gate, and the logic's clock gate gets its edge from a gate on dvdd ---
 XKP1 ck1 clk dvdd dvdd sg13_hv_pmos w=2.4u l=0.4u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XKP2 ck1 ready dvdd dvdd sg13_hv_pmos w=2.4u l=0.4u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XKN1 ck1 clk ck2 vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XKN2 ck2 ready vss vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XKP3 clk_l ck1 dvdd dvdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XKN3 clk_l ck1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* ck1 carries 10 fF (cap_cmim 2.5 um square) and clk_l 9.4 fF (2.5 um square), so that each node of the clock
-* cascade moves over several time steps. Unloaded, ck1, clk_l, the kit clock gate and its ten flip-flops' clock
-* inverters switched inside one step grown on the pin's straight 2 ns ramp, whose Newton iterations diverged
-* (design notes, R11). 10 fF, not more: with 41 fF, ck1 rose at ss_cold as a straight 3 ns ramp (the 2.4 um hv
-* PMOS near its threshold at 1.08 V and -40 C) that outlasted the pin's edge, the step doubled on it to 1 ns, and
-* clk_l then took the kit clock gate through its threshold inside one such step (wake_cells at reltol 1e-3 stopped
-* there at tt and ss_cold: design notes, R17). With 10 fF (10 to 90 %, wake_cells without the analog core, tt,
-* ss_cold, ss_hot): ck1 falls in 0.56 to 1.23 ns and rises in 0.70 to 1.14 ns (3 ns at ss_cold with 41 fF), clk_l
-* rises in 0.96 to 1.44 ns and falls in 0.49 to 0.95 ns.
-* The nand's devices are 2.4 um: with 1.2 um, ck1's slow ramps at ss_cold and ss_hot stopped runs at 1e-4 as well.
+* nand 2.4 um: a fast ck1 at ss_cold (hv PMOS near its threshold at 1.08 V, -40 C)
+* ck1 10 fF, clk_l 9.4 fF (cap_cmim 2.5 um squares): each node of the clock cascade moves over several time
+* steps, while ck1's edge stays shorter than the pin's (10 to 90 %: ck1 0.56 to 1.23 ns, clk_l 0.49 to 1.44 ns at
+* tt, ss_cold, ss_hot)
 XKC1 ck1 vss cap_cmim w=2.5u l=2.5u
 XKC2 clk_l vss cap_cmim w=2.5u l=2.5u
-* gclk_l (the logic's clock gate output, into its ten flip-flops and the pass gate below) carries 41 fF
-* (cap_cmim 5.2 um square): unloaded, the kit clock gate's output edge and the ten flip-flops' clock inverters
-* and latches followed clk_l inside one 0.39 ns step, whose Newton iterations diverged (wake_cells at ss_hot
-* stopped 6 ns after a rising clock edge, design notes). Loaded, the flip-flops' part of the edge comes after
-* the clock gate's, over several steps.
+* gclk_l 41 fF (cap_cmim 5.2 um square): the clock gate's output edge, then the ten flip-flops' part of it,
+* over several time steps
 XKC3 gclk_l vss cap_cmim w=5.2u l=5.2u
 * --- clock: a pass gate (no added switching stage in the clock path, whose edges set the run's cost) with a
 *     pull-down while ready is low. The logic's clock gate opens only on a clock low after ready has risen, so

@@ -1128,6 +1128,10 @@ for the following points, moved here from the netlists' comments on 2026-12-24 i
   load to 0.45 pF, for which the netlist gave no figure.
 - **ota2, fold current.** With fold current equal to the tail (3 uA, the first cut), OTA2's fold node fell about
   1 V at ss_cold in a fully steered slew, as OTA1's did.
+- **wake_aon** (its comments cut the same way on 2026-12-25, after its ck1 change): the history it carried (the
+  soft start's 8.7 ns stop, the rail Schmitt's 6.5 ns stop and the first 41 fF fix, the pin driving the clock
+  gate directly, the 1.2 um nand, ck1's 41 fF and the gclk_l stop) is in the R11 sections, the fourth round's and
+  "wake_cells at reltol 1e-3 (R17)".
 
 ## Sixth round: int1_edges's window, and the CI's time (R19, R17)
 

@@ -50,4 +50,4 @@ the runs before, are in the design notes.
 | R20 | the OTA benches use an ideal 1 uA; `ref_start` loads the reference with one small diode | `ota1_ac`, `ota2_ac` biased from the `ref` leaf at the corner; `ref_start` loaded by the ota1 and ota2 leaves' bias inputs | the CI run: the reference gives 0.745 (ss_cold) to 1.310 uA (ff_hot) to the OTA benches; every OTA row met on it (R2, R4 above); `ref_start` on the OTAs' bias inputs 0.353 to 0.414 us (row ref_start met) |
 | R21 | no row holds the comparator's delay against the phase window | `comp` clocked by the clock generator: `margin_ns` from q settled after a 0.1 mV decision to p2d's rise (project row comp_margin) | the CI run: `margin_ns` 8.44 (ss_cold) to 15.23 ns (ff_hot) (row comp_margin met); the least at the -0.1 mV decision at input common mode vcm - 0.4 V |
 | R22 | the power row leaves out the logic | `pd` prints the converting power over four cycles between data-valid and sleep with the logic on transistors (project row power_cells, tt) | the CI run: `pd` at tt 138.3 uW with the logic on transistors (row power_cells met), against loop_dc's 137.9 uW with the logic as d_cosim at the same corner |
-| R23 | documents contradict the netlists and each other | this table rewritten with each finding's latest result; README's offset column labelled as mean +/- 3 sigma; ota1's precharge comment (what Cc holds in pd); comp's and core's comments on the first decision | done (reading of README, this table, cells/ota1.spice, cells/comp.spice, cells/core.spice) |
+| R23 | documents contradict the netlists and each other | this table rewritten with each finding's latest result; README's offset entry (20 samples, their range, mean and sigma, and the row's mean +/- 3 sigma); ota1's precharge comment (what Cc holds in pd); comp's and core's comments on the first decision; every netlist in cells/ opened with one short line and bare labels, the reason for each size beside its device, the history moved to the design notes (design notes, "Netlist history moved from the cells") | done: the README, this table and the comments of all fourteen leaves rewritten; a diff of their non-comment lines against the commit before (917d4d9 for thirteen, wake_aon against its ck1 change) prints nothing |
