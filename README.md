@@ -43,19 +43,20 @@ ready, and the isolation that keeps pd = hold = 1 and dout = valid = 0 while the
 ## Results
 
 All figures are from the schematic (no block is drawn yet) with the wake-up control's synchronous logic as
-d_cosim of its RTL in the whole-loop runs, from the clean-clone CI run of commit 49c1cde (2026-12-24, `.ci/run`
-with an empty HOME, `signoff run signoff/bismod.toml`: SIGNOFF OPEN, 24 of 32 rows met, the planted fault caught
-at all four corners; `make test` took 4582 s and 553 core-minutes). The table is filled from that run's
-`spec/values.csv` and run logs. `signoff/pending` lists every row not met or not yet built, with its reason.
-Every transistor row of the specification is met at every corner; the project's own row `int1_edges` (R19) is
-missed at ss_cold, and seven rows wait for the model and the logic's own benches (later work).
+d_cosim of its RTL in the whole-loop runs, from the clean-clone CI run of commit 07fae51 (2026-12-25, `.ci/run`
+with an empty HOME, `signoff run signoff/bismod.toml`: 25 of 32 rows met, the other seven waiting for the model
+and the logic's own benches; the run ended SIGNOFF FAIL because the planted fault's patch no longer applied to
+the rewritten ota1 netlist: the patch is regenerated and checked alone, see the design notes, "The clean-clone
+CI run of commit 07fae51"). The table is filled from that run's `spec/values.csv` and run logs.
+`signoff/pending` lists every row not met or not yet built, with its reason. Every transistor row of the
+specification and every project row is met at every corner.
 
 | row | bench figure | limit | tt | ss_hot | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
 | dc_error_typ | loop_dc.err_pct (vin 0.25 / 0.75 VDD) | at most 1.5 % FS at tt | 0.25 / 0 | | | | met |
-| dc_error | loop_dc.err_pct | at most 2.5 % FS | 0.25 / 0 | 0.25 / 0 | 0.25 / 0 | 0.25 / 0 | met |
-| diffeq_error | loop_dc.coef_err_pct | at most 5 % at tt | 0.27 / 0.21 | | | | met |
-| cm_error | loop_dc.cm_err_mv | at most 50 mV | 22.0 / 22.4 | 18.2 / 17.6 | 20.2 / 19.8 | 19.1 / 19.5 | met |
+| dc_error | loop_dc.err_pct | at most 2.5 % FS | 0.25 / 0 | 0.25 / 0 | 0.25 / 0 | 0 / 0 | met |
+| diffeq_error | loop_dc.coef_err_pct | at most 5 % at tt | 0.25 / 0.20 | | | | met |
+| cm_error | loop_dc.cm_err_mv | at most 50 mV | 22.6 / 22.5 | 16.4 / 16.0 | 18.7 / 18.5 | 17.7 / 18.4 | met |
 | power | loop_dc.power_uw | at most 200 uW at tt | 137.9 / 137.9 | | | | met |
 | wake_time | loop_dc.wake_us | at most 25 us | 17.30 | 17.30 | 17.30 | 17.30 | met |
 | wake_dc_error | loop_dc.wake_err_pct | at most 1.5 % FS | 0.33 / 0 | 0.33 / 0 | 0.33 / 0 | 0.33 / 0 | met |
@@ -70,7 +71,7 @@ missed at ss_cold, and seven rows wait for the model and the logic's own benches
 | shifters (R8, own row) | shifters.errors | 0 | 0 | 0 | 0 | 0 | met |
 | clkgen_nonoverlap (own row) | clkgen.nonoverlap_ns | at least 5 ns | 8.54 | 12.15 | 7.69 | 9.10 | met |
 | clkgen_right_lead (R19, own row) | clkgen.right_lead_ns | at least 3 ns | 6.13 | 8.58 | 5.59 | 6.54 | met |
-| int1_edges (R19, own row) | int1_edges.q_loss_uv (vin 0.02 / 0.98 VDD) | at most 10 uV | 11.2 / 0.03 | 12.4 / 0.19 | 14.9 / 0.0001 | 2.6 / 0.60 | missed (pending) |
+| int1_edges (R19, own row) | int1_edges.q_loss_uv (vin 0.02 / 0.98 VDD) | at most 10 uV | 0.000004 / 0.03 | 0.0001 / 0.19 | 0.0000 / 0.0001 | 0.0009 / 0.60 | met |
 | comp_decisions (own row) | comp.errors | 0 | 0 | 0 | 0 | 0 | met |
 | comp_first_decision (R18, own row) | comp.first_phase2_decisions | 0 | 0 | 0 | 0 | 0 | met |
 | comp_first_ck (R18, own row) | comp.first_ck_ns | 0 to 5 ns | 1.26 | 1.73 | 1.25 | 1.27 | met |
@@ -81,20 +82,22 @@ missed at ss_cold, and seven rows wait for the model and the logic's own benches
 | logic_bench, logic_reset, flow_* | logic, flow | | | | | | not built (pending) |
 
 Other figures of the same run. `loop_dc` (400 cycles after the second wake, both wakes in each run, 462 us
-simulated, 2128 to 2339 s each, eight side by side): the DC estimate (bit density plus the residue term, R5)
-within 0.016 to 0.101 % FS of vin/VDD; err_pct 0.25 at vin 0.25 is one bit in 400; the first two decisions after
-each hold release as designed in every run (`first_bits_err` 0, R18). Summing nodes' common mode about vcm at
-the phase ends -267 to +427 mV (every point, with the edges' kicks, -816 to +753 mV). Offset: 20 fixed-seed
-samples, -6.44 to +0.60 mV, mean -2.62 mV, sigma 1.95 mV. Power-down at ff_hot: avdd 2.54 nA, dvdd 4.91 nA, read
-once the switched logic rail had settled, the clock running at the pin. OTA benches biased from the reference at
-each corner (0.745 uA at ss_cold to 1.310 uA at ff_hot, R20). The OTA rows are to be judged on the extracted OTA1
-once the first integrator is drawn.
+simulated, 1932 to 2050 s each, eight side by side): the DC estimate (bit density plus the residue term, R5)
+within 0.017 to 0.099 % FS of vin/VDD; err_pct 0.25 at vin 0.25 is one bit in 400 (0 at ff_hot); the first two
+decisions after each hold release as designed in every run (`first_bits_err` 0, R18). Summing nodes' common mode
+about vcm at the phase ends -268 to +427 mV (every point, with the edges' kicks, -814 to +753 mV). Offset: 20
+fixed-seed samples, -6.44 to +0.60 mV, mean -2.62 mV, sigma 1.95 mV (the same as the CI run of 49c1cde; the row
+judges mean +/- 3 sigma). Power-down at ff_hot: 7.45 nA (avdd 2.54 nA, dvdd 4.91 nA in the CI run of 49c1cde, the
+same circuit), read once the switched logic rail had settled, the clock running at the pin. OTA benches biased
+from the reference at each corner (0.745 uA at ss_cold to 1.310 uA at ff_hot, R20). The OTA rows are to be judged
+on the extracted OTA1 once the first integrator is drawn.
 
-Simulation budget (R12, R17), not met: the loop runs hold 343 to 354 accepted points a cycle at reltol 1e-3
-(120 us copies of `loop_dc`, four corners, this round); `make rate` gave 4.63 s a simulated microsecond on
-commit 75bf568's circuit against the plan's 4 s/us, and 3.73 s/us at tt with xtrtol 20 after data-valid, a
-setting that stopped two of eight 400-cycle runs and is not used (design notes, step control). The CI run took 4582
-s against the plan's 60 minutes (pending `ci_time`): loop_dc 295 core-minutes, wake_cells 138.
+Simulation budget (R12), met: with xtrtol 12 after the second data-valid the loop runs hold 270 to 282 accepted
+points a cycle (343 to 355 at xtrtol 7), and `make rate` gave 3.39 s a simulated microsecond at tt and 3.78 at
+ss_cold (2026-12-24, on this circuit, with one other run on the machine) against the plan's 4 s/us. CI time
+(R17), not met (pending `ci_time`): the spec group took 3780 s and the runs 487 core-minutes (loop_dc 265,
+wake_cells 116) against the plan's 60 minutes and 240 core-minutes (design notes, "The clean-clone CI run of
+commit 07fae51").
 
 ## Use
 
@@ -107,8 +110,8 @@ Two commands, from the project's root:
 
 `make sim VIN_FRAC=0.6` converts another DC input; `make r2` runs the loop at vin 2 % and 98 % of VDD (design
 review R2; last run as a scratch entry of the same deck on commit 1efe60b). `make rate` measures what a simulated
-microsecond of the whole loop costs at tt and ss_cold (figures above and in the design notes). A whole `loop_dc` run took 2128 to 2339 s of analysis with eight runs on the machine (CI run
-of commit 49c1cde); `make sim` (vin 0.3 VDD, tt) has not been run on this commit, and a run that stops
+microsecond of the whole loop costs at tt and ss_cold (figures above and in the design notes). A whole `loop_dc` run took 1932 to 2050 s of analysis with eight runs on the machine (CI run
+of commit 07fae51); `make sim` (vin 0.3 VDD, tt) has not been run on this commit, and a run that stops
 ("timestep too small") prints no DC estimate.
 
 ## Tools

@@ -1265,11 +1265,11 @@ run's wall time (run folder's deck to its log; the switched runs' rusage analysi
 
   Where both ran to the end (tt, force 1, the fix), the switched run agrees with 1e-4 to 0.01 ns in wake A and B
   and 4.5 mV in vdip, in 0.57 of the time (490 s against 866 s); at ss_cold wake A agrees to 0.01 ns. Not shown:
-  the other six corner and force pairs at 1e-3, since stop 2 stops them. The fix to ck1 is kept for its own sake (a 1 ns clock edge at ss_cold in place of 3 ns) and as the first
-  of the two steps to the switch.
+  the other six corner and force pairs at 1e-3, since stop 2 stops them. The fix to ck1 was kept for its own sake (a 1 ns clock edge at ss_cold in place of 3 ns) and as the first
+  of the two steps to the switch (both reverted after the CI run below).
 - **The switch with stop 2 left at 1e-4.** Stop 2 is the switched rail's start in wake B (the rail, the Schmitt
   detector, ready's chain and the logic's reset release), the same kind of event as the power-up that loop_dc
-  and this deck already take at 1e-4. The deck now runs 1e-4 to 5.75 us, 1e-3 to 21.6 us (100 ns after a falling
+  and this deck already take at 1e-4. The deck then ran 1e-4 to 5.75 us, 1e-3 to 21.6 us (100 ns after a falling
   clock edge, 100 ns before the short sleep), 1e-4 to 22.75 us (over the short sleep, wake B's ready rise and the
   glitch at 22.2 us with its ready fall and rise; 250 ns from the clock edges), then 1e-3 to the end. A circuit
   that removes stop 2 (the logic's reset released in step with the clock, above) stays the next step. Runs of
@@ -1293,3 +1293,42 @@ run's wall time (run folder's deck to its log; the switched runs' rusage analysi
   0.01 ns and vdip_v to 0.1 mV except that same run (2.5 mV) and wake B differs only where the glitch now
   restarts it (tt and ff_hot, both forces), which the 1e-4 runs of the fix show as well: a change of the
   circuit, not of the tolerance. wake_us is 18.29 us at tt and ff_hot (row wake_cells, at most 25).
+- **Not kept: the CI run with ck1 at 10 fF stopped a loop run.** The clean-clone CI run of commit 15a42dd
+  (2026-12-25: ck1 at 10 fF, wake_cells switched as above, loop_dc at xtrtol 12) stopped `loop_dc` at tt, vin 0.75
+  VDD, at 40.7202 us ("timestep too small"), 20 ns after the second wake's en rise, at reltol 1e-3 and xtrtol 7
+  (before tsw2); the deck's next `resume` then started the analysis again with the d_cosim process already
+  ended, so the run could only fail, and the CI run was stopped. The other seven loop_dc runs had ended (1615 to
+  1760 s of analysis each, eight side by side: 2128 to 2339 s at xtrtol 7 in the CI run of 49c1cde), and the
+  wake_cells runs had started. The same deck with ck1 at 41 fF ran that event in all eight xtrtol 12 runs and
+  in the CI run of 49c1cde, and the two loop_dc runs with 10 fF that were run beforehand (tt vin 0.25, ss_cold vin
+  0.75) ended, so the change moved the second wake's rail start onto a step sequence that fails. ck1 is back at
+  41 fF and wake_cells back at reltol 1e-4 throughout (commit 07fae51). What is open: the switched rail's start
+  (the rail, the Schmitt detector, ready's chain, the logic's reset release) is where both benches' stops at
+  1e-3 sit; a start whose events each span several steps, or the reset released in step with the clock, is the
+  circuit work that the switch needs. The stop is not dissected: a rerun of the run folder's deck with every node
+  saved ran beside the next CI run and was ended after 25 minutes, before it reached the stop, so as not to
+  load that CI run further.
+
+### The clean-clone CI run of commit 07fae51 (R17)
+- `.ci/run` with an empty HOME, 2026-12-25, 8 cores, loop_dc at xtrtol 12, wake_cells at 1e-4, the project's rows
+  ordered longest run first. For its first 25 minutes a ninth ngspice run (the dissection rerun above) shared the
+  machine. Every spec row ran: 25 of 32 met, the seven open ones the model's and the logic's (not built); every
+  long run ended (eight loop_dc runs, 1931 to 2048 s of analysis each; eight wake_cells runs, 831 to 916 s).
+  signoff's spec group took 3780 s and the runs 487 core-minutes by the Makefile's count (loop_dc 265, wake_cells
+  116, offset 27, pd 18, comp 18, ota1_ac 17, ota2_ac 8, int1_edges 7, ref_start 6, clkgen 4, shifters 3).
+- **It ended SIGNOFF FAIL on the planted fault alone**: the fault's patch no longer applied ("1 out of 1 hunk
+  FAILED"), its context being the lines of cells/ota1.spice whose comments the R23 pass rewrote. The patch is
+  regenerated against the rewritten netlist (the same slip: MNBC 8/1 um in place of 1/8 um) and checked on a
+  clean clone with the patch applied, `signoff sim signoff/bismod.toml ota1_ac --corner C` at the four corners
+  (2026-12-25): gain_db -150.8 (tt), -145.5 (ss_hot), -146.8 (ss_cold), -154.0 dB (ff_hot), row ota1_gain
+  missed at every corner as the fault must make it. `signoff run --only faults` first runs the whole clean spec
+  again (an hour), so it was stopped; a whole CI run was not repeated in this session.
+- **CI time, against the plan's 60 minutes and 240 core-minutes:** 63 minutes for the spec group, plus the fault's
+  four ota1_ac runs after it (146 s in the CI run of 49c1cde), about 65.5 minutes; 487 core-minutes (553 in the
+  CI run of 49c1cde). Attempts, in order: xtrtol 20 after data-valid (stopped two runs), wake_cells at 1e-3
+  (stopped at the kit clock gate's edge), `.tran 100n` (stopped at the bias start), xtrtol 12 (kept: loop_dc 22 %
+  fewer points a cycle), the rows ordered longest run first (kept), wake_cells at 1e-3 with ck1 at 10 fF and 1e-4
+  around the switched rail's start (agreed at every corner, but the ck1 change stopped a loop run: reverted).
+  What is left: the switched rail's start at 1e-3 in both benches (a circuit fix), then the small benches
+  (ota1_ac at ss_cold 594 s, pd 545 to 560 s, comp at ss_cold). The 240 core-minutes would need the loop's runs
+  at about half their cost.

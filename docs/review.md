@@ -4,7 +4,9 @@ The project's review table: each finding of the design reviews (the BISMOD desig
 R10; the review at the first landing, R11 to R16; the second review's cases 1 and 2; the review at the third
 landing, R17 to R23), the test or run that covers it here, and its latest result. Every figure is from the
 schematic (no block is drawn yet) and names its run; "the CI run" is the clean-clone run of commit 49c1cde
-(2026-12-24, `.ci/run` with an empty HOME, `signoff run signoff/bismod.toml`). How each result was reached, and
+(2026-12-24, `.ci/run` with an empty HOME, `signoff run signoff/bismod.toml`); the rows R11 to R13, R17, R19 and
+R23 cite the clean-clone run of commit 07fae51 (2026-12-25) by name, in which every row of R1 to R8 was rerun
+with the same or nearly the same figures (the loop's figures in the README). How each result was reached, and
 the runs before, are in the design notes.
 
 ## Findings of the first review
@@ -26,9 +28,9 @@ the runs before, are in the design notes.
 
 | id | finding | test or run here | latest result |
 |---|---|---|---|
-| R11 | the logic leaks past the power-down row, and switching it off breaks the sleep state | `wake_aon` (header, clamp, ready, isolation); `pd` after the rail settles; `wake_cells` (project rows wake_cells, wake_cells_isolation): all the logic on transistors, wakes from the rail at 0 V and after an 8 ns sleep, flip-flops powered up both ways, a glitch on en | the CI run: `pd` as R6; `wake_cells` at the four corners and both power-up states: wake 17.302 to 17.306 us, 0 isolation and reset errors. With ck1's load cut to 10 fF (design notes, "wake_cells at reltol 1e-3 (R17)"; runs of 2026-12-24 on a helper branch, 1e-4): tt force 1 wake_us 18.295 us and ff_hot force 1 18.294 us (the glitch now restarts wake B: a whole wake, allowed), ss_cold force 0 17.305 us, errors 0; the other five runs not rerun; `pd` at tt 138.28 uW. Open: the 8 ns sleep takes the rail to 0.84 to 0.96 V at tt and ff_hot but only to 1.055 V at ss_cold and ss_hot, so the slow corners do not test a rail caught part-way down (design notes) |
-| R12 | the simulation budget was a guess | `make rate`: 20 us after data-valid at tt and ss_cold | not met (pending `r12_rate`): the loop runs keep xtrtol 7, 343 to 354 accepted points a cycle on this circuit, 4.63 s/us by `make rate` on commit 75bf568's circuit; with xtrtol 20 after data-valid `make rate` gave 3.73 (tt) and 3.76 s/us (ss_cold), but that setting stopped two of eight 400-cycle runs (design notes, step control) |
-| R13 | runs stop at slow ramps through logic thresholds | every long run ends at every corner | the CI run: every long run ended at every corner (eight 462 us loop_dc runs, eight 41 us wake_cells runs, twenty offset samples, pd at two corners). The xtrtol 20 trial stopped at the end of OTA1's slew (ss_cold), at the clock shifter's slow latch node (ff_hot, fixed with edge kicks) and at a slow line stage (fixed): design notes |
+| R11 | the logic leaks past the power-down row, and switching it off breaks the sleep state | `wake_aon` (header, clamp, ready, isolation); `pd` after the rail settles; `wake_cells` (project rows wake_cells, wake_cells_isolation): all the logic on transistors, wakes from the rail at 0 V and after an 8 ns sleep, flip-flops powered up both ways, a glitch on en | the CI run of 07fae51: `pd` at ff_hot 7.45 nA; `wake_cells` at the four corners and both power-up states, wake 17.302 to 17.306 us (wake B 17.294 to 17.298 us), 0 isolation and reset errors, vdip_v 0.84 to 0.96 V at tt and ff_hot. Open: at ss_cold and ss_hot the 8 ns sleep takes the rail only to 1.055 V, so the slow corners do not test a rail caught part-way down; ck1 at 10 fF (tried for R17) turned the glitch into a restart at tt and ff_hot and was reverted (design notes) |
+| R12 | the simulation budget was a guess | `make rate`: 20 us after data-valid at tt and ss_cold | met: with xtrtol 12 after the second data-valid, `make rate` 3.39 s/us at tt and 3.78 s/us at ss_cold (2026-12-24, this circuit), 282 and 280 points a cycle, against 4 s/us; the eight loop runs of the CI run of 07fae51 took 1932 to 2050 s each for 462 us, eight side by side |
+| R13 | runs stop at slow ramps through logic thresholds | every long run ends at every corner | the CI run of 07fae51: every long run ended at every corner (eight loop_dc, eight wake_cells, twenty offset samples, pd at two corners). Stops found this round: wake_cells at 1e-3 at the kit clock gate's edge (fixed by ck1 10 fF on a branch) and at the switched rail's start in wake B (open); loop_dc at tt, vin 0.75, 20 ns after the second wake's en rise with ck1 at 10 fF (CI run of 15a42dd, not dissected; the change reverted): design notes |
 | R14 | a separate wake bench doubles the long runs | the wake rows are figures of `loop_dc` (both wakes, then 400 cycles) | the CI run: both wakes in every loop_dc run, 17.302 to 17.305 us (row wake_time met); wake_err_pct 0.33 (vin 0.25) and 0 (0.75) (row wake_dc_error met) |
 | R15 | a planted fault can run past its time-out | every analysis of `ota1_ac` and `ota2_ac` bounded by count | the CI run: the planted fault caught at all four corners, gain_db -145.5 to -154.0 dB, 121 to 146 s a run; the unpatched `ota1_ac` 164 to 574 s a run |
 | R16 | a flat drawn first integrator leaves OTA1's rows nothing to probe | ota1 and int1_sc drawn as two leaves | not drawn yet (pending `layout_int1`) |
@@ -44,9 +46,9 @@ the runs before, are in the design notes.
 
 | id | finding | test or run here | latest result |
 |---|---|---|---|
-| R17 | CI takes over an hour and does not fit a smaller machine | CI prints its wall time and each run's time and the core-minutes in all; the loop runs' step settings each kept only where the loop agrees at every corner; `ota1_ac` split into a clocked circuit and a static-states circuit; `offset` at reltol 1e-3 after the bias start; `wake_cells` tried at the loop's control | not met (pending `ci_time`): the CI run took 4582 s for `make test` and 553 core-minutes (loop_dc 295, wake_cells 138, offset 26, comp 20, pd 18, ota1_ac 18, the fault 9, int1_edges 9, ota2_ac 8, the rest 13). `ota1_ac` at ss_cold 574 s (27.5 minutes before); offset 1.3 minutes a sample. xtrtol 20 in the loop runs stopped runs and is not used. `wake_cells` at loop_dc's switch (1e-3 from 5.75 us): its stop at the kit clock gate's edge is fixed in `wake_aon` (ck1 10 fF; tt force 1 then ran 41 us in 490 s against 866 s at 1e-4, figures within 0.01 ns), but the next stop, at ready's rise in wake B (21.74 us, ss_cold), is open, so wake_cells keeps 1e-4 (design notes) |
+| R17 | CI takes over an hour and does not fit a smaller machine | CI prints its wall time and each run's time and the core-minutes in all; the loop runs' step settings each kept only where the loop agrees at every corner; `ota1_ac` split into a clocked circuit and a static-states circuit; `offset` at reltol 1e-3 after the bias start; `wake_cells` tried at the loop's control | not met (pending `ci_time`): the CI run of 07fae51 took 3780 s for its spec group (about 65.5 minutes with the fault's runs) and 487 core-minutes (loop_dc 265, wake_cells 116, offset 27, pd 18, comp 18, ota1_ac 17, the rest 27), against 4582 s and 553 in the CI run of 49c1cde; a ninth run shared the machine for its first 25 minutes. Kept: xtrtol 12 (22 % fewer points a cycle, agreement at every corner) and the rows ordered longest run first; tried and not kept: xtrtol 20, `.tran 100n`, wake_cells at 1e-3 (design notes) |
 | R18 | the comparator's first decision after hold is taken inside phase 2 | comp: h cleared by a sequence (a phase 1 with hold low, the next phase 2, the next phase 1); `comp` on the clock generator releases hold at a clock rise (project rows comp_first_decision, comp_first_ck); `loop_dc` counts the first two decisions after each release that differ from v = 0, 1 (`first_bits_err`) | the CI run: `comp` at the four corners: no latch-clock rise in phase 2 after the release, the first rise 1.25 to 1.73 ns after the intended p1 fall (rows comp_first_decision, comp_first_ck met); `loop_dc` `first_bits_err` 0 in all eight runs (both wakes: v = 0, then 1) |
-| R19 | C1p's right plate floats at the start of each phase | `int1_edges` (integrator 1 on the clock generator and the reference, loaded as in the core): r1p's range and the charge through the off switches on r1p as input-referred uV (project row int1_edges, vin 0.02 and 0.98 VDD); the clock generator's early phases from a tap four stages before the delayed ones (project row clkgen_right_lead) | the CI run: `clkgen` right-plate lead 5.59 (ss_cold) to 8.58 ns (row clkgen_right_lead met); `int1_edges`: r1p between -0.16 and 3.45 V (it reached -0.77 V at ff_hot before the edge order, branch hI); charge at vin 0.98 at most 0.6 uV, at vin 0.02 2.6 (ff_hot), 11.2 (tt), 12.4 (ss_hot) and 14.9 uV (ss_cold) against 10: row int1_edges missed (pending), the remaining charge not the float (not dissected yet) |
+| R19 | C1p's right plate floats at the start of each phase | `int1_edges` (integrator 1 on the clock generator and the reference, loaded as in the core): r1p's range and the charge through the off switches on r1p as input-referred uV (project row int1_edges, vin 0.02 and 0.98 VDD); the clock generator's early phases from a tap four stages before the delayed ones (project row clkgen_right_lead) | the CI run of 07fae51: `clkgen` right-plate lead 5.59 (ss_cold) to 8.58 ns (row clkgen_right_lead met); `int1_edges`: r1p between -0.16 and 3.45 V; charge through the off switches at most 0.0009 uV at vin 0.02 and 0.60 uV at vin 0.98 (row int1_edges met). The earlier 2.6 to 14.9 uV at vin 0.02 was S2pp still on (its gate p2b an inverter delay behind p2) when the window opened; the window now opens once both halves are off (design notes, "int1_edges's window") |
 | R20 | the OTA benches use an ideal 1 uA; `ref_start` loads the reference with one small diode | `ota1_ac`, `ota2_ac` biased from the `ref` leaf at the corner; `ref_start` loaded by the ota1 and ota2 leaves' bias inputs | the CI run: the reference gives 0.745 (ss_cold) to 1.310 uA (ff_hot) to the OTA benches; every OTA row met on it (R2, R4 above); `ref_start` on the OTAs' bias inputs 0.353 to 0.414 us (row ref_start met) |
 | R21 | no row holds the comparator's delay against the phase window | `comp` clocked by the clock generator: `margin_ns` from q settled after a 0.1 mV decision to p2d's rise (project row comp_margin) | the CI run: `margin_ns` 8.44 (ss_cold) to 15.23 ns (ff_hot) (row comp_margin met); the least at the -0.1 mV decision at input common mode vcm - 0.4 V |
 | R22 | the power row leaves out the logic | `pd` prints the converting power over four cycles between data-valid and sleep with the logic on transistors (project row power_cells, tt) | the CI run: `pd` at tt 138.3 uW with the logic on transistors (row power_cells met), against loop_dc's 137.9 uW with the logic as d_cosim at the same corner |
