@@ -58,7 +58,7 @@ XRN1 rs2 vsw vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.8
 XRN2 railb vsw rs2 vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XRN3 rs2 railb dvdd vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * railb, rs1, rs2: 10 fF each (cap_cmim 2.58 um squares), so the Schmitt's regenerative flip spans a few time
-* steps; not more, or railb's flip becomes a slow ramp into railok's inverter
+* steps; kept small (41 fF on the en Schmitt's output made a 15 ns ramp into the next gate at ss_cold)
 XRC1 railb vss cap_cmim w=2.58u l=2.58u
 XRC2 rs1 vss cap_cmim w=2.58u l=2.58u
 XRC3 rs2 vss cap_cmim w=2.58u l=2.58u

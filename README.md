@@ -94,7 +94,7 @@ on the extracted OTA1 once the first integrator is drawn.
 
 Simulation budget (R12), met: with xtrtol 12 after the second data-valid the loop runs hold 270 to 282 accepted
 points a cycle (343 to 355 at xtrtol 7), and `make rate` gave 3.39 s a simulated microsecond at tt and 3.78 at
-ss_cold (2026-12-24, on this circuit, with one other run on the machine) against the plan's 4 s/us. CI time
+ss_cold (2026-12-24, on this circuit, with one or two other runs on the machine) against the plan's 4 s/us. CI time
 (R17), not met (pending `ci_time`): the spec group took 3780 s and the runs 487 core-minutes (loop_dc 265,
 wake_cells 116) against the plan's 60 minutes and 240 core-minutes (design notes, "The clean-clone CI run of
 commit 07fae51").

@@ -1154,7 +1154,8 @@ for the following points, moved here from the netlists' comments on 2026-12-24 i
   q_loss_uv 1.6e-10 (ss_cold), 3.5e-6 (tt), 1.4e-4 (ss_hot), 9.2e-4 uV (ff_hot), all the vcm switch's (C1p's
   sample); r1p 0.39 to 2.87 V (ss_cold) and 0.59 to 3.45 V (ff_hot). The bench names q_loss_uv in `as_printed`:
   signoff otherwise reads a figure this small as one that lacks its unit's prefix. The row is met at those corners;
-  0.98 VDD is not rerun (0.6 uV at most before, over a wider window).
+  at 0.98 VDD the clean-clone CI run of commit 07fae51 gives at most 0.60 uV (ff_hot), and at 0.02 VDD the same
+  figures as above.
 
 ### xtrtol 12 after the second data-valid (R17, R12)
 - **The setting.** loop_dc keeps reltol 1e-4 to 6 us and 1e-3 after it, and from tsw2 = ten2 + 18.5 us (after
@@ -1330,5 +1331,5 @@ run's wall time (run folder's deck to its log; the switched runs' rusage analysi
   fewer points a cycle), the rows ordered longest run first (kept), wake_cells at 1e-3 with ck1 at 10 fF and 1e-4
   around the switched rail's start (agreed at every corner, but the ck1 change stopped a loop run: reverted).
   What is left: the switched rail's start at 1e-3 in both benches (a circuit fix), then the small benches
-  (ota1_ac at ss_cold 594 s, pd 545 to 560 s, comp at ss_cold). The 240 core-minutes would need the loop's runs
-  at about half their cost.
+  (ota1_ac at ss_cold 594 s, pd 545 to 560 s, comp at ss_cold). The 240 core-minutes would need every bench at
+  about half its cost (487 core-minutes now).
