@@ -3,6 +3,7 @@
 #   make sim    the main job: the whole modulator at the typical corner on one DC input (VIN_FRAC)
 #   make test   build everything from source, then `signoff run` on each configuration in signoff/
 #   make cosim  the wake-up control's d_cosim image (the long loop benches' view of its synchronous logic)
+#   make layout the first integrator's leaves ota1 and int1_sc drawn by layout/int1.py (build/gds)
 #   make rate   what a simulated microsecond of the whole loop costs, at tt and ss_cold (simulation budget)
 #   make r2     the whole loop at tt with vin at 2 % and 98 % of VDD (design review R2: OTA1's input common mode)
 SHELL := /bin/bash
@@ -13,9 +14,19 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export TMPDIR := /tmp
 
-.PHONY: all rtl cosim sim rate r2 test clean
+.PHONY: all rtl cosim layout sim rate r2 test clean
 
-all: rtl cosim
+all: rtl cosim layout
+
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+LAYOUT_SRC := $(wildcard layout/*.py)
+
+layout: build/gds/ota1.gds
+
+build/gds/ota1.gds: $(LAYOUT_SRC)
+	@mkdir -p build/gds
+	klayout -zz -r layout/int1.py
 
 rtl: build/rtl/wake_ctrl.spice
 
@@ -32,7 +43,7 @@ cosim: build/cosim/wake_ctrl.vvp
 build/cosim/wake_ctrl.vvp: rtl/wake_ctrl.sv benches/cosim/sg13g2_lgcp_1.v benches/cosim/timescale.v scripts/build_cosim.sh
 	scripts/build_cosim.sh
 
-sim: rtl cosim
+sim: rtl cosim layout
 	signoff sim signoff/bismod.toml loop_dc --corner tt --at vin_frac=$(VIN_FRAC)
 
 rate: rtl cosim
@@ -41,7 +52,7 @@ rate: rtl cosim
 r2: rtl cosim
 	signoff sim signoff/bismod.toml loop_dc --corner tt --at vin_frac=0.02,0.98
 
-test: rtl cosim
+test: rtl cosim layout
 	@set -o pipefail; status=0; \
 	for c in $(CONFIGS); do \
 	  echo "=== signoff run $$c"; \
