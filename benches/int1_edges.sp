@@ -109,14 +109,18 @@ XW8 p2db 0 cparasitic c=30f
 .csparam vdd={vdd}
 .control
 save x1p x1n xi1.xsc.r1p p1 p2 p1b p2b
+* probes
 save @n.xi1.xsc.xs2pn.nsg13_hv_nmos[ids] @n.xi1.xsc.xs2pp.nsg13_hv_pmos[ids]
 save @n.xi1.xsc.xs1pcn.nsg13_hv_nmos[ids] @n.xi1.xsc.xs1pcp.nsg13_hv_pmos[ids]
+* end of probes
 tran 1n 11.9u 0 20n
 let x1 = v(x1p) - v(x1n)
 let r1p = v(xi1.xsc.r1p)
 * channel current from r1p (drain) to sump through the summing-node switch, and to vcm through the vcm switch
+* sums
 let isum = @n.xi1.xsc.xs2pn.nsg13_hv_nmos[ids] + @n.xi1.xsc.xs2pp.nsg13_hv_pmos[ids]
 let ivcm = @n.xi1.xsc.xs1pcn.nsg13_hv_nmos[ids] + @n.xi1.xsc.xs1pcp.nsg13_hv_pmos[ids]
+* end of sums
 let vl = 0.1*vdd
 let vh = 0.9*vdd
 * r1p over the whole cycles after hold's release (from its clock rise)

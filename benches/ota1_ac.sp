@@ -44,6 +44,9 @@
 * Switch on-resistances (from int1_sc and int2_sc at tt): right-plate gates 3.6 kohm, rail switches 1.5 kohm,
 * hold gates 8 kohm, integrator 2's input gates 6 kohm each. Wires: 6 fF a summing node, 15 fF an output.
 .include cells/int1.spice
+* the reference leaf (a listed cell under signoff/bismod.toml, which then supplies it; signoff/int1.toml lists only
+* the drawn leaves)
+.include cells/ref.spice
 .option rshunt=1e14
 
 * capacitor array of integrator 2's C3 (cap_cmim units; separate instances)

@@ -27,21 +27,7 @@ Vk_h2 vk_h2 0 0
 Vstp stp 0 pwl(0 0 1u 0 1.001u 1)
 Bstn stn 0 v = -v(stp)
 
-* ---- capacitor arrays (cap_cmim units; separate instances)
-.subckt c125x8 a b
-XC1 a b cap_cmim w=9.1u l=9.1u
-XC2 a b cap_cmim w=9.1u l=9.1u
-XC3 a b cap_cmim w=9.1u l=9.1u
-XC4 a b cap_cmim w=9.1u l=9.1u
-XC5 a b cap_cmim w=9.1u l=9.1u
-XC6 a b cap_cmim w=9.1u l=9.1u
-XC7 a b cap_cmim w=9.1u l=9.1u
-XC8 a b cap_cmim w=9.1u l=9.1u
-.ends c125x8
-.subckt c125x2 a b
-XC1 a b cap_cmim w=9.1u l=9.1u
-XC2 a b cap_cmim w=9.1u l=9.1u
-.ends c125x2
+* ---- integrator 2's C3 array (cap_cmim units; separate instances)
 .subckt c25x8 a b
 XC1 a b cap_cmim w=4.03u l=4.03u
 XC2 a b cap_cmim w=4.03u l=4.03u
@@ -57,9 +43,15 @@ XC8 a b cap_cmim w=4.03u l=4.03u
 * nodes); ph1 = 0: phase 2 (C1 on the summing nodes). hd = 1: hold (C2 shorted by the hold gates).
 * vi, ii: Tian's injections (vi = 1: voltage run; ii = 1: current run). sdc = 1: summing-node DC path.
 .subckt st avdd vcm vsum stp stn vk ib params: ph1=1 hd=0 vi=0 ii=0 sdc=1
+* this state's own vcm source (the product's: 1 kohm with 100 pF), buffered from the shared vcm: in phase 2
+* C1n's left plate is on vcm and C1p's on a rail, so each state's differential test signal drives current into
+* its vcm, which through one shared node would reach every other state's summing nodes
+Bvx vxs 0 v = v(vcm)
+Rvx vxs vx 1k
+Cvx vx 0 100p
 * bias from the reference's output ib (ammeter Vib: the bias current the .op found)
 Vib ib ibo 0
-Xo avdd 0 0 ibo vcm sumn sump ap an q1 q1b q2 q2b qh ota1
+Xo avdd 0 0 ibo vx sumn sump ap an q1 q1b q2 q2b qh ota1
 Vq1 q1 0 {ph1*vdd}
 Vq1b q1b 0 {(1-ph1)*vdd}
 Vq2 q2 0 {(1-ph1)*vdd}
@@ -70,9 +62,17 @@ VTp bp ap dc 0 ac {vi}
 VTn bn an dc 0 ac {vi} 180
 ITp 0 bp dc 0 ac {ii}
 ITn 0 bn dc 0 ac {ii} 180
-* feedback capacitors C2 (8 x 125 fF) and wires
-XC2p sump bp c125x8
-XC2n sumn bn c125x8
+* the integrator's own network: int1_sc (C1, C2, their switches, the rail select and the hold gates; extracted
+* once drawn), its phase inputs held at this state's levels (p1d, p2d as p1, p2), vin at vcm, v high (C1p's
+* left plate on AVDD in phase 2, C1n's on vcm); its outputs are the OTA's loaded side of the Tian probe
+Vq1d q1d 0 {ph1*vdd}
+Vq1db q1db 0 {(1-ph1)*vdd}
+Vq2d q2d 0 {(1-ph1)*vdd}
+Vq2db q2db 0 {ph1*vdd}
+Vvv vv 0 {vdd}
+Vvb vvb 0 0
+Xsc avdd 0 vx vx vv vvb q1 q1b q1d q1db q2 q2b q2d q2db qh sump sumn bp bn int1_sc
+* wires between the two leaves (int1): summing nodes and outputs
 Xwsp sump 0 cparasitic c=6f
 Xwsn sumn 0 cparasitic c=6f
 Xwop bp 0 cparasitic c=15f
@@ -80,20 +80,10 @@ Xwon bn 0 cparasitic c=15f
 * phase 1: integrator 2 samples the outputs on C3 (8 x 25 fF) through its two gates
 R3ap bp l3p {ph1 ? 6e3 : 1e12}
 XC3p l3p r3p c25x8
-R3bp r3p vcm 6k
+R3bp r3p vx 6k
 R3an bn l3n {ph1 ? 6e3 : 1e12}
 XC3n l3n r3n c25x8
-R3bn r3n vcm 6k
-* phase 2: C1 (2 x 125 fF) from the summing node through its right-plate gate, left plate on a rail
-R1ap sump r1p {ph1 ? 1e12 : 3.6e3}
-XC1p l1p r1p c125x2
-R1bp l1p vcm 1.5k
-R1an sumn r1n {ph1 ? 1e12 : 3.6e3}
-XC1n l1n r1n c125x2
-R1bn l1n vcm 1.5k
-* hold gates across C2
-Rhp sump bp {hd ? 8e3 : 1e12}
-Rhn sumn bn {hd ? 8e3 : 1e12}
+R3bn r3n vx 6k
 * step injection (closed-loop cross-check)
 Cstp sump stp 10f
 Cstn sumn stn 10f
@@ -113,7 +103,7 @@ Bcn ecn 0 v = v(vsum) - 0.5*(v(sump)-v(sumn))
 Rcp sump ecp {sdc ? 1e6 : 1e15}
 Rcn sumn ecn {sdc ? 1e6 : 1e15}
 Rdc xo.ctrl ectl 1g
-Bctl ectl 0 v = v(xo.vbn) + 0.5*(v(bp)+v(bn)) - v(vcm) + v(vk)
+Bctl ectl 0 v = v(xo.vbn) + 0.5*(v(bp)+v(bn)) - v(vx) + v(vk)
 * observers
 Bcmo cmo 0 v = 0.5*(v(ap)+v(an))
 Bcms cms 0 v = 0.5*(v(sump)+v(sumn))

@@ -1,6 +1,7 @@
 #!/bin/sh
 # ota1_ac: writes its second circuit, ota1_ac_states.sp, in the run folder: this run's own header (the title, the
-# corner's models, options, temperature and supply, and the leaf cells) followed by benches/ota1_ac_states.cir.
+# corner's models, options, temperature and supply, and the leaf cells), the reference leaf where the deck carries
+# it itself (signoff/int1.toml does not list ref), then benches/ota1_ac_states.cir.
 here=$(dirname "$0")
 deck=$(grep -l '^\.include cells\.spice$' *.sp 2>/dev/null | grep -v '^ota1_ac_states\.sp$' | head -1)
 if [ -z "$deck" ]; then
@@ -8,4 +9,5 @@ if [ -z "$deck" ]; then
   exit 1
 fi
 sed -n '1,/^\.include cells\.spice$/p' "$deck" > ota1_ac_states.sp
+sed -n '/^\.subckt ref /,/^\.ends ref$/p' "$deck" >> ota1_ac_states.sp
 cat "$here/ota1_ac_states.cir" >> ota1_ac_states.sp
