@@ -11,9 +11,10 @@ GAP = 0.60        # between device footprints: pads 0.40 round the outer stripes
 TAPH = 0.50       # tie strip height
 TAP_GAP = 1.00    # tie strip to the device actives: pSD 0.18 + 0.40 to an NFET gate (pSD.j1), room
 GATE_X = 0.70     # gate via beside the outer stripe: its pads 0.35 from the stripe's Metal3 drop
-CENTRE = 2.30     # half width of the centre gap: columns at +-1.6 and 0.65 to the nearest drop
-# centre columns, mirror pairs about the centre line: each half's fold node and output alike
-CENTRE_COLS = {"outp": -1.6, "fp": -0.8, "tail": 0.0, "fn": 0.8, "outn": 1.6}
+CENTRE = 3.10     # half width of the centre gap: columns at +-2.2 and 0.65 to the nearest drop
+WIDE = 1.00       # track pitch in the OTA's own channels: 0.70 between wires, less coupling on fn, fp, outp, outn
+# centre columns, mirror pairs about the centre line (each half's fold node and output alike), 0.8 um apart
+CENTRE_COLS = {"outp": -2.2, "fp": -1.1, "tail": 0.0, "fn": 1.1, "outn": 2.2}
 RIGHT_COLS = ["vss", "avdd", "ib", "vbn", "vbnc", "vbpc", "xb", "ctrl", "vcm", "sap", "san", "sbp", "sbn",
               "pd", "pdb", "pre", "preb", "t", "p1", "p1b", "p2", "p2b", "hold"]
 NET_ORDER = ["vcm", "sap", "sbp", "san", "sbn", "outp", "outn", "ctrl", "fp", "fn", "tail", "inp", "inn", "sp",
@@ -37,7 +38,7 @@ CAPW = 8.16
 UNIT = dict(kind="n", w=10, l=1, ng=1)
 ROWS = [
     # CMFB capacitors: Cs outside, Cc inside, mirrored, so that each output sees the same Cc and Cs geometry
-    dict(name="cap", kind="cap", left=[C("XCsp", "sap", "sbp"), C("XCcp", "outp", "ctrl")],
+    dict(name="cap", kind="cap", centre=0.6, left=[C("XCsp", "sap", "sbp"), C("XCcp", "outp", "ctrl")],
          right=[C("XCcn", "outn", "ctrl", "l"), C("XCsn", "san", "sbn", "l")]),
     # CMFB switches (NMOS), the p half mirrored on the n half; in their own corner under the OTA
     dict(name="swn", kind="n", left=[
@@ -48,36 +49,39 @@ ROWS = [
         M("XS2dn", "n", 0.3, 0.45, 1, "ctrl", "p2b", "ctrl", "l"), M("XS2bn", "n", 0.6, 0.45, 1, "ctrl", "p2", "sbn", "l"),
         M("XS1bn", "n", 1, 0.45, 1, "vbn", "p1", "sbn", "l"), M("XPan", "n", 1, 0.45, 1, "vcm", "pre", "outn", "l"),
         M("XS2an", "n", 1, 0.45, 1, "outn", "p2", "san", "l"), M("XS1an", "n", 1, 0.45, 1, "vcm", "p1", "san", "l")]),
-    # CMFB switches (PMOS halves of the transmission gates), mirrored; the logic's PMOS at the right end
+    # CMFB switches (PMOS halves of the transmission gates), mirrored; the logic's PMOS at the two ends
     dict(name="swp", kind="p", left=[
+        M("XIpd1", "p", 0.6, 0.4, 1, "pdb", "pd", "avdd"), M("XNt1", "p", 0.6, 0.4, 1, "t", "hold", "avdd"),
+        M("XNt2", "p", 0.6, 0.4, 1, "t", "p1", "avdd"), M("XNr1", "p", 0.6, 0.4, 1, "pre", "pdb", "avdd"),
         M("XS1aq", "p", 2, 0.4, 1, "sap", "p1b", "vcm"), M("XS2aq", "p", 2, 0.4, 1, "sap", "p2b", "outp"),
         M("XPaq", "p", 2, 0.4, 1, "outp", "preb", "vcm")],
         right=[
         M("XPar", "p", 2, 0.4, 1, "vcm", "preb", "outn", "l"), M("XS2ar", "p", 2, 0.4, 1, "outn", "p2b", "san", "l"),
         M("XS1ar", "p", 2, 0.4, 1, "vcm", "p1b", "san", "l"),
-        M("XIpd1", "p", 0.6, 0.4, 1, "pdb", "pd", "avdd"), M("XNt1", "p", 0.6, 0.4, 1, "t", "hold", "avdd"),
-        M("XNt2", "p", 0.6, 0.4, 1, "t", "p1", "avdd"), M("XNr1", "p", 0.6, 0.4, 1, "pre", "pdb", "avdd"),
         M("XNr2", "p", 0.6, 0.4, 1, "pre", "t", "avdd"), M("XIpr1", "p", 0.6, 0.4, 1, "preb", "pre", "avdd"),
         M("XDbp", "p", 1, 0.4, 1, "ib", "pdb", "avdd"), M("XDbpc", "p", 1, 0.4, 1, "vbpc", "pdb", "avdd")]),
     # control logic and power-down NMOS, in the corner with the switches
-    dict(name="logn", kind="n", left=[], right=[
+    dict(name="logn", kind="n", left=[
         M("XIpd2", "n", 0.3, 0.45, 1, "pdb", "pd", "vss"), M("XNt3", "n", 0.6, 0.45, 1, "t", "hold", "nt"),
         M("XNt4", "n", 0.6, 0.45, 1, "nt", "p1", "vss"), M("XNr3", "n", 0.6, 0.45, 1, "pre", "pdb", "nr"),
-        M("XNr4", "n", 0.6, 0.45, 1, "nr", "t", "vss"), M("XIpr2", "n", 0.3, 0.45, 1, "preb", "pre", "vss"),
+        M("XNr4", "n", 0.6, 0.45, 1, "nr", "t", "vss")], right=[M("XIpr2", "n", 0.3, 0.45, 1, "preb", "pre", "vss"),
         M("XPbc", "n", 1, 0.45, 1, "ctrl", "pre", "vbn"), M("XDct", "n", 1, 0.45, 1, "ctrl", "pd", "vss"),
         M("XDbn", "n", 1, 0.45, 1, "vbn", "pd", "vss"), M("XDbnc", "n", 1, 0.45, 1, "vbnc", "pd", "vss")]),
     # output sinks and NMOS cascodes, mirror images about the centre line: sp and sn alike
-    dict(name="sink", kind="n", left=[M("XMS1", "n", 24, 2, 6, "vss", "ctrl", "sp"),
+    dict(name="sink", kind="n", pitch=WIDE, order=["outp", "sp", "ctrl", "vbnc", "sn", "outn"], left=[M("XMS1", "n", 24, 2, 6, "vss", "ctrl", "sp"),
                                       M("XMNC1", "n", 6, 0.5, 1, "sp", "vbnc", "outp")],
          right=[M("XMNC2", "n", 6, 0.5, 1, "outn", "vbnc", "sn", "l"),
                 M("XMS2", "n", 24, 2, 6, "vss", "ctrl", "sn", "l")]),
     # tail (centre stripe on the centre line) flanked by the NMOS bias diodes and mirror
     dict(name="tail", kind="n", mid=M("XMNT", "n", 32, 2, 8, "tail", "vbn", "vss"),
-         left=[M("XMNBC", "n", 1, 8, 1, "vbnc", "vbnc", "vss"), M("XMNBK", "n", 1, 0.5, 1, "vbn", "vbnc", "xb")],
-         right=[M("XMNB", "n", 4, 2, 1, "xb", "vbn", "vss"), M("XMNM3", "n", 4, 2, 1, "vbpc", "vbn", "vss")]),
+         left=[M("XMNBC", "n", 1, 8, 1, "vbnc", "vbnc", "vss")],
+         right=[M("XMNBK", "n", 1, 0.5, 1, "vbn", "vbnc", "xb"), M("XMNB", "n", 4, 2, 1, "xb", "vbn", "vss"),
+                M("XMNM3", "n", 4, 2, 1, "vbpc", "vbn", "vss")]),
     # input pair: 8 units of 10/1, common centroid A B B A | A B B A (A = XMN1 on inp, B = XMN2 on inn), a
     # dummy at each end (all on vss) so that every unit sees the same neighbours; p-tie ring round the pair
-    dict(name="pair", kind="n", ring=True, left=[
+    # tracks: each fold node between the tail and the other side's input (inp beside fp, inn beside fn: the
+    # cross-coupled pair of wire capacitances cancels part of each half's gate-drain capacitance)
+    dict(name="pair", kind="n", ring=True, pitch=WIDE, order=["inp", "fp", "tail", "fn", "inn"], left=[
         M("XDUM1", **UNIT, a="vss", g="vss", b="vss"), M("XMN1a", **UNIT, a="tail", g="inp", b="fn"),
         M("XMN2a", **UNIT, a="tail", g="inn", b="fp"), M("XMN2b", **UNIT, a="tail", g="inn", b="fp"),
         M("XMN1b", **UNIT, a="tail", g="inp", b="fn")], right=[
@@ -86,16 +90,16 @@ ROWS = [
         M("XDUM2", **UNIT, a="vss", g="vss", b="vss", side="l")]),
     # PMOS cascodes mirrored about the centre line, fold node on the single middle stripe (least junction on
     # fn, fp); the cascode bias diode at the end
-    dict(name="pcas", kind="p", left=[M("XMPC1", "p", 12, 0.5, 2, "outp", "vbpc", "fp")],
+    dict(name="pcas", kind="p", pitch=WIDE, order=["outp", "fp", "vbpc", "fn", "outn"], left=[M("XMPC1", "p", 12, 0.5, 2, "outp", "vbpc", "fp")],
          right=[M("XMPC2", "p", 12, 0.5, 2, "outn", "vbpc", "fn", "l"),
                 M("XMPBC", "p", 1, 3, 1, "vbpc", "vbpc", "avdd", "l")]),
     # fold sources, two rows of halves (ng = 5 each) cross-coupled (A B / B A: common centroid), with the bias
     # mirror's units 4/2 (MPB, MPM1, MPM2) at the ends of the same rows, so that they copy ib alike (MPBK, MPB's
 # cascode, beside it)
-    dict(name="fold1", kind="p", left=[M("XMPM1", "p", 4, 2, 1, "vbn", "ib", "avdd"),
+    dict(name="fold1", kind="p", pitch=WIDE, order=["vbn", "fp", "ib", "fn", "vbnc"], left=[M("XMPM1", "p", 4, 2, 1, "vbn", "ib", "avdd"),
                                        M("XMPF1a", "p", 20, 2, 5, "avdd", "ib", "fp")],
          right=[M("XMPF2a", "p", 20, 2, 5, "avdd", "ib", "fn", "l"), M("XMPM2", "p", 4, 2, 1, "vbnc", "ib", "avdd", "l")]),
-    dict(name="fold2", kind="p", left=[M("XMPB", "p", 4, 2, 1, "xpb", "ib", "avdd"),
+    dict(name="fold2", kind="p", pitch=WIDE, order=["xpb", "fp", "ib", "fn", "vbpc"], left=[M("XMPB", "p", 4, 2, 1, "xpb", "ib", "avdd"),
                                        M("XMPF2b", "p", 20, 2, 5, "avdd", "ib", "fn")],
          right=[M("XMPF1b", "p", 20, 2, 5, "avdd", "ib", "fp", "l"),
                 M("XMPBK", "p", 2, 0.5, 1, "ib", "vbpc", "xpb", "l")]),
@@ -138,7 +142,8 @@ def draw(d):
             lo, hi = mx + extent(m)[0] - GAP, mx + extent(m)[1] + GAP
             row["items"] = pack(row["left"], lo, True) + [(m, mx)] + pack(row["right"], hi)
         else:
-            row["items"] = pack(row["left"], -CENTRE, True) + pack(row["right"], CENTRE)
+            cg = row.get("centre", CENTRE)
+            row["items"] = pack(row["left"], -cg, True) + pack(row["right"], cg)
         row["x0"] = min(x + extent(e)[0] for e, x in row["items"])
         row["x1"] = max(x + extent(e)[1] for e, x in row["items"])
     xmax = max(r["x1"] for r in ROWS) + 1.1 + 1.5       # tie ring and wells inside, then the right columns
@@ -204,12 +209,12 @@ def draw(d):
                     d.via(c, gx, g, "Metal1", "Metal3")
                     dl.append((gx, g, e["g"]))
             chan[row["name"]] = ytop + (2.3 if ring else 1.3)
-        # the channel's tracks, in the project's net order
-        nets = [n for n in NET_ORDER if any(n == dn for _, _, dn in dl)]
-        unknown = {dn for _, _, dn in dl} - set(NET_ORDER)
-        assert not unknown, (row["name"], unknown)
-        row["tracks"] = {n: chan[row["name"]] + k * TRACK for k, n in enumerate(nets)}
-        y = chan[row["name"]] + (len(nets) - 1) * TRACK + 1.0
+        # the channel's tracks, in the row's order or the project's net order
+        nets = row.get("order") or [n for n in NET_ORDER if any(n == dn for _, _, dn in dl)]
+        assert {dn for _, _, dn in dl} == set(nets), (row["name"], {dn for _, _, dn in dl} ^ set(nets))
+        pitch = row.get("pitch", TRACK)
+        row["tracks"] = {n: chan[row["name"]] + k * pitch for k, n in enumerate(nets)}
+        y = chan[row["name"]] + (len(nets) - 1) * pitch + 1.0
     ytop_cell = y
 
     # ---- columns: nets on more than one channel
@@ -260,6 +265,6 @@ def draw(d):
         top = max(ty for tn, ty, _ in ties if tn == n)
         d.label(c, "Metal4", colx[n], top, n, size=0.2)
     # every device is sg13_hv: one ThickGateOx over all the MOS rows
-    xl = min(r["x0"] for r in ROWS) - 2.0
+    xl = min(r["x0"] for r in ROWS if r["kind"] != "cap") - 2.0
     d.rect(c, "ThickGateOx", xl, mos_y0 - 1.0, xmax - 0.8, mos_y1)
     return c
