@@ -13,9 +13,10 @@ TAP_GAP = 1.00    # tie strip to the device actives: pSD 0.18 + 0.40 to an NFET 
 GATE_X = 0.70     # gate via beside the outer stripe: its pads 0.35 from the stripe's Metal3 drop
 CENTRE = 3.10     # half width of the centre gap: columns at +-2.2 and 0.65 to the nearest drop
 WIDE = 1.00       # track pitch in the OTA's own channels: 0.70 between wires, less coupling on fn, fp, outp, outn
-# centre columns, mirror pairs about the centre line (each half's fold node and output alike), 0.8 um apart
-CENTRE_COLS = {"outp": -2.2, "fp": -1.1, "tail": 0.0, "fn": 1.1, "outn": 2.2}
-RIGHT_COLS = ["vss", "avdd", "ib", "vbn", "vbnc", "vbpc", "xb", "ctrl", "vcm", "sap", "san", "sbp", "sbn",
+# centre columns, mirror pairs about the centre line (each half's fold node and output alike), 0.8 um apart;
+# ctrl on the centre line below the tail's column (the two never overlap), so that it runs alike by both outputs
+CENTRE_COLS = {"outp": -2.2, "fp": -1.1, "tail": 0.0, "ctrl": 0.0, "fn": 1.1, "outn": 2.2}
+RIGHT_COLS = ["vss", "avdd", "ib", "vbn", "vbnc", "vbpc", "xb", "vcm", "sap", "san", "sbp", "sbn",
               "pd", "pdb", "pre", "preb", "t", "p1", "p1b", "p2", "p2b", "hold"]
 NET_ORDER = ["vcm", "sap", "sbp", "san", "sbn", "outp", "outn", "ctrl", "fp", "fn", "tail", "inp", "inn", "sp",
              "sn", "vbn", "vbnc", "xb", "vbpc", "ib", "xpb", "pre", "preb", "pd", "pdb", "t", "nt", "nr", "p1",
@@ -252,11 +253,14 @@ def draw(d):
                 xs.append(xr)
                 d.label(c, "Metal2", xr, ty, n, size=0.2)
             d.hwire(c, "Metal2", min(xs), max(xs), ty)
+    spans = []
     for n, cx in colx.items():
         ys = [r["tracks"][n] for r in ROWS if n in r["tracks"]]
         ys += [ty for tn, ty, _ in ties if tn == n]
         if len(ys) > 1:
             d.vwire(c, "Metal4", cx, min(ys), max(ys))
+            assert all(x != cx or y1 + 1.0 < min(ys) or max(ys) + 1.0 < y0 for x, y0, y1 in spans), n
+            spans.append((cx, min(ys), max(ys)))
     # ties to the supply columns on Metal1, and the supply ports on the columns
     for n, ty, x1 in ties:
         d.rect(c, "Metal1", x1 - 0.1, ty - TAPH / 2, colx[n] + 0.155, ty + TAPH / 2)
