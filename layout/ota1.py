@@ -3,17 +3,15 @@
 # in the channel; the supply stripes (vss in NMOS rows, avdd in PMOS rows) go straight down on Metal1 to the
 # row's tie. Nets that cross channels run on Metal4 columns: the OTA's sensitive pairs in the centre line, the
 # rest at the right margin, where the ports are labelled (ota1's right edge faces int1_sc).
-from draw import snap
-
 TRACK = 0.70      # Metal2 track pitch: 0.30 wire beside a 0.40 pad, 0.35 apart (0.21 needed)
 COL = 0.80        # Metal4 column pitch: 0.40 pads, 0.40 apart
 GAP = 0.60        # between device footprints: pads 0.40 round the outer stripes and gate vias; pSD 0.31 (pSD.b)
 TAPH = 0.50       # tie strip height
 TAP_GAP = 1.00    # tie strip to the device actives: pSD 0.18 + 0.40 to an NFET gate (pSD.j1), room
 GATE_X = 0.70     # gate via beside the outer stripe: its pads 0.35 from the stripe's Metal3 drop
-CENTRE = 3.10     # half width of the centre gap: columns at +-2.2 and 0.65 to the nearest drop
+CENTRE = 3.10     # half width of the centre gap: columns out to +-2.2, the nearest drop 1.1 beyond (0.65 needed)
 WIDE = 1.00       # track pitch in the OTA's own channels: 0.70 between wires, less coupling on fn, fp, outp, outn
-# centre columns, mirror pairs about the centre line (each half's fold node and output alike), 0.8 um apart;
+# centre columns, mirror pairs about the centre line (each half's fold node and output alike), 1.1 um apart;
 # ctrl on the centre line below the tail's column (the two never overlap), so that it runs alike by both outputs
 CENTRE_COLS = {"outp": -2.2, "fp": -1.1, "tail": 0.0, "ctrl": 0.0, "fn": 1.1, "outn": 2.2}
 RIGHT_COLS = ["vss", "avdd", "ib", "vbn", "vbnc", "vbpc", "xb", "vcm", "sap", "san", "sbp", "sbn",
@@ -35,19 +33,21 @@ def C(name, top, bot, side="r"):
 
 
 CAPW = 8.16
-# sizes from cells/ota1.spice; the input pair and the fold sources are split into units that LVS merges back
+# sizes as in the schematic; the input pair and the fold sources are split into units that LVS merges back
 UNIT = dict(kind="n", w=10, l=1, ng=1)
 ROWS = [
     # CMFB capacitors: Cs outside, Cc inside, mirrored, so that each output sees the same Cc and Cs geometry
-    dict(name="cap", kind="cap", centre=0.6, left=[C("XCsp", "sap", "sbp"), C("XCcp", "outp", "ctrl")],
+    dict(name="cap", kind="cap", centre=0.6,
+         left=[C("XCsp", "sap", "sbp"), C("XCcp", "outp", "ctrl")],
          right=[C("XCcn", "outn", "ctrl", "l"), C("XCsn", "san", "sbn", "l")]),
     # CMFB switches (NMOS), the p half mirrored on the n half; in their own corner under the OTA
     dict(name="swn", kind="n", left=[
         M("XS1ap", "n", 1, 0.45, 1, "sap", "p1", "vcm"), M("XS2ap", "n", 1, 0.45, 1, "sap", "p2", "outp"),
         M("XPap", "n", 1, 0.45, 1, "outp", "pre", "vcm"), M("XS1bp", "n", 1, 0.45, 1, "sbp", "p1", "vbn"),
-        M("XS2bp", "n", 0.6, 0.45, 1, "sbp", "p2", "ctrl"), M("XS2dp", "n", 0.3, 0.45, 1, "ctrl", "p2b", "ctrl")],
-        right=[
-        M("XS2dn", "n", 0.3, 0.45, 1, "ctrl", "p2b", "ctrl", "l"), M("XS2bn", "n", 0.6, 0.45, 1, "ctrl", "p2", "sbn", "l"),
+        M("XS2bp", "n", 0.6, 0.45, 1, "sbp", "p2", "ctrl"),
+        M("XS2dp", "n", 0.3, 0.45, 1, "ctrl", "p2b", "ctrl")], right=[
+        M("XS2dn", "n", 0.3, 0.45, 1, "ctrl", "p2b", "ctrl", "l"),
+        M("XS2bn", "n", 0.6, 0.45, 1, "ctrl", "p2", "sbn", "l"),
         M("XS1bn", "n", 1, 0.45, 1, "vbn", "p1", "sbn", "l"), M("XPan", "n", 1, 0.45, 1, "vcm", "pre", "outn", "l"),
         M("XS2an", "n", 1, 0.45, 1, "outn", "p2", "san", "l"), M("XS1an", "n", 1, 0.45, 1, "vcm", "p1", "san", "l")]),
     # CMFB switches (PMOS halves of the transmission gates), mirrored; the logic's PMOS at the two ends
@@ -55,8 +55,7 @@ ROWS = [
         M("XIpd1", "p", 0.6, 0.4, 1, "pdb", "pd", "avdd"), M("XNt1", "p", 0.6, 0.4, 1, "t", "hold", "avdd"),
         M("XNt2", "p", 0.6, 0.4, 1, "t", "p1", "avdd"), M("XNr1", "p", 0.6, 0.4, 1, "pre", "pdb", "avdd"),
         M("XS1aq", "p", 2, 0.4, 1, "sap", "p1b", "vcm"), M("XS2aq", "p", 2, 0.4, 1, "sap", "p2b", "outp"),
-        M("XPaq", "p", 2, 0.4, 1, "outp", "preb", "vcm")],
-        right=[
+        M("XPaq", "p", 2, 0.4, 1, "outp", "preb", "vcm")], right=[
         M("XPar", "p", 2, 0.4, 1, "vcm", "preb", "outn", "l"), M("XS2ar", "p", 2, 0.4, 1, "outn", "p2b", "san", "l"),
         M("XS1ar", "p", 2, 0.4, 1, "vcm", "p1b", "san", "l"),
         M("XNr2", "p", 0.6, 0.4, 1, "pre", "t", "avdd"), M("XIpr1", "p", 0.6, 0.4, 1, "preb", "pre", "avdd"),
@@ -65,12 +64,13 @@ ROWS = [
     dict(name="logn", kind="n", left=[
         M("XIpd2", "n", 0.3, 0.45, 1, "pdb", "pd", "vss"), M("XNt3", "n", 0.6, 0.45, 1, "t", "hold", "nt"),
         M("XNt4", "n", 0.6, 0.45, 1, "nt", "p1", "vss"), M("XNr3", "n", 0.6, 0.45, 1, "pre", "pdb", "nr"),
-        M("XNr4", "n", 0.6, 0.45, 1, "nr", "t", "vss")], right=[M("XIpr2", "n", 0.3, 0.45, 1, "preb", "pre", "vss"),
-        M("XPbc", "n", 1, 0.45, 1, "ctrl", "pre", "vbn"), M("XDct", "n", 1, 0.45, 1, "ctrl", "pd", "vss"),
-        M("XDbn", "n", 1, 0.45, 1, "vbn", "pd", "vss"), M("XDbnc", "n", 1, 0.45, 1, "vbnc", "pd", "vss")]),
+        M("XNr4", "n", 0.6, 0.45, 1, "nr", "t", "vss")], right=[
+        M("XIpr2", "n", 0.3, 0.45, 1, "preb", "pre", "vss"), M("XPbc", "n", 1, 0.45, 1, "ctrl", "pre", "vbn"),
+        M("XDct", "n", 1, 0.45, 1, "ctrl", "pd", "vss"), M("XDbn", "n", 1, 0.45, 1, "vbn", "pd", "vss"),
+        M("XDbnc", "n", 1, 0.45, 1, "vbnc", "pd", "vss")]),
     # output sinks and NMOS cascodes, mirror images about the centre line: sp and sn alike
-    dict(name="sink", kind="n", pitch=WIDE, order=["outp", "sp", "ctrl", "vbnc", "sn", "outn"], left=[M("XMS1", "n", 24, 2, 6, "vss", "ctrl", "sp"),
-                                      M("XMNC1", "n", 6, 0.5, 1, "sp", "vbnc", "outp")],
+    dict(name="sink", kind="n", pitch=WIDE, order=["outp", "sp", "ctrl", "vbnc", "sn", "outn"],
+         left=[M("XMS1", "n", 24, 2, 6, "vss", "ctrl", "sp"), M("XMNC1", "n", 6, 0.5, 1, "sp", "vbnc", "outp")],
          right=[M("XMNC2", "n", 6, 0.5, 1, "outn", "vbnc", "sn", "l"),
                 M("XMS2", "n", 24, 2, 6, "vss", "ctrl", "sn", "l")]),
     # tail (centre stripe on the centre line) flanked by the NMOS bias diodes and mirror
@@ -79,29 +79,33 @@ ROWS = [
          right=[M("XMNBK", "n", 1, 0.5, 1, "vbn", "vbnc", "xb"), M("XMNB", "n", 4, 2, 1, "xb", "vbn", "vss"),
                 M("XMNM3", "n", 4, 2, 1, "vbpc", "vbn", "vss")]),
     # input pair: 8 units of 10/1, common centroid A B B A | A B B A (A = XMN1 on inp, B = XMN2 on inn), a
-    # dummy at each end (all on vss) so that every unit sees the same neighbours; p-tie ring round the pair
-    # tracks: each fold node between the tail and the other side's input (inp beside fp, inn beside fn: the
+    # dummy at each end (all on vss) so that every unit sees the same neighbours; p-tie ring round the pair.
+    # Tracks: each fold node between the tail and the other side's input (inp beside fp, inn beside fn: the
     # cross-coupled pair of wire capacitances cancels part of each half's gate-drain capacitance)
     dict(name="pair", kind="n", ring=True, pitch=WIDE, order=["inp", "fp", "tail", "fn", "inn"], left=[
         M("XDUM1", **UNIT, a="vss", g="vss", b="vss"), M("XMN1a", **UNIT, a="tail", g="inp", b="fn"),
         M("XMN2a", **UNIT, a="tail", g="inn", b="fp"), M("XMN2b", **UNIT, a="tail", g="inn", b="fp"),
         M("XMN1b", **UNIT, a="tail", g="inp", b="fn")], right=[
-        M("XMN1c", **UNIT, a="fn", g="inp", b="tail", side="l"), M("XMN2c", **UNIT, a="fp", g="inn", b="tail", side="l"),
-        M("XMN2d", **UNIT, a="fp", g="inn", b="tail", side="l"), M("XMN1d", **UNIT, a="fn", g="inp", b="tail", side="l"),
+        M("XMN1c", **UNIT, a="fn", g="inp", b="tail", side="l"),
+        M("XMN2c", **UNIT, a="fp", g="inn", b="tail", side="l"),
+        M("XMN2d", **UNIT, a="fp", g="inn", b="tail", side="l"),
+        M("XMN1d", **UNIT, a="fn", g="inp", b="tail", side="l"),
         M("XDUM2", **UNIT, a="vss", g="vss", b="vss", side="l")]),
     # PMOS cascodes mirrored about the centre line, fold node on the single middle stripe (least junction on
     # fn, fp); the cascode bias diode at the end
-    dict(name="pcas", kind="p", pitch=WIDE, order=["outp", "fp", "vbpc", "fn", "outn"], left=[M("XMPC1", "p", 12, 0.5, 2, "outp", "vbpc", "fp")],
+    dict(name="pcas", kind="p", pitch=WIDE, order=["outp", "fp", "vbpc", "fn", "outn"],
+         left=[M("XMPC1", "p", 12, 0.5, 2, "outp", "vbpc", "fp")],
          right=[M("XMPC2", "p", 12, 0.5, 2, "outn", "vbpc", "fn", "l"),
                 M("XMPBC", "p", 1, 3, 1, "vbpc", "vbpc", "avdd", "l")]),
     # fold sources, two rows of halves (ng = 5 each) cross-coupled (A B / B A: common centroid), with the bias
     # mirror's units 4/2 (MPB, MPM1, MPM2) at the ends of the same rows, so that they copy ib alike (MPBK, MPB's
-# cascode, beside it)
-    dict(name="fold1", kind="p", pitch=WIDE, order=["vbn", "fp", "ib", "fn", "vbnc"], left=[M("XMPM1", "p", 4, 2, 1, "vbn", "ib", "avdd"),
-                                       M("XMPF1a", "p", 20, 2, 5, "avdd", "ib", "fp")],
-         right=[M("XMPF2a", "p", 20, 2, 5, "avdd", "ib", "fn", "l"), M("XMPM2", "p", 4, 2, 1, "vbnc", "ib", "avdd", "l")]),
-    dict(name="fold2", kind="p", pitch=WIDE, order=["xpb", "fp", "ib", "fn", "vbpc"], left=[M("XMPB", "p", 4, 2, 1, "xpb", "ib", "avdd"),
-                                       M("XMPF2b", "p", 20, 2, 5, "avdd", "ib", "fn")],
+    # cascode, beside it)
+    dict(name="fold1", kind="p", pitch=WIDE, order=["vbn", "fp", "ib", "fn", "vbnc"],
+         left=[M("XMPM1", "p", 4, 2, 1, "vbn", "ib", "avdd"), M("XMPF1a", "p", 20, 2, 5, "avdd", "ib", "fp")],
+         right=[M("XMPF2a", "p", 20, 2, 5, "avdd", "ib", "fn", "l"),
+                M("XMPM2", "p", 4, 2, 1, "vbnc", "ib", "avdd", "l")]),
+    dict(name="fold2", kind="p", pitch=WIDE, order=["xpb", "fp", "ib", "fn", "vbpc"],
+         left=[M("XMPB", "p", 4, 2, 1, "xpb", "ib", "avdd"), M("XMPF2b", "p", 20, 2, 5, "avdd", "ib", "fn")],
          right=[M("XMPF1b", "p", 20, 2, 5, "avdd", "ib", "fp", "l"),
                 M("XMPBK", "p", 2, 0.5, 1, "ib", "vbpc", "xpb", "l")]),
 ]
@@ -135,7 +139,6 @@ def pack(elems, x, leftward=False):
 
 def draw(d):
     c = d.cell("ota1")
-    placed = []                       # (row, element, x origin)
     for row in ROWS:
         if "mid" in row:
             m = row["mid"]
