@@ -10,6 +10,17 @@ TAPH = 0.50       # tie strip height
 TAP_GAP = 1.00    # tie strip to the device actives: pSD 0.18 + 0.40 to an NFET gate (pSD.j1), room
 GATE_X = 0.70     # gate via beside the outer stripe: its pads 0.35 from the stripe's Metal3 drop
 CENTRE = 3.10     # half width of the centre gap: columns out to +-2.2, the nearest drop 1.1 beyond (0.65 needed)
+# the stack of one row (y from the row's base; x beyond the row's outer footprints)
+TIE_X = 0.30      # tie strip beyond the outer devices
+RING_X = 1.10     # the pair's ring beyond its dummies (pSD 0.47 from their active)
+RING_Y = 0.90     # ring's top strip above the actives: 0.36 over the gate bar's via pads
+WELL_X, WELL_Y = 1.00, 0.70   # NWell beyond the devices and round the n-tie (0.62, NW.c1 and NW.e1)
+DROP_Y = 0.20     # drop vias below the actives' top: their Metal1 pads 0.25 below the gate bar (M1.b 0.18)
+CHAN_Y = 1.30     # first track above the actives' top: gate bar and its via pads (to 0.58) below
+# the capacitor row: MIM squares with a tab from each plate up to the channel
+CAP_Y = 0.60      # MIM above the row's base: the bottom plate's Metal5 margin (MIM.c)
+TAB_Y = 1.60      # tab vias above the MIM: their Metal5 pads 0.69 from the bottom plate
+TAB_BOT, TAB_TOP = 1.00, 5.00   # tab x from the cap's outer edge: bottom plate (Metal5), top plate (TopMetal1)
 WIDE = 1.00       # track pitch in the OTA's own channels: 0.70 between wires, less coupling on fn, fp, outp, outn
 # centre columns, mirror pairs about the centre line (each half's fold node and output alike), 1.1 um apart;
 # ctrl on the centre line below the tail's column (the two never overlap), so that it runs alike by both outputs
@@ -150,7 +161,7 @@ def draw(d):
             row["items"] = pack(row["left"], -cg, True) + pack(row["right"], cg)
         row["x0"] = min(x + extent(e)[0] for e, x in row["items"])
         row["x1"] = max(x + extent(e)[1] for e, x in row["items"])
-    xmax = max(r["x1"] for r in ROWS) + 1.1 + 1.5       # tie ring and wells inside, then the right columns
+    xmax = max(r["x1"] for r in ROWS) + RING_X + 1.5     # ring and wells inside, then the right columns
 
     # ---- rows bottom to top
     y = 0.0
@@ -161,13 +172,13 @@ def draw(d):
     for row in ROWS:
         dl = drops.setdefault(row["name"], [])
         if row["kind"] == "cap":
-            ym = y + 0.6
-            ytab = ym + CAPW + 1.6
+            ym = y + CAP_Y
+            ytab = ym + CAPW + TAB_Y
             for e, x in row["items"]:
                 d.cap(c, CAPW, x, ym)
                 r = e["side"] == "r"
-                xb = x + (1.0 if r else CAPW - 1.0)      # bottom plate tab (Metal5) on the outer side
-                xt = x + (5.0 if r else CAPW - 5.0)      # top plate tab (TopMetal1)
+                xb = x + (TAB_BOT if r else CAPW - TAB_BOT)
+                xt = x + (TAB_TOP if r else CAPW - TAB_TOP)
                 d.rect(c, "Metal5", xb - 0.31, ym + CAPW, xb + 0.31, ytab + 0.31)
                 d.via(c, xb, ytab, "Metal3", "Metal5")
                 d.rect(c, "TopMetal1", xt - 0.82, ym + CAPW - 1.0, xt + 0.82, ytab + 0.82)
@@ -180,23 +191,23 @@ def draw(d):
             wf = max(e["w"] / e["ng"] for e, _ in row["items"])
             ytop = y + TAPH + TAP_GAP + wf
             mos_y0 = y if mos_y0 is None else mos_y0
-            mos_y1 = ytop + 1.0
+            mos_y1 = ytop + CHAN_Y
             ring = row.get("ring", False)
-            tx0, tx1 = row["x0"] - (1.1 if ring else 0.3), row["x1"] + (1.1 if ring else 0.3)
+            tx0, tx1 = row["x0"] - (RING_X if ring else TIE_X), row["x1"] + (RING_X if ring else TIE_X)
             d.tap(c, "p" if row["kind"] == "n" else "n", tx0, y, tx1, y + TAPH)
             ties.append((sup, y + TAPH / 2, tx1))
             if ring:                 # the pair's guard ring: sides and top of p-tie joined to the bottom strip
-                d.tap(c, "p", tx0, y + TAPH, tx0 + TAPH, ytop + 0.9)
-                d.tap(c, "p", tx1 - TAPH, y + TAPH, tx1, ytop + 0.9)
-                d.tap(c, "p", tx0, ytop + 0.9, tx1, ytop + 1.4)
+                d.tap(c, "p", tx0, y + TAPH, tx0 + TAPH, ytop + RING_Y)
+                d.tap(c, "p", tx1 - TAPH, y + TAPH, tx1, ytop + RING_Y)
+                d.tap(c, "p", tx0, ytop + RING_Y, tx1, ytop + RING_Y + TAPH)
             if row["kind"] == "p":   # one NWell over the row and its n-tie
-                d.rect(c, "NWell", row["x0"] - 1.0, y - 0.7, row["x1"] + 1.0, ytop + 0.7)
+                d.rect(c, "NWell", row["x0"] - WELL_X, y - WELL_Y, row["x1"] + WELL_X, ytop + WELL_Y)
             for e, x in row["items"]:
                 wfe = e["w"] / e["ng"]
                 y0 = ytop - wfe
                 geo = d.mos(c, e["kind"], e["w"], e["l"], e["ng"], x, y0)
                 assert all(abs(a - (x + b)) < 0.006 for a, b in zip(geo["sd"], stripes(e))), (e["name"], geo["sd"])
-                yv = ytop - 0.2 if wfe >= 0.4 else y0 + wfe / 2
+                yv = ytop - DROP_Y if wfe >= 0.4 else y0 + wfe / 2
                 for i, sx in enumerate(geo["sd"]):
                     net = e["a"] if i % 2 == 0 else e["b"]
                     if net == sup:
@@ -212,14 +223,13 @@ def draw(d):
                 else:
                     d.via(c, gx, g, "Metal1", "Metal3")
                     dl.append((gx, g, e["g"]))
-            chan[row["name"]] = ytop + (2.3 if ring else 1.3)
+            chan[row["name"]] = ytop + CHAN_Y + (RING_Y + TAPH - 0.4 if ring else 0.0)
         # the channel's tracks, in the row's order or the project's net order
         nets = row.get("order") or [n for n in NET_ORDER if any(n == dn for _, _, dn in dl)]
         assert {dn for _, _, dn in dl} == set(nets), (row["name"], {dn for _, _, dn in dl} ^ set(nets))
         pitch = row.get("pitch", TRACK)
         row["tracks"] = {n: chan[row["name"]] + k * pitch for k, n in enumerate(nets)}
         y = chan[row["name"]] + (len(nets) - 1) * pitch + 1.0
-    ytop_cell = y
 
     # ---- columns: nets on more than one channel
     where = {}
