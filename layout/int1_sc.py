@@ -1,5 +1,238 @@
-# int1_sc's layout: not drawn yet (an empty cell, so that layout/int1.py runs).
+# int1_sc's layout: C1p's switches and rail logic above the centre line, C1n's as their mirror below, and the
+# common-centroid C1:C2 array with its dummy ring on the right. Origin: left edge, centre line (y = 0).
+# Layers: Metal1 device stripes and rails, Metal2 device stubs and array lanes, Metal3 channel tracks and array
+# collectors, Metal4 links and plate jogs, Metal5 / TopMetal1 the plates.
+
+# ---- switch block: rows and channels, from the centre line outwards (p side; the n side is its mirror)
+TP = 0.64                  # track pitch: 0.30 wire, 0.40 via pads, > 0.21 apart (M3.b)
+Y_PTAP = 0.0               # substrate tie (vss) on the centre line, shared by both sides, between sump and sumn
+Y_A = 1.2                  # channel A: the NMOS switches' source/drain tracks, summing node nearest the tie
+Y_N = 7.4                  # NMOS row, active bottom edge, gates on the far side from channel A
+Y_G = 9.8                  # channel G: gate tracks (phases and rail-select lines), between the two rows
+Y_P = 18.6                 # PMOS row, active bottom edge, gates facing channel G
+Y_B = 21.4                 # channel B: the PMOS switches' source/drain tracks
+Y_NTAP = 27.4              # well tie (avdd) along the outer edge, inside the NWell
+A_ROLES = ["sump", "outp", "r1p", "l1p", "vin", "vcm", "gpp", "gnp", "holdb"]
+B_ROLES = A_ROLES
+G_ROLES = ["p1d", "p1", "p2", "gnp", "v", "p2db", "hold", "p2d", "holdb", "gpp", "p2b", "p1b", "p1db"]
+X_TRK = 0.3                # left end of the port tracks (the edge facing ota1)
+X_PORT = 0.65              # port labels
+X_AVDD = 1.1               # Metal2 riser joining the two well ties
+X_DEV = 2.0                # first device slot
+SLOT = 3.2                 # device pitch: 2.68 um active (L = 2 um) and 0.52 to the next (Act.b 0.21)
+PSHIFT = SLOT / 2          # PMOS row offset by half a slot: every NMOS gate stub 0.8 um or more from a PMOS one
+
+# devices left to right (p-side roles: left stripe, gate, right stripe); the hold switch and the summing-node
+# switches nearest the ports, the rail logic beside its rail switches; vss/avdd stripes run on Metal1 to the ties,
+# na_p/no_p are Metal1 jumpers between neighbours
+NROW = [("XHpn", 0.6, 0.45, "sump", "hold", "outp"), ("XS2pn", 1, 0.45, "sump", "p2", "r1p"),
+        ("XS1pcn", 1, 0.45, "r1p", "p1", "vcm"), ("XSvpn", 1, 0.45, "vin", "p1d", "l1p"),
+        ("XSrn", 0.6, 0.45, "l1p", "gnp", "vss"), ("XNA3n", 0.6, 2, "gpp", "p2d", "na_p"),
+        ("XNA4n", 0.6, 2, "na_p", "v", "vss"), ("XNO3n", 0.3, 2, "gnp", "p2db", "vss"),
+        ("XNO4n", 0.3, 2, "gnp", "v", "vss"), ("XHIn", 0.3, 0.45, "holdb", "hold", "vss")]
+PROW = [("XHpp", 1.2, 0.4, "sump", "holdb", "outp"), ("XS2pp", 2, 0.4, "sump", "p2b", "r1p"),
+        ("XS1pcp", 2, 0.4, "r1p", "p1b", "vcm"), ("XSvpp", 2, 0.4, "vin", "p1db", "l1p"),
+        ("XSrp", 1, 0.4, "l1p", "gpp", "avdd"), ("XNA1p", 0.6, 2, "gpp", "p2d", "avdd"),
+        ("XNA2p", 0.6, 2, "gpp", "v", "avdd"), ("XNO2p", 0.6, 2, "gnp", "p2db", "no_p"),
+        ("XNO1p", 0.6, 2, "no_p", "v", "avdd"), ("XHIp", 0.6, 0.4, "holdb", "hold", "avdd")]
+P_ONLY = {"XHIn", "XHIp"}  # holdb's inverter, once for both sides
+# the n side: C1n's switch set is C1p's mirror (its parasitics and charge), its left plate on vcm throughout
+NMAP = {"sump": "sumn", "outp": "outn", "r1p": "r1n", "l1p": "l1n", "vin": "vcm", "gpp": "gpn", "gnp": "gnn",
+        "na_p": "nb_n", "no_p": "nc_p", "v": "vb"}
+N_OVERRIDE = {("XSrn", "vss"): "vcm", ("XSrp", "avdd"): "vcm"}   # XSrnn, XSrnp switch to vcm, not to a rail
+LOCAL = {"na_p", "no_p", "nb_n", "nc_p"}
+PORTS_LEFT = {"A": ["sump", "outp", "vin", "vcm", "sumn", "outn"],
+              "G": ["p1", "p1b", "p2", "p2b", "p1d", "p1db", "p2d", "p2db", "hold", "v", "vb"]}
+ARRAY_NETS = ["l1p", "r1p", "sump", "outp", "outn", "sumn", "r1n", "l1n"]
+# vertical links between the channels, right of the devices; the n-side rail lines share the p side's columns
+LINKS = ["vin", "gpp", "gnp", "holdb", "vcm", "hold", "p2db", "p2d", "p1db", "p1d", "p2b", "p2", "p1b", "p1"]
+LINK_ALIAS = {"gpn": "gpp", "gnn": "gnp"}
+LP = 0.8                   # link pitch, Metal4
+
+# ---- the capacitor array: 5 x 4 units in common centroid inside a ring of dummies (7 x 6)
+UNIT = 9.1                 # cap_cmim 9.1 um square, 125.7 fF
+PX = 10.6                  # column pitch: Metal5 plates 10.3 wide, 0.3 apart (M5 space 0.21)
+GAP_MID = 1.5              # MIM to MIM across the centre line (no stubs there): Metal5 0.3 apart, TopMetal1 1.78
+GAP = 3.5                  # MIM to MIM where one row's top-plate stubs pass: stub pad 1.97 beyond the MIM, 1.64
+#                            from the next top plate (TM1.b)
+STUB_Y = 1.15              # top-plate stub via, beyond the MIM edge: its Metal5 pad 0.24 from the plate (M5.b)
+XS_TOP, XS_BOT = 3.0, 6.0  # the same two connection points on every unit: top-plate stub, bottom-plate via
+LANE0, LANE_P = 1.0, 0.8   # Metal2 lanes under each row, from its outer edge inwards
+LANES = ["sump", "sumn", "l1p", "l1n", "outp", "outn", "r1p", "r1n"]   # first four reached by the top-plate jog
+COLL0 = 0.8                # first collector (Metal3) under the left dummy column, LANE_P apart
+# active units, top row first: p = C2p (sump/outp), n = C2n, A = C1p (l1p/r1p), B = C1n. Each set is point
+# symmetric about the array's centre (unit (c, r) and (4 - c, 3 - r) alike), so every centroid is the centre and
+# a linear gradient cancels in C1p:C2p and C1n:C2n; C1p and C1n sit crosswise in the middle, C2p and C2n
+# interleaved round them
+ARRAY = ["npnnp",
+         "pBpAn",
+         "nApBp",
+         "pnnpn"]
+NETS = {"p": ("sump", "outp"), "n": ("sumn", "outn"), "A": ("l1p", "r1p"), "B": ("l1n", "r1n")}
 
 
 def draw(d):
-    return d.cell("int1_sc")
+    c = d.cell("int1_sc")
+    tracks = {}            # (side, channel, role index) -> [net, y, xs]
+
+    def track(side, ch, roles, base, role, net, x):
+        i = roles.index(role)
+        y = side * (base + i * TP)
+        t = tracks.setdefault((side, ch, i), [net, y, []])
+        t[2].append(x)
+        return y
+
+    def stub(x, y0, y1, lo="Metal1"):
+        d.via(c, x, y0, lo, "Metal2")
+        d.vwire(c, "Metal2", x, y0, y1)
+        d.via(c, x, y1, "Metal2", "Metal3")
+
+    x_end = 0
+    for side in (1, -1):
+        for row, kind, x_off in ((NROW, "n", 0.0), (PROW, "p", PSHIFT)):
+            prev = None
+            for i, (name, w, l, left, gate, right) in enumerate(row):
+                if side < 0 and name in P_ONLY:
+                    continue
+                roles = [left, gate, right]
+                nets = []
+                for r in roles:
+                    r = N_OVERRIDE.get((name, r), r) if side < 0 else r
+                    nets.append((r, NMAP.get(r, r) if side < 0 else r))
+                x = X_DEV + i * SLOT + x_off
+                y_act = Y_N if kind == "n" else Y_P
+                gate_side = "top" if (kind == "n") == (side > 0) else "bot"
+                y = y_act if side > 0 else -(y_act + w)
+                m = d.mos(c, kind, w, l, 1, x, y, gate=gate_side)
+                x_end = max(x_end, m["x1"])
+                if kind == "p":
+                    # one pSD over the row: the PCells' own pSD stops 0.16 short of the next (pSD.b 0.31)
+                    d.rect(c, "pSD", x - 0.18, y - 0.4, x + SLOT - 0.18, y + w + 0.4)
+                # source/drain vias mid-stripe, but 0.61 from the gate's via (their Metal2 pads 0.21 apart)
+                ymid = (m["y0"] + m["y1"]) / 2
+                ymid = min(ymid, m["g"] - 0.61) if m["g"] > ymid else max(ymid, m["g"] + 0.61)
+                # gate: a stub to its G track
+                (grole, gnet) = nets[1]
+                yt = track(side, "G", G_ROLES, Y_G, grole, gnet, m["gx"][0])
+                stub(m["gx"][0], m["g"], yt)
+                # source and drain
+                for sx, (role, net) in zip(m["sd"], (nets[0], nets[2])):
+                    if net in ("vss", "avdd"):
+                        # to the centre tie (NMOS, vss) or to the outer well tie (PMOS, avdd) on Metal1
+                        ye = Y_PTAP if net == "vss" else side * Y_NTAP
+                        yb = m["y0"] if (ye < m["y0"]) else m["y1"]
+                        d.rect(c, "Metal1", sx - 0.08, yb, sx + 0.08, ye)
+                    elif net in LOCAL:
+                        # the series node to the neighbour on Metal1, beyond the active on the stripes' free end
+                        if prev is None or prev[0] != net:
+                            prev = (net, sx)
+                            continue
+                        outward = (kind == "n") != (side > 0)   # NMOS p side: below, PMOS p side: above
+                        yj = m["y1"] + 0.45 if outward else m["y0"] - 0.45
+                        ya = m["y1"] if outward else m["y0"]
+                        for xx in (prev[1], sx):
+                            d.rect(c, "Metal1", xx - 0.08, ya, xx + 0.08, yj)
+                        d.hwire(c, "Metal1", prev[1], sx, yj, w=0.16)
+                        prev = None
+                    else:
+                        ch, base = ("A", Y_A) if kind == "n" else ("B", Y_B)
+                        yt = track(side, ch, A_ROLES, base, role, net, sx)
+                        stub(sx, ymid, yt)
+
+    # ---- array geometry (needed for the tracks' right ends)
+    x_link0 = x_end + 1.0
+    link_x = {n: x_link0 + k * LP for k, n in enumerate(LINKS)}
+    for a, b in LINK_ALIAS.items():
+        link_x[a] = link_x[b]
+    x_hand = x_link0 + len(LINKS) * LP + 0.4       # channel tracks step up to Metal4 for the array
+    xa = x_hand + 1.4                              # left MIM edge of the array's first (dummy) column
+    coll_x = {n: xa + COLL0 + k * LANE_P for k, n in enumerate(ARRAY_NETS)}
+
+    # ---- channel tracks, their ports, links and hand-offs to the array
+    links = {}
+    for (side, ch, i), (net, y, xs) in tracks.items():
+        x0, x1 = min(xs), max(xs)
+        if net in PORTS_LEFT.get(ch, []) and (side, ch, i) == min(
+                k for k, v in tracks.items() if v[0] == net and k[1] == ch):
+            x0 = X_TRK
+            d.label(c, "Metal3", X_PORT, y, net)
+        if net in link_x:
+            links.setdefault(net, []).append(y)
+            x1 = max(x1, link_x[net])
+            d.via(c, link_x[net], y, "Metal3", "Metal4")
+        if net in coll_x:
+            x1 = max(x1, x_hand)
+            d.via(c, x_hand, y, "Metal3", "Metal4")
+            d.hwire(c, "Metal4", x_hand, coll_x[net], y)
+            d.via(c, coll_x[net], y, "Metal3", "Metal4")
+            links.setdefault(("coll", net), []).append(y)
+        d.hwire(c, "Metal3", x0, x1, y)
+    for net, ys in links.items():
+        if isinstance(net, str) and len(ys) > 1:
+            d.vwire(c, "Metal4", link_x[net], min(ys), max(ys))
+
+    # ---- ties, wells, thick oxide
+    d.tap(c, "p", X_TRK, Y_PTAP - 0.25, x_hand, Y_PTAP + 0.25)
+    d.label(c, "Metal1", X_PORT, Y_PTAP, "vss")
+    for side in (1, -1):
+        d.tap(c, "n", X_TRK + 0.3, side * Y_NTAP - 0.25, x_end + 0.5, side * Y_NTAP + 0.25)
+        d.via(c, X_AVDD, side * Y_NTAP, "Metal1", "Metal2")
+        ylo, yhi = sorted((side * (Y_P - 1.0), side * (Y_NTAP + 0.9)))
+        d.rect(c, "NWell", X_TRK - 0.35, ylo, x_end + 1.15, yhi)
+    d.vwire(c, "Metal2", X_AVDD, -Y_NTAP, Y_NTAP, w=0.4)
+    d.label(c, "Metal1", X_PORT + 0.4, Y_NTAP, "avdd")
+    d.rect(c, "ThickGateOx", 0, -(Y_NTAP + 1.2), x_hand + 0.5, Y_NTAP + 1.2)
+
+    # ---- the array: rows 0..5 (0 and 5 dummies), row 3 upwards from the centre line, row 2 its mirror
+    def row_y(k):
+        """MIM bottom edge of row k and the side (+1 above the centre, stubs up; -1 below, stubs down)."""
+        if k >= 3:
+            return GAP_MID / 2 + (k - 3) * (UNIT + GAP), 1
+        y, _ = row_y(5 - k)
+        return -(y + UNIT), -1
+
+    lanes = {}             # (k, net) -> [y, max x]
+    for k in range(6):
+        y0, s = row_y(k)
+        y_out = y0 + UNIT if s > 0 else y0          # the MIM edge facing the stubs
+        for col in range(7):
+            x0 = xa + col * PX
+            d.cap(c, UNIT, x0, y0)
+            # top-plate stub: TopMetal1 out of the plate to a TopVia1 beyond the bottom plate, down to Metal4
+            xs, ys = x0 + XS_TOP, y_out + s * STUB_Y
+            d.rect(c, "TopMetal1", xs - 0.82, y_out - s * 0.14, xs + 0.82, ys)
+            dummy = k in (0, 5) or col in (0, 6)
+            if dummy:
+                # both plates on vss: the stub's Metal5 pad joined to its own bottom plate, the ring joined up
+                d.via(c, xs, ys, "Metal5", "TopMetal1")
+                d.rect(c, "Metal5", xs - 0.31, y_out, xs + 0.31, ys)
+                if col < 6 and (k in (0, 5)):
+                    d.rect(c, "Metal5", x0 + UNIT + 0.6, y0 - 0.6, x0 + PX - 0.6, y0 + UNIT + 0.6)
+                if col in (0, 6) and k < 5:
+                    y1, _ = row_y(k + 1)
+                    d.rect(c, "Metal5", x0 - 0.6, y0 + UNIT + 0.6, x0 + UNIT + 0.6, y1 - 0.6)
+                continue
+            top, bot = NETS[ARRAY[4 - k][col - 1]]
+            lane_y = {n: y_out - s * (LANE0 + i * LANE_P) for i, n in enumerate(LANES)}
+            # top plate: Metal4 jog, always to the last top-plate lane (every unit alike), via to its own lane
+            d.via(c, xs, ys, "Metal4", "TopMetal1")
+            d.vwire(c, "Metal4", xs, ys, lane_y[LANES[3]])
+            d.via(c, xs, lane_y[top], "Metal2", "Metal4")
+            # bottom plate: a via stack from the plate straight down to its lane
+            d.via(c, x0 + XS_BOT, lane_y[bot], "Metal2", "Metal5")
+            for n, xv in ((top, xs), (bot, x0 + XS_BOT)):
+                ln = lanes.setdefault((k, n), [lane_y[n], xv])
+                ln[1] = max(ln[1], xv)
+    # lanes to the collectors under the left dummy column, the collectors to the hand-offs
+    for (k, n), (y, xmax) in lanes.items():
+        d.hwire(c, "Metal2", coll_x[n], xmax, y)
+        d.via(c, coll_x[n], y, "Metal2", "Metal3")
+        links[("coll", n)].append(y)
+    for key, ys in links.items():
+        if not isinstance(key, str):
+            d.vwire(c, "Metal3", coll_x[key[1]], min(ys), max(ys))
+    # the dummy ring to vss: a stack from the centre tie up to the ring's Metal5 across the centre gap
+    x_vss = xa + 8.5
+    d.hwire(c, "Metal1", x_hand, x_vss, Y_PTAP, w=0.5)
+    d.via(c, x_vss, Y_PTAP, "Metal1", "Metal5")
+    return c
