@@ -6,13 +6,15 @@
 # ---- switch block: rows and channels, from the centre line outwards (p side; the n side is its mirror)
 TP = 0.64                  # track pitch: 0.30 wire, 0.40 via pads, > 0.21 apart (M3.b)
 Y_PTAP = 0.0               # substrate tie (vss) on the centre line, shared by both sides, between sump and sumn
-Y_A = 1.2                  # channel A: the NMOS switches' source/drain tracks, summing node nearest the tie
+Y_A = 1.2                  # channel A: the NMOS switches' source/drain tracks
 Y_N = 7.4                  # NMOS row, active bottom edge, gates on the far side from channel A
 Y_G = 9.8                  # channel G: gate tracks (phases and rail-select lines), between the two rows
 Y_P = 18.6                 # PMOS row, active bottom edge, gates facing channel G
 Y_B = 21.4                 # channel B: the PMOS switches' source/drain tracks
 Y_NTAP = 27.4              # well tie (avdd) along the outer edge, inside the NWell
-A_ROLES = ["sump", "outp", "r1p", "l1p", "vin", "vcm", "gpp", "gnp", "holdb"]
+# no plate's track beside its capacitor's other plate (that would add to C1 or C2 alone): sump between the tie
+# and vcm, outp between vcm and holdb (static), r1p between holdb and vin, l1p between vin and gpp
+A_ROLES = ["sump", "vcm", "outp", "holdb", "r1p", "vin", "l1p", "gpp", "gnp"]
 B_ROLES = A_ROLES
 G_ROLES = ["p1d", "p1", "p2", "gnp", "v", "p2db", "hold", "p2d", "holdb", "gpp", "p2b", "p1b", "p1db"]
 X_TRK = 0.3                # left end of the port tracks (the edge facing ota1)
@@ -57,18 +59,27 @@ GAP = 3.5                  # MIM to MIM where one row's top-plate stubs pass: st
 #                            from the next top plate (TM1.b)
 STUB_Y = 1.15              # top-plate stub via, beyond the MIM edge: its Metal5 pad 0.24 from the plate (M5.b)
 XS_TOP, XS_BOT = 3.0, 6.0  # the same two connection points on every unit: top-plate stub, bottom-plate via
-LANE0, LANE_P = 1.0, 0.8   # Metal2 lanes under each row, from its outer edge inwards
-LANES = ["sump", "sumn", "l1p", "l1n", "outp", "outn", "r1p", "r1n"]   # first four reached by the top-plate jog
-COLL0 = 0.8                # first collector (Metal3) under the left dummy column, LANE_P apart
+LANE0, LANE_P = 0.5, 0.64  # Metal2 lanes under each row, from its outer edge inwards
+# a vss shield between every two signal lanes (and collectors): no lane runs beside another net's lane, so a
+# unit's top-to-bottom wiring capacitance is its own stub and jog, alike on every unit; the top plates' lanes first
+LANES = ["sump", "vss", "sumn", "vss", "l1p", "vss", "l1n", "vss", "outp", "vss", "outn", "vss", "r1p", "vss",
+         "r1n"]
+TOP_LANES = 4              # the jog reaches the fourth top-plate lane on every unit
+COLLS = ["vss", "l1p", "vss", "r1p", "vss", "sump", "vss", "outp", "vss", "outn", "vss", "sumn", "vss", "r1n",
+         "vss", "l1n", "vss"]  # Metal3 collectors under the left dummy column, LANE_P apart, from its left edge
 # active units, top row first: p = C2p (sump/outp), n = C2n, A = C1p (l1p/r1p), B = C1n. Each set is point
 # symmetric about the array's centre (unit (c, r) and (4 - c, 3 - r) alike), so every centroid is the centre and
-# a linear gradient cancels in C1p:C2p and C1n:C2n; C1p and C1n sit crosswise in the middle, C2p and C2n
-# interleaved round them
-ARRAY = ["npnnp",
-         "pBpAn",
-         "nApBp",
-         "pnnpn"]
+# a linear gradient cancels in C1p:C2p and C1n:C2n. C2p and C2n in a checkerboard (no unit beside one of its
+# own set), C1 down the centre column (C1p at its ends, C1n in its middle): every C1 unit has one C2p and one
+# C2n beside it, so the plates' side coupling is alike for both sides
+ARRAY = ["npAnp",
+         "pnBpn",
+         "npBnp",
+         "pnApn"]
 NETS = {"p": ("sump", "outp"), "n": ("sumn", "outn"), "A": ("l1p", "r1p"), "B": ("l1n", "r1n")}
+
+
+from draw import PAD  # noqa: E402
 
 
 def draw(d):
@@ -146,7 +157,9 @@ def draw(d):
         link_x[a] = link_x[b]
     x_hand = x_link0 + len(LINKS) * LP + 0.4       # channel tracks step up to Metal4 for the array
     xa = x_hand + 1.4                              # left MIM edge of the array's first (dummy) column
-    coll_x = {n: xa + COLL0 + k * LANE_P for k, n in enumerate(ARRAY_NETS)}
+    coll_xs = [xa - 0.2 + k * LANE_P for k in range(len(COLLS))]
+    coll_x = {n: x for n, x in zip(COLLS, coll_xs) if n != "vss"}
+    x_vss = coll_xs[0]
 
     # ---- channel tracks, their ports, links and hand-offs to the array
     links = {}
@@ -213,10 +226,10 @@ def draw(d):
                     d.rect(c, "Metal5", x0 - 0.6, y0 + UNIT + 0.6, x0 + UNIT + 0.6, y1 - 0.6)
                 continue
             top, bot = NETS[ARRAY[4 - k][col - 1]]
-            lane_y = {n: y_out - s * (LANE0 + i * LANE_P) for i, n in enumerate(LANES)}
+            lane_y = {n: y_out - s * (LANE0 + i * LANE_P) for i, n in enumerate(LANES) if n != "vss"}
             # top plate: Metal4 jog, always to the last top-plate lane (every unit alike), via to its own lane
             d.via(c, xs, ys, "Metal4", "TopMetal1")
-            d.vwire(c, "Metal4", xs, ys, lane_y[LANES[3]])
+            d.vwire(c, "Metal4", xs, ys, lane_y[[n for n in LANES if n != "vss"][TOP_LANES - 1]])
             d.via(c, xs, lane_y[top], "Metal2", "Metal4")
             # bottom plate: a via stack from the plate straight down to its lane
             d.via(c, x0 + XS_BOT, lane_y[bot], "Metal2", "Metal5")
@@ -224,15 +237,30 @@ def draw(d):
                 ln = lanes.setdefault((k, n), [lane_y[n], xv])
                 ln[1] = max(ln[1], xv)
     # lanes to the collectors under the left dummy column, the collectors to the hand-offs
+    shield_ys = [0.0]
     for (k, n), (y, xmax) in lanes.items():
         d.hwire(c, "Metal2", coll_x[n], xmax, y)
         d.via(c, coll_x[n], y, "Metal2", "Metal3")
         links[("coll", n)].append(y)
+    for k in range(1, 5):
+        y0, s = row_y(k)
+        y_out = y0 + UNIT if s > 0 else y0
+        xmax = max(v[1] for kk, v in lanes.items() if kk[0] == k)
+        for i, n in enumerate(LANES):
+            if n == "vss":
+                y = y_out - s * (LANE0 + i * LANE_P)
+                shield_ys.append(y)
+                d.hwire(c, "Metal2", x_vss, xmax, y)
+                for xv, nv in zip(coll_xs, COLLS):
+                    if nv == "vss":
+                        d.via(c, xv, y, "Metal2", "Metal3")
     for key, ys in links.items():
         if not isinstance(key, str):
-            d.vwire(c, "Metal3", coll_x[key[1]], min(ys), max(ys))
+            d.vwire(c, "Metal3", coll_x[key[1]], min(ys), max(ys), w=PAD)   # as wide as its pads: no notch
+    for xv, nv in zip(coll_xs, COLLS):
+        if nv == "vss":
+            d.vwire(c, "Metal3", xv, min(shield_ys), max(shield_ys), w=PAD)
     # the dummy ring to vss: a stack from the centre tie up to the ring's Metal5 across the centre gap
-    x_vss = xa + 8.5
     d.hwire(c, "Metal1", x_hand, x_vss, Y_PTAP, w=0.5)
     d.via(c, x_vss, Y_PTAP, "Metal1", "Metal5")
     return c
