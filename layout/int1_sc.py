@@ -4,7 +4,7 @@
 # collectors, Metal4 links and plate jogs, Metal5 / TopMetal1 the plates.
 
 # ---- switch block: rows and channels, from the centre line outwards (p side; the n side is its mirror)
-TP = 0.64                  # track pitch: 0.30 wire, 0.40 via pads, > 0.21 apart (M3.b)
+TP = 0.64                  # track pitch: 0.40 wires (as wide as the via pads), 0.24 apart (M3.b 0.21)
 Y_PTAP = 0.0               # substrate tie (vss) on the centre line, shared by both sides, between sump and sumn
 Y_A = 1.2                  # channel A: the NMOS switches' source/drain tracks
 Y_N = 7.4                  # NMOS row, active bottom edge, gates on the far side from channel A
@@ -46,7 +46,9 @@ LOCAL = {"na_p", "no_p", "nb_n", "nc_p"}
 PORTS_LEFT = {"A": ["sump", "outp", "vin", "vcm", "sumn", "outn"],
               "G": ["p1", "p1b", "p2", "p2b", "p1d", "p1db", "p2d", "p2db", "hold", "v", "vb"]}
 ARRAY_NETS = ["l1p", "r1p", "sump", "outp", "outn", "sumn", "r1n", "l1n"]
-# vertical links between the channels, right of the devices; the n-side rail lines share the p side's columns
+# vertical links between the channels on Metal4, over the rail logic (slots 5 on); the n side's rail lines
+# share the p side's columns
+LINK_SLOT = 5
 LINKS = ["vin", "gpp", "gnp", "holdb", "vcm", "hold", "p2db", "p2d", "p1db", "p1d", "p2b", "p2", "p1b", "p1"]
 LINK_ALIAS = {"gpn": "gpp", "gnn": "gnp"}
 LP = 0.8                   # link pitch, Metal4
@@ -151,11 +153,11 @@ def draw(d):
                         stub(sx, ymid, yt)
 
     # ---- array geometry (needed for the tracks' right ends)
-    x_link0 = x_end + 1.0
+    x_link0 = X_DEV + LINK_SLOT * SLOT + 0.4        # over the rail logic, away from the summing-node switches
     link_x = {n: x_link0 + k * LP for k, n in enumerate(LINKS)}
     for a, b in LINK_ALIAS.items():
         link_x[a] = link_x[b]
-    x_hand = x_link0 + len(LINKS) * LP + 0.4       # channel tracks step up to Metal4 for the array
+    x_hand = max(x_end, x_link0 + len(LINKS) * LP) + 0.4     # tracks step up to Metal4 for the array
     xa = x_hand + 1.4                              # left MIM edge of the array's first (dummy) column
     coll_xs = [xa - 0.2 + k * LANE_P for k in range(len(COLLS))]
     coll_x = {n: x for n, x in zip(COLLS, coll_xs) if n != "vss"}
@@ -171,7 +173,7 @@ def draw(d):
             d.label(c, "Metal3", X_PORT, y, net)
         if net in link_x:
             links.setdefault(net, []).append(y)
-            x1 = max(x1, link_x[net])
+            x0, x1 = min(x0, link_x[net]), max(x1, link_x[net])
             d.via(c, link_x[net], y, "Metal3", "Metal4")
         if net in coll_x:
             x1 = max(x1, x_hand)
@@ -179,7 +181,7 @@ def draw(d):
             d.hwire(c, "Metal4", x_hand, coll_x[net], y)
             d.via(c, coll_x[net], y, "Metal3", "Metal4")
             links.setdefault(("coll", net), []).append(y)
-        d.hwire(c, "Metal3", x0, x1, y)
+        d.hwire(c, "Metal3", x0, x1, y, w=PAD)     # as wide as its via pads: no notch between two of them
     for net, ys in links.items():
         if isinstance(net, str) and len(ys) > 1:
             d.vwire(c, "Metal4", link_x[net], min(ys), max(ys))
