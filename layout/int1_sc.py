@@ -2,6 +2,7 @@
 # common-centroid C1:C2 array with its dummy ring on the right. Origin: left edge, centre line (y = 0).
 # Layers: Metal1 device stripes and rails, Metal2 device stubs and array lanes, Metal3 channel tracks and array
 # collectors, Metal4 links and plate jogs, Metal5 / TopMetal1 the plates.
+from draw import PAD
 
 # ---- switch block: rows and channels, from the centre line outwards (p side; the n side is its mirror)
 TP = 0.64                  # track pitch: 0.40 wires (as wide as the via pads), 0.24 apart (M3.b 0.21)
@@ -45,7 +46,6 @@ N_OVERRIDE = {("XSrn", "vss"): "vcm", ("XSrp", "avdd"): "vcm"}   # XSrnn, XSrnp 
 LOCAL = {"na_p", "no_p", "nb_n", "nc_p"}
 PORTS_LEFT = {"A": ["sump", "outp", "vin", "vcm", "sumn", "outn"],
               "G": ["p1", "p1b", "p2", "p2b", "p1d", "p1db", "p2d", "p2db", "hold", "v", "vb"]}
-ARRAY_NETS = ["l1p", "r1p", "sump", "outp", "outn", "sumn", "r1n", "l1n"]
 # vertical links between the channels on Metal4, over the rail logic (slots 5 on); the n side's rail lines
 # share the p side's columns
 LINK_SLOT = 5
@@ -79,9 +79,6 @@ ARRAY = ["npAnp",
          "npBnp",
          "pnApn"]
 NETS = {"p": ("sump", "outp"), "n": ("sumn", "outn"), "A": ("l1p", "r1p"), "B": ("l1n", "r1n")}
-
-
-from draw import PAD  # noqa: E402
 
 
 def draw(d):
