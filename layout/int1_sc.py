@@ -61,14 +61,16 @@ GAP = 3.5                  # MIM to MIM where one row's top-plate stubs pass: st
 #                            from the next top plate (TM1.b)
 STUB_Y = 1.15              # top-plate stub via, beyond the MIM edge: its Metal5 pad 0.24 from the plate (M5.b)
 XS_TOP, XS_BOT = 3.0, 6.0  # the same two connection points on every unit: top-plate stub, bottom-plate via
-LANE0, LANE_P = 0.5, 0.64  # Metal2 lanes under each row, from its outer edge inwards
-# a vss shield between every two signal lanes (and collectors): no lane runs beside another net's lane, so a
-# unit's top-to-bottom wiring capacitance is its own stub and jog, alike on every unit; the top plates' lanes first
-LANES = ["sump", "vss", "sumn", "vss", "l1p", "vss", "l1n", "vss", "outp", "vss", "outn", "vss", "r1p", "vss",
-         "r1n"]
+LANE0, LANE_P = 0.3, 0.56  # Metal2 lanes under each row, from its outer edge inwards: 0.30 wires, 0.40 pads
+COLL_P = 0.64              # collector pitch, Metal3 0.40 wide
+# a vss shield on both sides of every signal lane (and collector): no lane runs beside another net's lane, so a
+# unit's top-to-bottom wiring capacitance is its own stub and jog, alike on every unit, and each lane sees the
+# same ground; the top plates' lanes first
+LANES = ["vss", "sump", "vss", "sumn", "vss", "l1p", "vss", "l1n", "vss", "outp", "vss", "outn", "vss", "r1p",
+         "vss", "r1n", "vss"]
 TOP_LANES = 4              # the jog reaches the fourth top-plate lane on every unit
 COLLS = ["vss", "l1p", "vss", "r1p", "vss", "sump", "vss", "outp", "vss", "outn", "vss", "sumn", "vss", "r1n",
-         "vss", "l1n", "vss"]  # Metal3 collectors under the left dummy column, LANE_P apart, from its left edge
+         "vss", "l1n", "vss"]  # Metal3 collectors under the left dummy column, COLL_P apart, from its left edge
 # active units, top row first: p = C2p (sump/outp), n = C2n, A = C1p (l1p/r1p), B = C1n. Each set is point
 # symmetric about the array's centre (unit (c, r) and (4 - c, 3 - r) alike), so every centroid is the centre and
 # a linear gradient cancels in C1p:C2p and C1n:C2n. C2p and C2n in a checkerboard (no unit beside one of its
@@ -156,18 +158,23 @@ def draw(d):
         link_x[a] = link_x[b]
     x_hand = max(x_end, x_link0 + len(LINKS) * LP) + 0.4     # tracks step up to Metal4 for the array
     xa = x_hand + 1.4                              # left MIM edge of the array's first (dummy) column
-    coll_xs = [xa - 0.2 + k * LANE_P for k in range(len(COLLS))]
+    coll_xs = [xa - 0.2 + k * COLL_P for k in range(len(COLLS))]
     coll_x = {n: x for n, x in zip(COLLS, coll_xs) if n != "vss"}
     x_vss = coll_xs[0]
 
     # ---- channel tracks, their ports, links and hand-offs to the array
+    # holdb's inverter is on the p side only: its source/drain tracks mirrored on the n side as bare wires, so
+    # that hold's release couples alike into r1p/outp and r1n/outn (common mode)
+    for (side, ch, i), (net, y, xs) in list(tracks.items()):
+        if net == "holdb" and ch in "AB" and (-side, ch, i) not in tracks:
+            tracks[(-side, ch, i)] = [net, -y, list(xs)]
     links = {}
     for (side, ch, i), (net, y, xs) in tracks.items():
         x0, x1 = min(xs), max(xs)
-        if net in PORTS_LEFT.get(ch, []) and (side, ch, i) == min(
-                k for k, v in tracks.items() if v[0] == net and k[1] == ch):
-            x0 = X_TRK
-            d.label(c, "Metal3", X_PORT, y, net)
+        if net in PORTS_LEFT.get(ch, []):
+            x0 = X_TRK     # every track of a port net to the edge (both sides alike), labelled once
+            if (side, ch, i) == min(k for k, v in tracks.items() if v[0] == net and k[1] == ch):
+                d.label(c, "Metal3", X_PORT, y, net)
         if net in link_x:
             links.setdefault(net, []).append(y)
             x0, x1 = min(x0, link_x[net]), max(x1, link_x[net])
@@ -237,14 +244,15 @@ def draw(d):
                 ln[1] = max(ln[1], xv)
     # lanes to the collectors under the left dummy column, the collectors to the hand-offs
     shield_ys = [0.0]
+    row_end = {k: max(v[1] for kk, v in lanes.items() if kk[0] == k) for k in range(1, 5)}
     for (k, n), (y, xmax) in lanes.items():
-        d.hwire(c, "Metal2", coll_x[n], xmax, y)
+        d.hwire(c, "Metal2", coll_x[n], row_end[k], y)    # every lane to the row's end: sump's as long as sumn's
         d.via(c, coll_x[n], y, "Metal2", "Metal3")
         links[("coll", n)].append(y)
     for k in range(1, 5):
         y0, s = row_y(k)
         y_out = y0 + UNIT if s > 0 else y0
-        xmax = max(v[1] for kk, v in lanes.items() if kk[0] == k)
+        xmax = row_end[k]
         for i, n in enumerate(LANES):
             if n == "vss":
                 y = y_out - s * (LANE0 + i * LANE_P)
@@ -259,6 +267,7 @@ def draw(d):
     for xv, nv in zip(coll_xs, COLLS):
         if nv == "vss":
             d.vwire(c, "Metal3", xv, min(shield_ys), max(shield_ys), w=PAD)
+    d.vwire(c, "Metal2", x_vss, min(shield_ys), max(shield_ys), w=PAD)   # the shields' ends joined on Metal2 too
     # the dummy ring to vss: a stack from the centre tie up to the ring's Metal5 across the centre gap
     d.hwire(c, "Metal1", x_hand, x_vss, Y_PTAP, w=0.5)
     d.via(c, x_vss, Y_PTAP, "Metal1", "Metal5")
