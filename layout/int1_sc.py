@@ -13,9 +13,9 @@ Y_G = 9.8                  # channel G: gate tracks (phases and rail-select line
 Y_P = 18.6                 # PMOS row, active bottom edge, gates facing channel G
 Y_B = 21.4                 # channel B: the PMOS switches' source/drain tracks
 Y_NTAP = 27.4              # well tie (avdd) along the outer edge, inside the NWell
-# no plate's track beside its capacitor's other plate (that would add to C1 or C2 alone): sump between the tie
-# and vcm, outp between vcm and holdb (static), r1p between holdb and vin, l1p between vin and gpp
-A_ROLES = ["sump", "vcm", "outp", "holdb", "r1p", "vin", "l1p", "gpp", "gnp"]
+# no plate's track near its capacitor's other plate (that would add to C1 or C2 alone): sump between the tie
+# and vcm, outp between vcm and holdb (static), r1p between holdb and vin, l1p at the far end, three tracks on
+A_ROLES = ["sump", "vcm", "outp", "holdb", "r1p", "vin", "gpp", "gnp", "l1p"]
 B_ROLES = A_ROLES
 G_ROLES = ["p1d", "p1", "p2", "gnp", "v", "p2db", "hold", "p2d", "holdb", "gpp", "p2b", "p1b", "p1db"]
 X_TRK = 0.3                # left end of the port tracks (the edge facing ota1)
