@@ -55,8 +55,8 @@ LP = 0.8                   # link pitch, Metal4
 
 # ---- the capacitor array: 5 x 4 units in common centroid inside a ring of dummies (7 x 6)
 UNIT = 9.1                 # cap_cmim 9.1 um square, 125.7 fF
-PX = 10.6                  # column pitch: Metal5 plates 10.3 wide, 0.3 apart (M5 space 0.21)
-GAP_MID = 1.5              # MIM to MIM across the centre line (no stubs there): Metal5 0.3 apart, TopMetal1 1.78
+PX = 11.3                  # column pitch: Metal5 plates 10.3 wide, 1.0 apart (from 0.3: outp-outn 23 to 14 fF)
+GAP_MID = 2.2              # MIM to MIM across the centre line (no stubs there): Metal5 1.0 apart, as the columns
 GAP = 3.5                  # MIM to MIM where one row's top-plate stubs pass: stub pad 1.97 beyond the MIM, 1.64
 #                            from the next top plate (TM1.b)
 STUB_Y = 1.15              # top-plate stub via, beyond the MIM edge: its Metal5 pad 0.24 from the plate (M5.b)
