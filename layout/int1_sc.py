@@ -61,7 +61,8 @@ GAP = 3.5                  # MIM to MIM where one row's top-plate stubs pass: st
 #                            from the next top plate (TM1.b)
 STUB_Y = 1.15              # top-plate stub via, beyond the MIM edge: its Metal5 pad 0.24 from the plate (M5.b)
 XS_TOP, XS_BOT = 3.0, 6.0  # the same two connection points on every unit: top-plate stub, bottom-plate via
-LANE0, LANE_P = 0.3, 0.56  # Metal2 lanes under each row, from its outer edge inwards: 0.30 wires, 0.40 pads
+LANE0, LANE_P = 0.3, 0.56  # Metal2 lanes under each row, from its outer edge inwards, 0.40 pads at the vias
+LANE_W = 0.2               # lanes and shields at the minimum width (M2.a): 0.36 apart, less capacitance to vss
 COLL_P = 0.64              # collector pitch, Metal3 0.40 wide
 # a vss shield on both sides of every signal lane (and collector): no lane runs beside another net's lane, so a
 # unit's top-to-bottom wiring capacitance is its own stub and jog, alike on every unit, and each lane sees the
@@ -246,7 +247,7 @@ def draw(d):
     shield_ys = [0.0]
     row_end = {k: max(v[1] for kk, v in lanes.items() if kk[0] == k) for k in range(1, 5)}
     for (k, n), (y, xmax) in lanes.items():
-        d.hwire(c, "Metal2", coll_x[n], row_end[k], y)    # every lane to the row's end: sump's as long as sumn's
+        d.hwire(c, "Metal2", coll_x[n], row_end[k], y, w=LANE_W)   # every lane to the row's end (sump's = sumn's)
         d.via(c, coll_x[n], y, "Metal2", "Metal3")
         links[("coll", n)].append(y)
     for k in range(1, 5):
@@ -257,7 +258,7 @@ def draw(d):
             if n == "vss":
                 y = y_out - s * (LANE0 + i * LANE_P)
                 shield_ys.append(y)
-                d.hwire(c, "Metal2", x_vss, xmax, y)
+                d.hwire(c, "Metal2", x_vss, xmax, y, w=LANE_W)
                 for xv, nv in zip(coll_xs, COLLS):
                     if nv == "vss":
                         d.via(c, xv, y, "Metal2", "Metal3")
