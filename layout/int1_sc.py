@@ -195,10 +195,10 @@ def draw(d):
     d.tap(c, "p", X_TRK, Y_PTAP - 0.25, x_hand, Y_PTAP + 0.25)
     d.label(c, "Metal1", X_PORT, Y_PTAP, "vss")
     for side in (1, -1):
-        d.tap(c, "n", X_TRK + 0.3, side * Y_NTAP - 0.25, x_end + 0.5, side * Y_NTAP + 0.25)
+        d.tap(c, "n", X_TRK + 0.4, side * Y_NTAP - 0.25, x_end + 0.5, side * Y_NTAP + 0.25)   # 0.7 in (NW.e1)
         d.via(c, X_AVDD, side * Y_NTAP, "Metal1", "Metal2")
         ylo, yhi = sorted((side * (Y_P - 1.0), side * (Y_NTAP + 0.9)))
-        d.rect(c, "NWell", X_TRK - 0.35, ylo, x_end + 1.15, yhi)
+        d.rect(c, "NWell", 0, ylo, x_end + 1.15, yhi)
     d.vwire(c, "Metal2", X_AVDD, -Y_NTAP, Y_NTAP, w=0.4)
     d.label(c, "Metal1", X_PORT + 0.4, Y_NTAP, "avdd")
     d.rect(c, "ThickGateOx", 0, -(Y_NTAP + 1.2), x_hand + 0.5, Y_NTAP + 1.2)
