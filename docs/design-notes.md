@@ -1333,3 +1333,28 @@ run's wall time (run folder's deck to its log; the switched runs' rusage analysi
   What is left: the switched rail's start at 1e-3 in both benches (a circuit fix), then the small benches
   (ota1_ac at ss_cold 594 s, pd 545 to 560 s, comp at ss_cold). The 240 core-minutes would need every bench at
   about half its cost (487 core-minutes now).
+
+## int1_sc drawn: the switches and the C1:C2 array (issue 7)
+
+Drawn by `layout/int1_sc.py` with the primitives of `layout/draw.py` (unchanged). Checked with `make layout &&
+signoff run signoff/int1.toml --only drc,lvs,pex` (helper branch hS, commit 8cf8b93, 2026-12-25): int1_sc's DRC
+no violation, LVS 58 devices and 19 ports match (the 22 dummy units dropped), extraction done, 931 fF of wiring;
+113.4 x 74.7 um (8476 um2). Figures below are from that extraction (flat, C only, Cw lines); none is simulated.
+- **Floorplan.** Ports on the left edge (facing ota1); C1p's switch set and its rail logic above the centre line,
+  C1n's the mirror below, one substrate tie on the centre line between sump's and sumn's tracks; the array right
+  of them: 5 x 4 units in a ring of 22 dummies (both plates on vss), C2p and C2n in a checkerboard, C1 down the
+  centre column (C1p at its ends, C1n in its middle), each set point symmetric about the centre. Every unit has the
+  same top-plate stub, Metal4 jog and bottom-plate via stack; its Metal2 lanes run with a vss shield on each side.
+- **First cut (commit cdf5071): wiring broke the ratio.** Unshielded lanes 0.5 um apart and each plate's track
+  next to its capacitor's other plate gave sump-outp 29.2 fF (3.7 fF a C2 unit) against l1p-r1p 14.6 fF (7.3 fF
+  a C1 unit), sump-sumn 20.1 fF, and l1p 6.7 fF to sumn against 2.3 fF to sump (C1p's units beside C2n's). Fixes:
+  vss shields between lanes and collectors, the checkerboard (each C1 unit beside one C2p and one C2n unit),
+  channel tracks reordered (no plate's track near its capacitor's other plate), bottom plates 1.0 um apart (0.3).
+- **Now (8cf8b93):** C2p's top-to-bottom wiring 14.8 fF (1.86 fF a unit), C1p's 3.6 fF (1.79 fF a unit); l1p to
+  sump 1.33 and to sumn 1.21 fF; sump-sumn 10.6, outp-outn 9.2, sump-outn 1.5 and sumn-outp 1.5 fF. Totals: sump
+  136, sumn 132, r1p 75, r1n 68, outp 139, outn 137 fF (to vss 95, 91, 54, 45, 95, 93 fF). sump to each phase
+  line, sumn's equal: p1 0.055, p1b 0.076, p1d 0.048, p1db 0.288, p2 0.064, p2b 0.087, p2d 0.054, p2db 0.054 fF;
+  hold 0.089 (sumn 0.059), holdb 0.169 (0.113), gpp 0.142 (gpn 0.153), gnp 0.092 (gnn 0.092), v 0.030 (vb 0.030).
+- **Open.** holdb's inverter is on the p side only (its tracks mirrored on the n side as bare wires, so hold's
+  release couples alike: r1p 4.38, r1n 4.32 fF); r1p to gpp/gnp 0.36/0.39 fF against r1n to gnn/gpn 0.33/0.20 fF.
+  The extracted cell is not simulated here (ota1_ac on the extracted pair is the lead's run).
