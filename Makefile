@@ -4,6 +4,7 @@
 #   make test   build everything from source, then `signoff run` on each configuration in signoff/
 #   make cosim  the wake-up control's d_cosim image (the long loop benches' view of its synchronous logic)
 #   make layout the first integrator's leaves ota1 and int1_sc drawn by layout/int1.py (build/gds)
+#   make layout-png  docs/int1_layout.png, the drawn pair for the docs (committed; layout/png.py)
 #   make rate   what a simulated microsecond of the whole loop costs, at tt and ss_cold (simulation budget)
 #   make r2     the whole loop at tt with vin at 2 % and 98 % of VDD (design review R2: OTA1's input common mode)
 SHELL := /bin/bash
@@ -14,19 +15,22 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export TMPDIR := /tmp
 
-.PHONY: all rtl cosim layout sim rate r2 test clean
+.PHONY: all rtl cosim layout layout-png sim rate r2 test clean
 
 all: rtl cosim layout
 
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
-LAYOUT_SRC := $(wildcard layout/*.py)
+LAYOUT_SRC := $(filter-out layout/png.py,$(wildcard layout/*.py))
 
 layout: build/gds/ota1.gds
 
 build/gds/ota1.gds: $(LAYOUT_SRC)
 	@mkdir -p build/gds
 	klayout -zz -r layout/int1.py
+
+layout-png: build/gds/ota1.gds layout/png.py
+	klayout -zz -r layout/png.py
 
 rtl: build/rtl/wake_ctrl.spice
 

@@ -29,11 +29,11 @@ def main():
     b = sc_layout.draw(d)
     write(d, a, os.path.join(OUT, "ota1.gds"))
     write(d, b, os.path.join(OUT, "int1_sc.gds"))
-    # int1 as the level above joins them: OTA1 left of the switch and capacitor network, summing nodes facing
+    # int1 as the level above joins them: OTA1 left of the switch and capacitor network, ports facing, centres level
     top = d.cell("int1")
     gap = 5.0
     d.place(top, a, 0, 0)
-    d.place(top, b, a.dbbox().right + gap - b.dbbox().left, a.dbbox().bottom - b.dbbox().bottom)
+    d.place(top, b, a.dbbox().right + gap - b.dbbox().left, a.dbbox().center().y - b.dbbox().center().y)
     write(d, top, os.path.join(OUT, "int1.gds"))
 
 
