@@ -1,7 +1,8 @@
 # BISMOD design notes
 
-Each design failure met on the way, with its cause and its fix. Figures name the run that made them; all are
-from the schematic (no block is drawn yet).
+Each design failure met on the way, with its cause and its fix. Figures name the run that made them and say
+whether they come from the schematic or from the extracted layout of the first integrator (drawn since issue 7;
+every other block is a schematic).
 
 ## Wake-up control
 
@@ -1334,7 +1335,93 @@ run's wall time (run folder's deck to its log; the switched runs' rusage analysi
   (ota1_ac at ss_cold 594 s, pd 545 to 560 s, comp at ss_cold). The 240 core-minutes would need every bench at
   about half its cost (487 core-minutes now).
 
-## int1_sc drawn: the switches and the C1:C2 array (issue 7)
+## The first integrator drawn (issue 7)
+
+**The script.** `make layout` runs `klayout -zz -r layout/int1.py` (KLAYOUT_PATH = the kit's klayout folder),
+which draws the two leaves with `layout/draw.py`'s primitives (the kit's nmosHV, pmosHV and cmim PCells placed one
+at a time, straight wires, via stacks, tie strips, port labels on metal) in `layout/ota1.py` and
+`layout/int1_sc.py`, and writes build/gds/ota1.gds, int1_sc.gds and int1.gds (the pair side by side as int1 joins
+them, for `make layout-png`, which renders docs/int1_layout.png; GDS and extraction output are built, never
+committed). A probe cell tried first (an nmosHV 8u/1u ng=2, a pmosHV in a drawn NWell with an n tie, a cmim unit,
+a dummy MOS on vss) passed DRC, LVS and extraction once a label's pin box lay inside its metal (Pin.e) and
+Metal1 kept 0.18 um from a gate bar (M1.b); it showed that LVS merges one-finger PCells into the schematic's ng
+device and drops a dummy whose terminals are all on vss, and that the extracted netlist carries the schematic's
+net names.
+
+**Checks** (`signoff run signoff/int1.toml --only drc,lvs,pex` on the merged commit e564831, 2026-12-25: DRC,
+LVS and extraction pass on both leaves; the helpers' runs of the same command on their branches gave the
+counts): DRC no violation (KLayout, one thread, 7 s); LVS ota1 60 devices and 14 ports match, int1_sc 58 devices
+and 19 ports match (its 22 dummy capacitor units dropped); extraction (C only) 543.6 fF of wiring in ota1 (its
+netlist keeps the input pair's two dummy MOS, all terminals on vss), 931.1 fF in int1_sc. ota1 62.8 x 139.3 um (8741 um2), int1_sc 113.4 x 74.7 um (8476
+um2); the pair about 181 x 139 um with the 5 um between them, against the plan's 140 x 140 um (the array's
+7 x 6 units with their dummy ring set int1_sc's width).
+
+**ota1's layout** (helper branch hO, commit 9ab95bc): rows of devices, each with its tie strip below and a Metal2
+channel above; signal nets up on Metal3 to their channel track, supply sources down on Metal1 to the tie; nets
+that span channels on Metal4 columns, the fold nodes, outputs and tail on the centre line in mirror pairs. Input
+pair: eight one-finger 10/1 units, ABBA ABBA, a dummy on vss at each end, a p-tie ring round it, the tail in the
+row below. Fold sources: each split in two five-finger halves, cross-coupled over two rows. Cascodes and sinks
+mirrored about the centre line. CMFB capacitors in one row (Cs outside, Cc inside, mirrored), the CMFB switches
+and the precharge logic in a band of their own below. Extracted wiring: fn 25.9 fF and fp 24.8 fF (the A units
+at the ABBA ends give fn the longer track), outp 24.4, outn 26.8, inp 15.7, inn 17.0, ctrl 45.0 fF; fn-fp 1.1,
+outp-outn 0.9, inp-inn 0.6 fF; outputs to p2 and p2b about 1 fF each (their CMFB switches), to other phase
+lines 0.4 fF or less. Not symmetric: the CMFB nets sap, san, sbp, sbn have their columns at the right margin.
+
+**C1:C2 from the extracted int1_sc** (`python3 scripts/c_ratio.py build/signoff/int1/netlists/int1_sc.spice`
+after the check above): 2 and 8 units of 82.81 um2 a side as drawn; wiring between each capacitor's own plates C1p
+3.58, C1n 3.98, C2p 14.84, C2n 15.17 fF; with 125.7 fF a unit, C1p:C2p = 0.249875 (-0.050 %) and C1n:C2n =
+0.250184 (+0.074 %). Wiring from a plate to vss or to other nets is parasitic-insensitive here and is not
+counted (the right plate and the summing node are both at vcm when switched).
+
+**ota1_ac: each state's load is now int1_sc itself.** The static states loaded OTA1 with the bench's own
+capacitors and switch resistors; they now hold an int1_sc instance (extracted once drawn) with its phase inputs
+at the state's levels. The first run of that bench (schematic, tt) gave a phase margin of 33.3 deg in hold and a
+phase-2 loop gain of 2.9 at 100 kHz against 231 before. Cause: in phase 2 C1p's left plate is on a rail and
+C1n's on vcm, so each state's differential test signal drives current into vcm, and all sixteen states shared
+one vcm node (1 kohm, 100 pF): every state's injection reached every other state's summing nodes. The old load
+model had both left plates on vcm, where the currents cancel. Fix: each state has its own vcm source (the
+product's 1 kohm with 100 pF, buffered from the shared vcm). After it, at tt:
+
+| figure (ota1_ac, tt) | schematic, old load model (commit 93045b1) | schematic, int1_sc load (e564831) | ota1 extracted, int1_sc schematic | both extracted (d88fac9's tree) |
+|---|---|---|---|---|
+| gain_db (least of states and input CM) | 74.84 | 74.84 | 74.84 | 74.84 |
+| pm_deg (least: hold) | 84.42 | 86.48 | 86.13 | 84.32 |
+| pm in phase 1 / phase 2, deg | | 90.81 / 90.70 | 90.57 / 90.71 | 88.62 / 89.74 |
+| loop UGF phase 1 / phase 2 / hold, MHz | | 36.2 / 23.2 / 25.1 | 33.4 / 20.8 / 22.9 | 19.2 / 13.0 / 15.4 |
+| gbw_mhz | | 70.9 | 58.5 | 58.6 |
+| pre_lo_valid_mv (R7: output CM at data-valid, precharged start) | 11.26 | 11.26 | | 23.35 |
+
+What moved and why: the gain is the OTA's own (the output resistance of its cascodes) and does not move. The
+loop's unity-gain frequency falls by about half once int1_sc is extracted: the outputs carry 139 fF (outp) and
+137 fF (outn) of wiring in int1_sc, 95 fF of it to vss from the vss shields that keep C1:C2 to its units, and
+ota1 adds about 25 fF on each output and each fold node. The margin rises with the lower crossing (the fold-node
+pole stays far above it) but the hold state's, set by the hold gates in series with C2's bypass, falls 2 deg.
+The precharged start's CM error at data-valid doubles with the extra output capacitance (no row judges it; R7's
+rows are pending as before). Every figure is from `signoff sim signoff/bismod.toml ota1_ac --corner tt`; the
+other corners are the CI run's.
+
+**int1_edges on the extracted int1_sc.** Extraction renumbers devices, so the bench's probes of C1p's
+right-plate switches by name (@n.xi1.xsc.xs2pn...) no longer exist. It is now a command bench:
+benches/int1_edges.py finds every device whose channel joins r1p and sump (or r1p and vcm) in int1_sc's netlist
+as simulated, writes the probes into the deck's two blocks, and runs it. At tt (`signoff sim ... int1_edges
+--corner tt`, d88fac9): q_loss_uv 5.8e-14 at vin 0.02 and 1.6e-13 at 0.98 (schematic, the same command on
+d6f7c0f: 3.5e-6 and 0.029); r1p 0.61 to 2.47 V at vin 0.98 (schematic -0.11 to 2.78 V). The drawn r1p carries
+75 fF of wiring (54 fF to vss), so it follows C1p's left plate by 250/(250 + 75) of the step and stays within the
+rails: no off switch conducts.
+
+**The loop at tt on the extracted pair.** LOOP_PLACEHOLDER
+
+**The planted layout fault.** tests/faults/int1_sc_r1p_by_phases.patch: in layout/int1_sc.py the p side's C1p
+right plate (r1p) is joined along the gate channel, between the p1d and p1 tracks, instead of along channel A,
+a slip in the track lists. It passes LVS (the copy's extraction, d88fac9: r1p-p1 6.00 fF, r1p-p1d 3.82 fF against
+0.075 and 0.045 fF on the clean layout, where r1n's are the same); the copy also has six Metal2 spacing errors
+(M2.b) where r1p's new stubs pass the gate stubs, which the faults check does not run. p1d falls while r1p floats
+(after p1 has opened its switch and before p2 closes the other), so about 3.8 fF x 3.3 V is trapped on r1p each
+cycle and delivered to sump in phase 2, on the p side only: an offset. `signoff sim signoff/bismod.toml offset
+--corner tt --samples 2` on a patched clean clone: offset_mv +105.3 and +110.3 (row offset: within +/-15 mV);
+the clean extracted pair, the same command: -3.60 and +3.39 mV. The fault entry names row offset.
+
+### int1_sc drawn: the switches and the C1:C2 array (issue 7)
 
 Drawn by `layout/int1_sc.py` with the primitives of `layout/draw.py` (unchanged). Checked with `make layout &&
 signoff run signoff/int1.toml --only drc,lvs,pex` (helper branch hS, commit 8cf8b93, 2026-12-25): int1_sc's DRC
