@@ -1,7 +1,8 @@
 # BISMOD: build, main job and tests.
 #   make rtl    synthesise the wake-up control to kit standard cells and write its SPICE netlist
 #   make sim    the main job: the whole modulator at the typical corner on one DC input (VIN_FRAC)
-#   make test   build everything from source, then `signoff run` on each configuration in signoff/
+#   make test   build everything from source, then `signoff run` on each configuration in signoff/ (bismod in
+#               the foreground, the others side by side with it)
 #   make cosim  the wake-up control's d_cosim image (the long loop benches' view of its synchronous logic)
 #   make layout the first integrator's leaves ota1 and int1_sc drawn by layout/int1.py (build/gds)
 #   make layout-png  docs/int1_layout.png, the drawn pair for the docs (committed; layout/png.py)
@@ -57,10 +58,18 @@ r2: rtl cosim
 	signoff sim signoff/bismod.toml loop_dc --corner tt --at vin_frac=0.02,0.98
 
 test: rtl cosim layout
-	@set -o pipefail; status=0; \
-	for c in $(CONFIGS); do \
-	  echo "=== signoff run $$c"; \
-	  signoff run $$c || status=1; \
+	@set -o pipefail; status=0; mkdir -p build; \
+	for c in $(filter-out signoff/bismod.toml,$(CONFIGS)); do \
+	  n=$$(basename $$c .toml); \
+	  ( signoff run $$c > build/$$n.signoff.log 2>&1; echo $$? > build/$$n.signoff.rc ) & \
+	done; \
+	echo "=== signoff run signoff/bismod.toml (the other configurations side by side, their output after it)"; \
+	signoff run signoff/bismod.toml || status=1; \
+	wait; \
+	for c in $(filter-out signoff/bismod.toml,$(CONFIGS)); do \
+	  n=$$(basename $$c .toml); \
+	  echo "=== signoff run $$c"; cat build/$$n.signoff.log; \
+	  [ "$$(cat build/$$n.signoff.rc 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	echo "=== run time of each bench run (wall seconds, from its deck to its log's last write; one core a run)"; \
 	total=0; \

@@ -4,8 +4,10 @@ BISMOD is a hard macro for the diagnostics monitor of an IHP SG13G2 optical tran
 single-bit, switched-capacitor delta-sigma modulator (the CIFB loop, a1 = b1 = a2 = 1/4, c1 = 1/3) that
 converts a single-ended input of 0 to AVDD against AVDD as its reference, aims at 86 dB SNDR in a 1 kHz band at
 a 1 MHz clock, sleeps between readings and wakes to a valid bit stream a fixed 18 clock cycles after `en`.
-It is designed on sg13_hv devices, cap_cmim capacitors and rppd resistors (no block is laid out yet), with its
-wake-up control in the kit's standard cells on a 1.2 V supply.
+It is designed on sg13_hv devices, cap_cmim capacitors and rppd resistors, with its wake-up control in the kit's
+standard cells on a 1.2 V supply. Its first integrator (OTA1 with its common-mode feedback, and its switches and
+C1:C2 array) is drawn and every bench that holds it simulates its extracted layout; the other leaves are
+schematics.
 
 What sets it apart: a ratiometric pseudo-differential first integrator (C1p samples the input in phase 1 and
 the rail that the bit selects in phase 2, so b1 = a1 by construction; C1n samples vcm in both phases) and a
@@ -39,6 +41,15 @@ ready, and the isolation that keeps pd = hold = 1 and dout = valid = 0 while the
 `rtl/wake_ctrl.sv`, synthesised by
 `make rtl` to the kit's standard cells and written as SPICE by `scripts/netlist2spice.py` (its output,
 `build/rtl/wake_ctrl.spice`, is built, not committed).
+
+![The first integrator drawn: ota1 (left) and int1_sc (right)](docs/int1_layout.png)
+
+The first integrator drawn (`make layout-png`, from the GDS that `make layout` builds): `ota1` (left, 62.8 x
+139.3 um: input pair in common centroid with dummies and a guard ring, fold sources cross-coupled, cascodes and
+sinks mirrored, the CMFB capacitors below) and `int1_sc` (right, 113.4 x 74.7 um: C1p's switches and rail logic
+above C1n's mirror image, then the C1:C2 array of 2 + 8 units a side in common centroid inside a ring of dummy
+units). Each is a cell of its own, drawn by `layout/int1.py` with `layout/ota1.py` and `layout/int1_sc.py` on the
+kit's PCells, and checked by DRC, LVS and extraction under `signoff/int1.toml`.
 
 ## Results
 
@@ -108,7 +119,8 @@ Two commands, from the project's root:
     make test    # builds everything from source, runs `signoff run` on each configuration in signoff/,
                  # then prints signoff/pending
 
-`make sim VIN_FRAC=0.6` converts another DC input; `make r2` runs the loop at vin 2 % and 98 % of VDD (design
+`make layout` draws the first integrator's leaves into build/gds (the main job and the tests build it first);
+`make layout-png` renders the picture above. `make sim VIN_FRAC=0.6` converts another DC input; `make r2` runs the loop at vin 2 % and 98 % of VDD (design
 review R2; last run as a scratch entry of the same deck on commit 1efe60b). `make rate` measures what a simulated
 microsecond of the whole loop costs at tt and ss_cold (figures above and in the design notes). A whole `loop_dc` run took 1932 to 2050 s of analysis with eight runs on the machine (CI run
 of commit 07fae51); `make sim` (vin 0.3 VDD, tt) has not been run on this commit, and a run that stops
@@ -119,8 +131,10 @@ of commit 07fae51); `make sim` (vin 0.3 VDD, tt) has not been run on this commit
 - `signoff`, the project's sign-off command, is a tool that this project needs (`signoff help`). Only a last
   line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending
   list.
-- ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (models, standard-cell SPICE and Liberty), Yosys (with
-  read_slang built in) for the logic, Python 3 with NumPy for the benches' post scripts, GNU make.
+- ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (models, standard-cell SPICE and Liberty, the KLayout
+  PCells and DRC deck), KLayout (the layout script and its picture), Magic and Netgen (which signoff runs for
+  LVS and extraction), Yosys (with read_slang built in) for the logic, Python 3 with NumPy for the benches'
+  post scripts, GNU make.
 - `.ci/run` installs what is missing (make, NumPy), checks the rest, and calls `make test`.
 
 ## Conditions of use

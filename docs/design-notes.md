@@ -1411,6 +1411,12 @@ rails: no off switch conducts.
 
 **The loop at tt on the extracted pair.** LOOP_PLACEHOLDER
 
+**The planted circuit fault, now on a drawn cell.** tests/faults/ota1_cascode_triode.patch swapped MNBC's width
+and length in cells/ota1.spice; with ota1 simulated from its layout, that patch alone would only break LVS. It now
+makes the same slip in layout/ota1.py's MNBC too (the fault's build is `make layout`): on a clean clone
+of 6f1b716 with the same two edits, `signoff run signoff/int1.toml --only drc,lvs,pex` passes, and `signoff sim signoff/bismod.toml
+ota1_ac --corner tt` gives gain_db -142.7 (row ota1_gain: at least 60 dB).
+
 **The planted layout fault.** tests/faults/int1_sc_r1p_by_phases.patch: in layout/int1_sc.py the p side's C1p
 right plate (r1p) is joined along the gate channel, between the p1d and p1 tracks, instead of along channel A,
 a slip in the track lists. It passes LVS (the copy's extraction, d88fac9: r1p-p1 6.00 fF, r1p-p1d 3.82 fF against

@@ -33,7 +33,7 @@ the runs before, are in the design notes.
 | R13 | runs stop at slow ramps through logic thresholds | every long run ends at every corner | the CI run of 07fae51: every long run ended at every corner (eight loop_dc, eight wake_cells, twenty offset samples, pd at two corners). Stops found this round: wake_cells at 1e-3 at the kit clock gate's edge (fixed by ck1 10 fF on a branch) and at the switched rail's start in wake B (open); loop_dc at tt, vin 0.75, 20 ns after the second wake's en rise with ck1 at 10 fF (CI run of 15a42dd, not dissected; the change reverted): design notes |
 | R14 | a separate wake bench doubles the long runs | the wake rows are figures of `loop_dc` (both wakes, then 400 cycles) | the CI run: both wakes in every loop_dc run, 17.302 to 17.305 us (row wake_time met); wake_err_pct 0.33 (vin 0.25) and 0 (0.75) (row wake_dc_error met) |
 | R15 | a planted fault can run past its time-out | every analysis of `ota1_ac` and `ota2_ac` bounded by count | the CI run: the planted fault caught at all four corners, gain_db -145.5 to -154.0 dB, 121 to 146 s a run; the unpatched `ota1_ac` 164 to 574 s a run |
-| R16 | a flat drawn first integrator leaves OTA1's rows nothing to probe | ota1 and int1_sc drawn as two leaves | not drawn yet (pending `layout_int1`) |
+| R16 | a flat drawn first integrator leaves OTA1's rows nothing to probe | ota1 and int1_sc drawn as two leaves (layout/int1.py), each with its own cell, ports and extracted netlist; ota1_ac loads the extracted OTA1 with the extracted int1_sc in each state | drawn: DRC clean, LVS match, extracted (signoff/int1.toml, commit e564831); ota1_ac at tt on the extracted pair: gain 74.84 dB, phase margin 84.32 deg (design notes, "The first integrator drawn"); every corner in the CI run |
 
 ## Cases of the second review
 
