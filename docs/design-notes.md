@@ -1400,6 +1400,13 @@ The precharged start's CM error at data-valid doubles with the extra output capa
 rows are pending as before). Every figure is from `signoff sim signoff/bismod.toml ota1_ac --corner tt`; the
 other corners are the CI run's.
 
+**ota1_ac's time on the extracted pair.** In the clean-clone CI run of e8c3836 (2026-12-25, signoff/int1.toml
+side by side with signoff/bismod.toml's eight loop runs) ota1_ac at ss_cold had printed its gain (74.01 dB) and
+phase margin (84.75 deg) but was still in the swing sweep's gmin stepping at 30 minutes, the default limit, and
+the run was stopped: rows int1_ota_gain and int1_ota_pm had no value at ss_cold. The same bench on the schematic
+took 594 s at ss_cold (CI run of 07fae51); tt, ss_hot and ff_hot took about 14 minutes on the extracted pair.
+Both configurations now give ota1_ac 60 minutes. The sweep's cost on the extracted OTA is open (R17).
+
 **int1_edges on the extracted int1_sc.** Extraction renumbers devices, so the bench's probes of C1p's
 right-plate switches by name (@n.xi1.xsc.xs2pn...) no longer exist. It is now a command bench:
 benches/int1_edges.py finds every device whose channel joins r1p and sump (or r1p and vcm) in int1_sc's netlist
