@@ -15,17 +15,17 @@
 * bias errors at hold release and at data-valid (R7), the summing-node common-mode range (R2), the DC estimate
 * with its R5 self-checks; this deck prints power_uw over the 400 cycles.
 * Time step (the architecture, "Simulation budget"; design notes): the power-up (supply ramps, reference start,
-* first pd release) at reltol 1e-4, then reltol 1e-3 from 6 us, then the edges' truncation-error tolerance xtrtol
-* 12 (7 before) from tsw2, after the second wake's data-valid; each kept because the loop agrees with it at every
-* corner (design notes: "reltol switch against 1e-4 at every corner"; "Sixth round", xtrtol 12). xtrtol 20 agreed
-* over 60 cycles but stopped two of eight 400-cycle runs at the end of OTA1's slew (design notes, "R19 and R17").
+* first pd release) at reltol 1e-4, then reltol 1e-3 from 6 us, kept because the loop agrees with it at every
+* corner (design notes: "reltol switch against 1e-4 at every corner"); the edges' truncation-error tolerance at
+* ngspice's 7 throughout. xtrtol 12 after the second data-valid agreed on the schematic, but on the extracted
+* first integrator it stopped the run at tt, vin 0.25 at 460.51 us (design notes, "The first integrator drawn");
+* xtrtol 20 stopped two of eight schematic runs at the end of OTA1's slew (design notes, "R19 and R17").
 .param vin_frac=0.25
 .param tclk0=1u
 .param ten1=2.7u
 .param toff=30.3u
 .param ten2=40.7u
 .param tstop=462u
-.param tsw2={ten2+18.5u}
 .include benches/fixture_cosim.inc
 Vrst rst_s 0 pwl(0 0 0.8u 0 0.802u {dvdd})
 Ven en_s 0 pwl(0 0 {ten1} 0 {ten1+2n} {dvdd} {toff} {dvdd} {toff+2n} 0 {ten2} 0 {ten2+2n} {dvdd})
@@ -39,15 +39,10 @@ Vvin vin_s 0 pwl(0 0 {tdv} 0 {tdv+tramp} {vin_frac*vdd})
 .csparam vddp={vdd}
 .csparam dvddp={dvdd}
 .csparam t_valid2={ten2+19u}
-.csparam tsw2p={tsw2}
 .control
 stop when time > 6u
 run
 option reltol=1e-3
-delete all
-stop when time > $&tsw2p
-resume
-set xtrtol=12
 delete all
 resume
 * power while converting: the 400 cycles after the second data-valid

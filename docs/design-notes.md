@@ -1416,7 +1416,30 @@ d6f7c0f: 3.5e-6 and 0.029); r1p 0.61 to 2.47 V at vin 0.98 (schematic -0.11 to 2
 75 fF of wiring (54 fF to vss), so it follows C1p's left plate by 250/(250 + 75) of the step and stays within the
 rails: no off switch conducts.
 
-**The loop at tt on the extracted pair.** LOOP_PLACEHOLDER
+**The loop on the extracted pair: a stop at xtrtol 12.** In the clean-clone CI run of e8c3836 the eight
+loop_dc runs took 2674 to 2897 s of analysis (1932 to 2050 s on the schematic, CI run of 07fae51) and seven
+ended; the run at tt, vin 0.25 stopped with "timestep too small" at 460.51 us, 10 ns after a clock edge in the
+last of the 401 cycles the post script needs (its loop.dat, written after the stop, shows x1, x2, the summing
+nodes and the bias at their usual values up to the stop: nothing there names the node; the rerun with every node
+saved, which would, was not made in this session). xtrtol 12 was kept because the loop agreed with it at every
+corner on the schematic; on the extracted first integrator it has not, so loop_dc is back at ngspice's xtrtol 7
+after the second data-valid (about 25 % more points a cycle on the schematic). The stop itself is not dissected.
+The seven runs that ended (extracted, CI run of e8c3836; the schematic's from the CI run of 07fae51):
+
+| corner, vin | err_pct | dc_est_err_pct | coef_err_pct | a1_fit / b1_fit | cm_err_mv | wake_us |
+|---|---|---|---|---|---|---|
+| tt 0.75 (schematic) | 0 | 0.026 | 0.20 | 0.24976 / 0.24949 | 22.5 | 17.30 |
+| tt 0.75 (extracted) | 0.25 | 0.134 | 1.00 | 0.24749 / 0.24881 | 20.3 | 17.30 |
+| ss_hot 0.25 / 0.75 | 0 / 0.25 | 0.122 / 0.118 | 0.91 / 0.92 | 0.24771 / 0.24893 | 17.5 / 17.2 | 17.30 |
+| ss_cold 0.25 | 0.25 | 0.118 | 0.92 | 0.24771 / 0.24890 | 18.2 | 17.30 |
+| ff_hot 0.25 / 0.75 | 0 / 0.25 | 0.162 / 0.143 | 1.10 / 1.10 | 0.24725 / 0.24888 | 26.4 / 23.6 | 17.30 |
+
+What moved: the fitted a1 fell by about 1 % and b1 by about 0.5 % on the extracted pair, at every corner, while
+C1:C2 from the extracted capacitors is within 0.07 % of 1/4; the fit's coefficient error rose from 0.2 to about
+1 % (limit 5 % at tt) and the DC estimate's error from 0.03-0.09 to 0.12-0.16 % FS. The capacitance that the
+extraction adds on the outputs and summing nodes (about 140 fF each in int1_sc, 95 fF of it to the vss shields)
+is the change; which path takes the 0.5 % that separates a1 from b1 (the rail-select side's coupling into the
+summing nodes is the first suspect) is not yet measured.
 
 **The planted circuit fault, now on a drawn cell.** tests/faults/ota1_cascode_triode.patch swapped MNBC's width
 and length in cells/ota1.spice; with ota1 simulated from its layout, that patch alone would only break LVS. It now
