@@ -4,9 +4,10 @@
 * vcm - 0.45, vcm, vcm + 0.6 V: R2's plan of -0.4 to +0.6 V, widened below to the -0.424 V that the summing nodes
 * reach at the end of a phase in the loop at vin 0.98 VDD, design notes, R2) and ota1_pm (pm_deg, least phase
 * margin over the three states, R4).
-* Two circuits, one after the other (R17): this deck's clocked transient (five int1 copies), then the static
-* states (benches/ota1_ac_states.cir: sixteen OTAs on their networks), which the control section puts behind
-* this run's own header (benches/ota1_ac_states.sh) and loads with `source`. With both in one circuit every
+* Three circuits, one after the other (R17): this deck's clocked transient (five int1 copies), then the static
+* states (benches/ota1_ac_states.cir: thirteen OTAs, each on its int1_sc), then the servo copies for the swing
+* (benches/ota1_ac_swing.cir), which the control section puts behind this run's own header
+* (benches/ota1_ac_states.sh) and loads with `source`. With both in one circuit every
 * transient point evaluated the static OTAs and every .op, AC, sweep and step point the clocked copies.
 * Bias (R20): every OTA takes its ib from the reference leaf (ref) at the corner, pd low through 1 kohm; each
 * ref's ib1 and ib2 (equal mirrors) bias two OTA copies, a spare output a diode-connected PMOS 4/2 um (an OTA's
@@ -548,6 +549,38 @@ if nopm = 0
   echo "ugf_hold_mhz = $&ugf_hold_mhz"
 end
 
+* ---- closed-loop step (phase 1), from the .op of the static states: overshoot of the differential output.
+* Time step at most 2 ns (left free it took 510 points and read 1.6 % against 0.26 % with small steps); at most
+* 6000 accepted points.
+stop after 6000
+tran 1n 3u 0 2n
+delete all
+let nst = length(time)
+let tst = time[nst-1]
+echo "step transient: $&nst points to $&tst s"
+if tst < 2.99e-6
+  echo "error: the step transient ended at $&tst s: no overshoot figure"
+  quit
+end
+let sd = v(xstep.ap) - v(xstep.an)
+meas tran s0 find sd at=0.99u
+meas tran s1 find sd at=3u
+meas tran smin min sd from=1u to=3u
+meas tran smax max sd from=1u to=3u
+if s1 < s0
+  let step_overshoot_pct = 100*(s1 - smin)/(s0 - s1)
+else
+  let step_overshoot_pct = 100*(smax - s1)/(s1 - s0)
+end
+echo "step_overshoot_pct = $&step_overshoot_pct"
+* ---- the third circuit: the servo copies (benches/ota1_ac_swing.cir) behind this run's own header, after the
+* static states' analyses (each sweep point solves only the three copies and their bias)
+shell sh $ROOT/benches/ota1_ac_states.sh swing
+source ota1_ac_swing.sp
+option method=gear reltol=1e-4 noopiter itl1=100 itl2=50 itl4=10
+optran 0 1 1 0 1u 0
+alter vk_p1 dc = $k_p1
+
 * ---- open-loop gain against output swing (servo), input CM vcm - 0.45, vcm, vcm + 0.6 V (from the .op above),
 * one servo copy each (xs1, xs2, xs3). Each sweep starts at zero swing (the .op's point) and walks out to +1.6 V,
 * then a second one to -1.6 V: continuation from a solved point keeps Newton on the servo's high loop gain. Two
@@ -699,29 +732,6 @@ if $swok = 1
   echo "ein_cubic_uv = $&ein_cubic_uv"
 end
 
-* ---- closed-loop step (phase 1), from the .op of the static states: overshoot of the differential output.
-* Time step at most 2 ns (left free it took 510 points and read 1.6 % against 0.26 % with small steps); at most
-* 6000 accepted points.
-stop after 6000
-tran 1n 3u 0 2n
-delete all
-let nst = length(time)
-let tst = time[nst-1]
-echo "step transient: $&nst points to $&tst s"
-if tst < 2.99e-6
-  echo "error: the step transient ended at $&tst s: no overshoot figure"
-  quit
-end
-let sd = v(xstep.ap) - v(xstep.an)
-meas tran s0 find sd at=0.99u
-meas tran s1 find sd at=3u
-meas tran smin min sd from=1u to=3u
-meas tran smax max sd from=1u to=3u
-if s1 < s0
-  let step_overshoot_pct = 100*(s1 - smin)/(s0 - s1)
-else
-  let step_overshoot_pct = 100*(smax - s1)/(s1 - s0)
-end
-echo "step_overshoot_pct = $&step_overshoot_pct"
+
 .endc
 .end

@@ -1,5 +1,5 @@
 * ota1_ac's static states: OTA1 on the first integrator's network in phase 1, phase 2 and hold, for the .op, the
-* AC runs, the swing sweeps and the closed-loop step. Not a deck of its own: ota1_ac's control section puts it
+* AC runs and the closed-loop step. Not a deck of its own: ota1_ac's control section puts it
 * behind the run's own header (the corner's models, temperature and supply, and the leaf cells) as a second
 * circuit, so that the clocked transient does not carry these sixteen OTAs and the .op, AC, swing and step
 * analyses do not carry the clocked copies (R17). Each OTA is biased by the reference leaf (R20): one ref a pair
@@ -17,8 +17,6 @@ Vs_p1 vs_p1 0 {vdd/2}
 Vs_p2 vs_p2 0 {vdd/2}
 Vs_lo vs_lo 0 {vdd/2-0.45}
 Vs_hi vs_hi 0 {vdd/2+0.6}
-Vs_sw vs_sw 0 {vdd/2}
-Vtgt tgt 0 0
 * CMFB charge offsets k for phase 1, phase 2 and hold's phase 2 (set from the transient)
 Vk_p1 vk_p1 0 0
 Vk_p2 vk_p2 0 0
@@ -117,7 +115,10 @@ Xr3 avdd 0 pdr ib_h1v ib_h1i ref
 Xr4 avdd 0 pdr ib_h2v ib_h2i ref
 Xr5 avdd 0 pdr ib_p1lo ib_p1hi ref
 Xr6 avdd 0 pdr ib_p2lo ib_p2hi ref
-Xr7 avdd 0 pdr ib_step ibs1 ref
+Xr7 avdd 0 pdr ib_step ibsd ref
+* ref's second output into a diode-connected PMOS 4/2 um (an OTA's bias input): the servo copies that it biased
+* are in the third circuit (benches/ota1_ac_swing.cir)
+XLsd ibsd ibsd avdd avdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * phase 1, phase 2, hold in phase 1 (outputs clamped: CMFB precharge), hold in phase 2 (free, C2 shorted):
 * voltage and current runs
@@ -136,33 +137,5 @@ Xp2lo avdd vcm vs_lo 0 0 vk_p2 ib_p2lo st ph1=0 hd=0 vi=1 ii=0
 Xp2hi avdd vcm vs_hi 0 0 vk_p2 ib_p2hi st ph1=0 hd=0 vi=1 ii=0
 * closed-loop step, phase 1
 Xstep avdd vcm vs_p1 stp stn vk_p1 ib_step st ph1=1 hd=0 vi=0 ii=0
-
-* ---- servo copies for gain against output swing, one for each input CM (vs_lo, vs_sw = the .op's phase-1 summing
-* CM, vs_hi), swept together by tgt (two DC sweeps, each with one .op, in place of six: at ss_cold each sweep's
-* own .op took about a minute, R17). The inputs are driven so that V(op) - V(on) = V(tgt) with a servo gain v(gk)
-* of 10 (loop gain 10 A: at A = 100 the output reaches 99.9 % of the target). The gain is read from the measured
-* input and output, so the servo gain does not enter it; an open servo (gk = 0) left the .op with an open-loop
-* OTA, and a servo gain of 1000 left Newton without a solution at ss_cold
-.subckt sv avdd vcm vsw tgt gk vk ib
-Vib ib ibo 0
-Xo avdd 0 0 ibo vcm sip sin sop son avdd 0 0 avdd 0 ota1
-Xwsop sop 0 cparasitic c=15f
-Xwson son 0 cparasitic c=15f
-* the servo's drive is limited to +/-0.3 V (tanh, slope 1 at zero): a working OTA needs a few mV, so the limit
-* never acts on it, and a broken OTA (gain near zero) leaves the inputs within 0.15 V of their common mode
-* instead of driving them volts past the rails, where each sweep point took minutes of Newton iterations (R15)
-Bse se 0 v = 0.3*tanh(v(gk)*(v(tgt) - (v(sop)-v(son)))/0.3)
-Bsip sip 0 v = v(vsw) + 0.5*v(se)
-Bsin sin 0 v = v(vsw) - 0.5*v(se)
-Rsdc xo.ctrl esct 1g
-Bsct esct 0 v = v(xo.vbn) + 0.5*(v(sop)+v(son)) - v(vcm) + v(vk)
-.ends sv
-Vgk gk 0 10
-Vs_swl vs_swl 0 {vdd/2-0.45}
-Vs_swh vs_swh 0 {vdd/2+0.6}
-Xs1 avdd vcm vs_swl tgt gk vk_p1 ibs1 sv
-Xs2 avdd vcm vs_sw tgt gk vk_p1 ibs2 sv
-Xs3 avdd vcm vs_swh tgt gk vk_p1 ibs3 sv
-Xr8 avdd 0 pdr ibs2 ibs3 ref
 
 .end

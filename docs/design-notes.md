@@ -1405,7 +1405,13 @@ side by side with signoff/bismod.toml's eight loop runs) ota1_ac at ss_cold had 
 phase margin (84.75 deg) but was still in the swing sweep's gmin stepping at 30 minutes, the default limit, and
 the run was stopped: rows int1_ota_gain and int1_ota_pm had no value at ss_cold. The same bench on the schematic
 took 594 s at ss_cold (CI run of 07fae51); tt, ss_hot and ff_hot took about 14 minutes on the extracted pair.
-Both configurations now give ota1_ac 60 minutes. The sweep's cost on the extracted OTA is open (R17).
+Both configurations now give ota1_ac 60 minutes. In the next CI run (1f858c2) the same run was again in the
+sweep at 60 minutes. Cause: the swing sweep's servo copies sat in the static states' circuit, and since each state
+holds its int1_sc every sweep point solved thirteen OTAs with their networks. Fix: the servo copies are a third
+circuit of their own (benches/ota1_ac_swing.cir), loaded after the states' analyses: at ss_cold on the extracted
+pair (`signoff sim signoff/bismod.toml ota1_ac --corner ss_cold`, with that CI run beside it) the whole run took
+10.7 minutes, the two sweeps 5 s; gain_db 74.0066 and pm_deg 84.7506 as before, gain_swing_db 72.34,
+ein_cubic_uv 17.4.
 
 **int1_edges on the extracted int1_sc.** Extraction renumbers devices, so the bench's probes of C1p's
 right-plate switches by name (@n.xi1.xsc.xs2pn...) no longer exist. It is now a command bench:
