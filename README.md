@@ -53,46 +53,47 @@ kit's PCells, and checked by DRC, LVS and extraction under `signoff/int1.toml`.
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet) with the wake-up control's synchronous logic as
-d_cosim of its RTL in the whole-loop runs, from the clean-clone CI run of commit 07fae51 (2026-12-25, `.ci/run`
-with an empty HOME, `signoff run signoff/bismod.toml`: 25 of 32 rows met, the other seven waiting for the model
-and the logic's own benches; the run ended SIGNOFF FAIL because the planted fault's patch no longer applied to
-the rewritten ota1 netlist: the patch is regenerated and checked alone, see the design notes, "The clean-clone
-CI run of commit 07fae51"). The table is filled from that run's `spec/values.csv` and run logs.
-`signoff/pending` lists every row not met or not yet built, with its reason. Every transistor row of the
-specification and every project row is met at every corner.
+The first integrator (ota1, int1_sc) is simulated from its extracted layout in every bench that holds it; every
+other leaf is a schematic; the whole-loop runs take the wake-up control's synchronous logic as d_cosim of its RTL.
+Column "view": extracted = the row's bench holds the drawn first integrator; schematic = it does not.
+Figures are from the clean-clone CI run of commit 1f858c2 (2026-12-25, `.ci/run` with an empty HOME), which was
+stopped before its end: its ota1_ac at ss_cold ran past its 60-minute limit in both configurations (the swing
+sweep, since made a circuit of its own: 10.7 minutes at ss_cold, marked † below, from `signoff sim` on a2f9b21),
+and three of its twenty offset samples stopped at 3.518 us at reltol 1e-3 (the bench now runs at 1e-4
+throughout; the row below is from the seventeen that ended). Rows marked ‡ are from the schematic's CI run of
+07fae51: their benches hold no drawn block, or (comp, int1_edges at ss corners, shifters, clkgen, power_cells)
+had not run when that run was stopped. The design notes ("The first integrator drawn") give the extracted and
+schematic figures side by side. `signoff/pending` lists every row not met or not yet built, with its reason.
 
-| row | bench figure | limit | tt | ss_hot | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|---|---|
-| dc_error_typ | loop_dc.err_pct (vin 0.25 / 0.75 VDD) | at most 1.5 % FS at tt | 0.25 / 0 | | | | met |
-| dc_error | loop_dc.err_pct | at most 2.5 % FS | 0.25 / 0 | 0.25 / 0 | 0.25 / 0 | 0 / 0 | met |
-| diffeq_error | loop_dc.coef_err_pct | at most 5 % at tt | 0.25 / 0.20 | | | | met |
-| cm_error | loop_dc.cm_err_mv | at most 50 mV | 22.6 / 22.5 | 16.4 / 16.0 | 18.7 / 18.5 | 17.7 / 18.4 | met |
-| power | loop_dc.power_uw | at most 200 uW at tt | 137.9 / 137.9 | | | | met |
-| wake_time | loop_dc.wake_us | at most 25 us | 17.30 | 17.30 | 17.30 | 17.30 | met |
-| wake_dc_error | loop_dc.wake_err_pct | at most 1.5 % FS | 0.33 / 0 | 0.33 / 0 | 0.33 / 0 | 0.33 / 0 | met |
-| ota1_gain | ota1_ac.gain_db | at least 60 dB | 74.84 | 73.91 | 74.00 | 75.46 | met |
-| ota1_pm | ota1_ac.pm_deg | at least 60 deg | 84.42 | 85.07 | 84.58 | 84.13 | met |
-| ota2_gain | ota2_ac.gain_db | at least 60 dB | 75.46 | 74.48 | 75.11 | 75.82 | met |
-| ota2_pm | ota2_ac.pm_deg | at least 60 deg | 82.95 | 83.76 | 83.13 | 82.49 | met |
-| ref_start | ref_start.start_us | at most 10 us | 0.374 | 0.414 | 0.406 | 0.353 | met |
-| offset | offset.offset_mv: mean +/- 3 sigma of 20 samples at tt | within +/-15 mV | -8.49 to +3.24 | | | | met |
-| pd_current | pd.i_na | at most 200 nA (stretch 50) at ff_hot | | | | 7.45 | met with the stretch |
-| power_cells (R22, own row) | pd.power_uw, logic on transistors | at most 200 uW at tt | 138.3 | | | | met |
-| shifters (R8, own row) | shifters.errors | 0 | 0 | 0 | 0 | 0 | met |
-| clkgen_nonoverlap (own row) | clkgen.nonoverlap_ns | at least 5 ns | 8.54 | 12.15 | 7.69 | 9.10 | met |
-| clkgen_right_lead (R19, own row) | clkgen.right_lead_ns | at least 3 ns | 6.13 | 8.58 | 5.59 | 6.54 | met |
-| int1_edges (R19, own row) | int1_edges.q_loss_uv (vin 0.02 / 0.98 VDD) | at most 10 uV | 0.000004 / 0.03 | 0.0001 / 0.19 | 0.0000 / 0.0001 | 0.0009 / 0.60 | met |
-| comp_decisions (own row) | comp.errors | 0 | 0 | 0 | 0 | 0 | met |
-| comp_first_decision (R18, own row) | comp.first_phase2_decisions | 0 | 0 | 0 | 0 | 0 | met |
-| comp_first_ck (R18, own row) | comp.first_ck_ns | 0 to 5 ns | 1.26 | 1.73 | 1.25 | 1.27 | met |
-| comp_margin (R21, own row) | comp.margin_ns | at least 0 ns | 12.73 | 14.50 | 8.44 | 15.23 | met |
-| wake_cells (R11, own row) | wake_cells.wake_us (force 0 / 1) | at most 25 us | 17.30 / 17.30 | 17.31 / 17.31 | 17.31 / 17.31 | 17.30 / 17.30 | met |
-| wake_cells_isolation (own row) | wake_cells.errors | 0 | 0 | 0 | 0 | 0 | met |
-| sndr, sndr_stretch, model_match | model | | | | | | not built (pending) |
-| logic_bench, logic_reset, flow_* | logic, flow | | | | | | not built (pending) |
+| row | bench figure | limit | tt | ss_hot | ss_cold | ff_hot | view | status |
+|---|---|---|---|---|---|---|---|---|
+| dc_error_typ | loop_dc.err_pct (vin 0.25 / 0.75 VDD) | at most 1.5 % FS at tt | 0 / 0 | | | | extracted | met |
+| dc_error | loop_dc.err_pct | at most 2.5 % FS | 0 / 0 | 0 / 0 | 0.25 / 0 | 0 / 0.25 | extracted | met |
+| diffeq_error | loop_dc.coef_err_pct | at most 5 % at tt | 1.00 / 1.00 | | | | extracted | met |
+| cm_error | loop_dc.cm_err_mv | at most 50 mV | 21.0 / 18.4 | 17.0 / 14.9 | 19.2 / 19.7 | 26.8 / 23.6 | extracted | met |
+| wake_time | loop_dc.wake_us | at most 25 us | 17.30 | 17.30 | 17.30 | 17.30 | extracted | met |
+| wake_dc_error | loop_dc.wake_err_pct | at most 1.5 % FS | 0.33 / 0 | 0.33 / 0 | 0.33 / 0 | 0.33 / 0 | extracted | met |
+| ota1_gain | ota1_ac.gain_db | at least 60 dB | 74.84 | 73.91 | 74.01 † | 75.46 | extracted | met |
+| ota1_pm | ota1_ac.pm_deg | at least 60 deg | 84.32 | 86.20 | 84.75 † | 83.76 | extracted | met |
+| int1_ota_gain (signoff/int1.toml) | ota1_ac.gain_db | at least 60 dB | 74.84 | 73.91 | 74.01 † | 75.46 | extracted | met |
+| int1_ota_pm (signoff/int1.toml) | ota1_ac.pm_deg | at least 60 deg | 84.32 | 86.20 | 84.75 † | 83.76 | extracted | met |
+| ota2_gain | ota2_ac.gain_db | at least 60 dB | 75.46 | 74.48 | 75.11 | 75.82 | schematic | met |
+| ota2_pm | ota2_ac.pm_deg | at least 60 deg | 82.95 | 83.76 | 83.13 | 82.49 | schematic | met |
+| ref_start | ref_start.start_us | at most 10 us | 0.377 | 0.419 | 0.415 | 0.354 | schematic | met |
+| offset | offset.offset_mv: mean +/- 3 sigma, tt | within +/-15 mV | -6.69 to +7.25 (17 samples) | | | | extracted | met |
+| pd_current | pd.i_na | at most 200 nA (stretch 50) at ff_hot | | | | 7.34 | extracted | met with the stretch |
+| wake_cells (R11, own row) | wake_cells.wake_us (force 0 / 1) | at most 25 us | 17.30 / ‡17.30 | 17.31 / 17.31 | 17.31 / ‡17.31 | ‡17.30 / 17.30 | extracted | met |
+| power (tt) | loop_dc.power_uw | at most 200 uW at tt | 141.8 / 141.8 | | | | extracted | met |
+| power_cells (R22), comp rows, clkgen rows, shifters | as before ‡ | | | | | | schematic | met |
+| int1_edges (R19, own row) | int1_edges.q_loss_uv (vin 0.02 / 0.98) | at most 10 uV | 5.8e-14 / 1.6e-13 (tt, `signoff sim` on d88fac9) | ‡ | ‡ | ‡ | extracted (tt) | met |
+| sndr, sndr_stretch, model_match | model | | | | | | | not in this commit (branch i8 or pending) |
+| logic_bench, logic_reset, flow_* | logic, flow | | | | | | | not built (pending) |
 
-Other figures of the same run. `loop_dc` (400 cycles after the second wake, both wakes in each run, 462 us
+Of the schematic rows marked ‡ the CI run of 07fae51 gave: power_cells 138.3 uW; comp_decisions,
+comp_first_decision 0 at every corner, comp_first_ck 1.25 to 1.73 ns, comp_margin 8.44 to 15.23 ns; clkgen
+non-overlap 7.69 to 12.15 ns, right lead 5.59 to 8.58 ns; shifters 0 errors; int1_edges (schematic) at most 0.60 uV.
+
+Other figures, from the schematic's CI run of 07fae51 (before the first integrator was drawn). `loop_dc` (400 cycles after the second wake, both wakes in each run, 462 us
 simulated, 1932 to 2050 s each, eight side by side): the DC estimate (bit density plus the residue term, R5)
 within 0.017 to 0.099 % FS of vin/VDD; err_pct 0.25 at vin 0.25 is one bit in 400 (0 at ff_hot); the first two
 decisions after each hold release as designed in every run (`first_bits_err` 0, R18). Summing nodes' common mode
