@@ -1413,6 +1413,15 @@ pair (`signoff sim signoff/bismod.toml ota1_ac --corner ss_cold`, with that CI r
 10.7 minutes, the two sweeps 5 s; gain_db 74.0066 and pm_deg 84.7506 as before, gain_swing_db 72.34,
 ein_cubic_uv 17.4.
 
+**The clean-clone CI run of 1f858c2 (stopped before its end).** loop_dc at xtrtol 7: all eight runs ended,
+4021 to 4295 s of analysis each (with up to five other runs on the machine besides CI's eight); every loop row met
+(README). ota1_ac at ss_cold ran past 60 minutes in both configurations (fixed above by the third circuit).
+offset: seventeen of twenty samples gave -3.60 to +4.15 mV (mean 0.28, sigma 2.32: mean +/- 3 sigma -6.69 to
++7.25 mV); samples 10, 11 and 13 stopped with "timestep too small" at 3.518 us, 18 ns after the first clock edge
+after hold's release, "trouble with node avdd", at the bench's reltol 1e-3 (from 2.5 us). That switch had been
+checked on the schematic only; the bench now runs at 1e-4 throughout. The stop is not dissected. pd at ff_hot
+7.34 nA; wake_cells 17.30 to 17.31 us with no errors in the six runs that ended before the run was stopped.
+
 **int1_edges on the extracted int1_sc.** Extraction renumbers devices, so the bench's probes of C1p's
 right-plate switches by name (@n.xi1.xsc.xs2pn...) no longer exist. It is now a command bench:
 benches/int1_edges.py finds every device whose channel joins r1p and sump (or r1p and vcm) in int1_sc's netlist
