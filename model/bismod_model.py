@@ -11,12 +11,15 @@ The model runs in volts (each integrator's differential output Vo, so that the O
 and returns the normalised states. One cycle n, as the circuit runs it:
 
   comparator   v(n) = +1 if Vo2(n) > Vos - (Vhyst/2) v(n-1) else -1; v(0) = -1 (the wake's forced first bit)
-  int1         C1p takes vin - vcm1 in phase 1 and Vrail - vcm2 in phase 2, C1n takes vcm2 - vcm2 (nothing):
+  int1         C1p takes vin - vcm1 in phase 1 and Vrail - vcm2 in phase 2; C1n holds nothing in phase 1
+               and takes vcm2 on its left plate in phase 2, so the differential packet is
                q1(n) = vin(n) - Vrail(n) - (vcm1(n) - vcm2(n)) + en1(n)     (volts at C1's input)
                Vrail = AVDD + navdd(n) for v = +1 (C1p on AVDD), VSS = 0 for v = -1 (R10, case 2)
   int2         C3 takes Vo1(n) in phase 1; C5p and C5n take opposite rails in phase 2 (vcm cancels):
                q2(n) = (C3/C4) Vo1(n) - (C5/C4) v(n) (AVDD + navdd(n)) + en2(n)   (volts at Vo2)
-  finite gain  the summing node sits at -ein(Vo) (case 1: ein against Vo, as the OTA bench measures it);
+  finite gain  the summing node sits at -ein(Vo) (case 1: ein against Vo, as the OTA bench measures it;
+               ein = V(inp) - V(inn) of the OTA for Vo = V(outp) - V(outn), and int1 and int2 tie sumn to inp,
+               sump to inn, so V(sump) - V(sumn) = -ein; an ein(0) = e0 reads as -e0 at vin);
                charge kept on the summing node through phase 2 gives the static target Vt of each integrator,
                    Vt = Vo(n) + k q + ein(Vo(n)) - (1 + Cs/Ci) ein(Vt)       (k = C1/C2 for int1, Cs = C1;
                int2: the q above is already in output volts, Cs = C3 + C5, Ci = C4), solved by fixed point
@@ -45,7 +48,7 @@ leaves the others' sequences unchanged:
              phase 1 and C1n's left plate in phase 2, so int1 sees vcm1 - vcm2 every cycle whatever v is (a DC
              vcm cancels, the ratiometric point); int2 sees vcm only as common mode.
 
-The DC estimate is the transistor benches' (benches/bitstream.py): mean(v(n0..n1-1)) + (x1(n1) - x1(n0))/(a1 N)
+The DC estimate is the transistor benches' own (their shared cycle reader's dc_estimate): mean(v(n0..n1-1)) + (x1(n1) - x1(n0))/(a1 N)
 with the design's a1 = 1/4, N = n1 - n0, as a fraction of VDD: (u_est + 1)/2.
 
 SNDR: a 7-term Blackman-Harris window; the signal's bins are its bin +/-7 (the window's main lobe), bins 0 to
@@ -98,7 +101,7 @@ class Params:
     c4: float = 600e-15                    # F, C4 (24 x 25 fF)
     c5: float = 75e-15                     # F, C5 (3 x 25 fF)
     ota1_vo: np.ndarray = field(default_factory=_zeros_curve)   # V, differential output
-    ota1_ein: np.ndarray = field(default_factory=_zeros_err)    # V, input error at that output (ideal: 0)
+    ota1_ein: np.ndarray = field(default_factory=_zeros_err)    # V, V(inp) - V(inn) at that output (ideal: 0)
     ota2_vo: np.ndarray = field(default_factory=_zeros_curve)
     ota2_ein: np.ndarray = field(default_factory=_zeros_err)
     ota1_gbw_hz: float = math.inf          # on its phase-2 network
@@ -149,6 +152,9 @@ def _curve(p, vo_name, e_name):
                          f"(have {len(vo)} and {len(e)}; an ideal OTA is two points of zeros)")
     if not np.all(np.diff(vo) > 0):
         raise ValueError(f"Params.{vo_name} must rise strictly")
+    if np.polyfit(vo, e, 1)[0] < 0:
+        raise ValueError(f"Params.{e_name} falls against {vo_name}: the convention is ein = vo/A, rising for a "
+                         f"positive gain (a falling curve would make the integrator grow, not leak)")
     return vo, e
 
 
@@ -408,8 +414,8 @@ def sndr_db(v, fin_hz, fs_hz=FS, bw_hz=BW):
     harm = {}
     for h in range(2, 6):
         kh = h * k_sig
-        if kh + LOBE <= k_bw:
-            harm[h] = float(spec[kh - LOBE:kh + LOBE + 1].sum())
+        if kh <= k_bw:                                 # its lobe's bins inside the band
+            harm[h] = float(spec[kh - LOBE:min(kh + LOBE, k_bw) + 1].sum())
     info = dict(window="blackman-harris-7", n=n, k_sig=k_sig, signal_bins=(int(sig_bins[0]), int(sig_bins[-1])),
                 dc_bins=(0, DC_BINS - 1), band_bins=k_bw, noise_bins=len(noise_bins), p_sig=p_sig,
                 p_noise=p_noise, harmonics=harm, spectrum=spec)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Tests of the loop model's own measurements (model/bismod_model.py).
+"""Tests of the loop model's own measurements.
 
 Runs under pytest (python3 -m pytest tests/model) or alone (python3 tests/model/test_model.py), which prints one
 line per failed case and `failures = N`, and exits non-zero on any failure. Fixed seeds throughout.
@@ -86,6 +86,50 @@ def test_noise_density_doubled():
         assert abs(rise - 3.01) < 0.5, f"{field}: doubling the density raised the noise by {rise:.2f} dB"
 
 
+def test_supply_noise_enters_as_the_circuit_samples_it():
+    """AVDD's sample moves x1 only in cycles with v = +1 (C1p on AVDD) and x2 in every cycle (one of C5p, C5n
+    on AVDD); vcm's moves x1 in every cycle. The residual of each difference equation shows where."""
+    p = m.Params(vdd=3.0, ktc=False, supply_noise_bw_hz=1e7)
+    vin = np.full(400, 0.3 * p.vdd)
+    u = 2 * vin / p.vdd - 1
+    k1, k3, k5 = p.c1 / p.c2, p.c3 / p.c4, p.c5 / p.c4
+    for field in ("avdd_noise_v2hz", "vcm_noise_v2hz"):
+        q = m.Params(**{**p.__dict__, field: 1e-12})
+        out = m.simulate(q, vin, seed=5)
+        v, x1, x2 = out["v"], out["x1"], out["x2"]
+        r1 = x1[1:] - x1[:-1] - k1 * (u - v)
+        r2 = x2[1:] - x2[:-1] - (k3 * x1[:-1] - 2 * k5 * v)
+        up = v > 0
+        if field == "avdd_noise_v2hz":
+            assert np.all(np.abs(r1[~up]) < 1e-12), "AVDD noise moved x1 in a cycle with v = -1"
+            assert np.all(np.abs(r1[up]) > 0) and np.all(np.abs(r2) > 0), "AVDD noise missing where sampled"
+        else:
+            assert np.all(np.abs(r1) > 0), "vcm noise missing from a cycle"
+            assert np.all(np.abs(r2) < 1e-12), "vcm noise reached x2 differentially"
+
+
+def test_gain_and_settling_terms():
+    """A constant gain A: Vo(n+1) (1 + (1 + C1/C2)/A) = Vo(n) (1 + 1/A) + (C1/C2) q, the textbook leaky
+    integrator. Linear settling alone (GBW low enough to show): each step short by exp(-T/tau),
+    tau = 1/(2 pi beta GBW), beta = C2/(C1 + C2)."""
+    a_gain = 300.0
+    vo = np.array([-2.0, 2.0])
+    p = m.Params(vdd=3.0, ktc=False, ota1_vo=vo, ota1_ein=vo / a_gain)
+    vin = np.full(200, 0.6 * p.vdd)
+    u = 2 * vin / p.vdd - 1
+    k = p.c1 / p.c2
+    out = m.simulate(p, vin, seed=1)
+    x1, v = out["x1"], out["v"]
+    r = x1[1:] * (1 + (1 + k) / a_gain) - x1[:-1] * (1 + 1 / a_gain) - k * (u - v)
+    assert np.max(np.abs(r)) < 1e-9, f"finite gain: residual {np.max(np.abs(r))}"
+    p = m.Params(vdd=3.0, ktc=False, ota1_gbw_hz=1.5e6)
+    out = m.simulate(p, vin, seed=1)
+    x1, v = out["x1"], out["v"]
+    tau = 1 / (2 * math.pi * p.c2 / (p.c1 + p.c2) * p.ota1_gbw_hz)
+    r = x1[1:] - x1[:-1] - k * (u - v) * (1 - math.exp(-p.t_phase_s / tau))
+    assert np.max(np.abs(r)) < 1e-12, f"settling: residual {np.max(np.abs(r))}"
+
+
 def test_ktc_against_hand_figure():
     """kT/C alone at 250 fF, 85 C, 3.0 V: 4kT/C1 a cycle, sqrt(4kT/C1 / OSR) = 12.57 uVrms in band, within
     1 dB once the dithered quantisation floor is taken off (four seeds, power mean)."""
@@ -111,6 +155,7 @@ def test_garbled_params_raise():
         dict(ota2_vo=np.array([-1.0, 0.0, 1.0]), ota2_ein=np.array([0.0, 0.0])),
         dict(ota1_ein=np.array([0.0, float("nan")])),
         dict(ota1_vo=np.array([1.0, -1.0])),
+        dict(ota1_vo=np.array([-1.0, 1.0]), ota1_ein=np.array([1e-3, -1e-3])),     # gain of the wrong sign
         dict(ota1_noise_f=np.array([1e3]), ota1_noise_v2hz=np.array([1e-15])),
         dict(ota2_noise_f=np.array([1e3, 1e4]), ota2_noise_v2hz=np.array([1e-15, float("nan")])),
         dict(avdd_noise_v2hz=float("nan")),
