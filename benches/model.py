@@ -16,6 +16,15 @@ Capacitors: the cap_cmim units of int1_sc and int2_sc in $SIGNOFF_NETLIST betwee
 each unit's value simulated at the corner (AC, in the OTA1 run), plus the extracted wiring (Cw) between the same
 two nets (scripts/c_ratio.py's rule: only capacitance between a capacitor's own plates changes the charge).
 
+Figures (each OTA k = 1, 2): otak_gain0_db and otak_gain_08_db, the incremental gain dVo/dVin at zero swing and
+the lesser at +/-0.8 V a side (+/-1.6 V differential), from the servo sweep; otak_gain_ac_db, A at 1 Hz on the
+network; otak_gbw_mhz, |A| f at 1 MHz; otak_slew_vus, 20 to 80 % of the 0.8 V differential charge step (V/us,
+differential); otak_noise_1k_nv and otak_noise_1m_nv, the input-referred density (nV/rtHz, differential) at 1 kHz
+and at 1 MHz (white); cX_ff, each capacitor (one side, units plus wiring); comp_offset_mv, comp_hyst_mv (to
++/-0.25 mV, the staircase's half step). Hand check of the white noise: OTA1's pair at gm about 100 uS gives
+2 x 8kT/(3 gm) = (15 nV)^2/Hz at 27 C; the fold sources and the output sinks add about as much again, so about
+21 nV/rtHz, against 29 nV/rtHz simulated at tt (schematic): the .noise figure is the one the model takes.
+
 Prints, as `name = number`: sndr_db, sndr_avdd_db (AVDD noise 36 uVrms in 1 Hz to 1 kHz, as a white density
 over the whole sampled band), match_pct and the DC estimates behind it, and every parameter the model took.
 Exits non-zero on any failed simulation or missing or garbled result. Writes no cache and reads no other

@@ -4,9 +4,9 @@
 *   xa: OTA2 in int2_sc held in phase 2 (p2, p2d high; inputs at vcm, v = 1: C5p's left plate on AVDD, C5n's
 *       on VSS), the wires of int2 (4 fF a summing node, 10 fF an output) and the comparator's input (10 fF);
 *       its DC by 1e15 H from each output to its own summing node (open above a few uHz); the differential
-*       test source vx in series with the non-inverting input, so v(ip) - v(sump) is the OTA's own input: AC gives A(f) and GBW, .noise its input-referred density,
-*       and a charge step into the summing nodes (150 fF from a 1.6 V step: 0.8 V differential output) its
-*       slew rate
+*       test source vx in series with the non-inverting input, so v(ip) - v(sump) is the OTA's own input: AC
+*       gives A(f) and GBW, .noise its input-referred density, and a charge step into the summing nodes (150 fF
+*       from a 1.6 V step: 0.8 V differential output) its slew rate
 *   xs: the servo copy (phase 2 levels): the inputs driven so that v(sop) - v(son) = v(tgt), swept
 *       0 to +/-1.6 V at an input common mode of vcm; the input error against the output
 * Bias: the reference leaf at the corner, pd low through 1 kohm; ref's ib1 to xa, ib2 to xs.
