@@ -6,6 +6,7 @@
 #   make cosim  the wake-up control's d_cosim image (the long loop benches' view of its synchronous logic)
 #   make layout the first integrator's leaves ota1 and int1_sc drawn by layout/int1.py (build/gds)
 #   make layout-png  docs/int1_layout.png, the drawn pair for the docs (committed; layout/png.py)
+#   make model-test  the loop model's own tests (tests/model/test_model.py; prints failures = N)
 #   make rate   what a simulated microsecond of the whole loop costs, at tt and ss_cold (simulation budget)
 #   make r2     the whole loop at tt with vin at 2 % and 98 % of VDD (design review R2: OTA1's input common mode)
 SHELL := /bin/bash
@@ -16,7 +17,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export TMPDIR := /tmp
 
-.PHONY: all rtl cosim layout layout-png sim rate r2 test clean
+.PHONY: all rtl cosim layout layout-png model-test sim rate r2 test clean
 
 all: rtl cosim layout
 
@@ -57,7 +58,10 @@ rate: rtl cosim
 r2: rtl cosim
 	signoff sim signoff/bismod.toml loop_dc --corner tt --at vin_frac=0.02,0.98
 
-test: rtl cosim layout
+model-test:
+	python3 tests/model/test_model.py
+
+test: rtl cosim layout model-test
 	@set -o pipefail; status=0; mkdir -p build; \
 	for c in $(filter-out signoff/bismod.toml,$(CONFIGS)); do \
 	  n=$$(basename $$c .toml); \

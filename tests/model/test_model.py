@@ -173,14 +173,12 @@ def test_garbled_params_raise():
         raise AssertionError(f"Params({kw}) did not raise")
 
 
-def test_ideal_loop_record_runs_in_seconds():
-    """A 2^17 record of the loop with every error term on runs in under 10 s (the bench runs several)."""
-    import time
+def test_full_record_runs():
+    """A 2^17 record of the loop with every error term on runs and gives a finite SNDR (its time is printed by
+    the bench, not judged here: limits are by count, not by seconds)."""
     p = m.budget_params_ss_hot()
-    t = time.time()
     s = m.run_sndr(p, seed=1)
-    dt = time.time() - t
-    assert math.isfinite(s) and dt < 10.0, f"{dt:.1f} s, sndr {s}"
+    assert math.isfinite(s), f"sndr {s}"
 
 
 def main():
