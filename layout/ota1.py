@@ -31,6 +31,9 @@ NET_ORDER = ["vcm", "sap", "sbp", "san", "sbn", "outp", "outn", "ctrl", "fp", "f
              "sn", "vbn", "vbnc", "xb", "vbpc", "ib", "xpb", "pre", "preb", "pd", "pdb", "t", "nt", "nr", "p1",
              "p1b", "p2", "p2b", "hold"]
 PORTS = ["avdd", "vss", "pd", "ib", "vcm", "inp", "inn", "outp", "outn", "p1", "p1b", "p2", "p2b", "hold"]
+# inner nets that the benches probe (ota1_ac: the CMFB's nodes, the bias and the fold nodes), labelled on their
+# first track so that they keep their names in any extraction of the cell
+PROBES = ["ctrl", "vbn", "vbnc", "vbpc", "fp", "fn", "sp", "sn", "tail", "sap", "sbp", "san", "sbn"]
 
 
 def M(name, kind, w, l, ng, a, g, b, side="r"):
@@ -248,6 +251,7 @@ def draw(d):
     port_row = {n: where[n][-1] for n in PORTS if n in where}   # each port on its topmost channel
 
     # ---- drops, tracks, column vias
+    probed = set()
     for row in ROWS:
         dl = drops[row["name"]]
         for n, ty in row["tracks"].items():
@@ -265,6 +269,9 @@ def draw(d):
             if port_row.get(n) == row["name"]:
                 xs.append(xr)
                 d.label(c, "Metal2", xr, ty, n, size=0.2)
+            elif n in PROBES and n not in probed:
+                probed.add(n)
+                d.label(c, "Metal2", min(xs), ty, n, size=0.2)
             d.hwire(c, "Metal2", min(xs), max(xs), ty)
     spans = []
     for n, cx in colx.items():
