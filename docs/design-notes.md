@@ -1487,3 +1487,40 @@ no violation, LVS 58 devices and 19 ports match (the 22 dummy units dropped), ex
 - **Open.** holdb's inverter is on the p side only (its tracks mirrored on the n side as bare wires, so hold's
   release couples alike: r1p 4.38, r1n 4.32 fF); r1p to gpp/gnp 0.36/0.39 fF against r1n to gnn/gpn 0.33/0.20 fF.
   The extracted cell is not simulated here (ota1_ac on the extracted pair is the lead's run).
+
+## The loop model, first cut (issue 8)
+
+`model/bismod_model.py` (helper branch hM) and its bench `benches/model.py` with its decks (helper branch hB),
+joined on branch i8. The model's own tests (`make model-test`: `python3 tests/model/test_model.py`) pass:
+failures = 0 (2026-12-25). The bench at each corner (`signoff sim signoff/bismod.toml model --corner X`, branch
+i8, ota1 and int1_sc from their extracted layouts, one corner at a time beside the clean-clone CI run of
+1f858c2; figures from the model with parameters from block simulations of that corner):
+
+| corner | sndr_db | match_pct | DC estimate, transistors / model, vin 0.25 | vin 0.75 | sndr_avdd_db |
+|---|---|---|---|---|---|
+| tt | 93.64 | 0.138 | 24.864 / 25.002 % | 75.125 / 74.995 % | 73.31 |
+| ss_hot | 92.05 | 0.121 | | | |
+| ss_cold | 94.18 | 0.123 | | | |
+| ff_hot | 93.54 | 0.158 | | | |
+
+Block figures at tt (the same run): OTA1 on int1_sc in phase 2: 75.21 dB at zero swing, 73.09 dB at 0.8 V a side,
+GBW 19.05 MHz, slew 9.21 V/us, input-referred noise 203 nV/rtHz at 1 kHz and 28.8 nV/rtHz at 1 MHz; OTA2: 75.59 /
+73.40 dB, 11.69 MHz, 5.58 V/us, 304 / 45.3 nV/rtHz; C1p 254.93 fF (3.58 fF of it wiring), C2p 1020.21 fF (14.84),
+b1 0.249875; comparator offset -0.25 mV (the staircase's half step), no hysteresis seen. Noise is an estimate from
+`.noise` (ngspice has no periodic noise analysis). What is open:
+- **AVDD noise (R10, second review case 2).** With the datasheet's 36 uVrms in 1 Hz to 1 kHz taken as a white
+  density over the whole band that the DAC samples, the model reads 73.3 dB at tt: that condition does not hold
+  86 dB. The model's breakdown (helper's run of `python3 model/bismod_model.py`) puts the density that keeps
+  AVDD's share within the budget's margin at about 3.5e-14 V2/Hz (190 nV/rtHz) over the sampled band; the
+  datasheet must state the condition so.
+- **The DC estimate's gain error.** The transistors read 24.864 % and 75.125 % (about 0.5 % of gain below the
+  ideal), the model 25.002 % and 74.995 %: the model takes b1 = a1 from the capacitors, and the loop_dc fits
+  show a1 about 1 % and b1 about 0.5 % low on the extracted pair (section "The first integrator drawn"). match_pct
+  0.12 to 0.16 % FS is within the row's 0.3 % at every corner.
+- **Case 1 in full.** The bench sweeps OTA1's swing at vcm only; the model does not yet take the curves at vcm -
+  0.45 and + 0.6 V.
+- **The planted model fault: not caught, not entered.** OTA1's input pair 4/1 um a side instead of 40/1
+  (schematic and layout alike, LVS passes): the model's SNDR at tt fell from 93.64 to 88.86 dB (ten times the
+  flicker power), above the row's 86 dB. Another slip is needed (pending `fault_model`).
+- **Run time.** The bench took 8 to 21 minutes a corner (most of it the two short core runs for match_pct), with
+  the CI run beside it; its limit is 60 minutes.
