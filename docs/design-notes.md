@@ -1513,10 +1513,10 @@ b1 0.249875; comparator offset -0.25 mV (the staircase's half step), no hysteres
   86 dB. The model's breakdown (helper's run of `python3 model/bismod_model.py`) puts the density that keeps
   AVDD's share within the budget's margin at about 3.5e-14 V2/Hz (190 nV/rtHz) over the sampled band; the
   datasheet must state the condition so.
-- **The DC estimate's gain error.** The transistors read 24.864 % and 75.125 % (about 0.5 % of gain below the
-  ideal), the model 25.002 % and 74.995 %: the model takes b1 = a1 from the capacitors, and the loop_dc fits
-  show a1 about 1 % and b1 about 0.5 % low on the extracted pair (section "The first integrator drawn"). match_pct
-  0.12 to 0.16 % FS is within the row's 0.3 % at every corner.
+- **The DC estimate's gain error.** The transistors read 24.864 % and 75.125 % (a gain of 1.0052 about mid-scale),
+  the model 25.002 % and 74.995 %: the model takes b1 = a1 from the capacitors, while the loop_dc fits on the
+  extracted pair give a1 about 1 % and b1 about 0.5 % low, b1/a1 = 1.005 (section "The first integrator drawn"),
+  the same gain. match_pct 0.12 to 0.16 % FS is within the row's 0.3 % at every corner.
 - **Case 1 in full.** The bench sweeps OTA1's swing at vcm only; the model does not yet take the curves at vcm -
   0.45 and + 0.6 V.
 - **The planted model fault: not caught, not entered.** OTA1's input pair 4/1 um a side instead of 40/1
