@@ -29,7 +29,7 @@ the runs before, are in the design notes.
 | id | finding | test or run here | latest result |
 |---|---|---|---|
 | R11 | the logic leaks past the power-down row, and switching it off breaks the sleep state | `wake_aon` (header, clamp, ready, isolation); `pd` after the rail settles; `wake_cells` (project rows wake_cells, wake_cells_isolation): all the logic on transistors, wakes from the rail at 0 V and after an 8 ns sleep, flip-flops powered up both ways, a glitch on en | the CI run of 07fae51: `pd` at ff_hot 7.45 nA; `wake_cells` at the four corners and both power-up states, wake 17.302 to 17.306 us (wake B 17.294 to 17.298 us), 0 isolation and reset errors, vdip_v 0.84 to 0.96 V at tt and ff_hot. Open: at ss_cold and ss_hot the 8 ns sleep takes the rail only to 1.055 V, so the slow corners do not test a rail caught part-way down; ck1 at 10 fF (tried for R17) turned the glitch into a restart at tt and ff_hot and was reverted (design notes) |
-| R12 | the simulation budget was a guess | `make rate`: 20 us after data-valid at tt and ss_cold | met: with xtrtol 12 after the second data-valid, `make rate` 3.39 s/us at tt and 3.78 s/us at ss_cold (2026-12-24, this circuit), 282 and 280 points a cycle, against 4 s/us; the eight loop runs of the CI run of 07fae51 took 1932 to 2050 s each for 462 us, eight side by side |
+| R12 | the simulation budget was a guess | `make rate`: 20 us after data-valid at tt and ss_cold | not met on the extracted first integrator (pending `r12_rate`): the schematic met it at xtrtol 12 (`make rate` 3.39 s/us at tt, 3.78 at ss_cold, 2026-12-24); on the extracted pair xtrtol 12 stopped the tt, vin 0.25 run at 460.51 us, loop_dc is back at xtrtol 7 and its eight runs took 4021 to 4295 s for 462 us in the CI run of 1f858c2 (other runs beside them) |
 | R13 | runs stop at slow ramps through logic thresholds | every long run ends at every corner | the CI run of 07fae51: every long run ended at every corner (eight loop_dc, eight wake_cells, twenty offset samples, pd at two corners). Stops found this round: wake_cells at 1e-3 at the kit clock gate's edge (fixed by ck1 10 fF on a branch) and at the switched rail's start in wake B (open); loop_dc at tt, vin 0.75, 20 ns after the second wake's en rise with ck1 at 10 fF (CI run of 15a42dd, not dissected; the change reverted): design notes |
 | R14 | a separate wake bench doubles the long runs | the wake rows are figures of `loop_dc` (both wakes, then 400 cycles) | the CI run: both wakes in every loop_dc run, 17.302 to 17.305 us (row wake_time met); wake_err_pct 0.33 (vin 0.25) and 0 (0.75) (row wake_dc_error met) |
 | R15 | a planted fault can run past its time-out | every analysis of `ota1_ac` and `ota2_ac` bounded by count | the CI run: the planted fault caught at all four corners, gain_db -145.5 to -154.0 dB, 121 to 146 s a run; the unpatched `ota1_ac` 164 to 574 s a run |
@@ -46,7 +46,7 @@ the runs before, are in the design notes.
 
 | id | finding | test or run here | latest result |
 |---|---|---|---|
-| R17 | CI takes over an hour and does not fit a smaller machine | CI prints its wall time and each run's time and the core-minutes in all; the loop runs' step settings each kept only where the loop agrees at every corner; `ota1_ac` split into a clocked circuit and a static-states circuit; `offset` at reltol 1e-3 after the bias start; `wake_cells` tried at the loop's control | not met (pending `ci_time`): the CI run of 07fae51 took 3780 s for its spec group (about 65.5 minutes with the fault's runs) and 487 core-minutes (loop_dc 265, wake_cells 116, offset 27, pd 18, comp 18, ota1_ac 17, the rest 27), against 4582 s and 553 in the CI run of 49c1cde; a ninth run shared the machine for its first 25 minutes. Kept: xtrtol 12 (22 % fewer points a cycle, agreement at every corner) and the rows ordered longest run first; tried and not kept: xtrtol 20, `.tran 100n`, wake_cells at 1e-3 (design notes) |
+| R17 | CI takes over an hour and does not fit a smaller machine | CI prints its wall time and each run's time and the core-minutes in all; the loop runs' step settings each kept only where the loop agrees at every corner; `ota1_ac` split into a clocked circuit and a static-states circuit; `offset` at reltol 1e-3 after the bias start; `wake_cells` tried at the loop's control | not met (pending `ci_time`): the CI run of 1f858c2, the first on the extracted first integrator, was stopped after the loop runs (75 minutes for signoff's spec group so far); ota1_ac is now three circuits (the swing sweep's servo copies apart: 10.7 minutes at ss_cold on the extracted pair, from more than 60); design notes, "The first integrator drawn" |
 | R18 | the comparator's first decision after hold is taken inside phase 2 | comp: h cleared by a sequence (a phase 1 with hold low, the next phase 2, the next phase 1); `comp` on the clock generator releases hold at a clock rise (project rows comp_first_decision, comp_first_ck); `loop_dc` counts the first two decisions after each release that differ from v = 0, 1 (`first_bits_err`) | the CI run: `comp` at the four corners: no latch-clock rise in phase 2 after the release, the first rise 1.25 to 1.73 ns after the intended p1 fall (rows comp_first_decision, comp_first_ck met); `loop_dc` `first_bits_err` 0 in all eight runs (both wakes: v = 0, then 1) |
 | R19 | C1p's right plate floats at the start of each phase | `int1_edges` (integrator 1 on the clock generator and the reference, loaded as in the core): r1p's range and the charge through the off switches on r1p as input-referred uV (project row int1_edges, vin 0.02 and 0.98 VDD); the clock generator's early phases from a tap four stages before the delayed ones (project row clkgen_right_lead) | the CI run of 07fae51: `clkgen` right-plate lead 5.59 (ss_cold) to 8.58 ns (row clkgen_right_lead met); `int1_edges`: r1p between -0.16 and 3.45 V; charge through the off switches at most 0.0009 uV at vin 0.02 and 0.60 uV at vin 0.98 (row int1_edges met). The earlier 2.6 to 14.9 uV at vin 0.02 was S2pp still on (its gate p2b an inverter delay behind p2) when the window opened; the window now opens once both halves are off (design notes, "int1_edges's window") |
 | R20 | the OTA benches use an ideal 1 uA; `ref_start` loads the reference with one small diode | `ota1_ac`, `ota2_ac` biased from the `ref` leaf at the corner; `ref_start` loaded by the ota1 and ota2 leaves' bias inputs | the CI run: the reference gives 0.745 (ss_cold) to 1.310 uA (ff_hot) to the OTA benches; every OTA row met on it (R2, R4 above); `ref_start` on the OTAs' bias inputs 0.353 to 0.414 us (row ref_start met) |
