@@ -108,12 +108,10 @@ same circuit), read once the switched logic rail had settled, the clock running 
 from the reference at each corner (0.745 uA at ss_cold to 1.310 uA at ff_hot, R20). The OTA rows are to be judged
 on the extracted OTA1 once the first integrator is drawn.
 
-Simulation budget (R12), met: with xtrtol 12 after the second data-valid the loop runs hold 270 to 282 accepted
-points a cycle (343 to 355 at xtrtol 7), and `make rate` gave 3.39 s a simulated microsecond at tt and 3.78 at
-ss_cold (2026-12-24, on this circuit, with one or two other runs on the machine) against the plan's 4 s/us. CI time
-(R17), not met (pending `ci_time`): the spec group took 3780 s and the runs 487 core-minutes (loop_dc 265,
-wake_cells 116) against the plan's 60 minutes and 240 core-minutes (design notes, "The clean-clone CI run of
-commit 07fae51").
+Simulation budget (R12) and CI time (R17), not met (pending `r12_rate`, `ci_time`): on the schematic `make rate`
+gave 3.39 s a simulated microsecond at tt with xtrtol 12 (2026-12-24); on the extracted first integrator loop_dc
+runs at xtrtol 7 (xtrtol 12 stopped one run) and took 4021 to 4295 s for 462 us in the CI run of 1f858c2, and that
+run's spec group passed 75 minutes before it was stopped (design notes, "The first integrator drawn").
 
 ## Use
 
