@@ -60,7 +60,7 @@ Figures are from the clean-clone CI run of commit 1f858c2 (2026-12-25, `.ci/run`
 stopped before its end: its ota1_ac at ss_cold ran past its 60-minute limit in both configurations (the swing
 sweep, since made a circuit of its own: 10.7 minutes at ss_cold, marked † below, from `signoff sim` on a2f9b21),
 and three of its twenty offset samples stopped at 3.518 us at reltol 1e-3 (the bench now runs at 1e-4
-throughout; the row below is from the seventeen that ended). Rows marked ‡ are from the schematic's CI run of
+throughout; the row below is from all twenty at 1e-4, run alone afterwards). Rows marked ‡ are from the schematic's CI run of
 07fae51: their benches hold no drawn block, or (comp, int1_edges at ss corners, shifters, clkgen, power_cells)
 had not run when that run was stopped. The design notes ("The first integrator drawn") give the extracted and
 schematic figures side by side. The model's rows come from `signoff sim signoff/bismod.toml model --corner X` on
@@ -82,7 +82,7 @@ AVDD noise spread over the whole sampled band the model reads 73.3 dB at tt (R10
 | ota2_gain | ota2_ac.gain_db | at least 60 dB | 75.46 | 74.48 | 75.11 | 75.82 | schematic | met |
 | ota2_pm | ota2_ac.pm_deg | at least 60 deg | 82.95 | 83.76 | 83.13 | 82.49 | schematic | met |
 | ref_start | ref_start.start_us | at most 10 us | 0.377 | 0.419 | 0.415 | 0.354 | schematic | met |
-| offset | offset.offset_mv: mean +/- 3 sigma, tt | within +/-15 mV | -6.69 to +7.25 (17 samples) | | | | extracted | met |
+| offset | offset.offset_mv: mean +/- 3 sigma, tt | within +/-15 mV | -6.74 to +6.91 (20 samples, reltol 1e-4, `signoff sim` on d808bf6) | | | | extracted | met |
 | pd_current | pd.i_na | at most 200 nA (stretch 50) at ff_hot | | | | 7.34 | extracted | met with the stretch |
 | wake_cells (R11, own row) | wake_cells.wake_us (force 0 / 1) | at most 25 us | 17.30 / ‡17.30 | 17.31 / 17.31 | 17.31 / ‡17.31 | ‡17.30 / 17.30 | extracted | met |
 | power (tt) | loop_dc.power_uw | at most 200 uW at tt | 141.8 / 141.8 | | | | extracted | met |

@@ -1419,7 +1419,9 @@ ein_cubic_uv 17.4.
 offset: seventeen of twenty samples gave -3.60 to +4.15 mV (mean 0.28, sigma 2.32: mean +/- 3 sigma -6.69 to
 +7.25 mV); samples 10, 11 and 13 stopped with "timestep too small" at 3.518 us, 18 ns after the first clock edge
 after hold's release, "trouble with node avdd", at the bench's reltol 1e-3 (from 2.5 us). That switch had been
-checked on the schematic only; the bench now runs at 1e-4 throughout. The stop is not dissected. pd at ff_hot
+checked on the schematic only; the bench now runs at 1e-4 throughout: all twenty samples ended (`signoff sim
+signoff/bismod.toml offset --corner tt --samples 20`, d808bf6), -3.60 to +4.15 mV, mean 0.09, mean +/- 3 sigma
+-6.74 to +6.91 mV, each sample within 0.01 mV of its 1e-3 figure. The stop itself is not dissected. pd at ff_hot
 7.34 nA; wake_cells 17.30 to 17.31 us with no errors in the six runs that ended before the run was stopped.
 
 **int1_edges on the extracted int1_sc.** Extraction renumbers devices, so the bench's probes of C1p's
