@@ -62,7 +62,7 @@ sweep, since made a circuit of its own: 10.7 minutes at ss_cold, marked † belo
 and three of its twenty offset samples stopped at 3.518 us at reltol 1e-3 (the bench now runs at 1e-4
 throughout; the row below is from all twenty at 1e-4, run alone afterwards). Rows marked ‡ are from the schematic's CI run of
 07fae51: their benches hold no drawn block, or (comp, int1_edges at ss corners, shifters, clkgen, power_cells)
-had not run when that run was stopped. The design notes ("The first integrator drawn") give the extracted and
+had not run when that run was stopped; int1_edges at ss_hot also not since). The design notes ("The first integrator drawn") give the extracted and
 schematic figures side by side. The model's rows come from `signoff sim signoff/bismod.toml model --corner X` on
 branch i8 (merged after that CI run, 2026-12-25; design notes, "The loop model, first cut"); at the datasheet's
 AVDD noise spread over the whole sampled band the model reads 73.3 dB at tt (R10, pending). `signoff/pending` lists every row not met or not yet built, with its reason.
@@ -87,7 +87,7 @@ AVDD noise spread over the whole sampled band the model reads 73.3 dB at tt (R10
 | wake_cells (R11, own row) | wake_cells.wake_us (force 0 / 1) | at most 25 us | 17.30 / ‡17.30 | 17.31 / 17.31 | 17.31 / ‡17.31 | ‡17.30 / 17.30 | extracted | met |
 | power (tt) | loop_dc.power_uw | at most 200 uW at tt | 141.8 / 141.8 | | | | extracted | met |
 | power_cells (R22), comp rows, clkgen rows, shifters | as before ‡ | | | | | | schematic | met |
-| int1_edges (R19, own row) | int1_edges.q_loss_uv (vin 0.02 / 0.98) | at most 10 uV | 5.8e-14 / 1.6e-13 (tt, `signoff sim` on d88fac9) | ‡ | ‡ | ‡ | extracted (tt) | met |
+| int1_edges (R19, own row) | int1_edges.q_loss_uv (vin 0.02 / 0.98) | at most 10 uV | 5.8e-14 / 1.6e-13 | ‡ | 3.8e-19 / 1.1e-17 | 2.7e-11 / 2.7e-11 | extracted (`signoff sim`: tt on d88fac9, ss_cold and ff_hot on ccc30ee) | met |
 | sndr | model.sndr_db (model, parameters from block simulations at the corner) | at least 86 dB | 93.64 | 92.05 | 94.18 | 93.54 | model (extracted OTA1, int1_sc) | met (`signoff sim`, branch i8) |
 | sndr_stretch | model.sndr_db | at least 95 dB at tt (stretch) | 93.64 | | | | model | stretch missed |
 | model_match | model.match_pct | at most 0.3 % FS | 0.138 | 0.121 | 0.123 | 0.158 | model against transistors | met (`signoff sim`, branch i8) |
