@@ -61,8 +61,8 @@ stopped before its end: its ota1_ac at ss_cold ran past its 60-minute limit in b
 sweep, since made a circuit of its own: 10.7 minutes at ss_cold, marked † below, from `signoff sim` on a2f9b21),
 and three of its twenty offset samples stopped at 3.518 us at reltol 1e-3 (the bench now runs at 1e-4
 throughout; the row below is from all twenty at 1e-4, run alone afterwards). Rows marked ‡ are from the schematic's CI run of
-07fae51: their benches hold no drawn block, or (comp, int1_edges at ss corners, shifters, clkgen, power_cells)
-had not run when that run was stopped; int1_edges at ss_hot also not since). The design notes ("The first integrator drawn") give the extracted and
+07fae51: the CI run of 1f858c2 was stopped before their benches ran (comp, shifters, clkgen, power_cells,
+int1_edges at ss_hot, some wake_cells runs). The design notes ("The first integrator drawn") give the extracted and
 schematic figures side by side. The model's rows come from `signoff sim signoff/bismod.toml model --corner X` on
 branch i8 (merged after that CI run, 2026-12-25; design notes, "The loop model, first cut"); at the datasheet's
 AVDD noise spread over the whole sampled band the model reads 73.3 dB at tt (R10, pending). `signoff/pending` lists every row not met or not yet built, with its reason.
