@@ -86,7 +86,7 @@ AVDD noise spread over the whole sampled band the model reads 73.3 dB at tt (R10
 | pd_current | pd.i_na | at most 200 nA (stretch 50) at ff_hot | | | | 7.34 | extracted | met with the stretch |
 | wake_cells (R11, own row) | wake_cells.wake_us (force 0 / 1) | at most 25 us | 17.30 / ‡17.30 | 17.31 / 17.31 | 17.31 / ‡17.31 | ‡17.30 / 17.30 | extracted | met |
 | power (tt) | loop_dc.power_uw | at most 200 uW at tt | 141.8 / 141.8 | | | | extracted | met |
-| power_cells (R22), comp rows, clkgen rows, shifters | as before ‡ | | | | | | schematic | met |
+| power_cells (R22), comp rows, clkgen rows, shifters | as before ‡ | | | | | | schematic (CI run of 07fae51; power_cells now holds the drawn block) | met |
 | int1_edges (R19, own row) | int1_edges.q_loss_uv (vin 0.02 / 0.98) | at most 10 uV | 5.8e-14 / 1.6e-13 | ‡ | 3.8e-19 / 1.1e-17 | 2.7e-11 / 2.7e-11 | extracted (`signoff sim`: tt on d88fac9, ss_cold and ff_hot on ccc30ee) | met |
 | sndr | model.sndr_db (model, parameters from block simulations at the corner) | at least 86 dB | 93.64 | 92.05 | 94.18 | 93.54 | model (extracted OTA1, int1_sc) | met (`signoff sim`, branch i8) |
 | sndr_stretch | model.sndr_db | at least 95 dB at tt (stretch) | 93.64 | | | | model | stretch missed |
