@@ -125,3 +125,25 @@ def r5_ideal_check(u, n):
 
 def print_figure(name, value):
     print(f"{name} = {value:.6g}")
+
+
+def subckt(text, name):
+    """Lines of .subckt name in a netlist (continuations joined), or None."""
+    lines, out, inside = [], [], False
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for ln in lines:
+        f = ln.split()
+        if not f:
+            continue
+        if f[0].lower() == ".subckt" and len(f) > 1 and f[1] == name:
+            inside = True
+            continue
+        if inside and f[0].lower() == ".ends":
+            return out
+        if inside:
+            out.append(ln)
+    return None

@@ -13,33 +13,14 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import bitstream as bs  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RUN = os.environ["SIGNOFF_DIR"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
 HEADER = os.environ["SIGNOFF_HEADER"]
 VIN_FRAC = os.environ.get("SIGNOFF_VIN_FRAC", "0.02")
-
-
-def subckt(text, name):
-    """Lines of .subckt name (continuations joined), or None."""
-    lines, out, inside = [], [], False
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for ln in lines:
-        f = ln.split()
-        if not f:
-            continue
-        if f[0].lower() == ".subckt" and len(f) > 1 and f[1] == name:
-            inside = True
-            continue
-        if inside and f[0].lower() == ".ends":
-            return out
-        if inside:
-            out.append(ln)
-    return None
 
 
 def probes(lines):
@@ -67,7 +48,7 @@ def total(terms):
 
 def main():
     text = open(NETLIST).read()
-    sc = subckt(text, "int1_sc")
+    sc = bs.subckt(text, "int1_sc")
     if sc is None:
         print("error: no int1_sc in", NETLIST)
         return 1

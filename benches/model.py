@@ -76,28 +76,6 @@ def fig(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def subckt(text, name):
-    """Lines of .subckt name in a netlist (continuations joined), or None."""
-    lines, out, inside = [], [], False
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for ln in lines:
-        f = ln.split()
-        if not f:
-            continue
-        if f[0].lower() == ".subckt" and len(f) > 1 and f[1] == name:
-            inside = True
-            continue
-        if inside and f[0].lower() == ".ends":
-            return out
-        if inside:
-            out.append(ln)
-    return None
-
-
 def um(s):
     return bs.spice_number(s) * 1e6
 
@@ -106,7 +84,7 @@ def cap_units(text):
     """For each capacitor of CAPS: its cap_cmim units as (w, l) in um and the wiring between its plates in F."""
     out = {}
     for cell, caps in CAPS.items():
-        sc = subckt(text, cell)
+        sc = bs.subckt(text, cell)
         if sc is None:
             raise BenchError(f"no subcircuit {cell} in {NETLIST}")
         for name, pair in caps.items():
