@@ -10,9 +10,10 @@ C1:C2 array) is drawn and every bench that holds it simulates its extracted layo
 schematics.
 
 What sets it apart: a ratiometric pseudo-differential first integrator (C1p samples the input in phase 1 and
-the rail that the bit selects in phase 2, so b1 = a1 by construction; C1n samples vcm in both phases) and a
+the rail that the bit selects in phase 2, so b1 = a1 in the schematic; C1n samples vcm in both phases) and a
 deterministic wake (the integrators are held while the bias and the precharged common-mode feedback settle,
-then freed on a known cycle; data-valid follows a fixed count).
+then freed on a known cycle; data-valid follows a fixed count). In the drawn layout the rail-select gates
+couple into C1's plates, and the loop's DC gain is about 1.005 (design notes, "The loop model, first cut").
 
 ## Block diagram
 
@@ -49,7 +50,9 @@ The first integrator drawn (`make layout-png`, from the GDS that `make layout` b
 sinks mirrored, the CMFB capacitors below) and `int1_sc` (right, 113.4 x 74.7 um: C1p's switches and rail logic
 above C1n's mirror image, then the C1:C2 array of 2 + 8 units a side in common centroid inside a ring of dummy
 units). Each is a cell of its own, drawn by `layout/int1.py` with `layout/ota1.py` and `layout/int1_sc.py` on the
-kit's PCells, and checked by DRC, LVS and extraction under `signoff/int1.toml`.
+kit's PCells, and checked by DRC, LVS and extraction under `signoff/int1.toml`. build/gds/int1.gds places the
+two leaves for this picture only: it is not wired, and int1's wiring is simulated from its schematic with
+estimated loads.
 
 ## Results
 
@@ -64,8 +67,9 @@ throughout; the row below is from all twenty at 1e-4, run alone afterwards). Row
 07fae51: the CI run of 1f858c2 was stopped before their benches ran (comp, shifters, clkgen, power_cells,
 int1_edges at ss_hot, some wake_cells runs). The design notes ("The first integrator drawn") give the extracted and
 schematic figures side by side. The model's rows come from `signoff sim signoff/bismod.toml model --corner X` on
-branch i8 (merged after that CI run, 2026-12-25; design notes, "The loop model, first cut"); at the datasheet's
-AVDD noise spread over the whole sampled band the model reads 73.3 dB at tt (R10, pending). `signoff/pending` lists every row not met or not yet built, with its reason.
+branch i8 (merged after that CI run, 2026-12-25; design notes, "The loop model, first cut"); with 36 uVrms of
+AVDD noise in 1 kHz spread white over the whole sampled band the model reads 73.3 dB at tt (R10, pending).
+`signoff/pending` lists every row not met or not yet built, with its reason.
 
 | row | bench figure | limit | tt | ss_hot | ss_cold | ff_hot | view | status |
 |---|---|---|---|---|---|---|---|---|
@@ -145,6 +149,8 @@ of commit 07fae51); `make sim` (vin 0.3 VDD, tt) has not been run on this commit
 - vcm = AVDD/2 from a buffer (the benches: 1 kohm with 100 pF); vin from 1 kohm or less.
 - The chip's avdd and dvdd rails hold at least 1 nF to vss at the macro's pins (the benches model this; a rail
   with no capacitance behind its bond wire stopped the simulations at logic edges).
+- AVDD is the reference, and each phase 2 samples it through a switch over that switch's whole band, so its
+  noise adds to the reading. The SNDR figures are for a noiseless AVDD.
 - The 1 MHz clock, en and rst_n at dvdd level; en low puts the macro to sleep at once, en high wakes it in 18
   clock cycles.
 
