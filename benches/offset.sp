@@ -5,9 +5,9 @@
 * the DC estimate over 16 cycles (bit density plus the first integrator's residue, R5) gives the input that
 * the modulator reads. benches/offset_post.py prints offset_mv = u_est VDD/2 and the estimate's R5
 * self-checks. The wake-up control is left out (benches/core_fixture.inc says why).
-* Time step: reltol 1e-4 (the configuration's) throughout. A switch to 1e-3 from 2.5 us agreed on the schematic
-* (two samples within 0.07 mV of 1e-4 throughout), but on the extracted first integrator three of twenty samples
-* stopped at 3.518 us, just after hold's release (CI run of 1f858c2; design notes, "The first integrator drawn").
+* Time step: reltol 1e-4 (the configuration's) over the power-up, hold's release and the first free cycles, then
+* 1e-3 from 6.75 us (mid phase 2, 250 ns from the clock edges), before the estimate's cycles. A switch at 2.5 us
+* stopped three of twenty samples at 3.518 us, just after hold's release (design notes, "The first integrator drawn").
 .param tclk0=1u
 .param trel=3u
 .param tstop=26u
@@ -18,7 +18,11 @@ Vvin vin_s 0 pwl(0 0 {tdv} 0 {tdv+tramp} {vdd/2})
 .save v(avdd) v(vcm) v(vin) v(v) v(hold) v(xcore.x1p) v(xcore.x1n) v(xcore.x2p) v(xcore.x2n)
 .tran 20n {tstop} uic
 .control
+stop when time > 6.75u
 run
+option reltol=1e-3
+delete all
+resume
 set wr_vecnames
 set wr_singlescale
 wrdata offset.dat v(avdd) v(vcm) v(vin) v(v) v(hold) v(xcore.x1p) v(xcore.x1n) v(xcore.x2p) v(xcore.x2n)

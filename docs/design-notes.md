@@ -1535,3 +1535,49 @@ b1 0.249875; comparator offset -0.25 mV (the staircase's half step), no hysteres
   flicker power), above the row's 86 dB. Another slip is needed (pending `fault_model`).
 - **Run time.** The bench took 8 to 21 minutes a corner (most of it the two short core runs for match_pct), with
   the CI run beside it; its limit is 60 minutes.
+
+## CI time, this round (R17, R29, R31)
+
+**Where the time went.** The clean-clone CI run of 9af4caf (`.ci/run`, empty HOME, 8 cores, 2026-12-26) took
+7965 s for `make test`; CI's own run of the same commit did not end within its 7200 s. signoff's spec group took
+6494 s and kept all eight cores busy from its first run to about 6200 s (the runs' start and end times in the
+run folders), so its wall time is its core time over eight: loop_dc 24,000 core-seconds, wake_cells 11,700,
+offset 5,400, the model bench about 2,200, the rest 7,000. The faults group took 1457 s after it: signoff gave
+each of the two faults four runs at a time, so the layout fault's rerun of row offset took five rounds of four
+samples (1451 s) while the OTA fault's four ota1_ac runs had ended at 452 s.
+
+**What changed.** Each change below was run on one bench at one corner (`signoff sim signoff/bismod.toml BENCH
+--corner C`, 2026-12-26, on the working tree of this commit, up to thirteen runs on the 8 cores); the CI run
+gives the other corners.
+- **The layout fault is caught by row model_match** (four runs, one a corner) in place of row offset (twenty
+  samples). On a clean clone with tests/faults/int1_sc_r1p_by_phases.patch applied, the model bench at tt read
+  28.157 % and 78.390 % on transistors against the model's 25.002 % and 74.995 % at vin 0.25 and 0.75 VDD:
+  match_pct 3.39 % FS (row: at most 0.3), the fault's +104 mV offset (row offset read +105 mV on it before).
+- **offset at reltol 1e-3 from 6.75 us** (1e-4 over the power-up, hold's release at 3 us and the first free
+  cycles; the switch sits mid phase 2, 250 ns from the clock edges, before the estimate's cycles from 7 us). All
+  twenty samples ended: mean +/- 3 sigma -6.727 to +6.916 mV (the CI run of 9af4caf at 1e-4: -6.736 to +6.909);
+  nineteen samples within 0.015 mV of their 1e-4 figures, sample 9 at 0.674 against 0.508 mV (0.005 % FS); 241
+  to 378 s a sample with up to thirteen runs on the machine (252 to 297 s at 1e-4 in the CI run, with eight).
+- **wake_cells switched, ck1 at 10 fF** (the pair of commit 15a42dd, section "wake_cells at reltol 1e-3"): at
+  ss_cold wake A 17.3047 / 17.3048 us, wake B 17.2967 / 17.2968 us, vdip_v 1.0552 / 1.0547 V, no errors (force
+  0 / 1; the CI run of 9af4caf with ck1 at 41 fF at 1e-4: 17.3056 / 17.3057, 17.2976 / 17.2977, 1.0552 /
+  1.0547), 1055 and 1097 s of analysis with twelve runs beside them; at tt wake A 17.3027 us, wake B 18.2947
+  us (the glitch at 22.2 us now restarts wake B, as the same circuit did at 1e-4 in that section), vdip_v 0.9555
+  / 0.8871 V, no errors, 812 and 777 s (the CI run at 1e-4: 1454 to 1514 s).
+- **loop_dc at 1e-4 over the second wake, 40.6 to 43.75 us** (en rises at 40.7 us, pd is released at 42.006
+  us; the first wake has 1e-4 to 2 us after its pd release, the second now 1.75 us). This is R31's step setting:
+  with ck1 at 10 fF a 1e-3 step stopped the vin 0.75 run at 40.7202 us (clean-clone CI run of 15a42dd), and with
+  ck1 at 41 fF `make sim` stopped at vin 0.3 at 40.7006 us (R31's dissection: en's Schmitt stack kicked above
+  dvdd, seventeen nodes left floating in sleep). The circuit fix that R31 names is not made. At tt, vin 0.25,
+  0.75 and 0.3 (the last by `make sim`) every run ended its 462 us, 4050 to 4204 s of analysis each with three to
+  thirteen runs on the machine; vin 0.25 / 0.75: DC estimate error 0.1409 / 0.1338 % FS (the CI run of 9af4caf:
+  0.1412 / 0.1315), err_pct 0 / 0.25 (0 / 0: one bit in 400), a1_fit 0.24750 / 0.24749 and b1_fit 0.24891 /
+  0.24881 (0.24750 / 0.24749, 0.24891 / 0.24881), cm_err_mv 21.4 / 19.1 (21.0 / 18.4), power 141.71 / 141.73
+  uW; 1460 more accepted points than the CI run's (154,908 and 155,045 against 153,448 and 153,618). At vin 0.3:
+  every loop row met, DC estimate error 0.1136 % FS, wake 17.302 us.
+- **pd at ff_hot with ck1 at 10 fF:** i_na 7.335 nA (7.339 in the CI run of 9af4caf), 926 s.
+
+**Machine speed.** These three loop runs took 4050 to 4204 s against 2965 to 3082 s for the same deck less the
+window in the CI run of 9af4caf, with the same number of points within 1 %; ota2_ac at tt run alone afterwards
+took 189 s against 172 s in that CI run beside seven others. The machine's speed moves by a third from one hour
+to the next, and CI's time with it.
