@@ -16,9 +16,7 @@
 * with its R5 self-checks; this deck prints power_uw over the 400 cycles.
 * Time step (the architecture, "Simulation budget"; design notes): the power-up (supply ramps, reference start,
 * first pd release) at reltol 1e-4, then reltol 1e-3 from 6 us, kept because the loop agrees with it at every
-* corner (design notes: "reltol switch against 1e-4 at every corner"); 1e-4 again from 40.6 to 43.75 us, over the
-* second wake's en rise, rail start and pd release, as over the first (a 1e-3 step stopped there at vin 0.3 and
-* at vin 0.75: design notes, "The second wake at reltol 1e-4"); the edges' truncation-error tolerance at
+* corner (design notes: "reltol switch against 1e-4 at every corner"); the edges' truncation-error tolerance at
 * ngspice's 7 throughout. xtrtol 12 after the second data-valid agreed on the schematic, but on the extracted
 * first integrator it stopped the run at tt, vin 0.25 at 460.51 us (design notes, "The first integrator drawn");
 * xtrtol 20 stopped two of eight schematic runs at the end of OTA1's slew (design notes, "R19 and R17").
@@ -44,14 +42,6 @@ Vvin vin_s 0 pwl(0 0 {tdv} 0 {tdv+tramp} {vin_frac*vdd})
 .control
 stop when time > 6u
 run
-option reltol=1e-3
-delete all
-stop when time > 40.6u
-resume
-option reltol=1e-4
-delete all
-stop when time > 43.75u
-resume
 option reltol=1e-3
 delete all
 resume

@@ -17,10 +17,7 @@
 *   en edge or within the short sleep (early valid), pd (AVDD level) low before the second edge of wake A or
 *   within 1.2 us of the short sleep's start, hold low before 15.2 us after either en edge. A valid that never
 *   rises leaves wake_us unprinted, which fails the row.
-* Time step: reltol 1e-4 for the power-up and wake A's rail start and pd release, as loop_dc; 1e-3 from 5.75 us;
-* 1e-4 again from 21.6 us over the short sleep, wake B's rail start, ready's rise and the glitch (ready's rise
-* into the logic's reset release is where a 1e-3 run stopped: design notes, "wake_cells at reltol 1e-3"); 1e-3
-* from 22.75 us to the end. Each switch sits 100 to 250 ns from a clock edge.
+* Time step: reltol 1e-4 throughout (the configuration's; loop_dc's switch to 1e-3 is not shown to agree here).
 .param vin_frac=0.25
 .param tclk0=1u
 .param force=1
@@ -126,20 +123,7 @@ Cfd41 xdut.xlogic.xu32.net1 vss {cf*force+1e-18}
 .csparam toffp={toff}
 .csparam ten2p={ten2}
 .control
-stop when time > 5.75u
 run
-option reltol=1e-3
-delete all
-stop when time > 21.6u
-resume
-option reltol=1e-4
-delete all
-stop when time > 22.75u
-resume
-option reltol=1e-3
-delete all
-resume
-rusage time
 meas tran t_en1 when v(en)=0.6 rise=1
 meas tran t_en2 when v(en)=0.6 rise=2
 meas tran t_val1 when v(valid)=0.6 rise=1

@@ -143,10 +143,9 @@ XKN2 ck2 ready vss vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5
 XKP3 clk_l ck1 dvdd dvdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XKN3 clk_l ck1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * nand 2.4 um: a fast ck1 at ss_cold (hv PMOS near its threshold at 1.08 V, -40 C)
-* ck1 10 fF, clk_l 9.4 fF (cap_cmim 2.5 um squares): each node of the clock cascade moves over several time
-* steps, while ck1's edge stays shorter than the pin's (10 to 90 %: ck1 0.56 to 1.23 ns, clk_l 0.49 to 1.44 ns at
-* tt, ss_cold, ss_hot); at 41 fF ck1 made a 3 ns ramp at ss_cold that a 1e-3 step outgrew
-XKC1 ck1 vss cap_cmim w=2.5u l=2.5u
+* ck1 41 fF (cap_cmim 5.2 um square), clk_l 9.4 fF (2.5 um square): each node of the clock cascade moves over
+* several time steps at reltol 1e-4 (at 1e-3, 41 fF makes a 3 ns ramp at ss_cold that the step outgrows)
+XKC1 ck1 vss cap_cmim w=5.2u l=5.2u
 XKC2 clk_l vss cap_cmim w=2.5u l=2.5u
 * gclk_l 41 fF (cap_cmim 5.2 um square): the clock gate's output edge, then the ten flip-flops' part of it,
 * over several time steps

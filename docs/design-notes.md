@@ -1546,9 +1546,8 @@ offset 5,400, the model bench about 2,200, the rest 7,000. The faults group took
 each of the two faults four runs at a time, so the layout fault's rerun of row offset took five rounds of four
 samples (1451 s) while the OTA fault's four ota1_ac runs had ended at 452 s.
 
-**What changed.** Each change below was run on one bench at one corner (`signoff sim signoff/bismod.toml BENCH
---corner C`, 2026-12-26, on the working tree of this commit, up to thirteen runs on the 8 cores); the CI run
-gives the other corners.
+**Kept.** Each was run on one bench at one corner (`signoff sim signoff/bismod.toml BENCH --corner tt`,
+2026-12-26, working tree of this commit); the CI run gives the rest.
 - **The layout fault is caught by row model_match** (four runs, one a corner) in place of row offset (twenty
   samples). On a clean clone with tests/faults/int1_sc_r1p_by_phases.patch applied, the model bench at tt read
   28.157 % and 78.390 % on transistors against the model's 25.002 % and 74.995 % at vin 0.25 and 0.75 VDD:
@@ -1558,26 +1557,22 @@ gives the other corners.
   twenty samples ended: mean +/- 3 sigma -6.727 to +6.916 mV (the CI run of 9af4caf at 1e-4: -6.736 to +6.909);
   nineteen samples within 0.015 mV of their 1e-4 figures, sample 9 at 0.674 against 0.508 mV (0.005 % FS); 241
   to 378 s a sample with up to thirteen runs on the machine (252 to 297 s at 1e-4 in the CI run, with eight).
-- **wake_cells switched, ck1 at 10 fF** (the pair of commit 15a42dd, section "wake_cells at reltol 1e-3"): at
-  ss_cold wake A 17.3047 / 17.3048 us, wake B 17.2967 / 17.2968 us, vdip_v 1.0552 / 1.0547 V, no errors (force
-  0 / 1; the CI run of 9af4caf with ck1 at 41 fF at 1e-4: 17.3056 / 17.3057, 17.2976 / 17.2977, 1.0552 /
-  1.0547), 1055 and 1097 s of analysis with twelve runs beside them; at tt wake A 17.3027 us, wake B 18.2947
-  us (the glitch at 22.2 us now restarts wake B, as the same circuit did at 1e-4 in that section), vdip_v 0.9555
-  / 0.8871 V, no errors, 812 and 777 s (the CI run at 1e-4: 1454 to 1514 s).
-- **loop_dc at 1e-4 over the second wake, 40.6 to 43.75 us** (en rises at 40.7 us, pd is released at 42.006
-  us; the first wake has 1e-4 to 2 us after its pd release, the second now 1.75 us). This is R31's step setting:
-  with ck1 at 10 fF a 1e-3 step stopped the vin 0.75 run at 40.7202 us (clean-clone CI run of 15a42dd), and with
-  ck1 at 41 fF `make sim` stopped at vin 0.3 at 40.7006 us (R31's dissection: en's Schmitt stack kicked above
-  dvdd, seventeen nodes left floating in sleep). The circuit fix that R31 names is not made. At tt, vin 0.25,
-  0.75 and 0.3 (the last by `make sim`) every run ended its 462 us, 4050 to 4204 s of analysis each with three to
-  thirteen runs on the machine; vin 0.25 / 0.75: DC estimate error 0.1409 / 0.1338 % FS (the CI run of 9af4caf:
-  0.1412 / 0.1315), err_pct 0 / 0.25 (0 / 0: one bit in 400), a1_fit 0.24750 / 0.24749 and b1_fit 0.24891 /
-  0.24881 (0.24750 / 0.24749, 0.24891 / 0.24881), cm_err_mv 21.4 / 19.1 (21.0 / 18.4), power 141.71 / 141.73
-  uW; 1460 more accepted points than the CI run's (154,908 and 155,045 against 153,448 and 153,618). At vin 0.3:
-  every loop row met, DC estimate error 0.1136 % FS, wake 17.302 us.
-- **pd at ff_hot with ck1 at 10 fF:** i_na 7.335 nA (7.339 in the CI run of 9af4caf), 926 s.
 
-**Machine speed.** These three loop runs took 4050 to 4204 s against 2965 to 3082 s for the same deck less the
-window in the CI run of 9af4caf, with the same number of points within 1 %; ota2_ac at tt run alone afterwards
-took 189 s against 172 s in that CI run beside seven others. The machine's speed moves by a third from one hour
-to the next, and CI's time with it.
+**Tried and reverted: wake_cells switched with ck1 at 10 fF, and loop_dc at 1e-4 over the second wake.** The
+pair of commit 15a42dd (section "wake_cells at reltol 1e-3") with, for R31, loop_dc at 1e-4 from 40.6 to 43.75
+us (en rises at 40.7 us, pd is released at 42.006 us). Single-corner runs: wake_cells at ss_cold and tt ended
+with every figure as before except wake B at tt (18.2947 us: the glitch at 22.2 us restarts it, as that section
+found for ck1 at 10 fF), 777 to 1097 s of analysis against 1403 to 1514 s at 1e-4 in the CI run of 9af4caf; pd
+at ff_hot 7.335 nA (7.339); loop_dc at tt, vin 0.25 and 0.75, and `make sim` (vin 0.3) ended their 462 us with
+every loop row met (DC estimate error 0.1409 / 0.1338 % FS against 0.1412 / 0.1315 in the CI run; at vin 0.3
+0.1136 % FS, so the main job's stop of R31 did not recur). The clean-clone CI run of the commit with all four
+changes (40b103c) then stopped loop_dc at ss_hot, vin 0.25 at 53.5091 us ("timestep too small, cause
+unrecorded", 749.5 s of analysis): in wake B, 9 ns after a falling clock edge, with the integrators held, after
+the 1e-4 window. The same run had ended with ck1 at 41 fF and no window (CI run of 9af4caf). That CI run was
+stopped, and the wake_cells switch, ck1 and the window went back out, since without the window ck1 at 10 fF
+stops loop_dc at the second wake (CI run of 15a42dd). The stop is dissected below if the rerun has ended.
+
+**Machine speed.** The three loop runs at tt above took 4050 to 4204 s against 2965 to 3082 s for the same
+deck less the window in the CI run of 9af4caf, with the same number of accepted points within 1 %; ota2_ac at
+tt, run alone afterwards, took 189 s against 172 s in that CI run beside seven others. The machine's speed
+moved by a third between those hours, and CI's time moves with it.
