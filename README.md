@@ -130,8 +130,9 @@ Two commands, from the project's root:
 `make layout-png` renders the picture above. `make sim VIN_FRAC=0.6` converts another DC input; `make r2` runs the loop at vin 2 % and 98 % of VDD (design
 review R2; last run as a scratch entry of the same deck on commit 1efe60b). `make rate` measures what a simulated
 microsecond of the whole loop costs at tt and ss_cold (figures above and in the design notes). A whole `loop_dc` run took 1932 to 2050 s of analysis with eight runs on the machine (CI run
-of commit 07fae51); `make sim` (vin 0.3 VDD, tt) has not been run on this commit, and a run that stops
-("timestep too small") prints no DC estimate.
+of commit 07fae51). `make sim` at its default input (vin 0.3 VDD, tt) stops at the second wake's en rise
+("timestep too small" at 40.7006 us, design review R31, on commit 2b1b2c1, whose circuit and loop deck this one
+keeps) and so prints no DC estimate; the circuit fix is open (design notes, "CI time, this round").
 
 ## Tools
 

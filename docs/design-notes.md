@@ -1570,7 +1570,17 @@ changes (40b103c) then stopped loop_dc at ss_hot, vin 0.25 at 53.5091 us ("times
 unrecorded", 749.5 s of analysis): in wake B, 9 ns after a falling clock edge, with the integrators held, after
 the 1e-4 window. The same run had ended with ck1 at 41 fF and no window (CI run of 9af4caf). That CI run was
 stopped, and the wake_cells switch, ck1 and the window went back out, since without the window ck1 at 10 fF
-stops loop_dc at the second wake (CI run of 15a42dd). The stop is dissected below if the rerun has ended.
+stops loop_dc at the second wake (CI run of 15a42dd). Rerun of that run's deck with every node saved (`.save all`, 2026-12-26): it stopped at the same
+53.5091 us after 813 s of analysis. The last accepted steps grew from 0.19 to 0.48 ns through the clock
+shifter's falling edge (the pin's at 53.500 us), and the failed step is p1's fall at the start of a phase 2, hold
+high: p1 at 1.47 V falling at 1.27 V/ns, p1b rising, the clock generator's first delay stage d1 rising at 0.79
+V/ns, and the comparator's hold-sequence stack nodes w1c and hc falling at 0.32 V/ns, w1c being the node between
+the NMOS on p1 and the one on hb (off while hold is high), so p1's fall leaves it floating and kicks it. The
+clock generator's taps ck and ca sat at 3.17 and 3.07 V, above AVDD (3.0 V), p2 and the comparator's w2d at
+-0.07 and -0.05 V. R31's nodes left below vss by the sleep (both OTAs' xb, sn, sp, the always-on part's d3 to
+vn2) were back at their levels by 43.8 us. The failing step is not taken apart further: the fix would be in the
+comparator's hold sequence (no stack node floating on a phase line while hold is high) or in the clock line's
+overshoot above AVDD, and neither was made in this session.
 
 **Machine speed.** The three loop runs at tt above took 4050 to 4204 s against 2965 to 3082 s for the same
 deck less the window in the CI run of 9af4caf, with the same number of accepted points within 1 %; ota2_ac at
