@@ -62,8 +62,8 @@ Column "view": extracted = the row's bench holds the drawn first integrator; sch
 Figures are from the clean-clone CI run of commit 1f858c2 (2026-12-25, `.ci/run` with an empty HOME), which was
 stopped before its end: its ota1_ac at ss_cold ran past its 60-minute limit in both configurations (the swing
 sweep, since made a circuit of its own: 10.7 minutes at ss_cold, marked † below, from `signoff sim` on a2f9b21),
-and three of its twenty offset samples stopped at 3.518 us at reltol 1e-3 (the bench now runs at 1e-4
-throughout; the row below is from all twenty at 1e-4, run alone afterwards). Rows marked ‡ are from the schematic's CI run of
+and three of its twenty offset samples stopped at 3.518 us at reltol 1e-3 (the bench now switches to 1e-3 at
+6.75 us, after hold's release; the row below is from the clean-clone CI run of bf138ed, every sample ended). Rows marked ‡ are from the schematic's CI run of
 07fae51: the CI run of 1f858c2 was stopped before their benches ran (comp, shifters, clkgen, power_cells,
 int1_edges at ss_hot, some wake_cells runs). The design notes ("The first integrator drawn") give the extracted and
 schematic figures side by side. The model's rows come from `signoff sim signoff/bismod.toml model --corner X` on
@@ -86,7 +86,7 @@ AVDD noise in 1 kHz spread white over the whole sampled band the model reads 73.
 | ota2_gain | ota2_ac.gain_db | at least 60 dB | 75.46 | 74.48 | 75.11 | 75.82 | schematic | met |
 | ota2_pm | ota2_ac.pm_deg | at least 60 deg | 82.95 | 83.76 | 83.13 | 82.49 | schematic | met |
 | ref_start | ref_start.start_us | at most 10 us | 0.377 | 0.419 | 0.415 | 0.354 | schematic | met |
-| offset | offset.offset_mv: mean +/- 3 sigma, tt | within +/-15 mV | -6.74 to +6.91 (20 samples, reltol 1e-4, `signoff sim` on d808bf6) | | | | extracted | met |
+| offset | offset.offset_mv: mean +/- 3 sigma, tt | within +/-15 mV | -6.73 to +6.92 (20 samples, reltol 1e-3 from 6.75 us, clean-clone CI run of bf138ed) | | | | extracted | met |
 | pd_current | pd.i_na | at most 200 nA (stretch 50) at ff_hot | | | | 7.34 | extracted | met with the stretch |
 | wake_cells (R11, own row) | wake_cells.wake_us (force 0 / 1) | at most 25 us | 17.30 / ‡17.30 | 17.31 / 17.31 | 17.31 / ‡17.31 | ‡17.30 / 17.30 | extracted | met |
 | power (tt) | loop_dc.power_uw | at most 200 uW at tt | 141.8 / 141.8 | | | | extracted | met |
@@ -114,8 +114,10 @@ on the extracted OTA1 once the first integrator is drawn.
 
 Simulation budget (R12) and CI time (R17), not met (pending `r12_rate`, `ci_time`): on the schematic `make rate`
 gave 3.39 s a simulated microsecond at tt with xtrtol 12 (2026-12-24); on the extracted first integrator loop_dc
-runs at xtrtol 7 (xtrtol 12 stopped one run) and took 4021 to 4295 s for 462 us in the CI run of 1f858c2, and that
-run's spec group passed 75 minutes before it was stopped (design notes, "The first integrator drawn").
+runs at xtrtol 7 (xtrtol 12 stopped one run). The clean-clone CI run of bf138ed (2026-12-26, 8 cores) took 8571 s,
+over CI's 7200 s, for `make test` (spec group 8015 s, faults 542 s; 1092 core-minutes by the Makefile's count), its
+eight loop_dc runs 4328 to 4602 s each, where the CI run of 9af4caf, with the same loop, took 2965 to 3082 s: the
+machine's speed moved by up to a half between the two runs (design notes, "CI time, this round").
 
 ## Use
 

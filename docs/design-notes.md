@@ -1582,6 +1582,12 @@ vn2) were back at their levels by 43.8 us. The failing step is not taken apart f
 comparator's hold sequence (no stack node floating on a phase line while hold is high) or in the clock line's
 overshoot above AVDD, and neither was made in this session.
 
+**The clean-clone CI run of bf138ed** (the two kept changes; `.ci/run`, empty HOME, 8 cores, 2026-12-26,
+with the rerun above beside it for its first 14 minutes): `make test` 8571 s, signoff's spec group 8015 s, the
+faults 542 s (the layout fault caught by model_match at every corner, the OTA fault by ota1_gain), 1092
+core-minutes by the Makefile's count (the model bench left out); offset -6.73 to +6.92 mV (mean +/- 3 sigma of twenty);
+wake_cells 17.302 to 17.306 us; the eight loop_dc runs 4328 to 4602 s each, their figures equal to the CI run of 9af4caf's.
+
 **Machine speed.** The three loop runs at tt above took 4050 to 4204 s against 2965 to 3082 s for the same
 deck less the window in the CI run of 9af4caf, with the same number of accepted points within 1 %; ota2_ac at
 tt, run alone afterwards, took 189 s against 172 s in that CI run beside seven others. The machine's speed

@@ -46,7 +46,7 @@ the runs before, are in the design notes.
 
 | id | finding | test or run here | latest result |
 |---|---|---|---|
-| R17 | CI takes over an hour and does not fit a smaller machine | CI prints its wall time and each run's time and the core-minutes in all; the loop runs' step settings each kept only where the loop agrees at every corner; `ota1_ac` split into a clocked circuit and a static-states circuit; `offset` at reltol 1e-3 after the bias start; `wake_cells` tried at the loop's control | not met (pending `ci_time`): the CI run of 1f858c2, the first on the extracted first integrator, was stopped after the loop runs (75 minutes for signoff's spec group so far); ota1_ac is now three circuits (the swing sweep's servo copies apart: 10.7 minutes at ss_cold on the extracted pair, from more than 60); design notes, "The first integrator drawn" |
+| R17 | CI takes over an hour and does not fit a smaller machine | CI prints its wall time and each run's time and the core-minutes in all; the loop runs' step settings each kept only where the loop agrees at every corner; `ota1_ac` split into a clocked circuit and a static-states circuit; `offset` at reltol 1e-3 after the bias start; `wake_cells` tried at the loop's control | not met (pending `ci_time`): the clean-clone CI run of bf138ed took 8571 s for `make test` (spec group 8015 s, faults 542 s, 1092 core-minutes); the CI run of 9af4caf took 7965 s and CI's own run of it did not end in 7200 s. Kept: the layout fault caught by model_match (four runs) in place of offset's twenty samples, offset at 1e-3 from 6.75 us. Tried and reverted: wake_cells switched with ck1 at 10 fF and loop_dc at 1e-4 over the second wake (loop_dc stopped at ss_hot, vin 0.25, at 53.5091 us in wake B's hold); design notes, "CI time, this round" |
 | R18 | the comparator's first decision after hold is taken inside phase 2 | comp: h cleared by a sequence (a phase 1 with hold low, the next phase 2, the next phase 1); `comp` on the clock generator releases hold at a clock rise (project rows comp_first_decision, comp_first_ck); `loop_dc` counts the first two decisions after each release that differ from v = 0, 1 (`first_bits_err`) | the CI run: `comp` at the four corners: no latch-clock rise in phase 2 after the release, the first rise 1.25 to 1.73 ns after the intended p1 fall (rows comp_first_decision, comp_first_ck met); `loop_dc` `first_bits_err` 0 in all eight runs (both wakes: v = 0, then 1) |
 | R19 | C1p's right plate floats at the start of each phase | `int1_edges` (integrator 1 on the clock generator and the reference, loaded as in the core): r1p's range and the charge through the off switches on r1p as input-referred uV (project row int1_edges, vin 0.02 and 0.98 VDD); the clock generator's early phases from a tap four stages before the delayed ones (project row clkgen_right_lead) | the CI run of 07fae51: `clkgen` right-plate lead 5.59 (ss_cold) to 8.58 ns (row clkgen_right_lead met); `int1_edges`: r1p between -0.16 and 3.45 V; charge through the off switches at most 0.0009 uV at vin 0.02 and 0.60 uV at vin 0.98 (row int1_edges met). The earlier 2.6 to 14.9 uV at vin 0.02 was S2pp still on (its gate p2b an inverter delay behind p2) when the window opened; the window now opens once both halves are off (design notes, "int1_edges's window") |
 | R20 | the OTA benches use an ideal 1 uA; `ref_start` loads the reference with one small diode | `ota1_ac`, `ota2_ac` biased from the `ref` leaf at the corner; `ref_start` loaded by the ota1 and ota2 leaves' bias inputs | the CI run: the reference gives 0.745 (ss_cold) to 1.310 uA (ff_hot) to the OTA benches; every OTA row met on it (R2, R4 above); `ref_start` on the OTAs' bias inputs 0.353 to 0.414 us (row ref_start met) |
