@@ -1584,7 +1584,7 @@ overshoot above AVDD, and neither was made in this session.
 
 **The clean-clone CI run of bf138ed** (the two kept changes; `.ci/run`, empty HOME, 8 cores, 2026-12-26,
 with the rerun above beside it for its first 14 minutes): `make test` 8571 s, signoff's spec group 8015 s, the
-faults 542 s (the layout fault caught by model_match at every corner, the OTA fault by ota1_gain), 1092
+faults 542 s (the layout fault: match_pct 3.07 to 3.77 % FS at the four corners; the OTA fault: gain_db -106.6 to -142.7 dB), 1092
 core-minutes by the Makefile's count (the model bench left out); offset -6.73 to +6.92 mV (mean +/- 3 sigma of twenty);
 wake_cells 17.302 to 17.306 us; the eight loop_dc runs 4328 to 4602 s each, their figures equal to the CI run of 9af4caf's.
 
